@@ -1,0 +1,6 @@
+mod geom;
+mod router;
+
+fn main() {
+    println!("shoreflop");
+}
