@@ -1,6 +1,204 @@
+mod abstraction;
+mod circuit;
+mod devices;
+mod gen;
 mod geom;
+mod layout;
+mod library;
 mod router;
+mod sym;
+mod template;
 
-fn main() {
-    println!("shoreflop");
+use std::collections::BTreeSet;
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use anyhow::{anyhow, bail, Context, Result};
+
+const USAGE: &str = "\
+usage:
+  shoreflop gen [--ff KIND] [--stage inv|nand2|nor2|none] [--tristate] [--drive nx1|nx2|nx4]
+                [--out DIR] [--devices FILE] [--kit KIT]
+  shoreflop variants [--out FILE] [--also SYM ...]
+  shoreflop route CELL_DIR [--out DIR] [--devices DIR]
+  shoreflop abstract CELL_DIR [--gds FILE] [--out DIR]
+  shoreflop cells";
+
+struct Arguments {
+    positional: Vec<String>,
+    options: Vec<(String, Option<String>)>,
+}
+
+const FLAGS: [&str; 1] = ["--tristate"];
+
+fn parse(words: &[String]) -> Result<Arguments> {
+    let mut positional = vec![];
+    let mut options = vec![];
+    let mut k = 0;
+    while k < words.len() {
+        let word = &words[k];
+        if let Some(stripped) = word.strip_prefix("--") {
+            if FLAGS.contains(&word.as_str()) {
+                options.push((stripped.to_string(), None));
+            } else {
+                let value = words.get(k + 1).ok_or_else(|| anyhow!("{word} needs a value"))?;
+                options.push((stripped.to_string(), Some(value.clone())));
+                k += 1;
+            }
+        } else {
+            positional.push(word.clone());
+        }
+        k += 1;
+    }
+    Ok(Arguments { positional, options })
+}
+
+impl Arguments {
+    fn value(&self, name: &str) -> Option<&str> {
+        self.options.iter().find(|(n, _)| n == name).and_then(|(_, v)| v.as_deref())
+    }
+
+    fn values(&self, name: &str) -> Vec<&str> {
+        self.options.iter().filter(|(n, _)| n == name).filter_map(|(_, v)| v.as_deref()).collect()
+    }
+
+    fn flag(&self, name: &str) -> bool {
+        self.options.iter().any(|(n, _)| n == name)
+    }
+
+    fn only(&self, allowed: &[&str]) -> Result<()> {
+        for (name, _) in &self.options {
+            if !allowed.contains(&name.as_str()) {
+                bail!("unknown option --{name}");
+            }
+        }
+        Ok(())
+    }
+}
+
+fn cell_name(dir: &Path) -> Result<String> {
+    dir.file_name()
+        .and_then(|n| n.to_str())
+        .map(|n| n.to_string())
+        .ok_or_else(|| anyhow!("{} is not a cell folder", dir.display()))
+}
+
+// COMMANDS
+
+fn gen(args: &Arguments) -> Result<()> {
+    args.only(&["ff", "stage", "tristate", "drive", "out", "devices", "kit"])?;
+    let options = library::options_from(args.value("ff"), args.value("stage"), args.flag("tristate"), args.value("drive"))?;
+    let row = library::lookup(&options);
+    let (name, out) = match (row, args.value("out")) {
+        (Some(row), Some(out)) => (row.name.to_string(), PathBuf::from(out)),
+        (Some(row), None) => (row.name.to_string(), Path::new("cells").join(row.name)),
+        (None, Some(out)) => (cell_name(Path::new(out))?, PathBuf::from(out)),
+        (None, None) => bail!("these options match no cell of the library; give --out to name the cell"),
+    };
+    let kit = args.value("kit").unwrap_or(template::KIT);
+    let root = std::env::var("PDK_ROOT").map_err(|_| anyhow!("PDK_ROOT is not set"))?;
+    let template = template::load(Path::new(&root), kit)?;
+    let table = devices::DeviceTable::load(Path::new(args.value("devices").unwrap_or("build/devices/devices.json")))?;
+
+    let mut circuit = circuit::build(&name, &options)?;
+    let sym = gen::floorplan(&mut circuit, &template, &table)?;
+    circuit.check()?;
+
+    std::fs::create_dir_all(&out).with_context(|| format!("cannot create {}", out.display()))?;
+    std::fs::write(out.join(format!("{name}.sym")), sym.write())?;
+    std::fs::write(out.join(format!("{name}.cdl")), circuit.cdl())?;
+    std::fs::write(out.join(format!("{name}.v")), circuit.verilog())?;
+    Ok(())
+}
+
+fn variants(args: &Arguments) -> Result<()> {
+    args.only(&["out", "also"])?;
+    let mut all = BTreeSet::new();
+    for row in &library::CELLS {
+        if let Ok(c) = circuit::build(row.name, &row.options) {
+            all.extend(c.variants());
+        }
+    }
+    all.insert(circuit::DECAP_N);
+    all.insert(circuit::DECAP_P);
+    all.insert(circuit::TIE_N);
+    all.insert(circuit::TIE_P);
+    for extra in args.values("also") {
+        let sym = sym::Sym::load(Path::new(extra))?;
+        for placement in &sym.devices {
+            all.insert(circuit::Variant::from_name(&placement.variant)?);
+        }
+    }
+    let list: Vec<_> = all.into_iter().collect();
+    let text = devices::variants_json(&list);
+    match args.value("out") {
+        Some(path) => {
+            if let Some(parent) = Path::new(path).parent() {
+                std::fs::create_dir_all(parent)?;
+            }
+            std::fs::write(path, text).with_context(|| format!("cannot write {path}"))?;
+        }
+        None => print!("{text}"),
+    }
+    Ok(())
+}
+
+fn route(args: &Arguments) -> Result<()> {
+    args.only(&["out", "devices"])?;
+    let dir = PathBuf::from(args.positional.first().ok_or_else(|| anyhow!("route needs a cell folder"))?);
+    let name = cell_name(&dir)?;
+    let devices_dir = PathBuf::from(args.value("devices").unwrap_or("build/devices"));
+    let table = devices::DeviceTable::load(&devices_dir.join("devices.json"))?;
+    let out = PathBuf::from(args.value("out").unwrap_or("build/gds"));
+    layout::route_cell(&dir.join(format!("{name}.sym")), &table, &devices_dir.join("devices.gds"), &out)
+}
+
+fn abstract_command(args: &Arguments) -> Result<()> {
+    args.only(&["gds", "out"])?;
+    let dir = PathBuf::from(args.positional.first().ok_or_else(|| anyhow!("abstract needs a cell folder"))?);
+    let name = cell_name(&dir)?;
+    let gds = args
+        .value("gds")
+        .map(PathBuf::from)
+        .unwrap_or_else(|| Path::new("build/gds").join(format!("{name}.gds")));
+    let out = args
+        .value("out")
+        .map(PathBuf::from)
+        .unwrap_or_else(|| Path::new("build/views").join(&name));
+    abstraction::abstract_cell(&dir, &gds, &out)
+}
+
+fn cells() -> Result<()> {
+    for row in &library::CELLS {
+        let built = circuit::build(row.name, &row.options).is_ok();
+        println!("{} {} {}", row.name, if built { "built" } else { "unbuilt" }, row.function);
+    }
+    Ok(())
+}
+
+fn main() -> ExitCode {
+    let words: Vec<String> = std::env::args().skip(1).collect();
+    let Some(command) = words.first() else {
+        eprintln!("{USAGE}");
+        return ExitCode::from(2);
+    };
+    let result = parse(&words[1..]).and_then(|args| match command.as_str() {
+        "gen" => gen(&args),
+        "variants" => variants(&args),
+        "route" => route(&args),
+        "abstract" => abstract_command(&args),
+        "cells" => cells(),
+        "help" | "--help" | "-h" => {
+            println!("{USAGE}");
+            Ok(())
+        }
+        other => Err(anyhow!("unknown command {other}\n{USAGE}")),
+    });
+    match result {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(error) => {
+            eprintln!("shoreflop: {error:#}");
+            ExitCode::FAILURE
+        }
+    }
 }

@@ -1,0 +1,586 @@
+use crate::geom::Rect;
+
+use super::{Grid, Layer, ShapeLayer};
+
+// RULE TABLE
+// Lengths in nm, areas in nm².
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Rule {
+    pub name: &'static str,
+    pub value: i64,
+}
+
+// Space that applies once one line is wider than width_over and the two run side by side
+// for more than run_over
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct WideSpace {
+    pub name: &'static str,
+    pub width_over: i64,
+    pub run_over: i64,
+    pub space: i64,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct MetalRules {
+    pub width: Rule,
+    pub space: Rule,
+    pub wide: WideSpace,
+    pub area: Rule,
+}
+
+// Enclosure of a via by one metal: on all sides, and on two opposite sides
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Enclosure {
+    pub side: Rule,
+    pub endcap: Rule,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct ViaRules {
+    pub size: Rule,
+    pub space: Rule,
+    pub below: Enclosure,
+    pub above: Enclosure,
+}
+
+pub const METAL1: MetalRules = MetalRules {
+    width: Rule { name: "M1.a", value: 160 },
+    space: Rule { name: "M1.b", value: 180 },
+    wide: WideSpace { name: "M1.e", width_over: 300, run_over: 1000, space: 220 },
+    area: Rule { name: "M1.d", value: 90_000 },
+};
+
+pub const METAL2: MetalRules = MetalRules {
+    width: Rule { name: "M2.a", value: 200 },
+    space: Rule { name: "M2.b", value: 210 },
+    wide: WideSpace { name: "M2.e", width_over: 390, run_over: 1000, space: 240 },
+    area: Rule { name: "M2.d", value: 144_000 },
+};
+
+pub const METAL3: MetalRules = MetalRules {
+    width: Rule { name: "M3.a", value: 200 },
+    space: Rule { name: "M3.b", value: 210 },
+    wide: WideSpace { name: "M3.e", width_over: 390, run_over: 1000, space: 240 },
+    area: Rule { name: "M3.d", value: 144_000 },
+};
+
+pub const VIA1: ViaRules = ViaRules {
+    size: Rule { name: "V1.a", value: 190 },
+    space: Rule { name: "V1.b", value: 220 },
+    below: Enclosure {
+        side: Rule { name: "V1.c", value: 10 },
+        endcap: Rule { name: "V1.c1", value: 50 },
+    },
+    above: Enclosure {
+        side: Rule { name: "M2.c", value: 5 },
+        endcap: Rule { name: "M2.c1", value: 50 },
+    },
+};
+
+pub const VIA2: ViaRules = ViaRules {
+    size: Rule { name: "V2.a", value: 190 },
+    space: Rule { name: "V2.b", value: 220 },
+    below: Enclosure {
+        side: Rule { name: "V2.c", value: 5 },
+        endcap: Rule { name: "V2.c1", value: 50 },
+    },
+    above: Enclosure {
+        side: Rule { name: "M3.c", value: 5 },
+        endcap: Rule { name: "M3.c1", value: 50 },
+    },
+};
+
+pub fn metal(layer: Layer) -> &'static MetalRules {
+    match layer {
+        Layer::M1 => &METAL1,
+        Layer::M2 => &METAL2,
+        Layer::M3 => &METAL3,
+    }
+}
+
+pub fn via_below(layer: Layer) -> Option<&'static ViaRules> {
+    match layer {
+        Layer::M1 => None,
+        Layer::M2 => Some(&VIA1),
+        Layer::M3 => Some(&VIA2),
+    }
+}
+
+pub fn via_above(layer: Layer) -> Option<&'static ViaRules> {
+    match layer {
+        Layer::M1 => Some(&VIA1),
+        Layer::M2 => Some(&VIA2),
+        Layer::M3 => None,
+    }
+}
+
+// Via rules of a via layer, with the metal layers below and above it
+pub fn via(layer: ShapeLayer) -> Option<(&'static ViaRules, Layer, Layer)> {
+    match layer {
+        ShapeLayer::Via1 => Some((&VIA1, Layer::M1, Layer::M2)),
+        ShapeLayer::Via2 => Some((&VIA2, Layer::M2, Layer::M3)),
+        _ => None,
+    }
+}
+
+pub fn metal_of(layer: ShapeLayer) -> Option<Layer> {
+    match layer {
+        ShapeLayer::Metal1 => Some(Layer::M1),
+        ShapeLayer::Metal2 => Some(Layer::M2),
+        ShapeLayer::Metal3 => Some(Layer::M3),
+        _ => None,
+    }
+}
+
+pub fn shape_layer(layer: Layer) -> ShapeLayer {
+    match layer {
+        Layer::M1 => ShapeLayer::Metal1,
+        Layer::M2 => ShapeLayer::Metal2,
+        Layer::M3 => ShapeLayer::Metal3,
+    }
+}
+
+// Space that a routed shape keeps to a fixed shape. Wide fixed lines long enough to run
+// beside a routed wire for more than run_over get the wide space, whatever the run.
+pub fn space_to(layer: ShapeLayer, other: &Rect) -> i64 {
+    if let Some(metal) = metal_of(layer).map(metal) {
+        let narrow = other.width().min(other.height());
+        let long = other.width().max(other.height());
+        if narrow > metal.wide.width_over && long > metal.wide.run_over {
+            return metal.wide.space;
+        }
+        return metal.space.value;
+    }
+    via(layer).map(|(rules, _, _)| rules.space.value).unwrap_or(0)
+}
+
+// DRAWN SIZES
+
+// A wire is as wide as the short side of a via landing, so a landing on a wire keeps its
+// side enclosure; the long side of the landing gives the endcap enclosure.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Drawn {
+    pub wire: i64,
+    pub landing: i64,
+}
+
+pub fn drawn(layer: Layer) -> Drawn {
+    let rules = metal(layer);
+    let mut wire = rules.width.value;
+    let mut landing = rules.width.value;
+
+    let below = via_below(layer).map(|v| (v.size.value, v.above));
+    let above = via_above(layer).map(|v| (v.size.value, v.below));
+    for (size, enclosure) in below.into_iter().chain(above) {
+        wire = wire.max(size + 2 * enclosure.side.value);
+        landing = landing.max(size + 2 * enclosure.endcap.value);
+    }
+    Drawn { wire, landing }
+}
+
+pub fn cut_size(layer: ShapeLayer) -> i64 {
+    via(layer).map(|(rules, _, _)| rules.size.value).unwrap_or(0)
+}
+
+// FOOTPRINTS
+// What the router draws at a node: a wire end or bend (Node), a via landing stretched
+// along x or y, a wire to the next node along x or y, or a via cut.
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Footprint {
+    Node,
+    LandingX,
+    LandingY,
+    WireX,
+    WireY,
+    Cut,
+}
+
+pub const METAL_FOOTPRINTS: [Footprint; 5] = [
+    Footprint::Node,
+    Footprint::LandingX,
+    Footprint::LandingY,
+    Footprint::WireX,
+    Footprint::WireY,
+];
+
+pub const SHAPE_LAYERS: [ShapeLayer; 5] = [
+    ShapeLayer::Metal1,
+    ShapeLayer::Metal2,
+    ShapeLayer::Metal3,
+    ShapeLayer::Via1,
+    ShapeLayer::Via2,
+];
+
+pub fn footprints(layer: ShapeLayer) -> &'static [Footprint] {
+    if metal_of(layer).is_some() {
+        &METAL_FOOTPRINTS
+    } else {
+        &[Footprint::Cut]
+    }
+}
+
+pub fn layer_index(layer: ShapeLayer) -> usize {
+    match layer {
+        ShapeLayer::Metal1 => 0,
+        ShapeLayer::Metal2 => 1,
+        ShapeLayer::Metal3 => 2,
+        ShapeLayer::Via1 => 3,
+        ShapeLayer::Via2 => 4,
+    }
+}
+
+pub fn footprint_index(footprint: Footprint) -> usize {
+    match footprint {
+        Footprint::Node => 0,
+        Footprint::LandingX => 1,
+        Footprint::LandingY => 2,
+        Footprint::WireX => 3,
+        Footprint::WireY => 4,
+        Footprint::Cut => 5,
+    }
+}
+
+pub fn footprint_rect(grid: &Grid, layer: ShapeLayer, footprint: Footprint, i: i32, j: i32) -> Rect {
+    let (x, y) = (grid.x(i), grid.y(j));
+    if footprint == Footprint::Cut {
+        let size = cut_size(layer);
+        return Rect::centred(x, y, size, size);
+    }
+
+    let size = drawn(metal_of(layer).expect("metal footprint on a via layer"));
+    let half = size.wire / 2;
+    match footprint {
+        Footprint::Node => Rect::centred(x, y, size.wire, size.wire),
+        Footprint::LandingX => Rect::centred(x, y, size.landing, size.wire),
+        Footprint::LandingY => Rect::centred(x, y, size.wire, size.landing),
+        Footprint::WireX => Rect::new(x - half, y - half, grid.x(i + 1) + half, y + half),
+        Footprint::WireY => Rect::new(x - half, y - half, x + half, grid.y(j + 1) + half),
+        Footprint::Cut => unreachable!(),
+    }
+}
+
+// Nodes that a footprint anchored at (i, j) covers
+pub fn covered_nodes(footprint: Footprint, i: i32, j: i32) -> [(i32, i32); 2] {
+    match footprint {
+        Footprint::WireX => [(i, j), (i + 1, j)],
+        Footprint::WireY => [(i, j), (i, j + 1)],
+        _ => [(i, j), (i, j)],
+    }
+}
+
+// Shapes that overlap or share an edge merge; shapes meeting only at a corner do not
+pub fn joins(a: &Rect, b: &Rect) -> bool {
+    let across = a.x1.min(b.x1) - a.x0.max(b.x0);
+    let along = a.y1.min(b.y1) - a.y0.max(b.y0);
+    across >= 0 && along >= 0 && (across > 0 || along > 0)
+}
+
+pub fn gap_squared(a: &Rect, b: &Rect) -> i64 {
+    let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(0);
+    let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(0);
+    dx * dx + dy * dy
+}
+
+// CONFLICT TABLE
+// Derived from the rules and the grid pitch: which pairs of routed footprints at which node
+// offsets merge (Joined) or come closer than the layer's space without merging (Near).
+// Routed shapes are never wide lines, so the plain space applies between them.
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Contact {
+    Joined,
+    Near,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Conflict {
+    pub other: Footprint,
+    pub di: i32,
+    pub dj: i32,
+    pub contact: Contact,
+}
+
+#[derive(Clone, Debug)]
+pub struct ConflictTable {
+    entries: Vec<Vec<Conflict>>,
+}
+
+impl ConflictTable {
+    pub fn derive(grid: &Grid) -> ConflictTable {
+        let mut entries = vec![Vec::new(); SHAPE_LAYERS.len() * 6];
+        for layer in SHAPE_LAYERS {
+            let space = routed_space(layer);
+            let (reach_i, reach_j) = reach(grid, layer);
+            for &own in footprints(layer) {
+                let here = footprint_rect(grid, layer, own, 0, 0);
+                let list = &mut entries[layer_index(layer) * 6 + footprint_index(own)];
+                for &other in footprints(layer) {
+                    for di in -reach_i..=reach_i {
+                        for dj in -reach_j..=reach_j {
+                            let there = footprint_rect(grid, layer, other, di, dj);
+                            let contact = if joins(&here, &there) {
+                                Contact::Joined
+                            } else if gap_squared(&here, &there) < space * space {
+                                Contact::Near
+                            } else {
+                                continue;
+                            };
+                            list.push(Conflict { other, di, dj, contact });
+                        }
+                    }
+                }
+            }
+        }
+        ConflictTable { entries }
+    }
+
+    pub fn entries(&self, layer: ShapeLayer, own: Footprint) -> &[Conflict] {
+        &self.entries[layer_index(layer) * 6 + footprint_index(own)]
+    }
+
+    pub fn contact(
+        &self,
+        layer: ShapeLayer,
+        own: Footprint,
+        other: Footprint,
+        di: i32,
+        dj: i32,
+    ) -> Option<Contact> {
+        self.entries(layer, own)
+            .iter()
+            .find(|c| c.other == other && c.di == di && c.dj == dj)
+            .map(|c| c.contact)
+    }
+}
+
+pub fn routed_space(layer: ShapeLayer) -> i64 {
+    match metal_of(layer) {
+        Some(metal_layer) => metal(metal_layer).space.value,
+        None => via(layer).map(|(rules, _, _)| rules.space.value).unwrap_or(0),
+    }
+}
+
+// Node offsets beyond which no two footprints can come within the space
+fn reach(grid: &Grid, layer: ShapeLayer) -> (i32, i32) {
+    let (extent, space) = match metal_of(layer) {
+        Some(metal_layer) => (drawn(metal_layer).landing, routed_space(layer)),
+        None => (cut_size(layer), routed_space(layer)),
+    };
+    let along_i = (grid.px + extent + space) / grid.px + 1;
+    let along_j = (grid.py + extent + space) / grid.py + 1;
+    (along_i as i32, along_j as i32)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn grid(px: i64, py: i64) -> Grid {
+        Grid { x0: 0, y0: 0, px, py, ni: 10, nj: 10 }
+    }
+
+    fn product() -> Grid {
+        grid(480, 420)
+    }
+
+    // DRAWN SIZES
+
+    #[test]
+    fn landings_meet_every_enclosure_of_the_vias_they_carry() {
+        assert_eq!(drawn(Layer::M1), Drawn { wire: 210, landing: 290 });
+        assert_eq!(drawn(Layer::M2), Drawn { wire: 200, landing: 290 });
+        assert_eq!(drawn(Layer::M3), Drawn { wire: 200, landing: 290 });
+
+        for (layer, rules, enclosure) in [
+            (Layer::M1, VIA1, VIA1.below),
+            (Layer::M2, VIA1, VIA1.above),
+            (Layer::M2, VIA2, VIA2.below),
+            (Layer::M3, VIA2, VIA2.above),
+        ] {
+            let size = drawn(layer);
+            assert!(size.wire >= metal(layer).width.value);
+            assert!((size.wire - rules.size.value) / 2 >= enclosure.side.value);
+            assert!((size.landing - rules.size.value) / 2 >= enclosure.endcap.value);
+        }
+    }
+
+    #[test]
+    fn routed_shapes_are_never_wide_lines() {
+        for layer in [Layer::M1, Layer::M2, Layer::M3] {
+            assert!(drawn(layer).landing <= metal(layer).wide.width_over);
+        }
+    }
+
+    #[test]
+    fn wide_fixed_line_needs_the_wide_space_only_past_both_limits() {
+        let rail = |width: i64, length: i64| Rect::new(0, 0, length, width);
+        assert_eq!(space_to(ShapeLayer::Metal1, &rail(301, 1001)), 220);
+        assert_eq!(space_to(ShapeLayer::Metal1, &rail(300, 1001)), 180);
+        assert_eq!(space_to(ShapeLayer::Metal1, &rail(301, 1000)), 180);
+        assert_eq!(space_to(ShapeLayer::Metal2, &rail(391, 5000)), 240);
+        assert_eq!(space_to(ShapeLayer::Metal2, &rail(390, 5000)), 210);
+        assert_eq!(space_to(ShapeLayer::Via1, &rail(190, 190)), 220);
+    }
+
+    #[test]
+    fn corner_contact_does_not_merge() {
+        let a = Rect::new(0, 0, 100, 100);
+        assert!(joins(&a, &Rect::new(100, 0, 200, 100)));
+        assert!(joins(&a, &Rect::new(50, 50, 200, 200)));
+        assert!(!joins(&a, &Rect::new(100, 100, 200, 200)));
+        assert!(!joins(&a, &Rect::new(101, 0, 200, 100)));
+        assert_eq!(gap_squared(&a, &Rect::new(130, 140, 200, 200)), 2500);
+    }
+
+    // CONFLICT TABLE
+
+    #[test]
+    fn metal2_x_landings_on_x_neighbours_are_near_until_the_space() {
+        // 480 - 290 leaves 190; a pitch of 500 leaves exactly 210
+        let layer = ShapeLayer::Metal2;
+        let near = |px| {
+            ConflictTable::derive(&grid(px, 420)).contact(
+                layer,
+                Footprint::LandingX,
+                Footprint::LandingX,
+                1,
+                0,
+            )
+        };
+        assert_eq!(near(480), Some(Contact::Near));
+        assert_eq!(near(499), Some(Contact::Near));
+        assert_eq!(near(500), None);
+    }
+
+    #[test]
+    fn y_landing_is_near_anything_on_its_y_neighbour_until_the_space() {
+        // 420 - 145 - 100 leaves 175; a pitch of 455 leaves exactly 210
+        for layer in [ShapeLayer::Metal2, ShapeLayer::Metal3] {
+            let near = |py, other| {
+                ConflictTable::derive(&grid(480, py)).contact(
+                    layer,
+                    Footprint::LandingY,
+                    other,
+                    0,
+                    1,
+                )
+            };
+            assert_eq!(near(420, Footprint::Node), Some(Contact::Near));
+            assert_eq!(near(420, Footprint::LandingY), Some(Contact::Near));
+            assert_eq!(near(454, Footprint::Node), Some(Contact::Near));
+            assert_eq!(near(455, Footprint::Node), None);
+            assert_eq!(near(455, Footprint::LandingX), None);
+        }
+    }
+
+    #[test]
+    fn metal1_x_landings_may_sit_on_x_neighbours() {
+        // 190 left between them against a space of 180; a pitch of 469 leaves 179
+        let near = |px| {
+            ConflictTable::derive(&grid(px, 420)).contact(
+                ShapeLayer::Metal1,
+                Footprint::LandingX,
+                Footprint::LandingX,
+                1,
+                0,
+            )
+        };
+        assert_eq!(near(480), None);
+        assert_eq!(near(470), None);
+        assert_eq!(near(469), Some(Contact::Near));
+
+        let table = ConflictTable::derive(&product());
+        let y_landing = table.contact(
+            ShapeLayer::Metal1,
+            Footprint::LandingY,
+            Footprint::Node,
+            0,
+            1,
+        );
+        assert_eq!(y_landing, Some(Contact::Near));
+    }
+
+    #[test]
+    fn wires_and_nodes_on_neighbouring_tracks_keep_the_space() {
+        let table = ConflictTable::derive(&product());
+        for layer in [ShapeLayer::Metal1, ShapeLayer::Metal2, ShapeLayer::Metal3] {
+            for (own, other, di, dj) in [
+                (Footprint::Node, Footprint::Node, 1, 0),
+                (Footprint::Node, Footprint::Node, 0, 1),
+                (Footprint::WireX, Footprint::WireX, 0, 1),
+                (Footprint::WireY, Footprint::WireY, 1, 0),
+                (Footprint::LandingX, Footprint::Node, 1, 0),
+                (Footprint::LandingX, Footprint::WireX, 0, 1),
+                (Footprint::LandingX, Footprint::LandingX, 1, 1),
+                (Footprint::LandingY, Footprint::LandingY, 1, 1),
+                (Footprint::LandingY, Footprint::LandingX, 1, 1),
+            ] {
+                assert_eq!(table.contact(layer, own, other, di, dj), None, "{layer:?} {own:?} {other:?} {di} {dj}");
+            }
+        }
+    }
+
+    #[test]
+    fn metal2_neighbour_tracks_fail_one_nm_closer() {
+        // nodes on y-neighbours leave 220 at 420; 410 leaves exactly 210 and 409 does not
+        let near = |py| {
+            ConflictTable::derive(&grid(480, py)).contact(
+                ShapeLayer::Metal2,
+                Footprint::Node,
+                Footprint::Node,
+                0,
+                1,
+            )
+        };
+        assert_eq!(near(410), None);
+        assert_eq!(near(409), Some(Contact::Near));
+    }
+
+    #[test]
+    fn via_cuts_on_neighbour_nodes_keep_their_space() {
+        // 420 - 190 leaves 230; 410 leaves exactly 220 and 409 does not
+        let near = |py| {
+            ConflictTable::derive(&grid(480, py)).contact(
+                ShapeLayer::Via1,
+                Footprint::Cut,
+                Footprint::Cut,
+                0,
+                1,
+            )
+        };
+        assert_eq!(near(420), None);
+        assert_eq!(near(410), None);
+        assert_eq!(near(409), Some(Contact::Near));
+    }
+
+    #[test]
+    fn conflict_table_is_symmetric() {
+        for g in [product(), grid(469, 409)] {
+            let table = ConflictTable::derive(&g);
+            for layer in SHAPE_LAYERS {
+                for &own in footprints(layer) {
+                    for c in table.entries(layer, own) {
+                        let back = table.contact(layer, c.other, own, -c.di, -c.dj);
+                        assert_eq!(back, Some(c.contact));
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn conflict_table_reaches_far_enough() {
+        let g = product();
+        let table = ConflictTable::derive(&g);
+        for layer in SHAPE_LAYERS {
+            let (reach_i, reach_j) = reach(&g, layer);
+            for &own in footprints(layer) {
+                for c in table.entries(layer, own) {
+                    assert!(c.di.abs() < reach_i && c.dj.abs() < reach_j);
+                }
+            }
+        }
+    }
+}

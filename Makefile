@@ -1,0 +1,103 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+KLAYOUT ?= klayout
+SIGNOFF ?= signoff
+CARGO ?= cargo
+export PDK_ROOT
+export CARGO_HOME ?= $(CURDIR)/build/cargo
+export CARGO_TARGET_DIR ?= $(CURDIR)/build/target
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export OMP_NUM_THREADS := 1
+
+CELLS := shbinv_nx1 shbtri_nx1
+BIN := build/target/release/shoreflop
+TIMED := scripts/timed
+DRC := $(PYTHON_EXE) $(KLAYOUT_PATH)/tech/drc/run_drc.py --no_density
+DRC_COUNT := $(PYTHON_EXE) scripts/drc_count.py
+ROUTER_CELL := tests/cases/router_cell
+
+gen_options_shbinv_nx1 := --stage inv --drive nx1
+gen_options_shbtri_nx1 := --stage inv --tristate --drive nx1
+
+.PHONY: all devices cells views gds lef check-devices check-router-cell test ci signoff pending clean
+.DELETE_ON_ERROR:
+
+all: cells
+
+# BUILD
+
+$(BIN): FORCE
+	$(CARGO) build --locked --release --quiet
+
+FORCE:
+
+build/devices/variants.json: $(BIN) $(ROUTER_CELL)/router_cell.sym
+	mkdir -p build/devices
+	$(BIN) variants --also $(ROUTER_CELL)/router_cell.sym --out $@.new
+	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
+
+build/devices/devices.json: build/devices/variants.json scripts/devices.py
+	$(KLAYOUT) -zz -r scripts/devices.py -rd variants=build/devices/variants.json -rd out=build/devices
+
+devices: build/devices/devices.json
+
+define CELL_RULES
+build/views/$(1)/$(1).sym: build/devices/devices.json $$(BIN)
+	$$(BIN) gen $$(gen_options_$(1)) --out build/views/$(1) --devices build/devices/devices.json
+
+build/gds/$(1).gds: build/views/$(1)/$(1).sym
+	$$(BIN) route build/views/$(1) --out build/gds --devices build/devices
+
+build/views/$(1)/$(1).lef: build/gds/$(1).gds
+	$$(BIN) abstract build/views/$(1) --gds $$< --out build/views/$(1)
+endef
+$(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
+
+cells: $(foreach c,$(CELLS),build/views/$(c)/$(c).lef)
+
+gds: $(foreach c,$(CELLS),build/gds/$(c).gds)
+
+views: cells
+	for cell in $(CELLS); do \
+	  mkdir -p cells/$$cell; \
+	  for view in sym cdl v lef; do cp build/views/$$cell/$$cell.$$view cells/$$cell/; done; \
+	done
+
+# OWN CHECKS
+# The access cells alone and abutted in pairs, and the router test cell, each
+# through the kit's DRC deck; signoff judges the library cells themselves.
+
+check-devices: build/devices/devices.json
+	$(DRC) --path=build/devices/devices.gds --topcell=sf_check_alone --run_dir=build/drc/alone > build/drc_alone.log 2>&1 || true
+	$(DRC_COUNT) build/drc/alone
+	$(DRC) --path=build/devices/devices.gds --topcell=sf_check_pairs --run_dir=build/drc/pairs > build/drc_pairs.log 2>&1 || true
+	$(DRC_COUNT) build/drc/pairs
+
+check-router-cell: build/devices/devices.json $(BIN)
+	$(BIN) route $(ROUTER_CELL) --out build/gds --devices build/devices
+	$(DRC) --path=build/gds/router_cell.gds --topcell=router_cell --run_dir=build/drc/router_cell > build/drc_router_cell.log 2>&1 || true
+	$(DRC_COUNT) build/drc/router_cell
+
+# TESTS
+
+test:
+	$(CARGO) test --locked --release --quiet
+	$(PYTHON_EXE) -m unittest discover -s tests -p 'test_*.py'
+
+signoff: cells
+	$(SIGNOFF) run signoff/shoreflop.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+ci:
+	$(TIMED) "unit tests" $(MAKE) --no-print-directory test
+	$(TIMED) "device export" $(MAKE) --no-print-directory devices
+	$(TIMED) "access cell drc" $(MAKE) --no-print-directory check-devices
+	$(TIMED) "router cell drc" $(MAKE) --no-print-directory check-router-cell
+	$(TIMED) "gen, route, abstract" $(MAKE) --no-print-directory cells
+	$(TIMED) "signoff run" $(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build/devices build/gds build/views build/drc build/signoff

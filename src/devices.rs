@@ -1,0 +1,153 @@
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use anyhow::{anyhow, bail, Context, Result};
+use serde::{Deserialize, Serialize};
+
+use crate::circuit::{Kind, Variant};
+use crate::geom::{Layer, Rect};
+use crate::template::{GRID_X, GRID_X0, GRID_Y, GRID_Y0};
+
+// The table that scripts/devices.py writes beside devices.gds
+
+#[derive(Clone, Debug, Deserialize)]
+pub struct GridSpec {
+    pub px: i64,
+    pub py: i64,
+    pub x0: i64,
+    pub y0: i64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+pub struct ShapeSpec {
+    pub layer: String,
+    pub rect: [i64; 4],
+    pub terminal: Option<String>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+pub struct AccessCell {
+    pub cell: String,
+    pub kind: String,
+    pub cols: i32,
+    pub rows: i32,
+    pub terminals: BTreeMap<String, Vec<[i32; 2]>>,
+    pub shapes: Vec<ShapeSpec>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+pub struct DeviceTable {
+    pub grid: GridSpec,
+    pub devices: BTreeMap<String, AccessCell>,
+}
+
+#[derive(Serialize)]
+struct VariantRow {
+    name: String,
+    kind: &'static str,
+    #[serde(skip_serializing_if = "Option::is_none")]
+    w_nm: Option<u32>,
+    #[serde(skip_serializing_if = "Option::is_none")]
+    l_nm: Option<u32>,
+    #[serde(skip_serializing_if = "Option::is_none")]
+    ng: Option<u32>,
+    #[serde(skip_serializing_if = "Option::is_none")]
+    nx: Option<u32>,
+}
+
+pub fn variants_json(variants: &[Variant]) -> String {
+    let rows: Vec<VariantRow> = variants
+        .iter()
+        .map(|v| {
+            let kind = match v.kind {
+                Kind::Nmos => "nmos",
+                Kind::Pmos => "pmos",
+                Kind::Npn => "npn13G2",
+                Kind::Ntap1 => "ntap1",
+                Kind::Ptap1 => "ptap1",
+            };
+            let mos = matches!(v.kind, Kind::Nmos | Kind::Pmos);
+            let sized = v.kind != Kind::Npn;
+            VariantRow {
+                name: v.name(),
+                kind,
+                w_nm: sized.then_some(v.w_nm),
+                l_nm: sized.then_some(v.l_nm),
+                ng: mos.then_some(v.ng),
+                nx: (!sized).then_some(v.nx),
+            }
+        })
+        .collect();
+    let mut text = serde_json::to_string_pretty(&serde_json::json!({ "variants": rows })).unwrap();
+    text.push('\n');
+    text
+}
+
+impl DeviceTable {
+    pub fn load(path: &Path) -> Result<DeviceTable> {
+        let text = std::fs::read_to_string(path).with_context(|| {
+            format!("cannot read the device table {} (run scripts/devices.py first)", path.display())
+        })?;
+        let table: DeviceTable = serde_json::from_str(&text)
+            .with_context(|| format!("cannot parse the device table {}", path.display()))?;
+        table.check()?;
+        Ok(table)
+    }
+
+    fn check(&self) -> Result<()> {
+        let g = &self.grid;
+        if (g.px, g.py, g.x0, g.y0) != (GRID_X, GRID_Y, GRID_X0, GRID_Y0) {
+            bail!("the device table uses another routing grid ({} {} {} {})", g.px, g.py, g.x0, g.y0);
+        }
+        for (name, cell) in &self.devices {
+            if cell.cols <= 0 || cell.rows <= 0 {
+                bail!("device {name} has an empty outline");
+            }
+            for (terminal, nodes) in &cell.terminals {
+                if nodes.is_empty() {
+                    bail!("device {name} terminal {terminal} has no access node");
+                }
+                for [i, j] in nodes {
+                    if *i < 0 || *j < 0 || *i >= cell.cols || *j >= cell.rows {
+                        bail!("device {name} terminal {terminal} node ({i}, {j}) lies outside its outline");
+                    }
+                }
+            }
+            for shape in &cell.shapes {
+                if Layer::from_name(&shape.layer).is_none() {
+                    bail!("device {name} has a shape on unknown layer {}", shape.layer);
+                }
+                if let Some(t) = &shape.terminal {
+                    if !cell.terminals.contains_key(t) {
+                        bail!("device {name} has a shape of unknown terminal {t}");
+                    }
+                }
+            }
+        }
+        Ok(())
+    }
+
+    pub fn get(&self, variant: &Variant) -> Result<&AccessCell> {
+        let name = variant.name();
+        let cell = self
+            .devices
+            .get(&name)
+            .ok_or_else(|| anyhow!("device table has no access cell for {name}"))?;
+        for terminal in variant.terminals() {
+            if !cell.terminals.contains_key(*terminal) {
+                bail!("access cell of {name} has no terminal {terminal}");
+            }
+        }
+        Ok(cell)
+    }
+}
+
+impl ShapeSpec {
+    pub fn rect(&self) -> Rect {
+        Rect::new(self.rect[0], self.rect[1], self.rect[2], self.rect[3])
+    }
+
+    pub fn layer(&self) -> Layer {
+        Layer::from_name(&self.layer).expect("layer checked on load")
+    }
+}

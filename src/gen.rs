@@ -1,0 +1,245 @@
+use std::collections::BTreeSet;
+
+use anyhow::{bail, Result};
+
+use crate::circuit::{self, Circuit, Device, Direction, Kind};
+use crate::devices::DeviceTable;
+use crate::sym::{Edge, Group, Pin, Placement, Rail, Sym};
+use crate::template::{Template, GRID_X, GRID_X0, GRID_Y, GRID_Y0, SIDE_KEEPOUT};
+
+// FLOORPLAN
+// From the pad edge up: the N band, the VSS rail, the HBT band with the
+// decoupling, the VDD rail, the P band. Each HBT then sits between its own
+// supply rails, and the clamp devices sit next to the rail they return to.
+
+pub const CELL_GAP: i32 = 2;
+pub const EDGE_ROWS: i32 = 2;
+// a rail covers three node rows and keeps one free row on each side
+pub const RAIL_ROWS: i32 = 5;
+pub const STACK_PITCH: i32 = 6;
+pub const MATCH_TOLERANCE: i64 = 500;
+
+fn first_column() -> i32 {
+    // outlines start on a column edge at least the keep-out in from the side
+    (SIDE_KEEPOUT + GRID_X - 1) as i32 / GRID_X as i32
+}
+
+fn last_column(template: &Template) -> i32 {
+    ((template.width - SIDE_KEEPOUT) / GRID_X) as i32
+}
+
+struct Band<'a> {
+    devices: Vec<&'a Device>,
+}
+
+fn band_width(band: &Band, table: &DeviceTable) -> Result<i32> {
+    let mut width = 0;
+    for (k, d) in band.devices.iter().enumerate() {
+        width += table.get(&d.variant)?.cols;
+        if k > 0 {
+            width += CELL_GAP;
+        }
+    }
+    Ok(width)
+}
+
+fn band_height(band: &Band, table: &DeviceTable) -> Result<i32> {
+    let mut height = 0;
+    for d in &band.devices {
+        height = height.max(table.get(&d.variant)?.rows);
+    }
+    Ok(height)
+}
+
+fn place_row(band: &Band, table: &DeviceTable, start: i32, row: i32, out: &mut Vec<Placement>) -> Result<i32> {
+    let mut col = start;
+    for d in &band.devices {
+        let cell = table.get(&d.variant)?;
+        out.push(Placement {
+            device: d.name.clone(),
+            variant: d.variant.name(),
+            col,
+            row,
+            nets: d.nets.clone(),
+        });
+        col += cell.cols + CELL_GAP;
+    }
+    Ok(col - CELL_GAP)
+}
+
+// Decoupling fills the HBT band on both sides of the pair, alternating NMOS and
+// PMOS capacitors; each is added to the circuit so that the CDL lists it.
+fn fill_decaps(
+    circuit: &mut Circuit,
+    table: &DeviceTable,
+    spans: &[(i32, i32)],
+    row: i32,
+    height: i32,
+    out: &mut Vec<Placement>,
+) -> Result<()> {
+    let kinds = [circuit::DECAP_N, circuit::DECAP_P];
+    let mut count = 0;
+    for &(from, to) in spans {
+        let mut col = from;
+        loop {
+            let variant = kinds[count % 2];
+            let cell = table.get(&variant)?;
+            if cell.rows > height || col + cell.cols > to {
+                break;
+            }
+            let name = format!("C{}", count + 1);
+            let device = circuit::decap(&name, variant);
+            out.push(Placement {
+                device: name,
+                variant: variant.name(),
+                col,
+                row: row + (height - cell.rows) / 2,
+                nets: device.nets.clone(),
+            });
+            circuit.devices.push(device);
+            col += cell.cols + CELL_GAP;
+            count += 1;
+        }
+    }
+    Ok(())
+}
+
+fn terminal_columns(placements: &[Placement], table: &DeviceTable, circuit: &Circuit, net: &str) -> Result<Vec<i32>> {
+    let mut cols = vec![];
+    for p in placements {
+        let device = circuit.devices.iter().find(|d| d.name == p.device).unwrap();
+        let cell = table.get(&device.variant)?;
+        for (terminal, n) in &p.nets {
+            if n == net {
+                cols.extend(cell.terminals[terminal].iter().map(|[i, _]| p.col + i));
+            }
+        }
+    }
+    cols.sort();
+    Ok(cols)
+}
+
+pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable) -> Result<Sym> {
+    let logic: Vec<Device> = circuit.devices.clone();
+    let n_band = Band { devices: logic.iter().filter(|d| d.variant.kind == Kind::Nmos).collect() };
+    let q_band = Band { devices: logic.iter().filter(|d| d.variant.kind == Kind::Npn).collect() };
+    let p_band = Band { devices: logic.iter().filter(|d| d.variant.kind == Kind::Pmos).collect() };
+
+    // ROWS
+    let (h_n, h_q, h_p) = (
+        band_height(&n_band, table)?,
+        band_height(&q_band, table)?,
+        band_height(&p_band, table)?,
+    );
+    let rows = template.rows();
+    let used = 2 * EDGE_ROWS + h_n + h_q + h_p + 2 * RAIL_ROWS;
+    if used > rows {
+        bail!("{}: the bands need {used} rows and the slice has {rows}", circuit.name);
+    }
+    let slack = rows - used;
+    let bottom = EDGE_ROWS + slack / 2;
+    let n_row = bottom;
+    let vss_row = n_row + h_n + RAIL_ROWS / 2;
+    let q_row = n_row + h_n + RAIL_ROWS;
+    let vdd_row = q_row + h_q + RAIL_ROWS / 2;
+    let p_row = q_row + h_q + RAIL_ROWS;
+
+    // COLUMNS
+    let lo = first_column();
+    let hi = last_column(template);
+    let widths = [band_width(&n_band, table)?, band_width(&q_band, table)?, band_width(&p_band, table)?];
+    let widest = *widths.iter().max().unwrap();
+    if widest > hi - lo {
+        bail!("{}: a band needs {widest} columns and the slice has {}", circuit.name, hi - lo);
+    }
+    let start = lo + (hi - lo - widest) / 2;
+
+    let mut placements = vec![];
+    place_row(&n_band, table, start + (widest - widths[0]) / 2, n_row, &mut placements)?;
+    let q_start = start + (widest - widths[1]) / 2;
+    let q_end = place_row(&q_band, table, q_start, q_row, &mut placements)?;
+    place_row(&p_band, table, start + (widest - widths[2]) / 2, p_row, &mut placements)?;
+    fill_decaps(
+        circuit,
+        table,
+        &[(lo, q_start - CELL_GAP), (q_end + CELL_GAP, hi)],
+        q_row,
+        h_q,
+        &mut placements,
+    )?;
+
+    // RAILS
+    let stack_lo = ((SIDE_KEEPOUT + 250 - GRID_X0 + GRID_X - 1) / GRID_X) as i32;
+    let stack_hi = ((template.width - SIDE_KEEPOUT - 250 - GRID_X0) / GRID_X) as i32;
+    let stacks: Vec<i32> = (stack_lo..=stack_hi).step_by(STACK_PITCH as usize).collect();
+    let rails = vec![
+        Rail { net: "VSS".into(), row: vss_row, stacks: stacks.clone() },
+        Rail { net: "VDD".into(), row: vdd_row, stacks },
+    ];
+
+    // PINS
+    let mut pins = vec![];
+    let mut taken: Vec<i32> = vec![];
+    for port in &circuit.ports {
+        let (layer, edge) = match port.direction {
+            Direction::Input => ("Metal2", Edge::Inner),
+            Direction::Output => ("Metal3", Edge::Outer),
+            Direction::Supply => {
+                pins.push(Pin {
+                    net: port.name.clone(),
+                    direction: Direction::Supply,
+                    layer: "Metal5".into(),
+                    edge: Edge::Inner,
+                    col: 0,
+                });
+                continue;
+            }
+        };
+        let cols = terminal_columns(&placements, table, circuit, &port.name)?;
+        if cols.is_empty() {
+            bail!("{}: port {} reaches no access node", circuit.name, port.name);
+        }
+        let mut col = cols[cols.len() / 2];
+        while taken.iter().any(|t| (t - col).abs() < 3) {
+            col += 3;
+        }
+        taken.push(col);
+        pins.push(Pin { net: port.name.clone(), direction: port.direction, layer: layer.into(), edge, col });
+    }
+
+    // ROUTING ORDER
+    let supplies = ["VSS", "VDD"];
+    let mut order: Vec<String> = vec![];
+    let mut seen = BTreeSet::new();
+    for name in ["bu", "bd", "Y"] {
+        if seen.insert(name.to_string()) {
+            order.push(name.to_string());
+        }
+    }
+    for device in &logic {
+        for (_, net) in &device.nets {
+            if !supplies.contains(&net.as_str()) && seen.insert(net.clone()) {
+                order.push(net.clone());
+            }
+        }
+    }
+    order.extend(supplies.iter().map(|s| s.to_string()));
+
+    Ok(Sym {
+        cell: circuit.name.clone(),
+        width: template.width,
+        depth: template.depth,
+        grid: [GRID_X, GRID_Y, GRID_X0, GRID_Y0],
+        devices: placements,
+        rails,
+        pins,
+        pads: vec![],
+        wires: vec![],
+        order,
+        groups: vec![Group {
+            name: "base".into(),
+            tolerance: MATCH_TOLERANCE,
+            nets: vec!["bu".into(), "bd".into()],
+        }],
+    })
+}

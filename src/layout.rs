@@ -1,0 +1,380 @@
+use std::collections::{BTreeMap, BTreeSet};
+use std::fmt::Write as _;
+use std::path::Path;
+
+use anyhow::{anyhow, bail, Context, Result};
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
+
+use crate::circuit::Direction;
+use crate::devices::DeviceTable;
+use crate::geom::{Layer, Rect};
+use crate::router::{self, Fixed, Grid, MatchGroup, NetSpec, Node, Problem, Routed, ShapeLayer};
+use crate::sym::{Edge, Sym};
+use crate::template::{RAIL_WIDTH, SIDE_KEEPOUT, STRAP_WIDTH};
+
+// A drawn shape of the top cell, with the net it belongs to
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Drawn {
+    pub layer: Layer,
+    pub rect: Rect,
+    pub net: Option<String>,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Label {
+    pub layer: Layer,
+    pub text: String,
+    pub rect: Rect,
+}
+
+pub struct Slice {
+    pub sym: Sym,
+    pub grid: Grid,
+    pub instances: Vec<(String, i64, i64)>,
+    pub drawn: Vec<Drawn>,
+    pub labels: Vec<Label>,
+    pub problem: Problem,
+}
+
+const STACK_PAD: (i64, i64) = (500, 300);
+const VIA: i64 = 190;
+const LANDING: i64 = 290;
+// as wide as a landing, so that every landing on a pin node lies inside the pin
+const PIN_HALF: i64 = LANDING / 2;
+// pads meet minimum area alone and cover a landing in either orientation
+const PAD_M1: (i64, i64) = (310, 310);
+const PAD_MN: (i64, i64) = (390, 390);
+
+fn router_layer(layer: Layer) -> Option<ShapeLayer> {
+    match layer {
+        Layer::Metal1 => Some(ShapeLayer::Metal1),
+        Layer::Metal2 => Some(ShapeLayer::Metal2),
+        Layer::Metal3 => Some(ShapeLayer::Metal3),
+        Layer::Via1 => Some(ShapeLayer::Via1),
+        Layer::Via2 => Some(ShapeLayer::Via2),
+        _ => None,
+    }
+}
+
+fn kit_layer(layer: ShapeLayer) -> Layer {
+    match layer {
+        ShapeLayer::Metal1 => Layer::Metal1,
+        ShapeLayer::Metal2 => Layer::Metal2,
+        ShapeLayer::Metal3 => Layer::Metal3,
+        ShapeLayer::Via1 => Layer::Via1,
+        ShapeLayer::Via2 => Layer::Via2,
+    }
+}
+
+fn node(layer: router::Layer, i: i32, j: i32) -> Node {
+    Node { layer, i, j }
+}
+
+// PLACE AND DRAW THE FIXED PARTS
+
+pub fn prepare(sym: &Sym, table: &DeviceTable) -> Result<Slice> {
+    let [px, py, x0, y0] = sym.grid;
+    let grid = Grid {
+        x0,
+        y0,
+        px,
+        py,
+        ni: ((sym.width - x0) / px + 1) as i32,
+        nj: ((sym.depth - y0) / py + 1) as i32,
+    };
+    let window = Rect::new(SIDE_KEEPOUT, 0, sym.width - SIDE_KEEPOUT, sym.depth);
+    let mut drawn: Vec<Drawn> = vec![];
+    let mut labels = vec![];
+    let mut instances = vec![];
+    let mut terminals: BTreeMap<String, Vec<Vec<Node>>> = BTreeMap::new();
+
+    // DEVICES
+    for placement in &sym.devices {
+        let cell = table
+            .devices
+            .get(&placement.variant)
+            .ok_or_else(|| anyhow!("device {} uses {}, which the device table lacks", placement.device, placement.variant))?;
+        let (dx, dy) = (placement.col as i64 * px, placement.row as i64 * py);
+        instances.push((cell.cell.clone(), dx, dy));
+        let net_of = |terminal: &str| -> Result<String> {
+            placement
+                .nets
+                .iter()
+                .find(|(t, _)| t == terminal)
+                .map(|(_, n)| n.clone())
+                .ok_or_else(|| anyhow!("device {} leaves terminal {terminal} unconnected", placement.device))
+        };
+        for (terminal, nodes) in &cell.terminals {
+            let net = net_of(terminal)?;
+            let nodes = nodes
+                .iter()
+                .map(|[i, j]| node(router::Layer::M2, placement.col + i, placement.row + j))
+                .collect();
+            terminals.entry(net).or_default().push(nodes);
+        }
+        for shape in &cell.shapes {
+            let layer = shape.layer();
+            let net = match &shape.terminal {
+                Some(t) => Some(net_of(t)?),
+                None => None,
+            };
+            // kept for the router's obstructions only; the instance carries the drawing
+            if router_layer(layer).is_some() {
+                drawn.push(Drawn { layer, rect: shape.rect().shift(dx, dy), net: None });
+                let last = drawn.last_mut().unwrap();
+                last.net = net;
+            }
+        }
+    }
+    let device_shapes = drawn.len();
+
+    // RAILS, STACKS AND STRAPS
+    for rail in &sym.rails {
+        let (yc, row) = (grid.y(rail.row), rail.row);
+        let rect = Rect::new(window.x0, yc - RAIL_WIDTH / 2, window.x1, yc + RAIL_WIDTH / 2);
+        drawn.push(Drawn { layer: Layer::Metal1, rect, net: Some(rail.net.clone()) });
+        let mut nodes = vec![];
+        for j in row - 1..=row + 1 {
+            for i in 0..grid.ni {
+                let x = grid.x(i);
+                if x - LANDING / 2 >= rect.x0 && x + LANDING / 2 <= rect.x1 {
+                    nodes.push(node(router::Layer::M1, i, j));
+                }
+            }
+        }
+        for &i in &rail.stacks {
+            let x = grid.x(i);
+            for layer in [Layer::Via1, Layer::Via2, Layer::Via3, Layer::Via4] {
+                drawn.push(Drawn { layer, rect: Rect::centred(x, yc, VIA, VIA), net: Some(rail.net.clone()) });
+            }
+            for layer in [Layer::Metal2, Layer::Metal3, Layer::Metal4] {
+                drawn.push(Drawn {
+                    layer,
+                    rect: Rect::centred(x, yc, STACK_PAD.0, STACK_PAD.1),
+                    net: Some(rail.net.clone()),
+                });
+            }
+            nodes.push(node(router::Layer::M2, i, row));
+            nodes.push(node(router::Layer::M3, i, row));
+        }
+        let strap = Rect::new(0, yc - STRAP_WIDTH / 2, sym.width, yc + STRAP_WIDTH / 2);
+        if strap.y0 < 0 || strap.y1 > sym.depth {
+            bail!("the {} strap leaves the slice", rail.net);
+        }
+        drawn.push(Drawn { layer: Layer::Metal5, rect: strap, net: Some(rail.net.clone()) });
+        labels.push(Label { layer: Layer::Metal5, text: rail.net.clone(), rect: strap });
+        terminals.entry(rail.net.clone()).or_default().insert(0, nodes);
+    }
+
+    // SIGNAL PINS
+    for pin in &sym.pins {
+        if pin.direction == Direction::Supply {
+            if !sym.rails.iter().any(|r| r.net == pin.net) {
+                bail!("supply pin {} has no rail", pin.net);
+            }
+            continue;
+        }
+        let x = grid.x(pin.col);
+        let (layer, route_layer, rect, rows) = match pin.edge {
+            Edge::Inner => {
+                let rows = [grid.nj - 2, grid.nj - 1];
+                let layer = Layer::from_name(&pin.layer).filter(|l| *l == Layer::Metal2);
+                let layer = layer.ok_or_else(|| anyhow!("pin {} on the inner edge must be on Metal2", pin.net))?;
+                (layer, router::Layer::M2, Rect::new(x - PIN_HALF, grid.y(rows[0]) - 100, x + PIN_HALF, sym.depth), rows)
+            }
+            Edge::Outer => {
+                let rows = [0, 1];
+                let layer = Layer::from_name(&pin.layer).filter(|l| *l == Layer::Metal3);
+                let layer = layer.ok_or_else(|| anyhow!("pin {} on the outer edge must be on Metal3", pin.net))?;
+                (layer, router::Layer::M3, Rect::new(x - PIN_HALF, 0, x + PIN_HALF, grid.y(rows[1]) + 100), rows)
+            }
+        };
+        if !window.contains(&rect) {
+            bail!("pin {} lies in a side keep-out", pin.net);
+        }
+        drawn.push(Drawn { layer, rect, net: Some(pin.net.clone()) });
+        labels.push(Label { layer, text: pin.net.clone(), rect });
+        terminals
+            .entry(pin.net.clone())
+            .or_default()
+            .insert(0, rows.iter().map(|&j| node(route_layer, pin.col, j)).collect());
+    }
+
+    // PADS
+    for pad in &sym.pads {
+        let (layer, route_layer, (w, h)) = match pad.layer.as_str() {
+            "Metal1" => (Layer::Metal1, router::Layer::M1, PAD_M1),
+            "Metal2" => (Layer::Metal2, router::Layer::M2, PAD_MN),
+            "Metal3" => (Layer::Metal3, router::Layer::M3, PAD_MN),
+            other => bail!("pad of {} on {other}: pads go on Metal1 to Metal3", pad.net),
+        };
+        let rect = Rect::centred(grid.x(pad.col), grid.y(pad.row), w, h);
+        if !window.contains(&rect) {
+            bail!("pad of {} lies outside the routing window", pad.net);
+        }
+        drawn.push(Drawn { layer, rect, net: Some(pad.net.clone()) });
+        terminals.entry(pad.net.clone()).or_default().push(vec![node(route_layer, pad.col, pad.row)]);
+    }
+
+    // WIRES
+    for wire in &sym.wires {
+        let (layer, route_layer, half) = match wire.layer.as_str() {
+            "Metal1" => (Layer::Metal1, router::Layer::M1, 105),
+            "Metal2" => (Layer::Metal2, router::Layer::M2, 100),
+            "Metal3" => (Layer::Metal3, router::Layer::M3, 100),
+            other => bail!("wire of {} on {other}: wires go on Metal1 to Metal3", wire.net),
+        };
+        let (c0, c1) = (wire.from.0.min(wire.to.0), wire.from.0.max(wire.to.0));
+        let (r0, r1) = (wire.from.1.min(wire.to.1), wire.from.1.max(wire.to.1));
+        let rect = Rect::new(grid.x(c0) - half, grid.y(r0) - half, grid.x(c1) + half, grid.y(r1) + half);
+        if !window.contains(&rect) {
+            bail!("wire of {} lies outside the routing window", wire.net);
+        }
+        drawn.push(Drawn { layer, rect, net: Some(wire.net.clone()) });
+        let mut nodes = vec![];
+        for i in c0..=c1 {
+            for j in r0..=r1 {
+                nodes.push(node(route_layer, i, j));
+            }
+        }
+        terminals.entry(wire.net.clone()).or_default().push(nodes);
+    }
+
+    // THE ROUTING PROBLEM
+    let mut nets = vec![];
+    let mut listed = BTreeSet::new();
+    for name in &sym.order {
+        let terms = terminals
+            .get(name)
+            .ok_or_else(|| anyhow!("net {name} of the routing order has no terminal"))?;
+        listed.insert(name.clone());
+        nets.push(NetSpec { name: name.clone(), terminals: terms.clone() });
+    }
+    if let Some(missing) = terminals.keys().find(|n| !listed.contains(*n)) {
+        bail!("net {missing} is missing from the routing order");
+    }
+    let fixed = drawn
+        .iter()
+        .filter_map(|d| router_layer(d.layer).map(|layer| Fixed { layer, rect: d.rect, net: d.net.clone() }))
+        .collect();
+    let groups = sym
+        .groups
+        .iter()
+        .map(|g| MatchGroup { name: g.name.clone(), nets: g.nets.clone(), tolerance: g.tolerance })
+        .collect();
+    let problem = Problem { grid, window, fixed, nets, groups };
+
+    // the device shapes are drawn by their instances
+    drawn.drain(..device_shapes);
+    Ok(Slice { sym: sym.clone(), grid, instances, drawn, labels, problem })
+}
+
+pub fn report(slice: &Slice, routed: &Routed) -> String {
+    let mut out = String::new();
+    writeln!(out, "# Route report of {} written by shoreflop route", slice.sym.cell).unwrap();
+    writeln!(out, "net length_um").unwrap();
+    for (net, length) in &routed.lengths {
+        writeln!(out, "{net} {:.2}", *length as f64 / 1000.0).unwrap();
+    }
+    writeln!(out, "group spread_um tolerance_um").unwrap();
+    for group in &slice.sym.groups {
+        let spread = routed.spreads.get(&group.name).copied().unwrap_or(0);
+        writeln!(out, "{} {:.2} {:.2}", group.name, spread as f64 / 1000.0, group.tolerance as f64 / 1000.0).unwrap();
+    }
+    out
+}
+
+// GDS
+
+fn boundary(layer: (i16, i16), rect: &Rect) -> GdsElement {
+    let points = [(rect.x0, rect.y0), (rect.x1, rect.y0), (rect.x1, rect.y1), (rect.x0, rect.y1), (rect.x0, rect.y0)];
+    GdsElement::GdsBoundary(GdsBoundary {
+        layer: layer.0,
+        datatype: layer.1,
+        xy: points.iter().map(|&(x, y)| GdsPoint::new(x as i32, y as i32)).collect(),
+        ..Default::default()
+    })
+}
+
+fn referenced(library: &GdsLibrary, name: &str, out: &mut BTreeSet<String>) -> Result<()> {
+    if !out.insert(name.to_string()) {
+        return Ok(());
+    }
+    let found = library
+        .structs
+        .iter()
+        .find(|s| s.name == name)
+        .ok_or_else(|| anyhow!("devices.gds has no cell {name}"))?;
+    for elem in &found.elems {
+        match elem {
+            GdsElement::GdsStructRef(r) => referenced(library, &r.name, out)?,
+            GdsElement::GdsArrayRef(r) => referenced(library, &r.name, out)?,
+            _ => {}
+        }
+    }
+    Ok(())
+}
+
+pub fn write_gds(slice: &Slice, routed: &Routed, devices: &GdsLibrary) -> Result<GdsLibrary> {
+    let mut library = GdsLibrary::new("shoreflop");
+    library.units = GdsUnits::new(1e-3, 1e-9);
+
+    let mut needed = BTreeSet::new();
+    for (cell, _, _) in &slice.instances {
+        referenced(devices, cell, &mut needed)?;
+    }
+    for s in &devices.structs {
+        if needed.contains(&s.name) {
+            library.structs.push(s.clone());
+        }
+    }
+
+    let mut top = GdsStruct::new(slice.sym.cell.clone());
+    for (cell, x, y) in &slice.instances {
+        top.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: cell.clone(),
+            xy: GdsPoint::new(*x as i32, *y as i32),
+            ..Default::default()
+        }));
+    }
+    for d in &slice.drawn {
+        top.elems.push(boundary(d.layer.gds(), &d.rect));
+    }
+    for shape in &routed.shapes {
+        top.elems.push(boundary(kit_layer(shape.layer).gds(), &shape.rect));
+    }
+    for label in &slice.labels {
+        let pin = label.layer.pin_gds().unwrap();
+        let text = label.layer.text_gds().unwrap();
+        top.elems.push(boundary(pin, &label.rect));
+        top.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: label.text.clone(),
+            layer: text.0,
+            texttype: text.1,
+            xy: GdsPoint::new(
+                ((label.rect.x0 + label.rect.x1) / 2) as i32,
+                ((label.rect.y0 + label.rect.y1) / 2) as i32,
+            ),
+            ..Default::default()
+        }));
+    }
+    top.elems.push(boundary(Layer::PrBoundary.gds(), &Rect::new(0, 0, slice.sym.width, slice.sym.depth)));
+    library.structs.push(top);
+    Ok(library)
+}
+
+pub fn route_cell(sym_path: &Path, table: &DeviceTable, devices_gds: &Path, out_dir: &Path) -> Result<()> {
+    let sym = Sym::load(sym_path)?;
+    let slice = prepare(&sym, table)?;
+    let routed = router::route(&slice.problem).map_err(|e| anyhow!("{}: {e}", sym.cell))?;
+    let devices = GdsLibrary::load(devices_gds)
+        .map_err(|e| anyhow!("cannot read {}: {e:?}", devices_gds.display()))?;
+    let library = write_gds(&slice, &routed, &devices)?;
+    std::fs::create_dir_all(out_dir).with_context(|| format!("cannot create {}", out_dir.display()))?;
+    let gds = out_dir.join(format!("{}.gds", sym.cell));
+    library.save(&gds).map_err(|e| anyhow!("cannot write {}: {e:?}", gds.display()))?;
+    let text = report(&slice, &routed);
+    std::fs::write(out_dir.join(format!("{}.route.txt", sym.cell)), &text)?;
+    print!("{text}");
+    Ok(())
+}
