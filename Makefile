@@ -4,8 +4,10 @@ KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 CARGO ?= cargo
 export PDK_ROOT
-export CARGO_HOME ?= $(CURDIR)/build/cargo
-export CARGO_TARGET_DIR ?= $(CURDIR)/build/target
+# Always under this tree's own build folder, so that a copy of the project
+# (signoff's fault runs) never writes into the original's binaries.
+export CARGO_HOME := $(CURDIR)/build/cargo
+export CARGO_TARGET_DIR := $(CURDIR)/build/target
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
@@ -77,6 +79,7 @@ check-router-cell: build/devices/devices.json $(BIN)
 	$(BIN) route $(ROUTER_CELL) --out build/gds --devices build/devices
 	$(DRC) --path=build/gds/router_cell.gds --topcell=router_cell --run_dir=build/drc/router_cell > build/drc_router_cell.log 2>&1 || true
 	$(DRC_COUNT) build/drc/router_cell
+	$(PYTHON_EXE) scripts/router_cell_features.py build/gds/router_cell.gds
 
 # TESTS
 

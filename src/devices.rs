@@ -28,7 +28,6 @@ pub struct ShapeSpec {
 #[derive(Clone, Debug, Deserialize)]
 pub struct AccessCell {
     pub cell: String,
-    pub kind: String,
     pub cols: i32,
     pub rows: i32,
     pub terminals: BTreeMap<String, Vec<[i32; 2]>>,

@@ -5,7 +5,7 @@ use anyhow::{bail, Result};
 use crate::circuit::{self, Circuit, Device, Direction, Kind};
 use crate::devices::DeviceTable;
 use crate::sym::{Edge, Group, Pin, Placement, Rail, Sym};
-use crate::template::{Template, GRID_X, GRID_X0, GRID_Y, GRID_Y0, SIDE_KEEPOUT};
+use crate::template::{Template, GRID_X, GRID_X0, GRID_Y, GRID_Y0, SIDE_KEEPOUT, VDD_RAIL_ROW, VSS_RAIL_ROW};
 
 // FLOORPLAN
 // From the pad edge up: the N band, the VSS rail, the HBT band with the
@@ -93,7 +93,7 @@ fn fill_decaps(
                 device: name,
                 variant: variant.name(),
                 col,
-                row: row + (height - cell.rows) / 2,
+                row,
                 nets: device.nets.clone(),
             });
             circuit.devices.push(device);
@@ -126,23 +126,28 @@ pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable
     let p_band = Band { devices: logic.iter().filter(|d| d.variant.kind == Kind::Pmos).collect() };
 
     // ROWS
+    // The rails sit at fixed rows; each band hugs the rail it returns to and
+    // keeps one free row beside the rail.
     let (h_n, h_q, h_p) = (
         band_height(&n_band, table)?,
         band_height(&q_band, table)?,
         band_height(&p_band, table)?,
     );
     let rows = template.rows();
-    let used = 2 * EDGE_ROWS + h_n + h_q + h_p + 2 * RAIL_ROWS;
-    if used > rows {
-        bail!("{}: the bands need {used} rows and the slice has {rows}", circuit.name);
+    let n_row = VSS_RAIL_ROW - RAIL_ROWS / 2 - 1 - h_n + 1;
+    let q_row = VSS_RAIL_ROW + RAIL_ROWS / 2 + 1;
+    let q_space = (VDD_RAIL_ROW - RAIL_ROWS / 2) - q_row;
+    let p_row = VDD_RAIL_ROW + RAIL_ROWS / 2 + 1;
+    if n_row < EDGE_ROWS {
+        bail!("{}: the N band needs {h_n} rows below the VSS rail", circuit.name);
     }
-    let slack = rows - used;
-    let bottom = EDGE_ROWS + slack / 2;
-    let n_row = bottom;
-    let vss_row = n_row + h_n + RAIL_ROWS / 2;
-    let q_row = n_row + h_n + RAIL_ROWS;
-    let vdd_row = q_row + h_q + RAIL_ROWS / 2;
-    let p_row = q_row + h_q + RAIL_ROWS;
+    if h_q > q_space {
+        bail!("{}: the HBT band needs {h_q} rows and has {q_space}", circuit.name);
+    }
+    if p_row + h_p > rows - EDGE_ROWS {
+        bail!("{}: the P band needs {h_p} rows above the VDD rail", circuit.name);
+    }
+    let (vss_row, vdd_row) = (VSS_RAIL_ROW, VDD_RAIL_ROW);
 
     // COLUMNS
     let lo = first_column();
@@ -164,7 +169,7 @@ pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable
         table,
         &[(lo, q_start - CELL_GAP), (q_end + CELL_GAP, hi)],
         q_row,
-        h_q,
+        q_space,
         &mut placements,
     )?;
 

@@ -44,12 +44,9 @@ impl Rect {
         Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
     }
 
+    #[cfg(test)]
     pub fn overlaps(&self, other: &Rect) -> bool {
         self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
-    }
-
-    pub fn touches(&self, other: &Rect) -> bool {
-        self.x0 <= other.x1 && other.x0 <= self.x1 && self.y0 <= other.y1 && other.y0 <= self.y1
     }
 
     pub fn contains(&self, other: &Rect) -> bool {
@@ -67,13 +64,6 @@ impl Rect {
             self.x1.max(other.x1),
             self.y1.max(other.y1),
         )
-    }
-
-    // Euclidean gap between two rectangles; zero when they touch or overlap
-    pub fn gap(&self, other: &Rect) -> f64 {
-        let dx = (other.x0 - self.x1).max(self.x0 - other.x1).max(0) as f64;
-        let dy = (other.y0 - self.y1).max(self.y0 - other.y1).max(0) as f64;
-        (dx * dx + dy * dy).sqrt()
     }
 }
 
@@ -120,10 +110,6 @@ impl Layer {
             Layer::Metal5 => (67, 0),
             Layer::PrBoundary => (189, 0),
         }
-    }
-
-    pub fn from_gds(layer: i16, datatype: i16) -> Option<Layer> {
-        ALL_LAYERS.iter().copied().find(|l| l.gds() == (layer, datatype))
     }
 
     // datatypes for pin shapes and labels of a metal
@@ -192,18 +178,9 @@ mod tests {
     use super::*;
 
     #[test]
-    fn gap_is_euclidean_and_zero_on_touch() {
-        let a = Rect::new(0, 0, 100, 100);
-        assert_eq!(a.gap(&Rect::new(100, 0, 200, 100)), 0.0);
-        assert_eq!(a.gap(&Rect::new(130, 0, 200, 100)), 30.0);
-        assert_eq!(a.gap(&Rect::new(130, 140, 200, 200)), 50.0);
-    }
-
-    #[test]
     fn layer_numbers_round_trip() {
         for l in ALL_LAYERS {
-            let (a, b) = l.gds();
-            assert_eq!(Layer::from_gds(a, b), Some(l));
+            assert!(l.gds().0 > 0);
             assert_eq!(Layer::from_name(l.name()), Some(l));
         }
     }

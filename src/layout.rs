@@ -29,7 +29,6 @@ pub struct Label {
 
 pub struct Slice {
     pub sym: Sym,
-    pub grid: Grid,
     pub instances: Vec<(String, i64, i64)>,
     pub drawn: Vec<Drawn>,
     pub labels: Vec<Label>,
@@ -120,9 +119,7 @@ pub fn prepare(sym: &Sym, table: &DeviceTable) -> Result<Slice> {
             };
             // kept for the router's obstructions only; the instance carries the drawing
             if router_layer(layer).is_some() {
-                drawn.push(Drawn { layer, rect: shape.rect().shift(dx, dy), net: None });
-                let last = drawn.last_mut().unwrap();
-                last.net = net;
+                drawn.push(Drawn { layer, rect: shape.rect().shift(dx, dy), net });
             }
         }
     }
@@ -266,7 +263,7 @@ pub fn prepare(sym: &Sym, table: &DeviceTable) -> Result<Slice> {
 
     // the device shapes are drawn by their instances
     drawn.drain(..device_shapes);
-    Ok(Slice { sym: sym.clone(), grid, instances, drawn, labels, problem })
+    Ok(Slice { sym: sym.clone(), instances, drawn, labels, problem })
 }
 
 pub fn report(slice: &Slice, routed: &Routed) -> String {
@@ -377,4 +374,87 @@ pub fn route_cell(sym_path: &Path, table: &DeviceTable, devices_gds: &Path, out_
     std::fs::write(out_dir.join(format!("{}.route.txt", sym.cell)), &text)?;
     print!("{text}");
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::devices::{AccessCell, GridSpec, ShapeSpec};
+
+    // one access cell: a Metal2 bar over nodes (1,1) and (2,1)
+    fn table() -> DeviceTable {
+        let bar = ShapeSpec { layer: "Metal2".into(), rect: [575, 510, 1345, 710], terminal: Some("T".into()) };
+        let cell = AccessCell {
+            cell: "sf_bar".into(),
+            cols: 4,
+            rows: 3,
+            terminals: BTreeMap::from([("T".to_string(), vec![[1, 1], [2, 1]])]),
+            shapes: vec![bar],
+        };
+        DeviceTable {
+            grid: GridSpec { px: 480, py: 420, x0: 240, y0: 210 },
+            devices: BTreeMap::from([("ptap1_w1000_l1000".to_string(), cell)]),
+        }
+    }
+
+    fn devices() -> GdsLibrary {
+        let mut library = GdsLibrary::new("devices");
+        let mut cell = GdsStruct::new("sf_bar");
+        cell.elems.push(boundary(Layer::Metal2.gds(), &Rect::new(575, 510, 1345, 710)));
+        library.structs.push(cell);
+        library
+    }
+
+    fn sym() -> Sym {
+        Sym::parse(
+            "cell pair\nslice 9600 4200\ngrid 480 420 240 210\n\
+             device X1 ptap1_w1000_l1000 3 2 R0 T=n\n\
+             device X2 ptap1_w1000_l1000 12 5 R0 T=n\n\
+             pin n output Metal3 outer 9\norder n\n",
+        )
+        .unwrap()
+    }
+
+    #[test]
+    fn gds_reads_back_with_the_same_shapes_and_labels() {
+        let slice = prepare(&sym(), &table()).unwrap();
+        let routed = router::route(&slice.problem).unwrap();
+        let written = write_gds(&slice, &routed, &devices()).unwrap();
+        let path = std::env::temp_dir().join(format!("shoreflop-readback-{}.gds", std::process::id()));
+        written.save(&path).unwrap();
+        let read = GdsLibrary::load(&path).unwrap();
+        std::fs::remove_file(&path).unwrap();
+
+        assert_eq!(read.structs.len(), 2);
+        for (a, b) in written.structs.iter().zip(&read.structs) {
+            assert_eq!(a.name, b.name);
+            assert_eq!(a.elems, b.elems);
+        }
+        let top = read.structs.iter().find(|s| s.name == "pair").unwrap();
+        let labels: Vec<&str> = top
+            .elems
+            .iter()
+            .filter_map(|e| match e {
+                GdsElement::GdsTextElem(t) => Some(t.string.as_str()),
+                _ => None,
+            })
+            .collect();
+        assert_eq!(labels, vec!["n"]);
+        let refs = top.elems.iter().filter(|e| matches!(e, GdsElement::GdsStructRef(_))).count();
+        assert_eq!(refs, 2);
+    }
+
+    #[test]
+    fn a_net_left_out_of_the_order_fails() {
+        let mut s = sym();
+        s.order.clear();
+        assert!(prepare(&s, &table()).is_err());
+    }
+
+    #[test]
+    fn an_unknown_variant_fails() {
+        let mut s = sym();
+        s.devices[0].variant = "nmos_w1_l130_ng1".into();
+        assert!(prepare(&s, &table()).is_err());
+    }
 }

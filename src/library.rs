@@ -33,15 +33,6 @@ impl Drive {
         }
     }
 
-    // also Liberty's max_capacitance and the largest load index point
-    pub fn rated_load_pf(&self) -> f64 {
-        match self {
-            Drive::Nx1 => 0.5,
-            Drive::Nx2 => 1.0,
-            Drive::Nx4 => 2.0,
-        }
-    }
-
     pub fn parse(text: &str) -> Result<Drive> {
         Ok(match text {
             "nx1" => Drive::Nx1,
@@ -131,10 +122,6 @@ pub const CELLS: [Row; 12] = [
 
 pub fn lookup(options: &Options) -> Option<&'static Row> {
     CELLS.iter().find(|r| &r.options == options)
-}
-
-pub fn by_name(name: &str) -> Option<&'static Row> {
-    CELLS.iter().find(|r| r.name == name)
 }
 
 // Options as the command line gives them, with the table's defaults: a

@@ -2,8 +2,6 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::geom::Rect;
-
 static TEMPORARY: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
 
 pub const KIT: &str = "ihp-sg13g2";
@@ -12,13 +10,18 @@ pub const PITCH_MACRO: &str = "sg13g2_IOPadOut16mA";
 // SLICE TEMPLATE
 // Values in nm. The grid origin is half a pitch in from the slice corner.
 
-pub const DEPTH: i64 = 22_680;
+// six core rows, so the bank's inner edge lines up with the core rows
 pub const ROW_HEIGHT: i64 = 3_780;
+pub const DEPTH: i64 = 6 * ROW_HEIGHT;
 pub const GRID_X: i64 = 480;
 pub const GRID_Y: i64 = 420;
 pub const GRID_X0: i64 = 240;
 pub const GRID_Y0: i64 = 210;
 pub const SIDE_KEEPOUT: i64 = 1_000;
+// centre node rows of the supply rails, the same in every slice so that the
+// Metal5 straps above them join across abutted slices
+pub const VSS_RAIL_ROW: i32 = 11;
+pub const VDD_RAIL_ROW: i32 = 34;
 pub const STRAP_WIDTH: i64 = 3_000;
 // a rail covers three node rows with a landing's margin
 pub const RAIL_WIDTH: i64 = 1_050;
@@ -31,19 +34,6 @@ pub struct Template {
 }
 
 impl Template {
-    pub fn boundary(&self) -> Rect {
-        Rect::new(0, 0, self.width, self.depth)
-    }
-
-    // where routed metal may go: everything but the side keep-outs
-    pub fn window(&self) -> Rect {
-        Rect::new(SIDE_KEEPOUT, 0, self.width - SIDE_KEEPOUT, self.depth)
-    }
-
-    pub fn columns(&self) -> i32 {
-        ((self.width - GRID_X0) / GRID_X + 1) as i32
-    }
-
     pub fn rows(&self) -> i32 {
         ((self.depth - GRID_Y0) / GRID_Y + 1) as i32
     }
@@ -68,11 +58,6 @@ pub fn load(pdk_root: &Path, kit: &str) -> Result<Template> {
         depth: DEPTH,
         lef,
     })
-}
-
-pub fn from_environment() -> Result<Template> {
-    let root = std::env::var("PDK_ROOT").map_err(|_| anyhow!("PDK_ROOT is not set"))?;
-    load(Path::new(&root), KIT)
 }
 
 // The kit's sg13g2_io LEF ends without END LIBRARY, which lef21 refuses, so the

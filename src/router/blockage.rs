@@ -1,11 +1,14 @@
 use crate::geom::Rect;
 
-use super::rules::{self, footprint_index, footprint_rect, gap_squared, joins, layer_index, Footprint};
+use super::rules::{
+    self, footprint_index, footprint_rect, gap_squared, joins, layer_index, Footprint,
+    FOOTPRINT_KINDS,
+};
 use super::{Grid, ShapeLayer};
 
 pub type NetId = u32;
 
-// Which nets may draw a footprint, judged against the fixed shapes
+// Nets that may draw a footprint
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Access {
     Open,
@@ -95,12 +98,13 @@ pub struct Blockage {
 impl Blockage {
     pub fn build(grid: &Grid, window: &Rect, fixed: &[FixedShape]) -> Blockage {
         let plane = (grid.ni * grid.nj) as usize;
-        let mut tables = vec![Vec::new(); rules::SHAPE_LAYERS.len() * 6];
+        let mut tables = vec![Vec::new(); rules::SHAPE_LAYERS.len() * FOOTPRINT_KINDS];
 
+        // shapes beyond the grid land in its border buckets
         let span = Rect::new(grid.x(0), grid.y(0), grid.x(grid.ni - 1), grid.y(grid.nj - 1));
+        let bounds = span.grow(2 * BUCKET);
         for layer in rules::SHAPE_LAYERS {
             let shapes: Vec<&FixedShape> = fixed.iter().filter(|s| s.layer == layer).collect();
-            let bounds = shapes.iter().fold(span, |b, s| b.union(&s.rect));
             let index = ShapeIndex::new(bounds, &shapes);
             let reach = reach(layer);
 
@@ -120,7 +124,7 @@ impl Blockage {
                         table.push(judge(layer, &rect, window, candidates));
                     }
                 }
-                tables[layer_index(layer) * 6 + footprint_index(footprint)] = table;
+                tables[layer_index(layer) * FOOTPRINT_KINDS + footprint_index(footprint)] = table;
             }
         }
         Blockage { ni: grid.ni, nj: grid.nj, tables }
@@ -130,11 +134,8 @@ impl Blockage {
         if i < 0 || j < 0 || i >= self.ni || j >= self.nj {
             return Access::Closed;
         }
-        let table = &self.tables[layer_index(layer) * 6 + footprint_index(footprint)];
-        table
-            .get((j * self.ni + i) as usize)
-            .copied()
-            .unwrap_or(Access::Closed)
+        let table = &self.tables[layer_index(layer) * FOOTPRINT_KINDS + footprint_index(footprint)];
+        table.get((j * self.ni + i) as usize).copied().unwrap_or(Access::Closed)
     }
 }
 
@@ -145,8 +146,7 @@ fn reach(layer: ShapeLayer) -> i64 {
     }
 }
 
-// A footprint may merge with fixed shapes of one net only, and must keep the space to
-// every fixed shape it does not merge with, whatever its net
+// One net to merge with, space to the rest whatever their net
 pub fn judge<'a>(
     layer: ShapeLayer,
     rect: &Rect,
@@ -233,7 +233,8 @@ mod tests {
         assert_eq!(node_access(&rail(945 + 220), Footprint::Node, 2, 2), Access::Open);
         assert_eq!(node_access(&rail(945 + 219), Footprint::Node, 2, 2), Access::Closed);
 
-        let narrow = |y0| vec![fixed(ShapeLayer::Metal1, Rect::new(0, y0, 3000, y0 + 300), Some(B))];
+        let narrow =
+            |y0| vec![fixed(ShapeLayer::Metal1, Rect::new(0, y0, 3000, y0 + 300), Some(B))];
         assert_eq!(node_access(&narrow(945 + 180), Footprint::Node, 2, 2), Access::Open);
         assert_eq!(node_access(&narrow(945 + 179), Footprint::Node, 2, 2), Access::Closed);
     }
@@ -282,7 +283,10 @@ mod tests {
         let build = |x0| Blockage::build(&grid(), &Rect::new(x0, -1000, 5000, 5000), &shapes);
         assert_eq!(build(-100).access(ShapeLayer::Metal3, Footprint::Node, 0, 0), Access::Open);
         assert_eq!(build(-99).access(ShapeLayer::Metal3, Footprint::Node, 0, 0), Access::Closed);
-        assert_eq!(build(-100).access(ShapeLayer::Metal3, Footprint::LandingX, 0, 0), Access::Closed);
+        assert_eq!(
+            build(-100).access(ShapeLayer::Metal3, Footprint::LandingX, 0, 0),
+            Access::Closed
+        );
     }
 
     #[test]

@@ -1,9 +1,21 @@
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fmt;
 
 use crate::geom::Rect;
 
+use blockage::{FixedShape, NetId};
+use board::{Board, LAYERS};
+
+mod blockage;
+mod board;
+#[cfg(test)]
+mod check;
+mod finish;
+mod matching;
 pub mod rules;
+mod search;
+#[cfg(test)]
+mod tests;
 
 // ROUTING LAYERS
 
@@ -122,6 +134,197 @@ impl fmt::Display for RouteError {
 
 impl std::error::Error for RouteError {}
 
-pub fn route(_problem: &Problem) -> Result<Routed, RouteError> {
-    Err(RouteError::BadInput("router not built".into()))
+// Terminals this small get the nodes above and below them kept until their net is routed;
+// larger ones have ways out enough
+const KEPT_TERMINAL: usize = 4;
+
+pub fn route(problem: &Problem) -> Result<Routed, RouteError> {
+    validate(problem)?;
+
+    // NET NUMBERS
+    let mut names: Vec<&str> = problem.nets.iter().map(|net| net.name.as_str()).collect();
+    let only_fixed: BTreeSet<&str> = problem
+        .fixed
+        .iter()
+        .filter_map(|shape| shape.net.as_deref())
+        .filter(|name| !names.contains(name))
+        .collect();
+    names.extend(only_fixed);
+    let ids: BTreeMap<&str, NetId> =
+        names.iter().enumerate().map(|(k, &name)| (name, k as NetId)).collect();
+
+    let fixed: Vec<FixedShape> = problem
+        .fixed
+        .iter()
+        .map(|shape| FixedShape {
+            layer: shape.layer,
+            rect: shape.rect,
+            net: shape.net.as_deref().map(|name| ids[name]),
+        })
+        .collect();
+    let mut board = Board::new(problem.grid, &problem.window, &fixed);
+
+    // ACCESS NODES
+    for (k, net) in problem.nets.iter().enumerate() {
+        let small = net.terminals.iter().filter(|nodes| nodes.len() <= KEPT_TERMINAL);
+        for node in small.flatten() {
+            let number = board::layer_number(node.layer);
+            let below = number.checked_sub(1).map(|v| LAYERS[v]);
+            let above = LAYERS.get(number + 1).copied();
+            for layer in below.into_iter().chain(above) {
+                if board.can_enter(k as NetId, layer, node.i, node.j) {
+                    let index = board.index(layer, node.i, node.j);
+                    board.reserve(index, k as NetId);
+                }
+            }
+        }
+    }
+
+    // ROUTING
+    for (k, net) in problem.nets.iter().enumerate() {
+        let id = k as NetId;
+        let terminals: Vec<Vec<usize>> = net
+            .terminals
+            .iter()
+            .map(|nodes| nodes.iter().map(|node| board.index(node.layer, node.i, node.j)).collect())
+            .collect();
+        let own_fixed: Vec<Vec<Rect>> = LAYERS
+            .iter()
+            .map(|&layer| {
+                fixed
+                    .iter()
+                    .filter(|shape| {
+                        shape.net == Some(id) && shape.layer == rules::shape_layer(layer)
+                    })
+                    .map(|shape| shape.rect)
+                    .collect()
+            })
+            .collect();
+        if !search::route_net(&mut board, id, &terminals, &own_fixed) {
+            return Err(RouteError::Unroutable { net: net.name.clone() });
+        }
+        board.release(id);
+    }
+
+    // MATCHING
+    let mut spreads = BTreeMap::new();
+    for group in &problem.groups {
+        let nets: Vec<NetId> = group.nets.iter().map(|name| ids[name.as_str()]).collect();
+        match matching::match_group(&mut board, &nets, group.tolerance) {
+            Ok(spread) => spreads.insert(group.name.clone(), spread),
+            Err(spread) => {
+                return Err(RouteError::Unmatched { group: group.name.clone(), spread });
+            }
+        };
+    }
+
+    // OUTPUT
+    let mut routed = Routed { spreads, ..Routed::default() };
+    for (k, net) in problem.nets.iter().enumerate() {
+        for (layer, rect) in board.shapes_of(k as NetId) {
+            routed.shapes.push(Shape { layer, rect, net: net.name.clone() });
+        }
+        routed.lengths.insert(net.name.clone(), board.length(k as NetId));
+    }
+    Ok(routed)
+}
+
+// INPUT CHECKS
+
+// Far above a slice's grid; keeps a garbled grid from taking all memory
+const MAX_NODES: i64 = 4_000_000;
+
+fn validate(problem: &Problem) -> Result<(), RouteError> {
+    let bad = |why: String| Err(RouteError::BadInput(why));
+    let grid = &problem.grid;
+    if grid.px <= 0 || grid.py <= 0 || grid.ni <= 0 || grid.nj <= 0 {
+        return bad(format!("grid {grid:?} has no nodes"));
+    }
+    if grid.ni as i64 * grid.nj as i64 > MAX_NODES {
+        return bad(format!("grid {grid:?} has more than {MAX_NODES} nodes a layer"));
+    }
+    let window = &problem.window;
+    if window.x0 >= window.x1 || window.y0 >= window.y1 {
+        return bad(format!("window {window:?} is empty"));
+    }
+    for (k, shape) in problem.fixed.iter().enumerate() {
+        let rect = &shape.rect;
+        if rect.x0 >= rect.x1 || rect.y0 >= rect.y1 {
+            return bad(format!(
+                "fixed shape {k} on {:?} is empty or inverted: {rect:?}",
+                shape.layer
+            ));
+        }
+    }
+
+    let mut routed_names = BTreeSet::new();
+    let mut claimed: BTreeMap<Node, &str> = BTreeMap::new();
+    for net in &problem.nets {
+        let name = net.name.as_str();
+        if name.is_empty() {
+            return bad("a net has no name".into());
+        }
+        if !routed_names.insert(name) {
+            return bad(format!("net {name} is listed twice"));
+        }
+        if net.terminals.is_empty() {
+            return bad(format!("net {name} has no terminals"));
+        }
+
+        for (k, terminal) in net.terminals.iter().enumerate() {
+            if terminal.is_empty() {
+                return bad(format!("terminal {k} of net {name} has no nodes"));
+            }
+            for node in terminal {
+                if node.i < 0 || node.j < 0 || node.i >= grid.ni || node.j >= grid.nj {
+                    return bad(format!(
+                        "terminal {k} of net {name}: node {node:?} lies outside the {} x {} grid",
+                        grid.ni, grid.nj
+                    ));
+                }
+                let (x, y) = (grid.x(node.i), grid.y(node.j));
+                if !window.contains_point(x, y) {
+                    return bad(format!(
+                        "terminal {k} of net {name}: node {node:?} at ({x}, {y}) lies outside the window"
+                    ));
+                }
+                let layer = rules::shape_layer(node.layer);
+                let on_own_shape = problem.fixed.iter().any(|shape| {
+                    shape.layer == layer
+                        && shape.net.as_deref() == Some(name)
+                        && shape.rect.contains_point(x, y)
+                });
+                if !on_own_shape {
+                    return bad(format!(
+                        "terminal {k} of net {name}: node {node:?} at ({x}, {y}) is off the net's fixed shapes"
+                    ));
+                }
+                if let Some(other) = claimed.insert(*node, name) {
+                    return bad(format!("node {node:?} is a terminal of both {other} and {name}"));
+                }
+            }
+        }
+    }
+
+    for group in &problem.groups {
+        if group.nets.is_empty() {
+            return bad(format!("matched group {} has no nets", group.name));
+        }
+        if group.tolerance < 0 {
+            return bad(format!("matched group {} has a negative tolerance", group.name));
+        }
+        let mut seen = BTreeSet::new();
+        for name in &group.nets {
+            if !routed_names.contains(name.as_str()) {
+                return bad(format!(
+                    "matched group {} names {name}, which is not routed",
+                    group.name
+                ));
+            }
+            if !seen.insert(name) {
+                return bad(format!("matched group {} names {name} twice", group.name));
+            }
+        }
+    }
+    Ok(())
 }

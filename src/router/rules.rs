@@ -3,7 +3,7 @@ use crate::geom::Rect;
 use super::{Grid, Layer, ShapeLayer};
 
 // RULE TABLE
-// Lengths in nm, areas in nm².
+// Lengths in nm, areas in nm²
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Rule {
@@ -11,8 +11,7 @@ pub struct Rule {
     pub value: i64,
 }
 
-// Space that applies once one line is wider than width_over and the two run side by side
-// for more than run_over
+// Space next to wide lines
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct WideSpace {
     pub name: &'static str,
@@ -29,7 +28,7 @@ pub struct MetalRules {
     pub area: Rule,
 }
 
-// Enclosure of a via by one metal: on all sides, and on two opposite sides
+// Via enclosure by one metal
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Enclosure {
     pub side: Rule,
@@ -115,7 +114,7 @@ pub fn via_above(layer: Layer) -> Option<&'static ViaRules> {
     }
 }
 
-// Via rules of a via layer, with the metal layers below and above it
+// Via rules and the metals below and above
 pub fn via(layer: ShapeLayer) -> Option<(&'static ViaRules, Layer, Layer)> {
     match layer {
         ShapeLayer::Via1 => Some((&VIA1, Layer::M1, Layer::M2)),
@@ -141,8 +140,8 @@ pub fn shape_layer(layer: Layer) -> ShapeLayer {
     }
 }
 
-// Space that a routed shape keeps to a fixed shape. Wide fixed lines long enough to run
-// beside a routed wire for more than run_over get the wide space, whatever the run.
+// Wide fixed lines get the wide space whatever the run, since the run of merged routed
+// wire beside them is not known footprint by footprint.
 pub fn space_to(layer: ShapeLayer, other: &Rect) -> i64 {
     if let Some(metal) = metal_of(layer).map(metal) {
         let narrow = other.width().min(other.height());
@@ -184,9 +183,8 @@ pub fn cut_size(layer: ShapeLayer) -> i64 {
 }
 
 // FOOTPRINTS
-// What the router draws at a node: a wire end or bend (Node), a via landing stretched
-// along x or y, a wire to the next node along x or y, or a via cut.
 
+// Wire end or bend, via landing, wire to the next node, via cut
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub enum Footprint {
     Node,
@@ -197,13 +195,10 @@ pub enum Footprint {
     Cut,
 }
 
-pub const METAL_FOOTPRINTS: [Footprint; 5] = [
-    Footprint::Node,
-    Footprint::LandingX,
-    Footprint::LandingY,
-    Footprint::WireX,
-    Footprint::WireY,
-];
+pub const FOOTPRINT_KINDS: usize = 6;
+
+pub const METAL_FOOTPRINTS: [Footprint; 5] =
+    [Footprint::Node, Footprint::LandingX, Footprint::LandingY, Footprint::WireX, Footprint::WireY];
 
 pub const SHAPE_LAYERS: [ShapeLayer; 5] = [
     ShapeLayer::Metal1,
@@ -242,7 +237,13 @@ pub fn footprint_index(footprint: Footprint) -> usize {
     }
 }
 
-pub fn footprint_rect(grid: &Grid, layer: ShapeLayer, footprint: Footprint, i: i32, j: i32) -> Rect {
+pub fn footprint_rect(
+    grid: &Grid,
+    layer: ShapeLayer,
+    footprint: Footprint,
+    i: i32,
+    j: i32,
+) -> Rect {
     let (x, y) = (grid.x(i), grid.y(j));
     if footprint == Footprint::Cut {
         let size = cut_size(layer);
@@ -261,7 +262,7 @@ pub fn footprint_rect(grid: &Grid, layer: ShapeLayer, footprint: Footprint, i: i
     }
 }
 
-// Nodes that a footprint anchored at (i, j) covers
+// Nodes under a footprint
 pub fn covered_nodes(footprint: Footprint, i: i32, j: i32) -> [(i32, i32); 2] {
     match footprint {
         Footprint::WireX => [(i, j), (i + 1, j)],
@@ -270,7 +271,7 @@ pub fn covered_nodes(footprint: Footprint, i: i32, j: i32) -> [(i32, i32); 2] {
     }
 }
 
-// Shapes that overlap or share an edge merge; shapes meeting only at a corner do not
+// Shapes meeting only at a corner do not merge
 pub fn joins(a: &Rect, b: &Rect) -> bool {
     let across = a.x1.min(b.x1) - a.x0.max(b.x0);
     let along = a.y1.min(b.y1) - a.y0.max(b.y0);
@@ -284,10 +285,9 @@ pub fn gap_squared(a: &Rect, b: &Rect) -> i64 {
 }
 
 // CONFLICT TABLE
-// Derived from the rules and the grid pitch: which pairs of routed footprints at which node
-// offsets merge (Joined) or come closer than the layer's space without merging (Near).
 // Routed shapes are never wide lines, so the plain space applies between them.
 
+// Merged, or closer than the space
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Contact {
     Joined,
@@ -309,13 +309,14 @@ pub struct ConflictTable {
 
 impl ConflictTable {
     pub fn derive(grid: &Grid) -> ConflictTable {
-        let mut entries = vec![Vec::new(); SHAPE_LAYERS.len() * 6];
+        let mut entries = vec![Vec::new(); SHAPE_LAYERS.len() * FOOTPRINT_KINDS];
         for layer in SHAPE_LAYERS {
             let space = routed_space(layer);
             let (reach_i, reach_j) = reach(grid, layer);
             for &own in footprints(layer) {
                 let here = footprint_rect(grid, layer, own, 0, 0);
-                let list = &mut entries[layer_index(layer) * 6 + footprint_index(own)];
+                let list =
+                    &mut entries[layer_index(layer) * FOOTPRINT_KINDS + footprint_index(own)];
                 for &other in footprints(layer) {
                     for di in -reach_i..=reach_i {
                         for dj in -reach_j..=reach_j {
@@ -337,7 +338,7 @@ impl ConflictTable {
     }
 
     pub fn entries(&self, layer: ShapeLayer, own: Footprint) -> &[Conflict] {
-        &self.entries[layer_index(layer) * 6 + footprint_index(own)]
+        &self.entries[layer_index(layer) * FOOTPRINT_KINDS + footprint_index(own)]
     }
 
     pub fn contact(
@@ -362,7 +363,7 @@ pub fn routed_space(layer: ShapeLayer) -> i64 {
     }
 }
 
-// Node offsets beyond which no two footprints can come within the space
+// Offsets worth checking
 fn reach(grid: &Grid, layer: ShapeLayer) -> (i32, i32) {
     let (extent, space) = match metal_of(layer) {
         Some(metal_layer) => (drawn(metal_layer).landing, routed_space(layer)),
@@ -492,13 +493,8 @@ mod tests {
         assert_eq!(near(469), Some(Contact::Near));
 
         let table = ConflictTable::derive(&product());
-        let y_landing = table.contact(
-            ShapeLayer::Metal1,
-            Footprint::LandingY,
-            Footprint::Node,
-            0,
-            1,
-        );
+        let y_landing =
+            table.contact(ShapeLayer::Metal1, Footprint::LandingY, Footprint::Node, 0, 1);
         assert_eq!(y_landing, Some(Contact::Near));
     }
 
@@ -517,7 +513,11 @@ mod tests {
                 (Footprint::LandingY, Footprint::LandingY, 1, 1),
                 (Footprint::LandingY, Footprint::LandingX, 1, 1),
             ] {
-                assert_eq!(table.contact(layer, own, other, di, dj), None, "{layer:?} {own:?} {other:?} {di} {dj}");
+                assert_eq!(
+                    table.contact(layer, own, other, di, dj),
+                    None,
+                    "{layer:?} {own:?} {other:?} {di} {dj}"
+                );
             }
         }
     }

@@ -18,4 +18,4 @@ wire lc Metal3 20 5 20 10
 pad pd Metal3 44 17
 pad pg Metal3 38 17
 wire pw Metal1 28 1 46 1
-order st jg la lb lc pd pg pw
+order st jg lc la lb pd pg pw

@@ -1,0 +1,824 @@
+use std::time::Instant;
+
+use crate::geom::Rect;
+
+use super::board::{Axis, Board};
+use super::check;
+use super::finish::{self, union_area};
+use super::rules::{self, shape_layer};
+use super::*;
+
+// FIXTURES
+
+fn grid(ni: i32, nj: i32) -> Grid {
+    Grid { x0: 0, y0: 0, px: 480, py: 420, ni, nj }
+}
+
+fn open_window(grid: &Grid) -> Rect {
+    Rect::new(
+        grid.x(0) - 500,
+        grid.y(0) - 500,
+        grid.x(grid.ni - 1) + 500,
+        grid.y(grid.nj - 1) + 500,
+    )
+}
+
+fn empty(grid: Grid) -> Problem {
+    Problem {
+        grid,
+        window: open_window(&grid),
+        fixed: Vec::new(),
+        nets: Vec::new(),
+        groups: Vec::new(),
+    }
+}
+
+fn node(layer: Layer, i: i32, j: i32) -> Node {
+    Node { layer, i, j }
+}
+
+// Pin bar drawn like a routed wire, with its nodes
+fn bar(
+    problem: &mut Problem,
+    net: &str,
+    layer: Layer,
+    (i, j): (i32, i32),
+    step: (i32, i32),
+    count: i32,
+) -> Vec<Node> {
+    let half = rules::drawn(layer).wire / 2;
+    let (last_i, last_j) = (i + step.0 * (count - 1), j + step.1 * (count - 1));
+    let g = &problem.grid;
+    let rect = Rect::new(g.x(i) - half, g.y(j) - half, g.x(last_i) + half, g.y(last_j) + half);
+    problem.fixed.push(Fixed { layer: shape_layer(layer), rect, net: Some(net.to_string()) });
+    (0..count).map(|k| node(layer, i + step.0 * k, j + step.1 * k)).collect()
+}
+
+fn block(problem: &mut Problem, layer: ShapeLayer, rect: Rect) {
+    problem.fixed.push(Fixed { layer, rect, net: None });
+}
+
+// Shapes of an unrouted net, merged by the checker
+fn wall(problem: &mut Problem, rect: Rect) {
+    problem.fixed.push(Fixed { layer: ShapeLayer::Metal2, rect, net: Some("wall".into()) });
+}
+
+fn add_net(problem: &mut Problem, name: &str, terminals: Vec<Vec<Node>>) {
+    problem.nets.push(NetSpec { name: name.to_string(), terminals });
+}
+
+fn assert_clean(problem: &Problem, routed: &Routed) {
+    let errors = check::check(problem, routed);
+    assert!(errors.is_empty(), "{errors:#?}");
+}
+
+fn routed_area(routed: &Routed, net: &str, layer: ShapeLayer) -> i64 {
+    let rects: Vec<Rect> =
+        routed.shapes.iter().filter(|s| s.net == net && s.layer == layer).map(|s| s.rect).collect();
+    union_area(&rects)
+}
+
+const X: (i32, i32) = (1, 0);
+const Y: (i32, i32) = (0, 1);
+
+// PLAIN ROUTES
+
+#[test]
+fn two_nets_across_layers_route_clean() {
+    let mut problem = empty(grid(16, 12));
+    let a0 = bar(&mut problem, "a", Layer::M2, (2, 1), Y, 3);
+    let a1 = bar(&mut problem, "a", Layer::M2, (12, 8), Y, 3);
+    let b0 = bar(&mut problem, "b", Layer::M1, (3, 6), X, 2);
+    let b1 = bar(&mut problem, "b", Layer::M3, (11, 2), X, 3);
+    add_net(&mut problem, "a", vec![a0, a1]);
+    add_net(&mut problem, "b", vec![b0, b1]);
+
+    let routed = route(&problem).unwrap();
+    assert_clean(&problem, &routed);
+    assert!(routed.lengths["a"] > 0 && routed.lengths["b"] > 0);
+}
+
+#[test]
+fn three_terminals_join_into_one_tree() {
+    let mut problem = empty(grid(16, 12));
+    let t0 = bar(&mut problem, "t", Layer::M2, (2, 1), Y, 3);
+    let t1 = bar(&mut problem, "t", Layer::M2, (12, 1), Y, 3);
+    let t2 = bar(&mut problem, "t", Layer::M2, (7, 8), Y, 3);
+    add_net(&mut problem, "t", vec![t0.clone(), t1.clone(), t2.clone()]);
+
+    let routed = route(&problem).unwrap();
+    assert_clean(&problem, &routed);
+
+    // the nearest terminal joins first whichever order the others are listed in
+    problem.nets[0].terminals = vec![t0, t2, t1];
+    assert_eq!(route(&problem).unwrap().shapes, routed.shapes);
+}
+
+#[test]
+fn walled_in_terminal_is_unroutable_by_name() {
+    let mut problem = empty(grid(16, 14));
+    let g = problem.grid;
+    let ok0 = bar(&mut problem, "ok", Layer::M2, (12, 1), Y, 3);
+    let ok1 = bar(&mut problem, "ok", Layer::M2, (14, 8), Y, 3);
+    let w0 = bar(&mut problem, "w", Layer::M2, (5, 5), Y, 3);
+    let w1 = bar(&mut problem, "w", Layer::M2, (10, 8), Y, 3);
+
+    // Metal2 walls 210 from the bar, plates over and under it
+    let (left, right) = (g.x(5) - 100, g.x(5) + 100);
+    let (bottom, top) = (g.y(5) - 100, g.y(7) + 100);
+    wall(&mut problem, Rect::new(left - 410, bottom - 410, left - 210, top + 410));
+    wall(&mut problem, Rect::new(right + 210, bottom - 410, right + 410, top + 410));
+    wall(&mut problem, Rect::new(left - 210, bottom - 410, right + 210, bottom - 210));
+    wall(&mut problem, Rect::new(left - 210, top + 210, right + 210, top + 410));
+    block(&mut problem, ShapeLayer::Metal1, Rect::new(g.x(3), g.y(3), g.x(7), g.y(9)));
+    block(&mut problem, ShapeLayer::Metal3, Rect::new(g.x(3), g.y(3), g.x(7), g.y(9)));
+
+    add_net(&mut problem, "ok", vec![ok0, ok1]);
+    add_net(&mut problem, "w", vec![w0, w1]);
+    assert_eq!(route(&problem).unwrap_err(), RouteError::Unroutable { net: "w".into() });
+
+    // one wall lifted, the same net routes
+    problem.fixed.remove(problem.fixed.len() - 3);
+    let routed = route(&problem).unwrap();
+    assert_clean(&problem, &routed);
+}
+
+// LANDINGS
+
+fn empty_board() -> Board {
+    let g = grid(10, 10);
+    Board::new(g, &open_window(&g), &[])
+}
+
+fn land(board: &mut Board, net: u32, layer: Layer, (i, j): (i32, i32), axis: Axis) {
+    let index = board.index(layer, i, j);
+    board.claim(index, Some(net));
+    board.set_landing(index, Some(axis));
+}
+
+#[test]
+fn x_landings_of_two_nets_may_not_sit_on_x_neighbours() {
+    let mut board = empty_board();
+    for layer in [Layer::M2, Layer::M3] {
+        land(&mut board, 0, layer, (3, 3), Axis::X);
+        assert!(!board.can_land(1, layer, Axis::X, 4, 3, false));
+        assert!(!board.can_land(1, layer, Axis::X, 2, 3, false));
+        assert!(board.can_land(1, layer, Axis::Y, 4, 3, false));
+        assert!(board.can_land(1, layer, Axis::X, 5, 3, false));
+        assert!(board.can_enter(1, layer, 4, 3));
+    }
+
+    // 190 apart is enough on Metal1
+    land(&mut board, 0, Layer::M1, (3, 3), Axis::X);
+    assert!(board.can_land(1, Layer::M1, Axis::X, 4, 3, false));
+}
+
+#[test]
+fn same_net_x_landings_on_x_neighbours_need_the_wire_between() {
+    let mut board = empty_board();
+    land(&mut board, 0, Layer::M2, (3, 3), Axis::X);
+    let next = board.index(Layer::M2, 4, 3);
+    board.claim(next, Some(0));
+    assert!(!board.can_land(0, Layer::M2, Axis::X, 4, 3, true));
+
+    board.set_wire(Layer::M2, Axis::X, 3, 3, Some(0));
+    assert!(board.can_land(0, Layer::M2, Axis::X, 4, 3, true));
+}
+
+#[test]
+fn y_landing_is_refused_next_to_an_occupied_y_neighbour() {
+    let mut board = empty_board();
+    let taken = board.index(Layer::M2, 3, 4);
+    board.claim(taken, Some(0));
+
+    assert!(!board.can_land(1, Layer::M2, Axis::Y, 3, 3, false));
+    assert!(!board.can_land(1, Layer::M2, Axis::Y, 3, 5, false));
+    assert!(board.can_land(1, Layer::M2, Axis::X, 3, 3, false));
+    assert!(board.can_land(1, Layer::M2, Axis::Y, 3, 2, false));
+    assert!(board.can_land(1, Layer::M2, Axis::Y, 4, 4, false));
+
+    // the same holds on Metal1, where 170 is left against 180
+    let taken = board.index(Layer::M1, 3, 4);
+    board.claim(taken, Some(0));
+    assert!(!board.can_land(1, Layer::M1, Axis::Y, 3, 3, false));
+    assert!(board.can_land(1, Layer::M1, Axis::X, 3, 3, false));
+
+    // a net's own y-landing next to its own node needs the wire between them
+    assert!(!board.can_land(0, Layer::M2, Axis::Y, 3, 3, true));
+    board.set_wire(Layer::M2, Axis::Y, 3, 3, Some(0));
+    assert!(board.can_land(0, Layer::M2, Axis::Y, 3, 3, true));
+}
+
+#[test]
+fn landing_turns_away_from_a_kept_node_on_either_side() {
+    for side in [1, -1] {
+        let mut board = empty_board();
+        for layer in [Layer::M2, Layer::M3] {
+            let index = board.index(layer, 4, 4);
+            board.claim(index, Some(0));
+        }
+        board.set_cut(1, 4, 4, Some(0));
+
+        // the node beside it is kept for net 1, whose y-landing there net 2 already rules out
+        let kept = board.index(Layer::M2, 4 + side, 4);
+        board.reserve(kept, 1);
+        let above = board.index(Layer::M2, 4 + side, 5);
+        board.claim(above, Some(2));
+
+        finish::orient(&mut board, 0).unwrap();
+        assert_eq!(board.landing(board.index(Layer::M2, 4, 4)), Some(Axis::Y));
+        assert_eq!(board.landing(board.index(Layer::M3, 4, 4)), Some(Axis::X));
+    }
+}
+
+#[test]
+fn node_beside_another_nets_y_landing_is_refused() {
+    let mut board = empty_board();
+    land(&mut board, 0, Layer::M3, (3, 3), Axis::Y);
+    assert!(!board.can_enter(1, Layer::M3, 3, 4));
+    assert!(!board.can_enter(1, Layer::M3, 3, 2));
+    assert!(board.can_enter(1, Layer::M3, 3, 5));
+    assert!(board.can_enter(1, Layer::M3, 4, 3));
+    assert!(board.can_enter(1, Layer::M3, 4, 4));
+}
+
+#[test]
+fn l_shaped_cluster_of_three_nets_vias_routes_clean() {
+    // vias forced at (5, 5), (6, 5) and (5, 6): every pin is one node on each layer
+    let mut problem = empty(grid(12, 12));
+    bar(&mut problem, "a", Layer::M1, (4, 5), X, 2);
+    bar(&mut problem, "a", Layer::M2, (5, 3), Y, 3);
+    bar(&mut problem, "b", Layer::M1, (6, 5), X, 2);
+    bar(&mut problem, "b", Layer::M2, (6, 3), Y, 3);
+    bar(&mut problem, "c", Layer::M1, (5, 6), Y, 2);
+    bar(&mut problem, "c", Layer::M2, (5, 6), Y, 3);
+    for (name, (i, j)) in [("a", (5, 5)), ("b", (6, 5)), ("c", (5, 6))] {
+        add_net(&mut problem, name, vec![vec![node(Layer::M1, i, j)], vec![node(Layer::M2, i, j)]]);
+    }
+
+    let routed = route(&problem).unwrap();
+    assert_clean(&problem, &routed);
+
+    let cuts: Vec<(&str, Rect)> = routed
+        .shapes
+        .iter()
+        .filter(|s| s.layer == ShapeLayer::Via1)
+        .map(|s| (s.net.as_str(), s.rect))
+        .collect();
+    let g = problem.grid;
+    assert_eq!(
+        cuts,
+        vec![
+            ("a", Rect::centred(g.x(5), g.y(5), 190, 190)),
+            ("b", Rect::centred(g.x(6), g.y(5), 190, 190)),
+            ("c", Rect::centred(g.x(5), g.y(6), 190, 190)),
+        ]
+    );
+
+    // a and b sit on x-neighbours, so their Metal2 landings turn apart
+    let landing = |net: &str| {
+        routed
+            .shapes
+            .iter()
+            .find(|s| s.net == net && s.layer == ShapeLayer::Metal2)
+            .map(|s| (s.rect.width(), s.rect.height()))
+            .unwrap()
+    };
+    assert_eq!(landing("a"), (290, 200));
+    assert_eq!(landing("b"), (200, 290));
+}
+
+#[test]
+fn node_under_a_pad_is_kept_for_the_pads_net() {
+    // the pad on Metal3 has no way out but a via down at (6, 4), right on the straight
+    // Metal2 path of the net routed before it
+    let mut problem = empty(grid(14, 10));
+    let g = problem.grid;
+    let early0 = bar(&mut problem, "early", Layer::M2, (6, 0), Y, 3);
+    let early1 = bar(&mut problem, "early", Layer::M2, (6, 7), Y, 3);
+    let pad = Rect::centred(g.x(6), g.y(4), 390, 390);
+    problem.fixed.push(Fixed { layer: ShapeLayer::Metal3, rect: pad, net: Some("pad".into()) });
+    let far = bar(&mut problem, "pad", Layer::M3, (10, 8), X, 3);
+    add_net(&mut problem, "early", vec![early0, early1]);
+    add_net(&mut problem, "pad", vec![vec![node(Layer::M3, 6, 4)], far]);
+
+    let routed = route(&problem).unwrap();
+    assert_clean(&problem, &routed);
+    let over = routed.shapes.iter().any(|s| {
+        s.net == "early" && s.layer == ShapeLayer::Metal2 && s.rect.contains_point(g.x(6), g.y(4))
+    });
+    assert!(!over);
+}
+
+// MINIMUM AREA
+
+#[test]
+fn stacked_via_gets_a_metal2_piece_of_minimum_area() {
+    let mut problem = empty(grid(12, 12));
+    let bottom = bar(&mut problem, "s", Layer::M1, (5, 5), X, 2);
+    let top = bar(&mut problem, "s", Layer::M3, (5, 5), X, 3);
+    add_net(&mut problem, "s", vec![bottom, top]);
+
+    let routed = route(&problem).unwrap();
+    assert_clean(&problem, &routed);
+    let count = |layer| routed.shapes.iter().filter(|s| s.layer == layer).count();
+    assert_eq!(count(ShapeLayer::Via1), 1);
+    assert_eq!(count(ShapeLayer::Via2), 1);
+    assert!(routed_area(&routed, "s", ShapeLayer::Metal2) >= rules::METAL2.area.value);
+    assert!(routed.lengths["s"] > 0);
+}
+
+fn jog(block_x_landings: bool) -> Problem {
+    let mut problem = empty(grid(12, 12));
+    let g = problem.grid;
+    let bottom = bar(&mut problem, "j", Layer::M1, (5, 5), X, 2);
+    let top = bar(&mut problem, "j", Layer::M3, (5, 6), X, 3);
+    add_net(&mut problem, "j", vec![bottom, top]);
+
+    if block_x_landings {
+        // 210 from a wire on columns 5 and 6, 165 from an x-landing there
+        let (bottom, top) = (g.y(3), g.y(9));
+        block(&mut problem, ShapeLayer::Metal2, Rect::new(g.x(5) - 510, bottom, g.x(5) - 310, top));
+        block(&mut problem, ShapeLayer::Metal2, Rect::new(g.x(6) + 310, bottom, g.x(6) + 510, top));
+    }
+    problem
+}
+
+#[test]
+fn one_node_metal2_jog_meets_area() {
+    let problem = jog(false);
+    let routed = route(&problem).unwrap();
+    assert_clean(&problem, &routed);
+
+    assert_eq!(routed.lengths["j"], 420);
+    assert!(routed_area(&routed, "j", ShapeLayer::Metal2) >= rules::METAL2.area.value);
+}
+
+#[test]
+fn one_node_jog_on_y_landings_is_stretched_to_area() {
+    let problem = jog(true);
+    let routed = route(&problem).unwrap();
+    assert_clean(&problem, &routed);
+
+    let metal2: Vec<&Shape> =
+        routed.shapes.iter().filter(|s| s.layer == ShapeLayer::Metal2).collect();
+    assert!(metal2.iter().all(|s| s.rect.width() == 200));
+    assert!(routed.lengths["j"] >= 840);
+    assert!(routed_area(&routed, "j", ShapeLayer::Metal2) >= rules::METAL2.area.value);
+}
+
+// MATCHED GROUPS
+
+// p runs two pitches and q one, on a grid 500 wide, in a window two rows high
+fn pair(tolerance: i64, order: [&str; 2]) -> Problem {
+    let mut problem = empty(Grid { x0: 0, y0: 0, px: 500, py: 420, ni: 10, nj: 6 });
+    let g = problem.grid;
+    problem.window = Rect::new(g.x(0) - 100, g.y(2) - 100, g.x(9) + 100, g.y(3) + 100);
+    let p0 = bar(&mut problem, "p", Layer::M3, (0, 2), X, 3);
+    let p1 = bar(&mut problem, "p", Layer::M3, (4, 2), X, 3);
+    let q0 = bar(&mut problem, "q", Layer::M3, (0, 3), X, 3);
+    let q1 = bar(&mut problem, "q", Layer::M3, (3, 3), X, 3);
+    add_net(&mut problem, "p", vec![p0, p1]);
+    add_net(&mut problem, "q", vec![q0, q1]);
+    problem.groups.push(MatchGroup {
+        name: "base".into(),
+        nets: order.iter().map(|n| n.to_string()).collect(),
+        tolerance,
+    });
+    problem
+}
+
+#[test]
+fn group_ending_exactly_at_its_tolerance_passes() {
+    for order in [["p", "q"], ["q", "p"]] {
+        let problem = pair(500, order);
+        let routed = route(&problem).unwrap();
+        assert_clean(&problem, &routed);
+        assert_eq!(routed.lengths["p"], 1000);
+        assert_eq!(routed.lengths["q"], 500);
+        assert_eq!(routed.spreads["base"], 500);
+    }
+}
+
+#[test]
+fn group_one_nm_past_its_tolerance_fails_without_room_to_meander() {
+    for order in [["p", "q"], ["q", "p"]] {
+        let problem = pair(499, order);
+        let failure = route(&problem).unwrap_err();
+        assert_eq!(failure, RouteError::Unmatched { group: "base".into(), spread: 500 });
+    }
+}
+
+fn uneven(order: [&str; 2]) -> Problem {
+    let mut problem = empty(grid(16, 12));
+    let p0 = bar(&mut problem, "p", Layer::M3, (0, 2), X, 3);
+    let p1 = bar(&mut problem, "p", Layer::M3, (9, 2), X, 3);
+    let q0 = bar(&mut problem, "q", Layer::M3, (0, 6), X, 3);
+    let q1 = bar(&mut problem, "q", Layer::M3, (4, 6), X, 3);
+    add_net(&mut problem, "p", vec![p0, p1]);
+    add_net(&mut problem, "q", vec![q0, q1]);
+    problem.groups.push(MatchGroup {
+        name: "base".into(),
+        nets: order.iter().map(|n| n.to_string()).collect(),
+        tolerance: 500,
+    });
+    problem
+}
+
+#[test]
+fn meander_brings_the_shorter_net_within_tolerance() {
+    let mut results = Vec::new();
+    for order in [["p", "q"], ["q", "p"]] {
+        let problem = uneven(order);
+        let routed = route(&problem).unwrap();
+        assert_clean(&problem, &routed);
+        assert_eq!(routed.lengths["p"], 7 * 480);
+        assert!(routed.lengths["q"] > 2 * 480);
+        assert!(routed.spreads["base"] <= 500);
+        assert_eq!(routed.spreads["base"], (routed.lengths["p"] - routed.lengths["q"]).abs());
+        results.push(routed.shapes);
+    }
+    assert_eq!(results[0], results[1]);
+}
+
+// DETERMINISM
+
+#[test]
+fn same_problem_routes_identically() {
+    let problem = slice(48, 26, 8, 7);
+    let first = route(&problem).unwrap();
+    let second = route(&problem).unwrap();
+    assert_eq!(first.shapes, second.shapes);
+    assert_eq!(first.lengths, second.lengths);
+    assert_clean(&problem, &first);
+}
+
+// GARBLED INPUT
+
+fn simple() -> Problem {
+    let mut problem = empty(grid(12, 12));
+    let a0 = bar(&mut problem, "a", Layer::M2, (2, 1), Y, 3);
+    let a1 = bar(&mut problem, "a", Layer::M2, (8, 6), Y, 3);
+    add_net(&mut problem, "a", vec![a0, a1]);
+    problem
+}
+
+fn refused(problem: &Problem, why: &str) {
+    match route(problem) {
+        Err(RouteError::BadInput(text)) => assert!(text.contains(why), "{text}"),
+        other => panic!("expected bad input about {why}, got {other:?}"),
+    }
+}
+
+#[test]
+fn garbled_input_is_refused() {
+    assert!(route(&simple()).is_ok());
+
+    let mut off_shape = simple();
+    off_shape.nets[0].terminals[1][0].i += 1;
+    refused(&off_shape, "off the net's fixed shapes");
+
+    let mut outside = simple();
+    outside.nets[0].terminals[0][0].i = 12;
+    refused(&outside, "outside the 12 x 12 grid");
+
+    let mut negative = simple();
+    negative.nets[0].terminals[0][0].j = -1;
+    refused(&negative, "outside the 12 x 12 grid");
+
+    let mut bare = simple();
+    bare.nets[0].terminals.clear();
+    refused(&bare, "has no terminals");
+
+    let mut hollow = simple();
+    hollow.nets[0].terminals[1].clear();
+    refused(&hollow, "has no nodes");
+
+    let mut twice = simple();
+    let copy = twice.nets[0].clone();
+    twice.nets.push(copy);
+    refused(&twice, "listed twice");
+
+    let mut stranger = simple();
+    stranger.groups.push(MatchGroup {
+        name: "g".into(),
+        nets: vec!["a".into(), "z".into()],
+        tolerance: 500,
+    });
+    refused(&stranger, "names z");
+
+    let mut inverted = simple();
+    inverted.fixed.push(Fixed {
+        layer: ShapeLayer::Metal1,
+        rect: Rect { x0: 500, y0: 0, x1: 100, y1: 300 },
+        net: None,
+    });
+    refused(&inverted, "empty or inverted");
+
+    let mut shut = simple();
+    let g = shut.grid;
+    shut.window = Rect::new(g.x(3), g.y(0), g.x(11), g.y(11));
+    refused(&shut, "outside the window");
+
+    let mut flat = simple();
+    flat.grid.px = 0;
+    refused(&flat, "has no nodes");
+
+    let mut huge = simple();
+    huge.grid.ni = 100_000;
+    huge.grid.nj = 100;
+    refused(&huge, "nodes a layer");
+}
+
+// PRODUCT SIZE
+
+struct Sequence(u64);
+
+impl Sequence {
+    fn next(&mut self, below: usize) -> usize {
+        self.0 = self.0.wrapping_mul(6364136223846793005).wrapping_add(1442695040888963407);
+        ((self.0 >> 33) % below as u64) as usize
+    }
+}
+
+// Rails, then a lattice of access cells and blocked device cells
+fn slice(columns: i32, rows: i32, signals: usize, seed: u64) -> Problem {
+    let g = grid(columns, rows);
+    let mut problem = empty(g);
+    problem.window =
+        Rect::new(g.x(1) - 240, g.y(0) - 300, g.x(columns - 2) + 240, g.y(rows - 1) + 300);
+
+    // rails
+    let mut names: Vec<String> = vec!["vss".into(), "vdd".into()];
+    names.extend((0..signals).map(|k| match k {
+        0 => "bu".to_string(),
+        1 => "bd".to_string(),
+        _ => format!("s{k}"),
+    }));
+    let mut terminals: Vec<Vec<Vec<Node>>> = vec![Vec::new(); names.len()];
+    for (k, row) in [(0, 0), (1, rows - 1)] {
+        let (y, left, right) = (g.y(row), g.x(0) - 240, g.x(columns - 1) + 240);
+        problem.fixed.push(Fixed {
+            layer: ShapeLayer::Metal1,
+            rect: Rect::new(left, y - 240, right, y + 240),
+            net: Some(names[k].clone()),
+        });
+        terminals[k].push((1..columns - 1).map(|i| node(Layer::M1, i, row)).collect());
+    }
+
+    // device cells
+    let mut cells: Vec<(i32, i32)> = Vec::new();
+    for r in 0..=(rows - 10) / 4 {
+        for c in 0..=(columns - 6) / 4 {
+            cells.push((4 * c + 2, 4 * r + 2));
+        }
+    }
+    let mut order = Sequence(seed);
+    for k in (1..cells.len()).rev() {
+        let other = order.next(k + 1);
+        cells.swap(k, other);
+    }
+
+    // three access cells a net
+    let mut owner_of_cell = vec![None; cells.len()];
+    for k in 0..names.len() {
+        for pin in 0..3 {
+            owner_of_cell[3 * k + pin] = Some(k);
+        }
+    }
+
+    for (cell, &(i, j)) in cells.iter().enumerate() {
+        let m1 =
+            |row: i32| Rect::new(g.x(i) - 105, g.y(row) - 105, g.x(i + 1) + 105, g.y(row) + 105);
+        match owner_of_cell[cell] {
+            Some(k) => {
+                let net = Some(names[k].clone());
+                let pin = Rect::new(g.x(i) - 145, g.y(j) - 105, g.x(i + 1) + 105, g.y(j) + 105);
+                let cut = Rect::centred(g.x(i), g.y(j), 190, 190);
+                let access = Rect::new(g.x(i) - 100, g.y(j) - 145, g.x(i) + 100, g.y(j + 2) + 100);
+                problem.fixed.push(Fixed {
+                    layer: ShapeLayer::Metal1,
+                    rect: pin,
+                    net: net.clone(),
+                });
+                problem.fixed.push(Fixed { layer: ShapeLayer::Via1, rect: cut, net: net.clone() });
+                problem.fixed.push(Fixed {
+                    layer: ShapeLayer::Metal2,
+                    rect: access,
+                    net: net.clone(),
+                });
+                block(&mut problem, ShapeLayer::Metal1, m1(j + 2));
+                terminals[k].push((0..3).map(|d| node(Layer::M2, i, j + d)).collect());
+            }
+            None => {
+                for row in j..j + 3 {
+                    block(&mut problem, ShapeLayer::Metal1, m1(row));
+                }
+                if cell % 3 == 0 {
+                    let over = Rect::new(
+                        g.x(i + 1) - 100,
+                        g.y(j) - 100,
+                        g.x(i + 1) + 100,
+                        g.y(j + 2) + 100,
+                    );
+                    block(&mut problem, ShapeLayer::Metal2, over);
+                }
+                if cell % 5 == 1 {
+                    let over = Rect::new(
+                        g.x(i) - 100,
+                        g.y(j + 1) - 100,
+                        g.x(i + 1) + 150,
+                        g.y(j + 1) + 100,
+                    );
+                    block(&mut problem, ShapeLayer::Metal3, over);
+                }
+            }
+        }
+    }
+
+    for (k, name) in names.iter().enumerate() {
+        add_net(&mut problem, name, terminals[k].clone());
+    }
+    problem.groups.push(MatchGroup {
+        name: "base".into(),
+        nets: vec!["bu".into(), "bd".into()],
+        tolerance: 500,
+    });
+    problem
+}
+
+#[test]
+fn product_sized_slice_routes_clean() {
+    let problem = slice(170, 54, 28, 1);
+    assert_eq!(problem.nets.len(), 30);
+
+    let start = Instant::now();
+    let routed = route(&problem).unwrap();
+    let took = start.elapsed();
+    println!(
+        "{} x {} x 3 grid, {} nets, {} fixed shapes: routed in {:.2} s, {} shapes",
+        problem.grid.ni,
+        problem.grid.nj,
+        problem.nets.len(),
+        problem.fixed.len(),
+        took.as_secs_f64(),
+        routed.shapes.len()
+    );
+    assert_clean(&problem, &routed);
+    assert!(routed.spreads["base"] <= 500);
+}
+
+// MIXED PINS
+
+// Rails with stacks, random pads and pin bars, blocks
+fn mixed(columns: i32, rows: i32, nets: usize, seed: u64) -> Problem {
+    let g = grid(columns, rows);
+    let mut problem = empty(g);
+    problem.window = Rect::new(1000, g.y(0) - 300, g.x(columns - 1) - 1000, g.y(rows - 1) + 300);
+    let mut random = Sequence(seed);
+    let names: Vec<String> = (0..nets + 2)
+        .map(|k| match k {
+            0 => "vss".to_string(),
+            1 => "vdd".to_string(),
+            _ => format!("n{k}"),
+        })
+        .collect();
+    let mut terminals: Vec<Vec<Vec<Node>>> = vec![Vec::new(); names.len()];
+    let apart = |problem: &Problem, rect: &Rect, layer: Option<ShapeLayer>| {
+        problem
+            .fixed
+            .iter()
+            .filter(|f| layer.map_or(true, |l| f.layer == l || f.net.is_some()))
+            .all(|f| rules::gap_squared(&f.rect, rect) >= 250 * 250)
+    };
+
+    // rails
+    for (k, row) in [(0, 0), (1, rows - 1)] {
+        let y = g.y(row);
+        let rail = Rect::new(problem.window.x0, y - 525, problem.window.x1, y + 525);
+        let net = Some(names[k].clone());
+        problem.fixed.push(Fixed { layer: ShapeLayer::Metal1, rect: rail, net: net.clone() });
+        let mut nodes = Vec::new();
+        for j in (row - 1).max(0)..=(row + 1).min(rows - 1) {
+            for i in 0..columns {
+                if g.x(i) - 145 >= rail.x0 && g.x(i) + 145 <= rail.x1 {
+                    nodes.push(node(Layer::M1, i, j));
+                }
+            }
+        }
+        for stack in 0..3 {
+            let i = 4 + stack * (columns - 8) / 3;
+            for layer in [ShapeLayer::Via1, ShapeLayer::Via2] {
+                let rect = Rect::centred(g.x(i), y, 190, 190);
+                problem.fixed.push(Fixed { layer, rect, net: net.clone() });
+            }
+            for layer in [ShapeLayer::Metal2, ShapeLayer::Metal3] {
+                let rect = Rect::centred(g.x(i), y, 500, 300);
+                problem.fixed.push(Fixed { layer, rect, net: net.clone() });
+            }
+            nodes.push(node(Layer::M2, i, row));
+            nodes.push(node(Layer::M3, i, row));
+        }
+        terminals[k].push(nodes);
+    }
+
+    // pins, three a net
+    let wanted = 3 * names.len();
+    let mut placed = 0;
+    for _ in 0..20_000 {
+        if placed == wanted {
+            break;
+        }
+        let k = placed % names.len();
+        let i = 3 + random.next((columns - 6) as usize) as i32;
+        let j = 3 + random.next((rows - 6) as usize) as i32;
+        let (x, y) = (g.x(i), g.y(j));
+        let (layer, rect, nodes) = match random.next(5) {
+            0 => {
+                let layer = [Layer::M1, Layer::M2, Layer::M3][random.next(3)];
+                let size = if layer == Layer::M1 { 310 } else { 390 };
+                (layer, Rect::centred(x, y, size, size), vec![node(layer, i, j)])
+            }
+            1 => (
+                Layer::M2,
+                Rect::new(x - 145, y - 100, x + 145, g.y(j + 1) + 100),
+                vec![node(Layer::M2, i, j), node(Layer::M2, i, j + 1)],
+            ),
+            2 => (
+                Layer::M3,
+                Rect::new(x - 100, y - 145, g.x(i + 1) + 100, y + 145),
+                vec![node(Layer::M3, i, j), node(Layer::M3, i + 1, j)],
+            ),
+            3 => (
+                Layer::M1,
+                Rect::new(x - 145, y - 105, g.x(i + 1) + 145, y + 105),
+                vec![node(Layer::M1, i, j), node(Layer::M1, i + 1, j)],
+            ),
+            _ => (
+                Layer::M2,
+                Rect::new(x - 100, y - 145, x + 100, g.y(j + 2) + 145),
+                (0..3).map(|d| node(Layer::M2, i, j + d)).collect(),
+            ),
+        };
+        if !problem.window.contains(&rect) || !apart(&problem, &rect, None) {
+            continue;
+        }
+        let net = Some(names[k].clone());
+        problem.fixed.push(Fixed { layer: shape_layer(layer), rect, net });
+        terminals[k].push(nodes);
+        placed += 1;
+    }
+
+    // blocks
+    for _ in 0..columns * rows / 6 {
+        let i = 2 + random.next((columns - 4) as usize) as i32;
+        let j = 2 + random.next((rows - 4) as usize) as i32;
+        let layer =
+            [ShapeLayer::Metal1, ShapeLayer::Metal1, ShapeLayer::Metal2, ShapeLayer::Metal3]
+                [random.next(4)];
+        let shift = [-130, 0, 170, 240][random.next(4)];
+        let rect =
+            Rect::new(g.x(i) + shift - 100, g.y(j) - 110, g.x(i + 1) + shift + 100, g.y(j) + 110);
+        if apart(&problem, &rect, Some(layer)) {
+            block(&mut problem, layer, rect);
+        }
+    }
+
+    for (k, name) in names.iter().enumerate() {
+        if !terminals[k].is_empty() {
+            add_net(&mut problem, name, terminals[k].clone());
+        }
+    }
+    problem.groups.push(MatchGroup {
+        name: "base".into(),
+        nets: vec!["n2".into(), "n3".into()],
+        tolerance: 500,
+    });
+    problem
+}
+
+#[test]
+fn mixed_pins_route_clean_or_name_what_failed() {
+    let mut routed_clean = 0;
+    for seed in 1..=12 {
+        let problem = mixed(60, 30, 8 + seed as usize % 6, seed);
+        let fixture = check::check_items(&check::items(&problem, &Routed::default()));
+        assert!(fixture.is_empty(), "seed {seed}: {fixture:?}");
+
+        match route(&problem) {
+            Ok(routed) => {
+                assert_clean(&problem, &routed);
+                routed_clean += 1;
+            }
+            Err(RouteError::Unroutable { net }) => {
+                assert!(problem.nets.iter().any(|n| n.name == net));
+            }
+            Err(RouteError::Unmatched { group, spread }) => {
+                assert_eq!(group, "base");
+                assert!(spread > 500);
+            }
+            Err(other) => panic!("seed {seed}: {other}"),
+        }
+    }
+    assert!(routed_clean >= 10, "only {routed_clean} of 12 routed");
+}

@@ -1,0 +1,69 @@
+# shoreflop
+
+shoreflop generates registered BiCMOS output cells for IHP SG13G2. Each cell is
+a slice as wide as one pad of the sg13g2_io ring. A CMOS flip-flop drives the
+clamped full-swing BiCMOS totem pole (npn13G2 pull-up and pull-down, NMOS
+interface network, clamp MOS across each base-emitter junction), and a
+three-state form disables the stage. Everything runs at 1.2 V on the kit's
+thin-oxide devices.
+
+The generator is a Rust program. It reads the pad pitch from the kit, writes
+the circuit (CDL), the Verilog model and a symbolic placement, routes the
+slice on a grid with its own router, writes GDS with gds21 and a CLASS BLOCK
+LEF with lef21. KLayout, with the kit's PCells, draws the devices once
+(`scripts/devices.py`); the Rust code places those cells and never redraws a
+device.
+
+## Commands
+
+Set up and run the main job (builds the generator, exports the device cells
+and writes every view of the built cells under `build/`):
+
+    make
+
+Run the tests (unit tests, the access-cell and router-cell DRC runs, the
+cells from source and the whole sign-off):
+
+    make ci
+
+`.ci/run` is what CI calls. It checks the tools, sets `RUSTUP_HOME` and a
+`CARGO_HOME` under `build/`, runs `make ci`, prints each step's wall time and
+ends with the pending list.
+
+Other targets: `make cells` (all views of the listed cells into
+`build/views` and `build/gds`), `make views` (copies a fresh build over the
+committed views in `cells/`, for a change that is meant to move them),
+`make devices`, `make check-devices`, `make check-router-cell`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Rust (cargo) | the generator; Cargo.lock is committed and builds use `--locked` |
+| KLayout with the kit's SG13_dev PCells | `scripts/devices.py` and the kit's DRC deck |
+| ngspice | benches (from the sizing issue on) |
+| `signoff` | the project's sign-off: `signoff run signoff/shoreflop.toml` |
+| the ihp-sg13g2 kit under `PDK_ROOT` | devices, rules, the sg13g2_io LEF |
+
+`signoff` is a tool the project needs and does not contain. Its last line is
+the verdict, and only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF
+OPEN` means that everything that failed is on the pending list
+(`signoff/pending`), which CI prints last.
+
+The plan names the crates gds21 and lef21; both are served in version
+3.0.0-pre.2 and are used as they are. lef21 parses only files, so the template
+reader writes the kit's IO LEF, with its missing `END LIBRARY` line added, to
+a temporary file before parsing it.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `src/` | the shoreflop crate: cell table, circuits, floorplan, router, GDS and LEF writers |
+| `scripts/devices.py` | kit PCells wrapped in pin-access cells, into `build/devices/` |
+| `cells/NAME/` | generated and committed views: `.sym`, `.cdl`, `.v`, `.lef` |
+| `signoff/` | sign-off configuration, the specification's locked limits, the pending list |
+| `tests/cases/`, `tests/faults/` | our test inputs and the planted faults |
+| `doc/` | the slice template, the budget, the review table |
+
+GDS, extracted netlists and logs stay under `build/` and are never committed.
