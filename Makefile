@@ -21,7 +21,7 @@ ROUTER_CELL := tests/cases/router_cell
 gen_options_shbinv_nx1 := --stage inv --drive nx1
 gen_options_shbtri_nx1 := --stage inv --tristate --drive nx1
 
-.PHONY: all devices cells views gds lef check-devices check-router-cell test ci signoff pending clean
+.PHONY: budget all devices cells views gds lef check-devices check-router-cell test ci signoff pending clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -80,6 +80,13 @@ check-router-cell: build/devices/devices.json $(BIN)
 	$(DRC) --path=build/gds/router_cell.gds --topcell=router_cell --run_dir=build/drc/router_cell > build/drc_router_cell.log 2>&1 || true
 	$(DRC_COUNT) build/drc/router_cell
 	$(PYTHON_EXE) scripts/router_cell_features.py build/gds/router_cell.gds
+
+# COST OF ONE TRANSIENT
+# One edge of the extracted shbinv_nx1 at typ and slow, for doc/budget.md
+
+budget: cells
+	$(SIGNOFF) extract signoff/shoreflop.toml shbinv_nx1
+	scripts/edge_budget.sh
 
 # TESTS
 
