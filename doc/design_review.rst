@@ -30,8 +30,13 @@ Serious findings
        conflicting landings, orients them and stretches short pieces.
      - ``make check-devices`` (each access cell alone and every pair
        abutted, kit DRC); ``make check-router-cell`` (the router test cell
-       with a stacked via, a one-node jog, an L-shaped three-net via cluster
-       and a six-finger PMOS, kit DRC); router unit tests.
+       with a stacked via, a one-node jog, three nets' stacked vias meant as
+       an L-shaped cluster and a six-finger PMOS, kit DRC, then
+       ``scripts/router_cell_features.py``); router unit tests, among them
+       ``stacked_via_gets_a_metal2_piece_of_minimum_area`` and
+       ``l_shaped_cluster_of_three_nets_vias_routes_clean``. Listed miss:
+       in the test cell the three stacks never form the L (one of them moves
+       a column left in every net order), although the L meets the rules.
    * - 2
      - P1 drives bu to VDD while the output is low, so Qb's collector current
        peaks well above 3 mA per emitter. The SOA figure was judged only at
@@ -63,8 +68,9 @@ Serious findings
      - breaks a requirement
      - ``make cells`` writes under ``build/views`` and ``build/gds``;
        ``[[rebuilt]]`` compares CDL, Verilog and LEF with ``cells/``.
-     - ``signoff run`` check ``rebuilt``. *Not built*: the fault that moves
-       a pin rectangle in a committed LEF.
+     - ``signoff run`` check ``rebuilt``, and the fault
+       ``tests/faults/lef_pin_moved.patch``, which moves pin A in the
+       committed LEF of shbinv_nx1 and must fail ``rebuilt``.
    * - 6
      - An aborted ngspice transient prints zero delays and exits 0.
      - breaks a requirement

@@ -235,8 +235,11 @@ pub fn build(name: &str, options: &Options) -> Result<Circuit> {
         devices.extend(inverter("Fi", "an", "A", 1000, 500));
         devices.extend(nor2("Fn", "gn", "an", "TE_B", 2000, 1000));
     }
-    devices.extend(inverter("D1", "d1", ga, 1000, 500));
-    devices.extend(inverter("D2", "ck", "d1", 2000, 1000));
+    // Skewed so that ck rises (Na on, falling output) sooner than it falls (Pb
+    // on, rising output), which leaves Qb's kick longer: D1 has a strong
+    // pull-down, D2 a strong pull-up.
+    devices.extend(inverter("D1", "d1", ga, 1000, 1000));
+    devices.extend(inverter("D2", "ck", "d1", 2000, 500));
 
     let mut ports = vec![Port { name: "A".into(), direction: Direction::Input }];
     if options.tristate {
