@@ -21,7 +21,7 @@ ROUTER_CELL := tests/cases/router_cell
 gen_options_shbinv_nx1 := --stage inv --drive nx1
 gen_options_shbtri_nx1 := --stage inv --tristate --drive nx1
 
-.PHONY: budget all devices cells views gds lef check-devices check-router-cell test ci signoff pending clean
+.PHONY: budget all devices cells views gds check-devices check-router-cell test ci signoff pending clean
 .DELETE_ON_ERROR:
 
 all: cells

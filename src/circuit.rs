@@ -113,32 +113,28 @@ pub struct Circuit {
     pub drive: Option<Drive>,
 }
 
-fn nmos(name: &str, w_nm: u32, ng: u32, d: &str, g: &str, s: &str) -> Device {
+// Logic MOS at minimum length, with the body on the rail of its kind
+fn mos(kind: Kind, name: &str, w_nm: u32, ng: u32, d: &str, g: &str, s: &str) -> Device {
+    let body = if kind == Kind::Nmos { "VSS" } else { "VDD" };
     Device {
         name: name.into(),
-        variant: Variant::mos(Kind::Nmos, w_nm, 130, ng),
+        variant: Variant::mos(kind, w_nm, 130, ng),
         nets: vec![
             ("D".into(), d.into()),
             ("G".into(), g.into()),
             ("S".into(), s.into()),
-            ("W".into(), "VSS".into()),
+            ("W".into(), body.into()),
         ],
         decap: false,
     }
 }
 
+fn nmos(name: &str, w_nm: u32, ng: u32, d: &str, g: &str, s: &str) -> Device {
+    mos(Kind::Nmos, name, w_nm, ng, d, g, s)
+}
+
 fn pmos(name: &str, w_nm: u32, ng: u32, d: &str, g: &str, s: &str) -> Device {
-    Device {
-        name: name.into(),
-        variant: Variant::mos(Kind::Pmos, w_nm, 130, ng),
-        nets: vec![
-            ("D".into(), d.into()),
-            ("G".into(), g.into()),
-            ("S".into(), s.into()),
-            ("W".into(), "VDD".into()),
-        ],
-        decap: false,
-    }
+    mos(Kind::Pmos, name, w_nm, ng, d, g, s)
 }
 
 fn npn(name: &str, nx: u32, c: &str, b: &str, e: &str) -> Device {

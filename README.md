@@ -33,7 +33,9 @@ ends with the pending list.
 Other targets: `make cells` (all views of the listed cells into
 `build/views` and `build/gds`), `make views` (copies a fresh build over the
 committed views in `cells/`, for a change that is meant to move them),
-`make devices`, `make check-devices`, `make check-router-cell`.
+`make devices`, `make check-devices`, `make check-router-cell`, and
+`make budget` (the cost of one transient on the extracted stage, recorded in
+`doc/budget.md`).
 
 ## Tools
 
