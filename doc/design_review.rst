@@ -67,7 +67,8 @@ Serious findings
        each view with itself.
      - breaks a requirement
      - ``make cells`` writes under ``build/views`` and ``build/gds``;
-       ``[[rebuilt]]`` compares CDL, Verilog and LEF with ``cells/``.
+       ``[[rebuilt]]`` compares the symbolic layout, CDL, Verilog and LEF with
+       ``cells/``.
      - ``signoff run`` check ``rebuilt``, and the fault
        ``tests/faults/lef_pin_moved.patch``, which moves pin A in the
        committed LEF of shbinv_nx1 and must fail ``rebuilt``.

@@ -8,7 +8,7 @@ use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructR
 use crate::circuit::Direction;
 use crate::devices::DeviceTable;
 use crate::geom::{Layer, Rect};
-use crate::router::{self, Fixed, Grid, MatchGroup, NetSpec, Node, Problem, Routed, ShapeLayer};
+use crate::router::{self, rules, Fixed, Grid, MatchGroup, NetSpec, Node, Problem, Routed, ShapeLayer};
 use crate::sym::{Edge, Sym};
 use crate::template::{RAIL_WIDTH, SIDE_KEEPOUT, STRAP_WIDTH};
 
@@ -36,10 +36,6 @@ pub struct Slice {
 }
 
 const STACK_PAD: (i64, i64) = (500, 300);
-const VIA: i64 = 190;
-const LANDING: i64 = 290;
-// as wide as a landing, so that every landing on a pin node lies inside the pin
-const PIN_HALF: i64 = LANDING / 2;
 // pads meet minimum area alone and cover a landing in either orientation
 const PAD_M1: (i64, i64) = (310, 310);
 const PAD_MN: (i64, i64) = (390, 390);
@@ -67,6 +63,24 @@ fn kit_layer(layer: ShapeLayer) -> Layer {
 
 fn node(layer: router::Layer, i: i32, j: i32) -> Node {
     Node { layer, i, j }
+}
+
+// the cut and landing sizes come from the router's rule table
+fn via_size() -> i64 {
+    rules::VIA1.size.value
+}
+
+fn landing() -> i64 {
+    rules::drawn(router::Layer::M2).landing
+}
+
+fn routing_layer(name: &str, what: &str) -> Result<(Layer, router::Layer)> {
+    match name {
+        "Metal1" => Ok((Layer::Metal1, router::Layer::M1)),
+        "Metal2" => Ok((Layer::Metal2, router::Layer::M2)),
+        "Metal3" => Ok((Layer::Metal3, router::Layer::M3)),
+        other => bail!("{what} on {other}: only Metal1 to Metal3 are routed"),
+    }
 }
 
 // PLACE AND DRAW THE FIXED PARTS
@@ -134,7 +148,7 @@ pub fn prepare(sym: &Sym, table: &DeviceTable) -> Result<Slice> {
         for j in row - 1..=row + 1 {
             for i in 0..grid.ni {
                 let x = grid.x(i);
-                if x - LANDING / 2 >= rect.x0 && x + LANDING / 2 <= rect.x1 {
+                if x - landing() / 2 >= rect.x0 && x + landing() / 2 <= rect.x1 {
                     nodes.push(node(router::Layer::M1, i, j));
                 }
             }
@@ -142,7 +156,7 @@ pub fn prepare(sym: &Sym, table: &DeviceTable) -> Result<Slice> {
         for &i in &rail.stacks {
             let x = grid.x(i);
             for layer in [Layer::Via1, Layer::Via2, Layer::Via3, Layer::Via4] {
-                drawn.push(Drawn { layer, rect: Rect::centred(x, yc, VIA, VIA), net: Some(rail.net.clone()) });
+                drawn.push(Drawn { layer, rect: Rect::centred(x, yc, via_size(), via_size()), net: Some(rail.net.clone()) });
             }
             for layer in [Layer::Metal2, Layer::Metal3, Layer::Metal4] {
                 drawn.push(Drawn {
@@ -172,18 +186,20 @@ pub fn prepare(sym: &Sym, table: &DeviceTable) -> Result<Slice> {
             continue;
         }
         let x = grid.x(pin.col);
+        // as wide as a landing, so that every landing on a pin node lies inside the pin
+        let half = landing() / 2;
         let (layer, route_layer, rect, rows) = match pin.edge {
             Edge::Inner => {
                 let rows = [grid.nj - 2, grid.nj - 1];
                 let layer = Layer::from_name(&pin.layer).filter(|l| *l == Layer::Metal2);
                 let layer = layer.ok_or_else(|| anyhow!("pin {} on the inner edge must be on Metal2", pin.net))?;
-                (layer, router::Layer::M2, Rect::new(x - PIN_HALF, grid.y(rows[0]) - 100, x + PIN_HALF, sym.depth), rows)
+                (layer, router::Layer::M2, Rect::new(x - half, grid.y(rows[0]) - 100, x + half, sym.depth), rows)
             }
             Edge::Outer => {
                 let rows = [0, 1];
                 let layer = Layer::from_name(&pin.layer).filter(|l| *l == Layer::Metal3);
                 let layer = layer.ok_or_else(|| anyhow!("pin {} on the outer edge must be on Metal3", pin.net))?;
-                (layer, router::Layer::M3, Rect::new(x - PIN_HALF, 0, x + PIN_HALF, grid.y(rows[1]) + 100), rows)
+                (layer, router::Layer::M3, Rect::new(x - half, 0, x + half, grid.y(rows[1]) + 100), rows)
             }
         };
         if !window.contains(&rect) {
@@ -199,12 +215,8 @@ pub fn prepare(sym: &Sym, table: &DeviceTable) -> Result<Slice> {
 
     // PADS
     for pad in &sym.pads {
-        let (layer, route_layer, (w, h)) = match pad.layer.as_str() {
-            "Metal1" => (Layer::Metal1, router::Layer::M1, PAD_M1),
-            "Metal2" => (Layer::Metal2, router::Layer::M2, PAD_MN),
-            "Metal3" => (Layer::Metal3, router::Layer::M3, PAD_MN),
-            other => bail!("pad of {} on {other}: pads go on Metal1 to Metal3", pad.net),
-        };
+        let (layer, route_layer) = routing_layer(&pad.layer, &format!("pad of {}", pad.net))?;
+        let (w, h) = if layer == Layer::Metal1 { PAD_M1 } else { PAD_MN };
         let rect = Rect::centred(grid.x(pad.col), grid.y(pad.row), w, h);
         if !window.contains(&rect) {
             bail!("pad of {} lies outside the routing window", pad.net);
@@ -215,12 +227,8 @@ pub fn prepare(sym: &Sym, table: &DeviceTable) -> Result<Slice> {
 
     // WIRES
     for wire in &sym.wires {
-        let (layer, route_layer, half) = match wire.layer.as_str() {
-            "Metal1" => (Layer::Metal1, router::Layer::M1, 105),
-            "Metal2" => (Layer::Metal2, router::Layer::M2, 100),
-            "Metal3" => (Layer::Metal3, router::Layer::M3, 100),
-            other => bail!("wire of {} on {other}: wires go on Metal1 to Metal3", wire.net),
-        };
+        let (layer, route_layer) = routing_layer(&wire.layer, &format!("wire of {}", wire.net))?;
+        let half = rules::drawn(route_layer).wire / 2;
         let (c0, c1) = (wire.from.0.min(wire.to.0), wire.from.0.max(wire.to.0));
         let (r0, r1) = (wire.from.1.min(wire.to.1), wire.from.1.max(wire.to.1));
         let rect = Rect::new(grid.x(c0) - half, grid.y(r0) - half, grid.x(c1) + half, grid.y(r1) + half);

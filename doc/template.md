@@ -9,7 +9,7 @@ and `src/gen.rs`; the LEF of each cell in `cells/` carries the same figures.
 
 | Item | Value |
 |---|---|
-| Width | the pad pitch, read from SIZE of sg13g2_IOPadOut16mA in the kit's sg13g2_io LEF: 80 µm with ihp-sg13g2 0.3.0 |
+| Width | the pad pitch, read from SIZE of sg13g2_IOPadOut16mA in the kit's sg13g2_io LEF: 80 µm with ihp-sg13g2 0.3.0 (unit test `reads_80um_from_the_kit`, run by `make ci`) |
 | Depth | 22.68 µm, six core rows of 3.78 µm, so the bank's inner edge lines up with the core rows |
 | Outer edge | y = 0, faces the pad; the output pin is here |
 | Inner edge | y = 22.68 µm, faces the core; the input pins are here |
