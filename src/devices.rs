@@ -64,6 +64,7 @@ pub fn variants_json(variants: &[Variant]) -> String {
                 Kind::Npn => "npn13G2",
                 Kind::Ntap1 => "ntap1",
                 Kind::Ptap1 => "ptap1",
+                Kind::Rsil => "rsil",
             };
             let mos = matches!(v.kind, Kind::Nmos | Kind::Pmos);
             let sized = v.kind != Kind::Npn;

@@ -9,7 +9,7 @@ use crate::template::{Template, GRID_X, GRID_X0, GRID_Y, GRID_Y0, SIDE_KEEPOUT, 
 
 // FLOORPLAN
 // From the pad edge up: the N band, the VSS rail, the HBT band with the
-// decoupling, the VDD rail, the P band. Each HBT then sits between its own
+// ballast and the decoupling, the VDD rail, the P band. Each HBT then sits between its own
 // supply rails, and the clamp devices sit next to the rail they return to.
 
 pub const CELL_GAP: i32 = 2;
@@ -122,7 +122,7 @@ fn terminal_columns(placements: &[Placement], table: &DeviceTable, circuit: &Cir
 pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable) -> Result<Sym> {
     let logic: Vec<Device> = circuit.devices.clone();
     let n_band = Band { devices: logic.iter().filter(|d| d.variant.kind == Kind::Nmos).collect() };
-    let q_band = Band { devices: logic.iter().filter(|d| d.variant.kind == Kind::Npn).collect() };
+    let q_band = Band { devices: logic.iter().filter(|d| matches!(d.variant.kind, Kind::Npn | Kind::Rsil)).collect() };
     let p_band = Band { devices: logic.iter().filter(|d| d.variant.kind == Kind::Pmos).collect() };
 
     // ROWS

@@ -1,11 +1,15 @@
 mod abstraction;
 mod circuit;
+mod corner;
 mod devices;
 mod gen;
 mod geom;
 mod layout;
 mod library;
 mod router;
+mod sizing;
+mod spice;
+mod study;
 mod sym;
 mod template;
 
@@ -22,6 +26,7 @@ usage:
   shoreflop variants [--out FILE] [--also SYM ...]
   shoreflop route CELL_DIR [--out DIR] [--devices DIR]
   shoreflop abstract CELL_DIR [--gds FILE] [--out DIR]
+  shoreflop size [--tristate] [--n-width NM] [--out DIR] [--workers N] [--rounds N]
   shoreflop cells";
 
 struct Arguments {
@@ -168,6 +173,26 @@ fn abstract_command(args: &Arguments) -> Result<()> {
     abstraction::abstract_cell(&dir, &gds, &out)
 }
 
+fn size(args: &Arguments) -> Result<()> {
+    args.only(&["tristate", "n-width", "out", "workers", "rounds"])?;
+    let number = |name: &str, default: usize| -> Result<usize> {
+        match args.value(name) {
+            Some(text) => text.parse().map_err(|_| anyhow!("--{name} needs a whole number, not {text}")),
+            None => Ok(default),
+        }
+    };
+    let tristate = args.flag("tristate");
+    let options = study::StudyOptions {
+        out: PathBuf::from(args.value("out").unwrap_or(if tristate { "build/sizing/shbtri_nx1" } else { "build/sizing/shbinv_nx1" })),
+        tristate,
+        n_width: number("n-width", 10000)? as u32,
+        workers: number("workers", 4)?.max(1),
+        rounds: number("rounds", 6)?.max(1),
+    };
+    print!("{}", study::run(&options)?);
+    Ok(())
+}
+
 fn cells() -> Result<()> {
     for row in &library::CELLS {
         let built = circuit::build(row.name, &row.options).is_ok();
@@ -187,6 +212,7 @@ fn main() -> ExitCode {
         "variants" => variants(&args),
         "route" => route(&args),
         "abstract" => abstract_command(&args),
+        "size" => size(&args),
         "cells" => cells(),
         "help" | "--help" | "-h" => {
             println!("{USAGE}");

@@ -1,0 +1,48 @@
+* safe operating area of shbtri_nx1 at its rated load: the output falls and rises,
+* then the driver is disabled and another driver forces the output low and back high
+VDD vdd 0 {vdd}
+VA a 0 pwl(0 0 1n 0 1.083n {vdd} 11n {vdd} 11.083n 0)
+VT te_b 0 pwl(0 0 21n 0 21.083n {vdd})
+X1 a te_b y vdd 0 shbtri_nx1
+CL y 0 0.5p
+
+* FORCING DRIVER
+* An ideal source behind a 1 ohm switch that closes once the stage is in Z.
+VF force 0 pwl(0 {vdd} 23n {vdd} 23.083n 0 33n 0 33.083n {vdd})
+VS close 0 pwl(0 0 22n 0 22.01n 1)
+SF y force close 0 forcing
+.model forcing sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
+.save v(y) v(vdd) v(x1.bu) v(x1.eb) v(x1.bd) @q.x1.xqqa.qnpn13g2[ic] @q.x1.xqqb.qnpn13g2[ic]
+.tran 5p 44n
+
+* PEAK COLLECTOR CURRENT
+.meas tran ic_qa_fall max @q.x1.xqqa.qnpn13g2[ic] from=1n to=11n
+.meas tran ic_qa_rise max @q.x1.xqqa.qnpn13g2[ic] from=11n to=21n
+.meas tran ic_qa_zlow max @q.x1.xqqa.qnpn13g2[ic] from=21n to=33n
+.meas tran ic_qa_zhigh max @q.x1.xqqa.qnpn13g2[ic] from=33n to=44n
+.meas tran ic_qb_fall max @q.x1.xqqb.qnpn13g2[ic] from=1n to=11n
+.meas tran ic_qb_rise max @q.x1.xqqb.qnpn13g2[ic] from=11n to=21n
+.meas tran ic_qb_zlow max @q.x1.xqqb.qnpn13g2[ic] from=21n to=33n
+.meas tran ic_qb_zhigh max @q.x1.xqqb.qnpn13g2[ic] from=33n to=44n
+
+* REVERSE EMITTER-BASE VOLTAGE
+.meas tran veb_qa_fall max par('-v(x1.bd)') from=1n to=11n
+.meas tran veb_qa_rise max par('-v(x1.bd)') from=11n to=21n
+.meas tran veb_qa_zlow max par('-v(x1.bd)') from=21n to=33n
+.meas tran veb_qa_zhigh max par('-v(x1.bd)') from=33n to=44n
+.meas tran veb_qb_fall max par('v(x1.eb)-v(x1.bu)') from=1n to=11n
+.meas tran veb_qb_rise max par('v(x1.eb)-v(x1.bu)') from=11n to=21n
+.meas tran veb_qb_zlow max par('v(x1.eb)-v(x1.bu)') from=21n to=33n
+.meas tran veb_qb_zhigh max par('v(x1.eb)-v(x1.bu)') from=33n to=44n
+
+* COLLECTOR-EMITTER VOLTAGE
+.meas tran vce_qa_fall max v(y) from=1n to=11n
+.meas tran vce_qa_rise max v(y) from=11n to=21n
+.meas tran vce_qa_zlow max v(y) from=21n to=33n
+.meas tran vce_qa_zhigh max v(y) from=33n to=44n
+.meas tran vce_qb_fall max par('v(vdd)-v(x1.eb)') from=1n to=11n
+.meas tran vce_qb_rise max par('v(vdd)-v(x1.eb)') from=11n to=21n
+.meas tran vce_qb_zlow max par('v(vdd)-v(x1.eb)') from=21n to=33n
+.meas tran vce_qb_zhigh max par('v(vdd)-v(x1.eb)') from=33n to=44n
+.end
