@@ -6,6 +6,8 @@ mod geom;
 mod layout;
 mod library;
 mod router;
+mod soa;
+mod spice;
 mod sym;
 mod template;
 
@@ -22,6 +24,7 @@ usage:
   shoreflop variants [--out FILE] [--also SYM ...]
   shoreflop route CELL_DIR [--out DIR] [--devices DIR]
   shoreflop abstract CELL_DIR [--gds FILE] [--out DIR]
+  shoreflop soa --emitters N [--log FILE]
   shoreflop cells";
 
 struct Arguments {
@@ -188,6 +191,7 @@ fn main() -> ExitCode {
         "route" => route(&args),
         "abstract" => abstract_command(&args),
         "cells" => cells(),
+        "soa" => args.only(&["emitters", "log"]).and_then(|()| soa::command(args.value("emitters"), args.value("log"))),
         "help" | "--help" | "-h" => {
             println!("{USAGE}");
             Ok(())
