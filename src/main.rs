@@ -8,6 +8,7 @@ mod layout;
 mod library;
 mod router;
 mod sizing;
+mod soa;
 mod spice;
 mod study;
 mod sym;
@@ -27,6 +28,7 @@ usage:
   shoreflop route CELL_DIR [--out DIR] [--devices DIR]
   shoreflop abstract CELL_DIR [--gds FILE] [--out DIR]
   shoreflop size [--tristate] [--n-width NM] [--out DIR] [--workers N] [--rounds N]
+  shoreflop soa --emitters N [--log FILE]
   shoreflop cells";
 
 struct Arguments {
@@ -214,6 +216,7 @@ fn main() -> ExitCode {
         "abstract" => abstract_command(&args),
         "size" => size(&args),
         "cells" => cells(),
+        "soa" => args.only(&["emitters", "log"]).and_then(|()| soa::command(args.value("emitters"), args.value("log"))),
         "help" | "--help" | "-h" => {
             println!("{USAGE}");
             Ok(())

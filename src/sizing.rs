@@ -355,6 +355,9 @@ pub fn edges_from_measures(measures: &BTreeMap<String, f64>, vdd: f64, cl: f64) 
 // JOBS
 // Decks run side by side, each in its own folder, a fixed number at a time.
 
+// a transient of two edges over 15 ns takes several hundred points
+const MIN_POINTS: u64 = 100;
+
 pub fn run_all(decks: Vec<(PathBuf, String)>, workers: usize) -> Result<Vec<BTreeMap<String, f64>>> {
     let next = std::sync::atomic::AtomicUsize::new(0);
     let results: Vec<std::sync::Mutex<Option<Result<BTreeMap<String, f64>>>>> =
@@ -364,7 +367,7 @@ pub fn run_all(decks: Vec<(PathBuf, String)>, workers: usize) -> Result<Vec<BTre
             scope.spawn(|| loop {
                 let k = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
                 let Some((dir, deck)) = decks.get(k) else { break };
-                let result = spice::run(dir, "deck", deck).map(|run| run.measures);
+                let result = spice::run(dir, "deck", deck, MIN_POINTS).map(|run| run.measures);
                 *results[k].lock().unwrap() = Some(result);
             });
         }
