@@ -261,15 +261,22 @@ pub const SIZES_NX1: StageSizes = StageSizes {
     ballast_l: 9000,
 };
 
-pub fn sizes_for(drive: Drive) -> Result<StageSizes> {
-    match drive {
-        Drive::Nx1 => Ok(SIZES_NX1),
-        other => bail!("drive {other:?} of the stage is not sized yet"),
+pub const SIZES_TRI_NX1: StageSizes = SIZES_NX1;
+
+pub fn sizes_for(drive: Drive, tristate: bool) -> Result<StageSizes> {
+    match (drive, tristate) {
+        (Drive::Nx1, false) => Ok(SIZES_NX1),
+        (Drive::Nx1, true) => Ok(SIZES_TRI_NX1),
+        (other, _) => bail!("drive {other:?} of the stage is not sized yet"),
     }
 }
 
-fn fingers(w_nm: u32) -> u32 {
-    w_nm.div_ceil(1000)
+// The fewest fingers of at most 1 um that split the width into whole 10 nm
+// steps, which the PCell needs; None when no count up to 1 um / 10 nm does.
+pub fn fingers(w_nm: u32) -> u32 {
+    (w_nm.div_ceil(1000).max(1)..=w_nm / 10)
+        .find(|ng| w_nm % (10 * ng) == 0)
+        .unwrap_or(w_nm.div_ceil(1000))
 }
 
 // THE CLAMPED STAGE
@@ -279,7 +286,7 @@ fn fingers(w_nm: u32) -> u32 {
 
 pub fn build(name: &str, options: &Options) -> Result<Circuit> {
     let drive = options.drive.unwrap_or(Drive::Nx1);
-    build_sized(name, options, &sizes_for(drive)?)
+    build_sized(name, options, &sizes_for(drive, options.tristate)?)
 }
 
 pub fn build_sized(name: &str, options: &Options, sizes: &StageSizes) -> Result<Circuit> {
@@ -312,7 +319,8 @@ pub fn build_sized(name: &str, options: &Options, sizes: &StageSizes) -> Result<
         devices.extend(nor2("Fa", "x1", "A", "TE_B", 2 * s.front_p, s.front_n));
         devices.extend(inverter("Fg", "ga", "x1", s.drive_p, s.drive_n));
         devices.extend(inverter("Fi", "an", "A", s.front_p, s.front_n));
-        devices.extend(nor2("Fn", "gn", "an", "TE_B", s.drive_p, s.drive_n / 2));
+        // gn loads only N2, under half of what ga loads
+        devices.extend(nor2("Fn", "gn", "an", "TE_B", s.drive_p / 2, s.drive_n / 2));
     } else {
         devices.extend(inverter("B1", "a1", "A", s.front_p, s.front_n));
         devices.extend(inverter("B2", "ai", "a1", s.drive_p, s.drive_n));
@@ -633,6 +641,19 @@ mod tests {
     fn registered_cells_are_refused_until_built() {
         let options = options_from(Some("dfr"), None, false, None).unwrap();
         assert!(build("shodfr_bt", &options).is_err());
+    }
+
+    #[test]
+    fn fingers_split_the_width_into_ten_nanometre_steps() {
+        assert_eq!(fingers(4000), 4);
+        assert_eq!(fingers(8400), 10);
+        assert_eq!(fingers(500), 1);
+        assert_eq!(fingers(21340), 22);
+        for w in [2000, 7770, 8400, 13440, 21340] {
+            let ng = fingers(w);
+            assert_eq!(w % (10 * ng), 0, "{w}");
+            assert!(w / ng <= 1000, "{w}");
+        }
     }
 
     #[test]

@@ -1,7 +1,5 @@
 use std::fmt::Write as _;
 
-use anyhow::{bail, Result};
-
 // PROCESS CORNERS
 // The names and conditions of the library's corners; the model sections are
 // those of the kit's corner libraries.
@@ -35,13 +33,6 @@ pub fn soa_points() -> Vec<Corner> {
         }
     }
     points
-}
-
-pub fn named(name: &str) -> Result<Corner> {
-    match ALL.iter().find(|c| c.name == name) {
-        Some(corner) => Ok(*corner),
-        None => bail!("unknown corner {name} (typ, slow, fast, slow_cold, fs or sf)"),
-    }
 }
 
 impl Corner {
@@ -85,11 +76,5 @@ mod tests {
                 assert!(points.iter().any(|p| p.mos == mos && p.temp == temp));
             }
         }
-    }
-
-    #[test]
-    fn unknown_corner_fails() {
-        assert!(named("nokit").is_err());
-        assert_eq!(named("slow_cold").unwrap().temp, -40.0);
     }
 }

@@ -27,8 +27,8 @@ usage:
   shoreflop variants [--out FILE] [--also SYM ...]
   shoreflop route CELL_DIR [--out DIR] [--devices DIR]
   shoreflop abstract CELL_DIR [--gds FILE] [--out DIR]
-  shoreflop size [--tristate] [--n-width NM] [--out DIR] [--workers N] [--rounds N]
-  shoreflop soa --emitters N [--log FILE]
+  shoreflop size [--tristate] [--n-width NM] [--out DIR] [--workers N] [--rounds N] [--extracted NETLIST]
+  shoreflop soa --emitters N [--three-state] [--log FILE]
   shoreflop cells";
 
 struct Arguments {
@@ -36,7 +36,7 @@ struct Arguments {
     options: Vec<(String, Option<String>)>,
 }
 
-const FLAGS: [&str; 1] = ["--tristate"];
+const FLAGS: [&str; 2] = ["--tristate", "--three-state"];
 
 fn parse(words: &[String]) -> Result<Arguments> {
     let mut positional = vec![];
@@ -176,7 +176,7 @@ fn abstract_command(args: &Arguments) -> Result<()> {
 }
 
 fn size(args: &Arguments) -> Result<()> {
-    args.only(&["tristate", "n-width", "out", "workers", "rounds"])?;
+    args.only(&["tristate", "n-width", "out", "workers", "rounds", "extracted"])?;
     let number = |name: &str, default: usize| -> Result<usize> {
         match args.value(name) {
             Some(text) => text.parse().map_err(|_| anyhow!("--{name} needs a whole number, not {text}")),
@@ -185,13 +185,17 @@ fn size(args: &Arguments) -> Result<()> {
     };
     let tristate = args.flag("tristate");
     let options = study::StudyOptions {
+        extracted: args.value("extracted").map(PathBuf::from),
         out: PathBuf::from(args.value("out").unwrap_or(if tristate { "build/sizing/shbtri_nx1" } else { "build/sizing/shbinv_nx1" })),
         tristate,
         n_width: number("n-width", 10000)? as u32,
         workers: number("workers", 4)?.max(1),
         rounds: number("rounds", 6)?.max(1),
     };
-    print!("{}", study::run(&options)?);
+    match &options.extracted {
+        Some(netlist) => print!("{}", study::check_extracted(&options, netlist)?),
+        None => print!("{}", study::run(&options)?),
+    }
     Ok(())
 }
 
@@ -216,7 +220,9 @@ fn main() -> ExitCode {
         "abstract" => abstract_command(&args),
         "size" => size(&args),
         "cells" => cells(),
-        "soa" => args.only(&["emitters", "log"]).and_then(|()| soa::command(args.value("emitters"), args.value("log"))),
+        "soa" => args
+            .only(&["emitters", "log", "three-state"])
+            .and_then(|()| soa::command(args.value("emitters"), args.value("log"), args.flag("three-state"))),
         "help" | "--help" | "-h" => {
             println!("{USAGE}");
             Ok(())

@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::circuit::{self, Circuit, StageSizes};
-use crate::corner::{self, Corner};
+use crate::corner::Corner;
 use crate::library::{Drive, Options, Stage};
 use crate::spice;
 
@@ -115,7 +115,7 @@ pub fn fit_corner(dir: &Path, corner: &Corner) -> Result<Fits> {
         (dir.join("pmos"), mos_fit_deck(corner, true)),
         (dir.join("hbt"), hbt_fit_deck(corner)),
     ];
-    let mut runs = run_all(decks, 3)?.into_iter();
+    let mut runs = run_all(decks, 3)?.into_iter().map(|run| run.measures);
     let (nmos, pmos, hbt) = (runs.next().unwrap(), runs.next().unwrap(), runs.next().unwrap());
     let nmos = fit_square_law(&sweep_points(&nmos, corner.vdd)?, from, squares).context("sg13_lv_nmos")?;
     let pmos = fit_square_law(&sweep_points(&pmos, corner.vdd)?, from, squares).context("sg13_lv_pmos")?;
@@ -268,6 +268,7 @@ pub struct Bench<'a> {
     pub cl: f64,
     pub slew: f64,
     pub delays: bool, // the reference inverter never crosses half the supply
+    pub netlist: Option<&'a Path>, // an extracted netlist of the cell, in place of its schematic
 }
 
 // One transient: the input rises (output falls) and then falls (output rises).
@@ -276,7 +277,10 @@ pub fn edge_deck(bench: &Bench, corner: &Corner) -> String {
     let mut deck = format!("* {} edges\n", c.name);
     deck += &corner.header();
     deck += ".option acct\n";
-    deck += &c.spice();
+    match bench.netlist {
+        Some(path) => writeln!(deck, ".include {}", path.display()).unwrap(),
+        None => deck += &c.spice(),
+    }
     let ports: Vec<String> = c
         .ports
         .iter()
@@ -332,7 +336,9 @@ impl Edges {
     }
 }
 
-pub fn edges_from_measures(measures: &BTreeMap<String, f64>, vdd: f64, cl: f64) -> Result<Edges> {
+pub fn edges_from(run: &spice::Run, vdd: f64, cl: f64) -> Result<Edges> {
+    spice::positive(run, &["tphl", "tplh"])?;
+    let measures = &run.measures;
     let get = |name: &str| measures.get(name).copied().ok_or_else(|| anyhow!("the edge bench printed no {name}"));
     let edges = Edges {
         tphl: get("tphl")?,
@@ -342,9 +348,6 @@ pub fn edges_from_measures(measures: &BTreeMap<String, f64>, vdd: f64, cl: f64) 
         icb_peak: get("icb_peak")?,
         ica_peak: get("ica_peak")?,
     };
-    if !(edges.tphl > 0.0 && edges.tplh > 0.0) {
-        bail!("the edge bench gave delays {} and {} s", edges.tphl, edges.tplh);
-    }
     let (low, high) = (get("y_low")?, get("y_high")?);
     if low > 0.1 * vdd || high < 0.9 * vdd {
         bail!("the output settled at {low} V and {high} V, short of the rails");
@@ -358,16 +361,24 @@ pub fn edges_from_measures(measures: &BTreeMap<String, f64>, vdd: f64, cl: f64) 
 // a transient of two edges over 15 ns takes several hundred points
 const MIN_POINTS: u64 = 100;
 
-pub fn run_all(decks: Vec<(PathBuf, String)>, workers: usize) -> Result<Vec<BTreeMap<String, f64>>> {
+// transients and their time points, over every run of the process
+pub static TRANSIENTS: std::sync::atomic::AtomicU64 = std::sync::atomic::AtomicU64::new(0);
+pub static POINTS: std::sync::atomic::AtomicU64 = std::sync::atomic::AtomicU64::new(0);
+
+pub fn run_all(decks: Vec<(PathBuf, String)>, workers: usize) -> Result<Vec<spice::Run>> {
     let next = std::sync::atomic::AtomicUsize::new(0);
-    let results: Vec<std::sync::Mutex<Option<Result<BTreeMap<String, f64>>>>> =
+    let results: Vec<std::sync::Mutex<Option<Result<spice::Run>>>> =
         decks.iter().map(|_| std::sync::Mutex::new(None)).collect();
     std::thread::scope(|scope| {
         for _ in 0..workers.max(1).min(decks.len().max(1)) {
             scope.spawn(|| loop {
                 let k = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
                 let Some((dir, deck)) = decks.get(k) else { break };
-                let result = spice::run(dir, "deck", deck, MIN_POINTS).map(|run| run.measures);
+                let result = spice::run(dir, "deck", deck, MIN_POINTS);
+                if let Ok(Some(points)) = result.as_ref().map(|run| run.points) {
+                    TRANSIENTS.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+                    POINTS.fetch_add(points, std::sync::atomic::Ordering::SeqCst);
+                }
                 *results[k].lock().unwrap() = Some(result);
             });
         }
@@ -410,7 +421,7 @@ pub fn chain_deck(sizes: &StageSizes, corner: &Corner) -> String {
     deck += &corner.header();
     deck += ".option acct\n";
     let mos = |name: &str, kind: &str, d: &str, g: &str, s: &str, b: &str, w: u32| {
-        format!("X{name} {d} {g} {s} {b} sg13_lv_{kind} w={} l=0.13u ng={}\n", circuit::microns(w), w.div_ceil(1000))
+        format!("X{name} {d} {g} {s} {b} sg13_lv_{kind} w={} l=0.13u ng={}\n", circuit::microns(w), circuit::fingers(w))
     };
     deck += &mos("D1p", "pmos", "d1", "in", "vdd", "vdd", sizes.d1p);
     deck += &mos("D1n", "nmos", "d1", "in", "0", "0", sizes.d1n);
@@ -423,6 +434,54 @@ pub fn chain_deck(sizes: &StageSizes, corner: &Corner) -> String {
     let half = corner.vdd / 2.0;
     writeln!(deck, ".meas tran t_na trig v(in) val={half} rise=1 targ v(ck) val={half} rise=1").unwrap();
     writeln!(deck, ".meas tran t_pb trig v(in) val={half} fall=1 targ v(ck) val={half} fall=1").unwrap();
+    deck += ".end\n";
+    deck
+}
+
+// EQUATIONS AGAINST NGSPICE
+// The clamp delays come from a run of the chain alone; the stage is then
+// simulated without its buffer, from a step at the gate net of P1 and N2.
+
+#[derive(Clone, Copy, Debug)]
+pub struct Comparison {
+    pub predicted: Prediction,
+    pub simulated: Edges,
+    pub t_na: f64,
+    pub t_pb: f64,
+    pub r_ballast: f64,
+}
+
+pub fn clamp_delays(dir: &Path, sizes: &StageSizes, corner: &Corner) -> Result<(f64, f64)> {
+    let runs = run_all(vec![(dir.to_path_buf(), chain_deck(sizes, corner))], 1)?;
+    spice::positive(&runs[0], &["t_na", "t_pb"])?;
+    Ok((runs[0].measures["t_na"], runs[0].measures["t_pb"]))
+}
+
+pub fn compare(dir: &Path, fits: &Fits, sizes: &StageSizes, cl: f64) -> Result<Comparison> {
+    let corner = fits.corner;
+    let (t_na, t_pb) = clamp_delays(&dir.join("chain"), sizes, &corner)?;
+    let r_ballast = rsil_ohms(&corner, circuit::BALLAST_W, sizes.ballast_l);
+    let predicted = predict(fits, sizes, cl, r_ballast, t_na, t_pb)?;
+    let stage = bare_stage(sizes)?;
+    let bench = Bench { circuit: &stage, input: "A", cl, slew: 1e-12, delays: true, netlist: None };
+    let runs = run_all(vec![(dir.join("stage"), edge_deck(&bench, &corner))], 1)?;
+    let simulated = edges_from(&runs[0], corner.vdd, cl)?;
+    Ok(Comparison { predicted, simulated, t_na, t_pb, r_ballast })
+}
+
+// THE KIT'S BUFFER
+// sg13g2_buf_16 from the kit's SPICE netlist, with the same ramp and load;
+// it does not invert, so its rising output follows the rising input.
+pub fn kit_buffer_deck(corner: &Corner, cl: f64, slew: f64) -> String {
+    let mut deck = String::from("* sg13g2_buf_16 edges\n");
+    deck += &corner.header();
+    deck += ".option acct\n.include sg13g2_stdcell.spice\n";
+    writeln!(deck, "VDD vdd 0 {{vdd}}\nVIN in 0 {}", ramp(corner.vdd, slew)).unwrap();
+    writeln!(deck, "X1 y in vdd 0 sg13g2_buf_16\nCL y 0 {cl:e}").unwrap();
+    writeln!(deck, ".tran {STEP:e} {STOP:e}").unwrap();
+    let half = corner.vdd / 2.0;
+    writeln!(deck, ".meas tran tplh trig v(in) val={half} rise=1 targ v(y) val={half} rise=1").unwrap();
+    writeln!(deck, ".meas tran tphl trig v(in) val={half} fall=1 targ v(y) val={half} fall=1").unwrap();
     deck += ".end\n";
     deck
 }
@@ -442,13 +501,10 @@ pub fn sizes_literal(s: &StageSizes) -> String {
     )
 }
 
-pub fn corner_list() -> &'static [Corner] {
-    &corner::ALL
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::corner;
 
     fn synthetic(k: f64, vt: f64) -> Vec<(f64, f64)> {
         (0..=24)
@@ -523,6 +579,25 @@ mod tests {
         let hand = 7.0 * 9.0 / 0.51 + 2.0 * 4.5 / 0.5;
         assert!((rsil_ohms(&at27, 500, 9000) - hand).abs() < 1e-6);
         assert!(rsil_ohms(&corner::FAST, 500, 9000) < rsil_ohms(&corner::SLOW, 500, 9000));
+    }
+
+    // NGSPICE
+    // Runs ngspice with the kit's models; fails without ngspice or PDK_ROOT.
+
+    #[test]
+    fn the_equations_agree_with_ngspice_at_one_point() {
+        let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/tests/sizing");
+        let fits = fit_corner(&dir.join("fit"), &corner::TYP).unwrap();
+        // unbalanced on purpose: P1 and Pb only as wide as N2, so the rise is
+        // clearly the slower edge and a swapped edge would show
+        let sizes = StageSizes { p1: circuit::SIZES_NX1.n2, pb: circuit::SIZES_NX1.n2, ..circuit::SIZES_NX1 };
+        let c = compare(&dir, &fits, &sizes, 0.5e-12).unwrap();
+        let (p, s) = (c.predicted, c.simulated);
+        assert!(s.tplh > 1.3 * s.tphl, "the test point is not unbalanced enough: {s:?}");
+        for (name, predicted, simulated) in [("tPHL", p.tphl, s.tphl), ("tPLH", p.tplh, s.tplh)] {
+            let ratio = predicted / simulated;
+            assert!((0.8..1.25).contains(&ratio), "{name}: equations {predicted:e} s, ngspice {simulated:e} s");
+        }
     }
 
     #[test]

@@ -12,6 +12,7 @@ const QUANTITIES: [&str; 3] = ["ic", "veb", "vce"];
 const DEVICES: [&str; 2] = ["qa", "qb"];
 const WINDOWS: [&str; 4] = ["rise", "fall", "zhigh", "zlow"];
 const EDGES: [&str; 2] = ["rise", "fall"]; // the windows that every cell has
+const Z_STATE: [&str; 2] = ["zhigh", "zlow"]; // and a three-state cell too
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Figure {
@@ -37,7 +38,7 @@ pub fn emitters(text: &str) -> Result<u32> {
 
 // THE PICKER
 
-pub fn pick(measures: &BTreeMap<String, f64>, emitters: u32) -> Result<Soa> {
+pub fn pick(measures: &BTreeMap<String, f64>, emitters: u32, three_state: bool) -> Result<Soa> {
     if emitters == 0 {
         bail!("the emitter count must be positive");
     }
@@ -58,10 +59,11 @@ pub fn pick(measures: &BTreeMap<String, f64>, emitters: u32) -> Result<Soa> {
         }
     }
 
+    let required: Vec<&str> = if three_state { EDGES.iter().chain(&Z_STATE).copied().collect() } else { EDGES.to_vec() };
     let mut missing = vec![];
     for quantity in QUANTITIES {
         for device in DEVICES {
-            for window in EDGES {
+            for &window in &required {
                 let name = format!("{quantity}_{device}_{window}");
                 if !measures.contains_key(&name) {
                     missing.push(name);
@@ -74,10 +76,13 @@ pub fn pick(measures: &BTreeMap<String, f64>, emitters: u32) -> Result<Soa> {
     }
 
     let ic = greatest(measures, "ic")?;
+    // A junction that is never reversed has no reverse voltage, so a forward
+    // bias reads as zero rather than as a negative figure.
+    let veb = greatest(measures, "veb")?;
     Ok(Soa {
         emitters,
         ic_peak_ma_per_emitter: Figure { value: ic.value * 1e3 / emitters as f64, ..ic },
-        veb_reverse_max_v: greatest(measures, "veb")?,
+        veb_reverse_max_v: Figure { value: veb.value.max(0.0), ..veb },
         vce_max_v: greatest(measures, "vce")?,
     })
 }
@@ -159,9 +164,9 @@ fn scientific(value: f64) -> String {
 
 // COMMAND
 
-pub fn read(log: &str, emitters: u32) -> Result<Soa> {
+pub fn read(log: &str, emitters: u32, three_state: bool) -> Result<Soa> {
     spice::sound(log)?;
-    pick(&spice::measures(log)?, emitters)
+    pick(&spice::measures(log)?, emitters, three_state)
 }
 
 fn log_path(log: Option<&str>, signoff_dir: Option<String>) -> Result<PathBuf> {
@@ -172,11 +177,11 @@ fn log_path(log: Option<&str>, signoff_dir: Option<String>) -> Result<PathBuf> {
     }
 }
 
-pub fn command(emitter_count: Option<&str>, log: Option<&str>) -> Result<()> {
+pub fn command(emitter_count: Option<&str>, log: Option<&str>, three_state: bool) -> Result<()> {
     let emitters = emitters(emitter_count.ok_or_else(|| anyhow!("soa needs --emitters N"))?)?;
     let path = log_path(log, std::env::var("SIGNOFF_DIR").ok())?;
     let bytes = std::fs::read(&path).with_context(|| format!("cannot read {}", path.display()))?;
-    let soa = read(&String::from_utf8_lossy(&bytes), emitters).with_context(|| format!("soa: {}", path.display()))?;
+    let soa = read(&String::from_utf8_lossy(&bytes), emitters, three_state).with_context(|| format!("soa: {}", path.display()))?;
 
     print!("{}", figures(&soa));
     for line in sources(&soa).into_iter().chain(past_limits(&soa)) {
@@ -231,7 +236,7 @@ mod tests {
     }
 
     fn soa(measures: &[(String, f64)], emitters: u32) -> Result<Soa> {
-        read(&soa_log(measures), emitters)
+        read(&soa_log(measures), emitters, false)
     }
 
     fn close(a: f64, b: f64) -> bool {
@@ -284,6 +289,30 @@ mod tests {
     }
 
     #[test]
+    fn a_three_state_cell_must_print_its_z_windows() {
+        let mut measures = with(&[]);
+        assert!(pick(&measures.iter().cloned().collect(), 1, false).is_ok());
+        let text = message(pick(&measures.iter().cloned().collect(), 1, true));
+        assert!(text.contains("veb_qb_zlow") && text.contains("ic_qa_zhigh"), "{text}");
+        for quantity in QUANTITIES {
+            for device in DEVICES {
+                for window in Z_STATE {
+                    measures.push((format!("{quantity}_{device}_{window}"), 0.1));
+                }
+            }
+        }
+        assert!(pick(&measures.into_iter().collect(), 1, true).is_ok());
+    }
+
+    #[test]
+    fn a_junction_never_reversed_reads_zero() {
+        let forward = [("veb_qa_rise", -0.02), ("veb_qa_fall", -0.01), ("veb_qb_rise", -0.03), ("veb_qb_fall", -0.02)];
+        assert_eq!(soa(&with(&forward), 1).unwrap().veb_reverse_max_v.value, 0.0);
+        let one = [("veb_qa_rise", -0.02), ("veb_qa_fall", -0.01), ("veb_qb_rise", 0.003), ("veb_qb_fall", -0.02)];
+        assert_eq!(soa(&with(&one), 1).unwrap().veb_reverse_max_v.value, 0.003);
+    }
+
+    #[test]
     fn two_emitters_halve_the_current() {
         let measures = with(&[("ic_qb_fall", 4.4e-3)]);
         assert!(close(soa(&measures, 1).unwrap().ic_peak_ma_per_emitter.value, 4.4));
@@ -318,12 +347,12 @@ mod tests {
             let measures: Vec<_> = edges().into_iter().filter(|(n, _)| n != name).collect();
             let text = soa_log(&measures).replace("\n\nTotal elapsed", &format!("\n{line}\n\nTotal elapsed"));
             assert!(text.contains(line));
-            assert!(message(read(&text, 1)).contains(&format!("measure {name} is garbled")), "{line}");
+            assert!(message(read(&text, 1, false)).contains(&format!("measure {name} is garbled")), "{line}");
         }
 
         let mut map: BTreeMap<String, f64> = edges().into_iter().collect();
         map.insert("ic_qb_rise".into(), f64::NAN);
-        assert!(message(pick(&map, 1)).contains("ic_qb_rise = NaN is not a finite number"));
+        assert!(message(pick(&map, 1, false)).contains("ic_qb_rise = NaN is not a finite number"));
 
         assert!(message(soa(&with(&[("ic_qc_rise", 1e-3)]), 1)).contains("ic_qc_rise names no device"));
         assert!(message(soa(&with(&[("veb_qa_mid", 0.1)]), 1)).contains("veb_qa_mid names no device"));
@@ -333,7 +362,7 @@ mod tests {
     fn an_aborted_run_fails() {
         let aborted = include_str!("../tests/cases/spice/aborted.txt");
         let text = format!("{aborted}{}", soa_log(&edges()));
-        assert!(message(read(&text, 1)).contains("an abort"));
+        assert!(message(read(&text, 1, false)).contains("an abort"));
     }
 
     #[test]
@@ -342,7 +371,7 @@ mod tests {
         for text in ["0", "-1", "1.5", "2.0", "two", ""] {
             assert!(emitters(text).is_err(), "{text}");
         }
-        assert!(pick(&edges().into_iter().collect(), 0).is_err());
+        assert!(pick(&edges().into_iter().collect(), 0, false).is_err());
     }
 
     #[test]
@@ -361,9 +390,9 @@ mod tests {
     #[test]
     fn missing_log_fails() {
         let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/tests/soa/not_there.log");
-        let text = message(command(Some("1"), Some(path.to_str().unwrap())));
+        let text = message(command(Some("1"), Some(path.to_str().unwrap()), false));
         assert!(text.contains("cannot read"), "{text}");
-        assert!(command(None, Some(path.to_str().unwrap())).is_err());
+        assert!(command(None, Some(path.to_str().unwrap()), false).is_err());
     }
 
     #[test]

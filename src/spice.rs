@@ -17,6 +17,7 @@ const MEASURE_KEYS: [&str; 5] = ["at", "targ", "trig", "from", "to"];
 #[derive(Debug)]
 pub struct Run {
     pub name: String,
+    #[cfg_attr(not(test), allow(dead_code))]
     pub dir: PathBuf,
     pub log: PathBuf,
     pub measures: BTreeMap<String, f64>,

@@ -6,12 +6,14 @@ use anyhow::{anyhow, bail, Context, Result};
 use crate::circuit::{self, Circuit, StageSizes};
 use crate::corner::{self, Corner};
 use crate::sizing::{self, Bench, Edges, Fits};
+use crate::spice;
 
 // The sizing study of the clamped stage: fits, ballast, balance over typ and
 // slow, and the corner sweep of the result, written as one report.
 
 pub struct StudyOptions {
     pub out: PathBuf,
+    pub extracted: Option<PathBuf>, // only check this extracted netlist at the corners
     pub tristate: bool,
     pub n_width: u32,
     pub workers: usize,
@@ -22,7 +24,7 @@ pub const RATED_LOAD_NX1: f64 = 0.5e-12;
 // the ballast is the shortest that keeps Qb this far under 3 mA
 pub const IC_TARGET: f64 = 2.7e-3;
 const BALLAST_RANGE_UM: (u32, u32) = (2, 30);
-const BALANCED_PS: f64 = 1.0;
+const CENTRED: f64 = 0.5e-12;
 
 fn round_width(w_nm: f64) -> u32 {
     // fingers of at most 1 um, each a whole number of 10 nm
@@ -77,17 +79,28 @@ fn cell(tristate: bool, sizes: &StageSizes) -> Result<Circuit> {
 }
 
 fn edges_at(dir: &Path, points: &[(StageSizes, Corner)], tristate: bool, slew: f64, workers: usize) -> Result<Vec<Edges>> {
+    edges_of(dir, points, tristate, slew, workers, None)
+}
+
+fn edges_of(
+    dir: &Path,
+    points: &[(StageSizes, Corner)],
+    tristate: bool,
+    slew: f64,
+    workers: usize,
+    netlist: Option<&Path>,
+) -> Result<Vec<Edges>> {
     let mut decks = vec![];
     for (k, (sizes, corner)) in points.iter().enumerate() {
         let c = cell(tristate, sizes)?;
-        let bench = Bench { circuit: &c, input: "A", cl: RATED_LOAD_NX1, slew, delays: true };
+        let bench = Bench { circuit: &c, input: "A", cl: RATED_LOAD_NX1, slew, delays: true, netlist };
         let folder = dir.join(format!("{k:02}_{}_{}", corner.name, corner.temp));
         decks.push((folder, sizing::edge_deck(&bench, corner)));
     }
     let runs = sizing::run_all(decks, workers)?;
     runs.iter()
         .zip(points)
-        .map(|(m, (_, corner))| sizing::edges_from_measures(m, corner.vdd, RATED_LOAD_NX1))
+        .map(|(m, (_, corner))| sizing::edges_from(m, corner.vdd, RATED_LOAD_NX1))
         .collect()
 }
 
@@ -204,13 +217,12 @@ fn balance(dir: &Path, base: &StageSizes, start_width: f64, tristate: bool, opti
     pick(&finals).ok_or_else(|| anyhow!("the balance ran no round"))
 }
 
-// The next P width for one skew, or None once centred within half a
-// picosecond or pinned at a bound. A wider P speeds the rise, so the centre
+// The next P width for one skew, or None once centred or pinned at a bound. A wider P speeds the rise, so the centre
 // mismatch falls as the width grows.
 fn next_width(history: &[(f64, Balanced)], lo: f64, hi: f64) -> Option<f64> {
     let (w1, b1) = history.last()?;
     let centre1 = b1.centre();
-    if centre1.abs() < 0.5e-12 {
+    if centre1.abs() < CENTRED {
         return None;
     }
     let next = match history.len() {
@@ -225,8 +237,9 @@ fn next_width(history: &[(f64, Balanced)], lo: f64, hi: f64) -> Option<f64> {
             }
         }
     };
+    // a step smaller than one 10 nm notch per finger cannot change the cell
     let next = next.clamp(lo, hi);
-    if (next - w1).abs() < 20.0 {
+    if (round_width(next) as f64 - round_width(*w1) as f64).abs() < 1.0 {
         None
     } else {
         Some(next)
@@ -287,19 +300,21 @@ pub fn run(options: &StudyOptions) -> Result<String> {
 
     // MODEL
     let typ = &fits[0];
-    let chain = sizing::run_all(vec![(out.join("chain"), sizing::chain_deck(&base, &corner::TYP))], 1)?;
-    let get = |name: &str| chain[0].get(name).copied().ok_or_else(|| anyhow!("the chain bench printed no {name}"));
-    let (t_na, t_pb) = (get("t_na")?, get("t_pb")?);
+    let (t_na, t_pb) = sizing::clamp_delays(&out.join("chain"), &base, &corner::TYP)?;
     let r_ballast = sizing::rsil_ohms(&corner::TYP, circuit::BALLAST_W, base.ballast_l);
     let model_p = sizing::balance_by_model(typ, &base, RATED_LOAD_NX1, r_ballast, t_na, t_pb)?;
     let model_sizes = StageSizes { p1: model_p, pb: model_p, ..base };
-    let predicted = sizing::predict(typ, &model_sizes, RATED_LOAD_NX1, r_ballast, t_na, t_pb)?;
-    let stage = sizing::bare_stage(&model_sizes)?;
-    let bench = Bench { circuit: &stage, input: "A", cl: RATED_LOAD_NX1, slew: 1e-12, delays: true };
-    let simulated = sizing::run_all(vec![(out.join("prediction"), sizing::edge_deck(&bench, &corner::TYP))], 1)?;
-    let simulated = sizing::edges_from_measures(&simulated[0], corner::TYP.vdd, RATED_LOAD_NX1)?;
+    let comparison = sizing::compare(&out.join("prediction"), typ, &model_sizes, RATED_LOAD_NX1)?;
+    let (predicted, simulated) = (comparison.predicted, comparison.simulated);
     writeln!(report, "## Equations against ngspice\n").unwrap();
-    writeln!(report, "Clamp delays of the chain alone at typ: Na on after {} ps, Pb on after {} ps. Ballast {:.0} Ω.\n", sizing::ps(t_na), sizing::ps(t_pb), r_ballast).unwrap();
+    writeln!(
+        report,
+        "Clamp delays of the chain alone at typ: Na on after {} ps, Pb on after {} ps. Ballast {:.0} Ω.\n",
+        sizing::ps(comparison.t_na),
+        sizing::ps(comparison.t_pb),
+        comparison.r_ballast
+    )
+    .unwrap();
     writeln!(report, "Brackets at typ: VDD − VBE − VTn = {:.3} V (Qa), VDD − VBE − VTp = {:.3} V (Qb).\n", predicted.bracket_fall, predicted.bracket_rise).unwrap();
     writeln!(report, "Balance by the equations: P1 = Pb = {:.2} µm, W/L of P1 over N2 = {:.2} (textbook 2.5).\n", model_p as f64 / 1000.0, model_p as f64 / base.n2 as f64).unwrap();
     writeln!(report, "| Edge, bare stage at typ, step input | Equations (ps) | ngspice (ps) | Ratio |").unwrap();
@@ -319,35 +334,8 @@ pub fn run(options: &StudyOptions) -> Result<String> {
 
     save(&report)?;
 
-    // CORNER SWEEP
-    let points: Vec<(StageSizes, Corner)> = corner::ALL.iter().map(|c| (sizes, *c)).collect();
-    let sweep = edges_at(&out.join("sweep"), &points, options.tristate, sizing::CLOCK_SLEW, options.workers)?;
-    writeln!(report, "## Corner sweep\n").unwrap();
-    writeln!(report, "| Corner | tPHL (ps) | tPLH (ps) | mismatch (ps) | Qa share of the fall | Qb share of the rise |").unwrap();
-    writeln!(report, "|---|---|---|---|---|---|").unwrap();
-    for ((_, c), e) in points.iter().zip(&sweep) {
-        writeln!(
-            report,
-            "| {} | {} | {} | {:+.1} | {:.3} | {:.3} |",
-            c.label(),
-            sizing::ps(e.tphl),
-            sizing::ps(e.tplh),
-            e.mismatch() * 1e12,
-            e.qa_share,
-            e.qb_share
-        )
-        .unwrap();
-    }
-
-    save(&report)?;
-
-    // SOA CHECK OF THE RESULT
-    let points: Vec<(StageSizes, Corner)> = corner::soa_points().into_iter().map(|c| (sizes, c)).collect();
-    let stress = edges_at(&out.join("soa"), &points, options.tristate, sizing::SOA_SLEW, options.workers)?;
-    writeln!(report, "\n## Qb peak at the stress points\n\n| Point | Qb peak (mA) | Qa peak (mA) |\n|---|---|---|").unwrap();
-    for ((_, c), e) in points.iter().zip(&stress) {
-        writeln!(report, "| {} {} | {:.2} | {:.3} |", c.label(), c.mos, e.icb_peak * 1e3, e.ica_peak * 1e3).unwrap();
-    }
+    // CORNER SWEEP AND STRESS POINTS
+    report += &sweep(&out.join("final"), &sizes, options, None)?;
 
     save(&report)?;
 
@@ -355,7 +343,61 @@ pub fn run(options: &StudyOptions) -> Result<String> {
     writeln!(report, "\n## The inverter of Fig. 10.23 at 1.2 V\n").unwrap();
     writeln!(report, "{}", reference(&out.join("reference"), &sizes)?).unwrap();
 
+    let count = |n: &std::sync::atomic::AtomicU64| n.load(std::sync::atomic::Ordering::SeqCst);
+    writeln!(report, "The run took {} transients with {} time points in all.", count(&sizing::TRANSIENTS), count(&sizing::POINTS)).unwrap();
     std::fs::write(out.join("report.md"), &report)?;
+    Ok(report)
+}
+
+// The corner sweep and the Qb peaks at the stress points, on the schematic or
+// on an extracted netlist of the same cell, with the kit's buffer beside it.
+fn sweep(dir: &Path, sizes: &StageSizes, options: &StudyOptions, netlist: Option<&Path>) -> Result<String> {
+    let mut report = String::new();
+    let points: Vec<(StageSizes, Corner)> = corner::ALL.iter().map(|c| (*sizes, *c)).collect();
+    let edges = edges_of(&dir.join("sweep"), &points, options.tristate, sizing::CLOCK_SLEW, options.workers, netlist)?;
+    let kit_decks: Vec<(PathBuf, String)> = corner::ALL
+        .iter()
+        .map(|c| (dir.join("kit").join(c.name), sizing::kit_buffer_deck(c, RATED_LOAD_NX1, sizing::CLOCK_SLEW)))
+        .collect();
+    let kit = sizing::run_all(kit_decks, options.workers)?;
+    writeln!(report, "## Corner sweep\n").unwrap();
+    writeln!(report, "{} ps input slew, {:.1} pF.\n", sizing::ps(sizing::CLOCK_SLEW), RATED_LOAD_NX1 * 1e12).unwrap();
+    writeln!(report, "| Corner | tPHL (ps) | tPLH (ps) | mismatch (ps) | Qa share of the fall | Qb share of the rise | sg13g2_buf_16 slower edge (ps) |").unwrap();
+    writeln!(report, "|---|---|---|---|---|---|---|").unwrap();
+    for (((_, c), e), k) in points.iter().zip(&edges).zip(&kit) {
+        spice::positive(k, &["tphl", "tplh"])?;
+        writeln!(
+            report,
+            "| {} | {} | {} | {:+.1} | {:.3} | {:.3} | {} |",
+            c.label(),
+            sizing::ps(e.tphl),
+            sizing::ps(e.tplh),
+            e.mismatch() * 1e12,
+            e.qa_share,
+            e.qb_share,
+            sizing::ps(k.measures["tphl"].max(k.measures["tplh"]))
+        )
+        .unwrap();
+    }
+    let points: Vec<(StageSizes, Corner)> = corner::soa_points().into_iter().map(|c| (*sizes, c)).collect();
+    let stress = edges_of(&dir.join("soa"), &points, options.tristate, sizing::SOA_SLEW, options.workers, netlist)?;
+    writeln!(report, "\n## Qb peak at the stress points\n\n{} ps input slew.\n", sizing::ps(sizing::SOA_SLEW)).unwrap();
+    writeln!(report, "| Point | Qb peak (mA) | Qa peak (mA) |\n|---|---|---|").unwrap();
+    for ((_, c), e) in points.iter().zip(&stress) {
+        writeln!(report, "| {} {} | {:.2} | {:.3} |", c.label(), c.mos, e.icb_peak * 1e3, e.ica_peak * 1e3).unwrap();
+    }
+    Ok(report)
+}
+
+// The cell as drawn: the same sweep on its extracted netlist.
+pub fn check_extracted(options: &StudyOptions, netlist: &Path) -> Result<String> {
+    let name = if options.tristate { "shbtri_nx1" } else { "shbinv_nx1" };
+    let netlist = std::fs::canonicalize(netlist).with_context(|| format!("cannot find {}", netlist.display()))?;
+    let mut report = format!("# Extracted {name}\n\nNetlist {}.\n\n", netlist.display());
+    let sizes = circuit::sizes_for(crate::library::Drive::Nx1, options.tristate)?;
+    report += &sweep(&options.out, &sizes, options, Some(&netlist))?;
+    std::fs::create_dir_all(&options.out)?;
+    std::fs::write(options.out.join("report.md"), &report)?;
     Ok(report)
 }
 
@@ -368,10 +410,10 @@ fn reference(dir: &Path, sizes: &StageSizes) -> Result<String> {
     dc += &c.spice();
     writeln!(dc, "VDD vdd 0 {{vdd}}\nVIN in 0 0\nX1 in y vdd 0 reference_inverter\n.dc VIN 0 {} 0.01", typ.vdd).unwrap();
     writeln!(dc, ".meas dc voh find v(y) at=0\n.meas dc vol find v(y) at={}\n.end", typ.vdd).unwrap();
-    let bench = Bench { circuit: &c, input: "A", cl: RATED_LOAD_NX1, slew: sizing::CLOCK_SLEW, delays: false };
+    let bench = Bench { circuit: &c, input: "A", cl: RATED_LOAD_NX1, slew: sizing::CLOCK_SLEW, delays: false, netlist: None };
     let runs = sizing::run_all(vec![(dir.join("dc"), dc), (dir.join("tran"), sizing::edge_deck(&bench, &typ))], 2)?;
     let value = |k: usize, name: &str| -> Result<f64> {
-        runs[k].get(name).copied().ok_or_else(|| anyhow!("the reference bench printed no {name}"))
+        runs[k].measures.get(name).copied().ok_or_else(|| anyhow!("the reference bench printed no {name}"))
     };
     let (voh_dc, vol_dc) = (value(0, "voh")?, value(0, "vol")?);
     let (voh, vol) = (value(1, "y_high")?, value(1, "y_low")?);
