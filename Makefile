@@ -17,6 +17,7 @@ TIMED := scripts/timed
 DRC := $(PYTHON_EXE) $(KLAYOUT_PATH)/tech/drc/run_drc.py --no_density
 DRC_COUNT := $(PYTHON_EXE) scripts/drc_count.py
 ROUTER_CELL := tests/cases/router_cell
+RSIL_CELL := tests/cases/rsil_cell
 
 gen_options_shbinv_nx1 := --stage inv --drive nx1
 gen_options_shbtri_nx1 := --stage inv --tristate --drive nx1
@@ -33,9 +34,10 @@ $(BIN): FORCE
 
 FORCE:
 
-build/devices/variants.json: $(BIN) $(ROUTER_CELL)/router_cell.sym
+# The rsil test cell brings the emitter ballast cells into the access-cell checks
+build/devices/variants.json: $(BIN) $(ROUTER_CELL)/router_cell.sym $(RSIL_CELL)/rsil_cell.sym
 	mkdir -p build/devices
-	$(BIN) variants --also $(ROUTER_CELL)/router_cell.sym --out $@.new
+	$(BIN) variants --also $(ROUTER_CELL)/router_cell.sym --also $(RSIL_CELL)/rsil_cell.sym --out $@.new
 	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
 
 build/devices/devices.json: build/devices/variants.json scripts/devices.py

@@ -31,6 +31,8 @@ LAYERS = {
     "nBuLay": (32, 0),
     "TRANS": (26, 0),
     "TEXT": (63, 0),
+    "EXTBlock": (111, 0),
+    "PolyRes": (128, 0),
 }
 
 ROUTED_LAYERS = ("Metal1", "Via1", "Metal2")
@@ -54,6 +56,8 @@ MARGINS = {
     "Metal1": (90, 90),
     "Via1": (110, 110),
     "Metal2": (105, 105),
+    # EXTB.b asks 0.31 um between EXTBlock of two rsil cells and EXTB.c as much to pSD
+    "EXTBlock": (155, 155),
 }
 
 NOTES = [
@@ -77,6 +81,10 @@ NOTES = [
     "well of a pmos cell abutted on its side.",
     "Two cells with NWell side by side must share at least 0.62 um of well height (NW.a) "
     "or keep their wells 1.8 um apart (NW.b1); bottoms aligned always does.",
+    "EXTBlock stays 155 nm inside the outline, half of both EXTB.b (EXTBlock space) and EXTB.c "
+    "(EXTBlock to pSD), since every other cell keeps its pSD 155 nm inside.",
+    "The rsil body runs along x with PLUS on the left; its ptap1 tie sits above the body, "
+    "0.31 um from the EXTBlock (EXTB.c).",
 ]
 
 MODELS = {
@@ -85,6 +93,7 @@ MODELS = {
     "npn13G2": "npn13G2",
     "ntap1": "ntap1",
     "ptap1": "ptap1",
+    "rsil": "rsil",
 }
 
 TERMINALS = {
@@ -93,6 +102,7 @@ TERMINALS = {
     "npn13G2": ("C", "B", "E", "BN"),
     "ntap1": ("T",),
     "ptap1": ("T",),
+    "rsil": ("PLUS", "MINUS", "BN"),
 }
 
 # ACCESS GEOMETRY
@@ -129,6 +139,7 @@ SOURCE_ROW = -2
 TIE_SIZES = {
     "nmos": ("ptap1", 1000, 400),
     "pmos": ("ntap1", 1000, 1000),
+    "rsil": ("ptap1", 1000, 300),
 }
 
 # Smallest NWell that derives nBuLay of its own
@@ -139,6 +150,13 @@ MIN_LENGTH = 130
 # Smallest tap side: ntap1 draws nBuLay, which is 1 um wide at least (NBL.a)
 MIN_TAP = {"ntap1": 1000, "ptap1": 300}
 MAX_NX = 10
+
+# Smallest rsil body (Rsil.a, Rsil.f); lengths go in 10 nm steps
+MIN_RSIL = 500
+RSIL_LENGTH_STEP = 10
+EXTBLOCK_PSD_SPACE = 310
+RSIL_PHASE_X = 30
+RSIL_PHASE_Y = 15
 
 CHECK_GAP_COLUMNS = 20
 CHECK_GAP_ROWS = 24
@@ -215,6 +233,14 @@ def check_variant(entry, index):
         if not 1 <= count <= MAX_NX:
             raise BuildError(f"{where}: nx must be 1 to {MAX_NX}")
         variant.update(nx=count)
+    elif kind == "rsil":
+        width = whole_number(entry, "w_nm", where)
+        length = whole_number(entry, "l_nm", where)
+        if width < MIN_RSIL or width % 5:
+            raise BuildError(f"{where}: w_nm {width} must be at least {MIN_RSIL} on the 5 nm grid")
+        if length < MIN_RSIL or length % RSIL_LENGTH_STEP:
+            raise BuildError(f"{where}: l_nm {length} must be at least {MIN_RSIL} on a {RSIL_LENGTH_STEP} nm step")
+        variant.update(w_nm=width, l_nm=length)
     else:
         width = whole_number(entry, "w_nm", where)
         length = whole_number(entry, "l_nm", where)
@@ -300,8 +326,8 @@ class Plan:
     def add(self, layer_name, box):
         self.shapes.append((layer_name, pya.Box(box)))
 
-    def place(self, device, x, y):
-        self.instances.append((device, pya.Trans(x, y)))
+    def place(self, device, x, y, rotation=pya.Trans.R0):
+        self.instances.append((device, pya.Trans(x, y) * rotation))
 
     def bar(self, terminal, row, first, last):
         if last <= first:
@@ -620,6 +646,88 @@ def build_npn(layout, variant):
     return best_fit(plans)
 
 
+# RSIL
+
+def rsil_device(layout, variant):
+    device = Device(layout, "rsil", {
+        "w": micrometres(variant["w_nm"]),
+        "l": micrometres(variant["l_nm"]),
+        "NumberOfSegments": 1,
+    })
+    heads = boxes(device.region("Metal1"))
+    bodies = boxes(device.region("PolyRes"))
+    contacts = device.region("Cont")
+    expected = pya.Box(0, 0, variant["w_nm"], variant["l_nm"])
+    if len(heads) != 2 or len(bodies) != 1 or bodies[0] != expected:
+        raise BuildError(
+            f"variant {variant['name']}: the PCell drew {len(heads)} heads and bodies {bodies} "
+            f"instead of one straight body {expected}")
+    for head in heads:
+        if contacts.interacting(pya.Region(head)).is_empty():
+            raise BuildError(f"variant {variant['name']}: a head of the PCell has no contact")
+
+    # PLUS is the head below the body in PCell coordinates
+    heads.sort(key=lambda box: box.bottom)
+    device.heads = {"PLUS": heads[0], "MINUS": heads[1]}
+    return device
+
+
+def plan_rsil(variant, device, tie, phase_x, phase_y, inward, raised):
+    plan = Plan()
+
+    # Body along x, centred on row 0 give or take the phase and 2.5 nm
+    y = (variant["w_nm"] // 10) * 5 + phase_y
+    plan.place(device, phase_x, y, pya.Trans.R270)
+    trans = pya.Trans(phase_x, y) * pya.Trans.R270
+    heads = {terminal: box.transformed(trans) for terminal, box in device.heads.items()}
+    nodes = {terminal: round(box.center().x / PITCH_X) for terminal, box in heads.items()}
+    if inward:
+        spans = {"PLUS": (nodes["PLUS"], nodes["PLUS"] + 1), "MINUS": (nodes["MINUS"] - 1, nodes["MINUS"])}
+    else:
+        spans = {"PLUS": (nodes["PLUS"] - 1, nodes["PLUS"]), "MINUS": (nodes["MINUS"], nodes["MINUS"] + 1)}
+    if spans["MINUS"][0] - spans["PLUS"][1] < 2:
+        return None
+    for terminal in ("PLUS", "MINUS"):
+        x = nodes[terminal] * PITCH_X
+        plan.add("Metal1", heads[terminal] + pad_box(x, 0))
+        plan.add("Via1", via_box(x, 0))
+        plan.bar(terminal, 0, *spans[terminal])
+
+    # Substrate tie above the body
+    extblock = device.bbox("EXTBlock").transformed(trans)
+    tie_y = extblock.top + EXTBLOCK_PSD_SPACE - tie.bbox("pSD").bottom
+    row = round((tie_y + tie.metal.center().y) / PITCH_Y)
+    if raised:
+        # Lift the tie until the via pad lies inside its metal
+        while row * PITCH_Y - PAD_HALF_Y < tie_y + tie.metal.bottom:
+            row += 1
+        tie_y = max(tie_y, row * PITCH_Y + PAD_HALF_Y - tie.metal.top)
+    node = round(extblock.center().x / PITCH_X)
+    tie_x = node * PITCH_X - tie.metal.center().x
+    plan.place(tie, tie_x, tie_y)
+    y = row * PITCH_Y
+    plan.add("Metal1", tie.metal.moved(tie_x, tie_y) + pad_box(node * PITCH_X, y))
+    plan.add("Via1", via_box(node * PITCH_X, y))
+    plan.bar_over("BN", row, [node * PITCH_X])
+    return plan
+
+
+def build_rsil(layout, variant):
+    device = rsil_device(layout, variant)
+    tie = tie_device(layout, "rsil")
+    plans = []
+    for phase_x in range(0, PITCH_X, RSIL_PHASE_X):
+        for phase_y in range(-PITCH_Y // 2, PITCH_Y // 2 + 1, RSIL_PHASE_Y):
+            for inward in (True, False):
+                for raised in (False, True):
+                    plan = plan_rsil(variant, device, tie, phase_x, phase_y, inward, raised)
+                    if plan is not None:
+                        plans.append(plan)
+    if not plans:
+        raise BuildError(f"variant {variant['name']}: no placement keeps PLUS and MINUS apart")
+    return best_fit(plans)
+
+
 # ACCESS CELL
 
 def realise(layout, name, plan, placement):
@@ -731,6 +839,8 @@ def build_variant(layout, variant):
         plan, placement = build_mos(layout, variant)
     elif kind == "npn13G2":
         plan, placement = build_npn(layout, variant)
+    elif kind == "rsil":
+        plan, placement = build_rsil(layout, variant)
     else:
         plan, placement = build_tap(layout, variant)
 
@@ -844,8 +954,10 @@ def main():
         print(f"{entry['cell']}: {entry['cols']} x {entry['rows']}")
 
 
-try:
-    main()
-except BuildError as error:
-    sys.stderr.write(f"devices: {error}\n")
-    sys.exit(1)
+# KLayout runs the script as __main__; the tests import it for the variant checks
+if __name__ == "__main__":
+    try:
+        main()
+    except BuildError as error:
+        sys.stderr.write(f"devices: {error}\n")
+        sys.exit(1)

@@ -64,6 +64,7 @@ pub fn variants_json(variants: &[Variant]) -> String {
                 Kind::Npn => "npn13G2",
                 Kind::Ntap1 => "ntap1",
                 Kind::Ptap1 => "ptap1",
+                Kind::Rsil => "rsil",
             };
             let mos = matches!(v.kind, Kind::Nmos | Kind::Pmos);
             let sized = v.kind != Kind::Npn;
@@ -148,5 +149,22 @@ impl ShapeSpec {
 
     pub fn layer(&self) -> Layer {
         Layer::from_name(&self.layer).expect("layer checked on load")
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn variants_json_writes_rsil_with_its_sizes() {
+        let text = variants_json(&[Variant::rsil(500, 8000)]);
+        let rows: serde_json::Value = serde_json::from_str(&text).unwrap();
+        let row = &rows["variants"][0];
+        assert_eq!(row["name"], "rsil_w500_l8000");
+        assert_eq!(row["kind"], "rsil");
+        assert_eq!(row["w_nm"], 500);
+        assert_eq!(row["l_nm"], 8000);
+        assert!(row.get("ng").is_none() && row.get("nx").is_none());
     }
 }

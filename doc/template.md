@@ -73,9 +73,10 @@ Every device is placed as a pin-access cell built by `scripts/devices.py`
 from the kit's PCells. Each MOS cell carries its own tie: an ntap1 of
 1 × 1 µm in the PMOS cell's NWell, a ptap1 beside the NMOS device. The
 npn13G2 cell contacts the p+ ring of the PCell as the substrate tie (the
-model's bn terminal), which goes to VSS. Every cell passes the kit's DRC
-alone and beside any other cell on any side (`make check-devices`), so the
-latch-up distances hold by construction.
+model's bn terminal), which goes to VSS. The rsil cell of the emitter
+ballast carries a ptap1 above the resistor body as its BN terminal. Every
+cell passes the kit's DRC alone and beside any other cell on any side
+(`make check-devices`), so the latch-up distances hold by construction.
 
 ## Decoupling
 
