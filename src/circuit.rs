@@ -462,9 +462,10 @@ impl Circuit {
                     .unwrap();
                 }
                 Kind::Rsil => {
+                    // LVS takes PLUS and MINUS as interchangeable and leaves BN unchecked
                     writeln!(
                         out,
-                        "XR{} {} {} {} rsil w={} l={}",
+                        "X{} {} {} {} rsil w={} l={}",
                         device.name,
                         net("PLUS"),
                         net("MINUS"),
@@ -515,7 +516,7 @@ impl Circuit {
                 Kind::Rsil => {
                     writeln!(
                         out,
-                        "XR{} {} {} {} rsil w={} l={}",
+                        "X{} {} {} {} rsil w={} l={}",
                         device.name,
                         net("PLUS"),
                         net("MINUS"),
@@ -618,7 +619,7 @@ mod tests {
         assert!(cdl.contains("MP1 bu ai VDD VDD sg13_lv_pmos w=20u l=0.13u ng=20 m=1"));
         assert!(cdl.contains("MB1n a1 A VSS VSS sg13_lv_nmos"));
         assert!(cdl.contains("QQb VDD bu eb VSS npn13G2"));
-        assert!(cdl.contains("XRRb eb Y VSS rsil w=0.5u l=9u"));
+        assert!(cdl.contains("XRb eb Y VSS rsil w=0.5u l=9u"));
     }
 
     #[test]
@@ -635,6 +636,31 @@ mod tests {
         assert!(Variant::from_name("pmos_w3000_l130").is_err());
         assert!(Variant::from_name("pmos_w3000_l130_ngx").is_err());
         assert!(Variant::from_name("pmos_w03000_l130_ng6").is_err());
+    }
+
+    #[test]
+    fn rsil_names_round_trip() {
+        for v in [Variant::rsil(500, 8000), Variant::rsil(500, 10000), Variant::rsil(1230, 500)] {
+            assert_eq!(Variant::from_name(&v.name()).unwrap(), v);
+        }
+        assert_eq!(Variant::rsil(500, 8000).name(), "rsil_w500_l8000");
+        assert_eq!(Variant::rsil(500, 8000).terminals(), ["PLUS", "MINUS", "BN"]);
+        assert_eq!(serde_json::to_string(&Kind::Rsil).unwrap(), "\"rsil\"");
+        for garbled in ["rsil_w500", "rsil_w500_l8000_ng1", "rsil_l8000_w500", "rsil_w500_lx", "rsil_w0500_l8000", "Rsil_w500_l8000"] {
+            assert!(Variant::from_name(garbled).is_err(), "{garbled}");
+        }
+    }
+
+    #[test]
+    fn cdl_writes_rsil_as_the_lvs_matches_it() {
+        let mut c = stage(false);
+        c.devices.push(Device {
+            name: "Re".into(),
+            variant: Variant::rsil(500, 8000),
+            nets: vec![("PLUS".into(), "e".into()), ("MINUS".into(), "Y".into()), ("BN".into(), "VSS".into())],
+            decap: false,
+        });
+        assert!(c.cdl().contains("\nXRe e Y VSS rsil w=0.5u l=8u\n"));
     }
 
     #[test]

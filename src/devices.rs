@@ -151,3 +151,20 @@ impl ShapeSpec {
         Layer::from_name(&self.layer).expect("layer checked on load")
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn variants_json_writes_rsil_with_its_sizes() {
+        let text = variants_json(&[Variant::rsil(500, 8000)]);
+        let rows: serde_json::Value = serde_json::from_str(&text).unwrap();
+        let row = &rows["variants"][0];
+        assert_eq!(row["name"], "rsil_w500_l8000");
+        assert_eq!(row["kind"], "rsil");
+        assert_eq!(row["w_nm"], 500);
+        assert_eq!(row["l_nm"], 8000);
+        assert!(row.get("ng").is_none() && row.get("nx").is_none());
+    }
+}

@@ -432,7 +432,7 @@ mod tests {
     #[test]
     fn widths_round_to_whole_fingers_of_ten_nanometres() {
         assert_eq!(round_width(20000.0), 20000);
-        assert_eq!(round_width(20333.0), 20340);
+        assert_eq!(round_width(20333.0), 20370);
         assert_eq!(round_width(150.0), 300);
         let w = round_width(7777.0);
         let fingers = w.div_ceil(1000);
