@@ -22,7 +22,7 @@ RSIL_CELL := tests/cases/rsil_cell
 gen_options_shbinv_nx1 := --stage inv --drive nx1
 gen_options_shbtri_nx1 := --stage inv --tristate --drive nx1
 
-.PHONY: budget all devices cells views gds check-devices check-router-cell test ci signoff pending clean
+.PHONY: budget all devices cells views gds check-devices check-router-cell sizing sizing-extracted test ci signoff pending clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -89,6 +89,24 @@ check-router-cell: build/devices/devices.json $(BIN)
 budget: cells
 	$(SIGNOFF) extract signoff/shoreflop.toml shbinv_nx1
 	scripts/edge_budget.sh
+
+# SIZING STUDY
+# The stage sizes in src/circuit.rs come from these runs. Each takes a few
+# minutes of ngspice, so make ci leaves them out; the reports are committed.
+
+sizing: $(BIN)
+	$(BIN) size --n-width 16000 --out build/sizing/shbinv_nx1 > /dev/null
+	$(BIN) size --tristate --n-width 12000 --out build/sizing/shbtri_nx1 > /dev/null
+	mkdir -p doc/sizing
+	cp build/sizing/shbinv_nx1/report.md doc/sizing/shbinv_nx1.md
+	cp build/sizing/shbtri_nx1/report.md doc/sizing/shbtri_nx1.md
+
+sizing-extracted: cells
+	$(SIGNOFF) extract signoff/shoreflop.toml shbinv_nx1 shbtri_nx1
+	$(BIN) size --extracted build/extracted/shbinv_nx1.spice --out build/sizing/shbinv_nx1_extracted > /dev/null
+	$(BIN) size --tristate --extracted build/extracted/shbtri_nx1.spice --out build/sizing/shbtri_nx1_extracted > /dev/null
+	cp build/sizing/shbinv_nx1_extracted/report.md doc/sizing/shbinv_nx1_extracted.md
+	cp build/sizing/shbtri_nx1_extracted/report.md doc/sizing/shbtri_nx1_extracted.md
 
 # TESTS
 

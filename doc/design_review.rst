@@ -42,26 +42,43 @@ Serious findings
        peaks well above 3 mA per emitter. The SOA figure was judged only at
        the lowest-current corners.
      - breaks a requirement
-     - Limit Qb's current on its own path, chosen by the sizing study; rated
-       load per drive; SOA rows at 1.32 V, −40 °C and 125 °C.
-     - *not built*: ``soa_CELL`` benches and the worst-of picker tests
-       (pending ``shoreflop:spec``).
+     - An rsil emitter ballast (0.5 µm wide, 11 µm long in shbinv_nx1, its
+       length chosen by the sizing study as the shortest that keeps Qb at or
+       under 2.7 mA at every stress point) between Qb's emitter and the
+       output, in circuit and layout. Rated load per drive. The SOA rows run
+       at 1.32 V, −40 °C and 125 °C on typ, slow and fast devices, because
+       the fast corner is now a corner of ``signoff/shoreflop.toml``.
+     - ``soa_shbinv_nx1`` and ``soa_shbtri_nx1`` (``benches/``), judged by
+       the rows ``shbinv_nx1_ic`` and ``shbtri_nx1_ic`` on the extracted
+       layouts; the picker's unit tests in ``src/soa.rs``
+       (``greater_device_wins_in_both_orders``,
+       ``greater_edge_wins_in_both_orders``,
+       ``limits_are_judged_just_either_side``); the stress-point table of
+       the sizing runs in ``doc/sizing/``.
    * - 3
      - With N1 returning to VSS, Qb's emitter-base junction is reverse-biased
        by up to VDD on every falling edge and in the Z state.
      - breaks a requirement
      - N1 returns to Y. In Z, P1 and N2 are off while N1 and Na stay on.
+       N1 alone lifts bu only to a threshold below a line held high, which
+       left Qb reversed by 0.72 V at slow and −40 °C, so the three-state
+       stage also turns Pb on in Z (its gate is ``!(d1 | TE_B)``).
      - Topology: unit tests ``stage_topology_follows_the_devices_table`` and
        ``tristate_gates_p1_n1_and_n2_apart``; LVS of both cells by signoff.
-       *Not built*: the reverse V_EB figure of ``soa_CELL``.
+       The rows ``shbinv_nx1_veb`` and ``shbtri_nx1_veb`` judge the largest
+       reverse V_EB of ``soa_CELL`` over both edges and, for shbtri_nx1, over
+       the Z state with the output forced low and back high.
    * - 4
      - Rise and fall come from different devices, so a stage balanced at typ
        misses the mismatch limit at slow and reverses at slow_cold.
      - breaks a requirement
-     - Size over typ and slow together with separate clamp delays; report
-       fast and slow_cold; list a miss with its figure.
-     - *not built*: the sizing study and ``timing_shodfr_bt``
-       (pending ``unbuilt:study:sizing``).
+     - The sizing study (``shoreflop size``) balances typ and slow together,
+       with the P1 width and the skew of the clamp chain as knobs. The two
+       knobs move both corners almost alike, so the study centres them about
+       zero instead; fast, slow_cold, fs and sf are reported beside them.
+     - The balance and corner tables of ``doc/sizing/shbinv_nx1.md`` and
+       ``doc/sizing/shbtri_nx1.md``. *Not built*: ``timing_shodfr_bt``,
+       which carries the mismatch rows (pending ``shoreflop:spec:shodfr_bt_*``).
    * - 5
      - Commands wrote into the committed paths, so ``[[rebuilt]]`` compared
        each view with itself.
@@ -106,7 +123,65 @@ Serious findings
        sg13g2_ebufn_2 hides the stage's supply sensitivity.
      - wastes the study
      - Show jitter, with the spread per unit of mean delay beside the ratio.
-     - *not built*: ``jitter_shodfr_bt`` (pending ``unbuilt:proof:jitter``).
+     - The stretch rows ``shodfr_bt_jitter_ratio`` and
+       ``shodfr_bt_jitter_per_delay`` of the locked limits, both printed by
+       ``jitter_shodfr_bt``. *Not built*: the bench comes with shodfr_bt
+       (pending ``unbuilt:proof:jitter``).
+
+Cases of the second plan review
+-------------------------------
+
+Five cases found by reading the plan, each tried against the design as it
+stands. Parts that are not built carry the rule in their pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - #
+     - Case
+     - Outcome
+     - Test or run
+   * - 1
+     - OpenSTA gives every slice of the bank one Liberty delay at an ideal
+       supply, so supply drop (about 3 ps per mV) never shows in the skew
+       check, and the ngspice bank run had no limit.
+     - Not built. The ngspice bank transient with the straps' and grid's
+       resistance is to hold the same 10 ps (typ) and 15 ps (slow) limits,
+       on the spread with all eight switching and on each slice's shift
+       between switching alone and together.
+     - *not built* (``unbuilt:proof:bank8``).
+   * - 2
+     - The scan output cells had PAD as their only output, so with
+       TE_B = 1 the next cell's SCD sees Z and the chain breaks.
+     - Not built. shodfrse_bt and shodfrse_bt_tri_nx4 get a buffered Q on
+       the inner edge that does not depend on TE_B, in every view.
+     - *not built*: a two-cell scan chain bench with TE_B = 1
+       (``unbuilt:cell:shodfrse_bt``, ``unbuilt:cell:shodfrse_bt_tri_nx4``).
+   * - 3
+     - The locked rows cover three cells, so five later cells with a stage
+       could pass sign-off at any current or mismatch.
+     - Not built. Each of them gets the swing and SOA rows, and each
+       registered one the mismatch rows, in ``signoff/shoreflop.toml`` in
+       the issue that builds it.
+     - *not built* (the ``unbuilt:cell`` rows of the five cells).
+   * - 4
+     - The SOA rows ran on typ and slow devices only, while fast devices
+       are the likely worst case for Qb's current.
+     - Fixed. The fast corner (ff, bcs, 1.32 V, −40 °C) is a corner of
+       ``signoff/shoreflop.toml``, so the ``_ic`` and ``_veb`` rows run at
+       1.32 V, −40 °C and 125 °C on typ, slow and fast devices. The worst
+       point of both stage cells is fast devices at −40 °C.
+     - ``shbinv_nx1_ic``, ``shbinv_nx1_veb``, ``shbtri_nx1_ic``,
+       ``shbtri_nx1_veb`` in ``signoff run``.
+   * - 5
+     - A setup found by bisection to the capture boundary lets the latch
+       resolve late, so PAD launches late while timing shows zero slack.
+     - Not built. Setup, hold and recovery are to pass only with
+       clock-to-pad within 5 ps of its early-data value, and the datasheet
+       states it.
+     - *not built*: unit tests of the push-out at 4.9 and 5.1 ps
+       (``unbuilt:char:typ_slow``).
 
 Other points
 ------------
@@ -126,9 +201,10 @@ Other points
        ``options_off_the_table_find_nothing``.
    * - The Pb fault stalls the output, so a 50 % measure fails and counts as
        a crash.
-     - Swing read at a fixed time; a fault's build stops at its step.
-     - *not built*: comes with the swing benches
-       (``unbuilt:fault:pb_gate_cut``).
+     - Swing read at a fixed time (10 ns after each edge); a fault's build
+       stops at its step.
+     - The fault ``tests/faults/pb_gate_cut.patch`` (built with
+       ``make cells``, no characterisation) must fail ``shbinv_nx1_voh``.
    * - Mixed-type and mirrored junctions of abutted slices were never
        checked.
      - An array cell of every slice type in both flips.
@@ -136,7 +212,8 @@ Other points
    * - In Z, bd floated.
      - Na stays on in Z.
      - Unit test ``tristate_gates_p1_n1_and_n2_apart`` checks the gate nets;
-       the Z-state levels come with the swing and SOA benches.
+       ``soa_shbtri_nx1`` prints Qa's reverse V_EB in Z with the output
+       forced to each rail.
    * - The device table named only Metal1 terminals.
      - Access cells bring the npn13G2 emitter (Metal2) and the MOS gates to
        Metal2 access bars, and list every metal shape as an obstruction.

@@ -242,26 +242,42 @@ pub struct StageSizes {
 
 pub const BALLAST_W: u32 = 500;
 
-// Chosen by the sizing study (doc/sizing.md) for the rated load of Nx = 1.
+// Chosen by the sizing study for the rated load of Nx = 1 (doc/sizing.md).
 pub const SIZES_NX1: StageSizes = StageSizes {
-    p1: 20000,
-    pb: 20000,
+    p1: 31680,
+    pb: 31680,
     n1: 2000,
-    n2: 10000,
+    n2: 16000,
     n3: 2000,
-    na: 10000,
+    na: 16000,
     d1p: 2000,
     d1n: 2000,
-    d2p: 5000,
-    d2n: 5000,
-    front_p: 3000,
-    front_n: 1500,
-    drive_p: 10000,
-    drive_n: 5000,
-    ballast_l: 9000,
+    d2p: 8000,
+    d2n: 8000,
+    front_p: 4800,
+    front_n: 2400,
+    drive_p: 16000,
+    drive_n: 8000,
+    ballast_l: 11000,
 };
 
-pub const SIZES_TRI_NX1: StageSizes = SIZES_NX1;
+pub const SIZES_TRI_NX1: StageSizes = StageSizes {
+    p1: 25220,
+    pb: 25220,
+    n1: 2000,
+    n2: 12000,
+    n3: 2000,
+    na: 12000,
+    d1p: 2000,
+    d1n: 2000,
+    d2p: 7760,
+    d2n: 4650,
+    front_p: 3600,
+    front_n: 1800,
+    drive_p: 12000,
+    drive_n: 6000,
+    ballast_l: 10000,
+};
 
 pub fn sizes_for(drive: Drive, tristate: bool) -> Result<StageSizes> {
     match (drive, tristate) {
@@ -283,6 +299,11 @@ pub fn fingers(w_nm: u32) -> u32 {
 // P1 and N1 switch together, so the three-state front end gives them one gate
 // net (ga = A | TE_B); N2 gets gn = A & !TE_B; the clamps get ck, a copy of ga
 // delayed by two inverters. The plain stage buffers A into both.
+//
+// In Z, N1 alone would lift bu only to a threshold below a line held high by
+// another driver, and Qb would sit reverse-biased by about 0.7 V. The
+// three-state stage therefore drives Pb from ckp = !(d1 | TE_B), which equals
+// ck while enabled and turns Pb on in Z, so bu follows the line to either rail.
 
 pub fn build(name: &str, options: &Options) -> Result<Circuit> {
     let drive = options.drive.unwrap_or(Drive::Nx1);
@@ -312,7 +333,7 @@ pub fn build_sized(name: &str, options: &Options, sizes: &StageSizes) -> Result<
         npn("Qa", nx, "Y", "bd", "VSS"),
         nmos("N2", s.n2, fingers(s.n2), "Y", gn, "bd"),
         nmos("N3", s.n3, fingers(s.n3), "bd", "bu", "VSS"),
-        pmos("Pb", s.pb, fingers(s.pb), "bu", "ck", "Y"),
+        pmos("Pb", s.pb, fingers(s.pb), "bu", if options.tristate { "ckp" } else { "ck" }, "Y"),
         nmos("Na", s.na, fingers(s.na), "bd", "ck", "VSS"),
     ];
     if options.tristate {
@@ -327,6 +348,11 @@ pub fn build_sized(name: &str, options: &Options, sizes: &StageSizes) -> Result<
     }
     devices.extend(inverter("D1", "d1", ga, s.d1p, s.d1n));
     devices.extend(inverter("D2", "ck", "d1", s.d2p, s.d2n));
+    if options.tristate {
+        // only the pull-down is timed (Pb on for a rising output), so the
+        // series pull-up stays small and d1 stays lightly loaded
+        devices.extend(nor2("Dp", "ckp", "d1", "TE_B", (s.d2n / 2).max(1000) / 10 * 10, s.d2n));
+    }
 
     let mut ports = vec![Port { name: "A".into(), direction: Direction::Input }];
     if options.tristate {
@@ -609,6 +635,9 @@ mod tests {
         assert_eq!(find("P1").net("G"), Some("ga"));
         assert_eq!(find("N1").net("G"), Some("ga"));
         assert_eq!(find("N2").net("G"), Some("gn"));
+        assert_eq!(find("Pb").net("G"), Some("ckp"));
+        assert_eq!(find("Na").net("G"), Some("ck"));
+        assert_eq!(find("Dpnb").net("G"), Some("TE_B"));
         assert!(c.ports.iter().any(|p| p.name == "TE_B"));
     }
 
@@ -616,10 +645,10 @@ mod tests {
     fn cdl_names_kit_devices() {
         let cdl = stage(false).cdl();
         assert!(cdl.contains(".SUBCKT shbinv_nx1 A Y VDD VSS"));
-        assert!(cdl.contains("MP1 bu ai VDD VDD sg13_lv_pmos w=20u l=0.13u ng=20 m=1"));
+        assert!(cdl.contains("MP1 bu ai VDD VDD sg13_lv_pmos w=31.68u l=0.13u ng=32 m=1"));
         assert!(cdl.contains("MB1n a1 A VSS VSS sg13_lv_nmos"));
         assert!(cdl.contains("QQb VDD bu eb VSS npn13G2"));
-        assert!(cdl.contains("XRb eb Y VSS rsil w=0.5u l=9u"));
+        assert!(cdl.contains("XRb eb Y VSS rsil w=0.5u l=11u"));
     }
 
     #[test]

@@ -121,9 +121,20 @@ fn terminal_columns(placements: &[Placement], table: &DeviceTable, circuit: &Cir
 
 pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable) -> Result<Sym> {
     let logic: Vec<Device> = circuit.devices.clone();
-    let n_band = Band { devices: logic.iter().filter(|d| d.variant.kind == Kind::Nmos).collect() };
-    let q_band = Band { devices: logic.iter().filter(|d| matches!(d.variant.kind, Kind::Npn | Kind::Rsil)).collect() };
-    let p_band = Band { devices: logic.iter().filter(|d| d.variant.kind == Kind::Pmos).collect() };
+    let mut n_band = Band { devices: logic.iter().filter(|d| d.variant.kind == Kind::Nmos).collect() };
+    let mut q_band = Band { devices: logic.iter().filter(|d| matches!(d.variant.kind, Kind::Npn | Kind::Rsil)).collect() };
+    let mut p_band = Band { devices: logic.iter().filter(|d| d.variant.kind == Kind::Pmos).collect() };
+
+    // OVERFLOW
+    // A band too wide for the slice hands its last devices (the front end and
+    // the clamp chain, which the circuit lists after the stage) to the HBT
+    // band, where they take the place of decoupling.
+    let (lo, hi) = (first_column(), last_column(template));
+    for band in [&mut p_band, &mut n_band] {
+        while band_width(band, table)? > hi - lo && band.devices.len() > 1 {
+            q_band.devices.push(band.devices.pop().unwrap());
+        }
+    }
 
     // ROWS
     // The rails sit at fixed rows; each band hugs the rail it returns to and
@@ -150,8 +161,6 @@ pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable
     let (vss_row, vdd_row) = (VSS_RAIL_ROW, VDD_RAIL_ROW);
 
     // COLUMNS
-    let lo = first_column();
-    let hi = last_column(template);
     let widths = [band_width(&n_band, table)?, band_width(&q_band, table)?, band_width(&p_band, table)?];
     let widest = *widths.iter().max().unwrap();
     if widest > hi - lo {

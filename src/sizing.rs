@@ -593,6 +593,7 @@ mod tests {
         let sizes = StageSizes { p1: circuit::SIZES_NX1.n2, pb: circuit::SIZES_NX1.n2, ..circuit::SIZES_NX1 };
         let c = compare(&dir, &fits, &sizes, 0.5e-12).unwrap();
         let (p, s) = (c.predicted, c.simulated);
+        println!("equations tPHL {} ps tPLH {} ps, ngspice {} ps {} ps", ps(p.tphl), ps(p.tplh), ps(s.tphl), ps(s.tplh));
         assert!(s.tplh > 1.3 * s.tphl, "the test point is not unbalanced enough: {s:?}");
         for (name, predicted, simulated) in [("tPHL", p.tphl, s.tphl), ("tPLH", p.tplh, s.tplh)] {
             let ratio = predicted / simulated;

@@ -5,7 +5,9 @@ a slice as wide as one pad of the sg13g2_io ring. A CMOS flip-flop drives the
 clamped full-swing BiCMOS totem pole (npn13G2 pull-up and pull-down, NMOS
 interface network, clamp MOS across each base-emitter junction), and a
 three-state form disables the stage. Everything runs at 1.2 V on the kit's
-thin-oxide devices.
+thin-oxide devices. An rsil ballast in Qb's emitter keeps the HBT inside its
+safe operating area, and an input buffer (or the three-state gating) drives
+the stage.
 
 The generator is a Rust program. It reads the pad pitch from the kit, writes
 the circuit (CDL), the Verilog model and a symbolic placement, routes the
@@ -33,9 +35,17 @@ ends with the pending list.
 Other targets: `make cells` (all views of the listed cells into
 `build/views` and `build/gds`), `make views` (copies a fresh build over the
 committed views in `cells/`, for a change that is meant to move them),
-`make devices`, `make check-devices`, `make check-router-cell`, and
+`make devices`, `make check-devices`, `make check-router-cell`,
 `make budget` (the cost of one transient on the extracted stage, recorded in
-`doc/budget.md`).
+`doc/budget.md`), `make sizing` (the sizing study of both stage cells, a few
+minutes of ngspice, into `doc/sizing/`) and `make sizing-extracted` (the same
+corner sweep on the extracted layouts).
+
+The generator's commands are `gen`, `route`, `abstract`, `variants` and
+`cells` for the layout, `size` for the sizing study (`doc/sizing.md`), and
+`soa`, which the SOA benches run after ngspice to pick the worst collector
+current, reverse emitter-base voltage and collector-emitter voltage of Qa and
+Qb over every edge (and, with `--three-state`, over the Z state).
 
 ## Tools
 
@@ -43,7 +53,7 @@ committed views in `cells/`, for a change that is meant to move them),
 |---|---|
 | Rust (cargo) | the generator; Cargo.lock is committed and builds use `--locked` |
 | KLayout with the kit's SG13_dev PCells | `scripts/devices.py` and the kit's DRC deck |
-| ngspice | benches (from the sizing issue on) |
+| ngspice | the sizing study, its unit tests and the benches in `benches/` |
 | `signoff` | the project's sign-off: `signoff run signoff/shoreflop.toml` |
 | the ihp-sg13g2 kit under `PDK_ROOT` | devices, rules, the sg13g2_io LEF |
 
@@ -61,11 +71,16 @@ a temporary file before parsing it.
 
 | Path | Contents |
 |---|---|
-| `src/` | the shoreflop crate: cell table, circuits, floorplan, router, GDS and LEF writers |
+| `src/` | the shoreflop crate: cell table, circuits, floorplan, router, GDS and LEF writers, the ngspice runner, the sizing study and the SOA picker |
+| `benches/` | ngspice decks of the specification's swing and SOA rows, run by signoff on the extracted cells |
 | `scripts/devices.py` | kit PCells wrapped in pin-access cells, into `build/devices/` |
 | `cells/NAME/` | generated and committed views: `.sym`, `.cdl`, `.v`, `.lef` |
 | `signoff/` | sign-off configuration, the specification's locked limits, the pending list |
 | `tests/cases/`, `tests/faults/` | our test inputs and the planted faults |
-| `doc/` | the slice template, the budget, the review table |
+| `doc/` | the slice template, the sizing study and its run reports, the budget, the review table |
 
 GDS, extracted netlists and logs stay under `build/` and are never committed.
+
+ngspice runs two threads unless told otherwise, and ignores OMP_NUM_THREADS.
+Every run folder of ours gets a `.spiceinit` with `set num_threads=1`, and
+`signoff/shoreflop.toml` passes the same line to signoff's own runs.

@@ -1,0 +1,177 @@
+# Sizing of the clamped stage
+
+The output stage of every slice is the clamped BiCMOS inverter of Fig. 10.27
+of Digital Electronics, chapter 10: Qb pulls up as an emitter follower, Qa
+pulls down, N2 and N3 form the interface network, and the clamps Pb and Na
+close across each base-emitter junction so that the output reaches both
+rails. At 1.2 V the HBTs alone cannot carry an edge past its middle, so the
+series pairs P1 + Pb and N2 + Na finish every edge, and the clamps are timed
+by a two-inverter chain from the stage input (ck). This page gives the sizes
+that `shoreflop size` chose for the two Nx = 1 cells and the runs behind them.
+
+## Sizes
+
+| Device | shbinv_nx1 | shbtri_nx1 | Role |
+|---|---|---|---|
+| P1, Pb | 31.68 µm | TRI_P µm | pull-up pair, and Qb's base drive |
+| N2, Na | 16 µm | TRI_N µm | pull-down pair, and Qa's base feed |
+| N1, N3 | 2 µm | 2 µm | bu to Y, bd to ground |
+| Rb (rsil, 0.5 µm wide) | 11 µm | TRI_L µm | Qb's emitter ballast |
+| D1 | 2 / 2 µm | 2 / 2 µm | first inverter of the clamp chain (P / N) |
+| D2 | 8 / 8 µm | TRI_D2 µm | second inverter: its pull-up times Na, its pull-down Pb |
+| input buffer | 4.8 / 2.4 µm, then 16 / 8 µm | the three-state gating, same stages | pays for the stage's input capacitance |
+
+All MOS are sg13_lv_nmos and sg13_lv_pmos at L = 0.13 µm, in fingers of at
+most 1 µm so that they fit the N and P bands of the slice. The values are the
+`StageSizes` tables of `src/circuit.rs`, copied from the runs below.
+
+In the three-state cell Pb has its own gate, ckp = !(d1 | TE_B), which equals
+ck while the driver is enabled and turns Pb on in Z. With N1 alone, bu would
+rise only to a threshold below a line that another driver holds high, and
+Qb's emitter-base junction would sit 0.72 V in reverse (measured on the first
+layout, slow devices at 1.32 V and −40 °C).
+
+## Emitter ballast
+
+Without a limit, P1 drives bu to VDD while the output is still low and Qb
+peaks at 5.8 mA at typ and 7.7 mA on fast devices at 125 °C (0.5 pF, the
+first layout). Shrinking P1 does not help, because P1 also carries the rising
+edge. We therefore limit Qb on its own path with an rsil ballast between its
+emitter and the output, so that its current is about (VDD − VBE − v) / R.
+A slew-limited base drive would have to slow bu, which P1 also needs for the
+clamp path, so the ballast was chosen.
+
+The study takes the shortest ballast, in whole micrometres, that keeps Qb at
+or under 2.7 mA at all six stress points (1.32 V at −40 °C and 125 °C on
+typ, slow and fast devices), 10 % under the 3 mA limit, with a 50 ps input
+edge at the rated load. For shbinv_nx1 that is 11 µm, about 168 Ω at typ.
+The worst point is fast devices at −40 °C, where VBE is highest but the
+rsil is lowest.
+
+## Equations 10.15 to 10.17 at 1.2 V
+
+K and VT of sg13_lv_nmos and sg13_lv_pmos come from DC sweeps of the PSP
+models (W = 1 µm, L = 0.13 µm, VDS = VDD), fitted as a straight line through
+√Id over the upper half of the gate sweep; VBE and βF of npn13G2 are read at
+1 mA. The fit tables in the run reports list all six corners. At typ:
+
+| | K′ (µA/V²) | VT (V) |
+|---|---|---|
+| sg13_lv_nmos | 85.7 | 0.409 |
+| sg13_lv_pmos | 40.2 | 0.364 |
+
+VBE is 0.876 V and βF is 621. The brackets of equations 10.15a and 10.15b
+are then VDD − VBE − VT = −0.086 V for Qa and −0.040 V for Qb, so the
+textbook's bipolar terms vanish at typ. A negative bracket gives no current
+in our model, not its square.
+
+The clamped stage adds what the textbook circuit lacks:
+
+- before the clamp delay only the HBT term works, and Qb's is capped by the
+  ballast;
+- after it, the series pair adds K (VDD − VT)², with the pair's K taken as
+  K1 K2 / (K1 + K2);
+- the clamp delays are taken from a run of the chain alone, loaded by the
+  gates of Pb and Na.
+
+The model then gives the time for the output to move half the supply from a
+step at the stage input. Solved for tPHL = tPLH at typ it asks for
+P1 = Pb = 37.95 µm with N2 = Na = 16 µm, a W/L ratio of 2.37 against the
+textbook's 2.5 (equation 10.17, context only).
+
+Against ngspice at that point (bare stage, step input, typ, 0.5 pF) the
+equations give 164.5 ps for tPHL and 162.9 ps for tPLH, where ngspice gives
+193.3 ps and 174.4 ps (ratios 0.85 and 0.93). The unit test
+`the_equations_agree_with_ngspice_at_one_point` repeats the comparison at an
+unbalanced point (P1 = Pb = N2 = 16 µm), where it gave 151.6 ps and 256.2 ps
+against 165.7 ps and 252.4 ps, and fails outside a ratio of 0.8 to 1.25.
+
+## Balance over typ and slow
+
+The equations only start the search. The balance itself is simulated on the
+whole cell (input buffer included, 0.15 ns input slew, rated load) at typ and
+slow together, with two knobs: the width of P1 and Pb, and the skew of D2,
+which moves the rising clamp delay against the falling one. The two knobs
+move the typ and slow mismatch almost together. Along every line where typ
+balances, slow stays 9 to 15 ps short of it (the rise has Qb's kick, which
+slows less at 125 °C than the MOS pairs do), so no P width that the slice can
+hold balances both. The study therefore centres typ and slow about zero for
+five skews and keeps the one with the smaller spread.
+
+| Cell | P1 / N2 | mismatch typ | mismatch slow | slower edge typ |
+|---|---|---|---|---|
+| shbinv_nx1 | 1.98 | +4.0 ps | −4.6 ps | 330.6 ps |
+| shbtri_nx1 | TRI_RATIO | TRI_MT | TRI_MS | TRI_SLOWER |
+
+## Speed and scale
+
+Once balanced, the scale (N2 = Na, with P1, the buffer and D2 in proportion)
+sets the speed. We ran the study of shbinv_nx1 at five scales:
+
+| N2 = Na | slower edge at typ | mismatch typ / slow |
+|---|---|---|
+| 10 µm | 360.9 ps | +5.8 / −7.1 ps |
+| 12 µm | 344.7 ps | +5.4 / −5.3 ps |
+| 14 µm | 336.7 ps | +4.6 / −5.1 ps |
+| 16 µm | 330.6 ps | +4.0 / −4.6 ps |
+| 20 µm | 324.7 ps | +3.6 / −3.8 ps |
+
+The gain falls below 2 % a step past 16 µm, because the input buffer and the
+clamp chain set a floor of about 200 ps, while the input capacitance and the
+P band grow with the scale. shbinv_nx1 uses 16 µm. The three-state gating
+and the gate of Pb take more room and load, so shbtri_nx1 uses TRI_N µm,
+and its front end partly sits in the HBT band.
+
+sg13g2_buf_16 from the kit's netlist, under the same input edge and load,
+takes 187.5 ps at typ, so shbinv_nx1 is 1.76 times slower on the schematic.
+
+## Corners and the HBTs' share
+
+The corner sweeps in the run reports give tPHL, tPLH and mismatch at typ,
+slow, fast, slow_cold, fs and sf. For shbinv_nx1 the mismatch stays within
+±9 ps at typ, slow and fast, reaches +24 ps at slow_cold, and reaches +33 ps
+and −28 ps at fs and sf, where the P and N pairs move apart. The share of
+the edge's charge that each HBT moves is the point of the stage:
+
+| Corner | Qb share of the rise | Qa share of the fall |
+|---|---|---|
+| typ | 0.19 | 0.00 |
+| slow | 0.20 | 0.00 |
+| fast | 0.20 | 0.00 |
+| slow_cold | 0.15 | 0.00 |
+
+Qa carries a few µA at most, because N2's source sits one VBE above ground
+and its overdrive is about zero. Qb lifts the first fifth of the rise, capped
+by its ballast. The rest of both edges is CMOS.
+
+## The inverter of Fig. 10.23
+
+The textbook's first circuit (no clamps, N1 to ground) was simulated at typ
+with the same P1, N1, N2 and N3:
+
+| Load | VOH | VOL | Swing |
+|---|---|---|---|
+| none (DC sweep) | 0.748 V | 0.382 V | 0.366 V, 31 % of VDD |
+| 0.5 pF, 6.9 ns after each edge | 0.658 V | 0.671 V | none |
+
+With a load the output cannot leave the band between VDD − VBE and VBE,
+which at 1.2 V overlap, so it stays near 0.66 V. This is why only the
+clamped form is built.
+
+## After layout
+
+`make sizing-extracted` runs the same corner sweep and stress points on the
+netlists that `signoff extract` writes. Its reports sit beside the schematic
+ones. EXTRACTED_SUMMARY
+
+## Runs
+
+| Report | Command |
+|---|---|
+| `doc/sizing/shbinv_nx1.md` | `make sizing` (`shoreflop size --n-width 16000`) |
+| `doc/sizing/shbtri_nx1.md` | `make sizing` (`shoreflop size --tristate --n-width TRI_NW`) |
+| `doc/sizing/shbinv_nx1_extracted.md`, `doc/sizing/shbtri_nx1_extracted.md` | `make sizing-extracted` |
+| the scale table | `shoreflop size --n-width N` for N = 10000, 12000, 14000, 16000 and 20000 |
+
+Every run uses one ngspice thread per deck and the kit's corner libraries,
+and each report ends with its count of transients and time points.
