@@ -308,6 +308,10 @@ pub fn edge_deck(bench: &Bench, corner: &Corner) -> String {
     }
     writeln!(deck, ".meas tran qa_fall integ {qa} from={EDGE_RISE:e} to={EDGE_FALL:e}").unwrap();
     writeln!(deck, ".meas tran qb_rise integ {qb} from={EDGE_FALL:e} to={STOP:e}").unwrap();
+    if c.nets().contains("eb") {
+        // the same charge from the ballast's voltage, volt-seconds to be divided by its resistance
+        writeln!(deck, ".meas tran qb_ballast_vs integ par('v(x1.eb)-v(y)') from={EDGE_FALL:e} to={STOP:e}").unwrap();
+    }
     writeln!(deck, ".meas tran icb_peak max {qb} from={EDGE_FALL:e} to={STOP:e}").unwrap();
     writeln!(deck, ".meas tran ica_peak max {qa} from={EDGE_RISE:e} to={EDGE_FALL:e}").unwrap();
     writeln!(deck, ".meas tran y_low find v(y) at={:e}", EDGE_FALL - 0.1e-9).unwrap();
@@ -593,12 +597,56 @@ mod tests {
         let sizes = StageSizes { p1: circuit::SIZES_NX1.n2, pb: circuit::SIZES_NX1.n2, ..circuit::SIZES_NX1 };
         let c = compare(&dir, &fits, &sizes, 0.5e-12).unwrap();
         let (p, s) = (c.predicted, c.simulated);
+
+        // Qb's charge on the rise, from its collector current and again from
+        // the voltage across its ballast over the kit formula's resistance
+        let runs = std::fs::read_to_string(dir.join("stage/deck/deck.log")).unwrap();
+        let measures = spice::measures(&runs).unwrap();
+        let from_ballast = measures["qb_ballast_vs"] / c.r_ballast;
+        let ratio = measures["qb_rise"] / from_ballast;
+        println!("Qb charge {:e} C from the collector, {from_ballast:e} C from the ballast", measures["qb_rise"]);
+        assert!((0.9..1.1).contains(&ratio), "collector charge over ballast charge {ratio}");
         println!("equations tPHL {} ps tPLH {} ps, ngspice {} ps {} ps", ps(p.tphl), ps(p.tplh), ps(s.tphl), ps(s.tplh));
         assert!(s.tplh > 1.3 * s.tphl, "the test point is not unbalanced enough: {s:?}");
         for (name, predicted, simulated) in [("tPHL", p.tphl, s.tphl), ("tPLH", p.tplh, s.tplh)] {
             let ratio = predicted / simulated;
             assert!((0.8..1.25).contains(&ratio), "{name}: equations {predicted:e} s, ngspice {simulated:e} s");
         }
+    }
+
+    fn edge_run(measures: &[(&str, f64)]) -> spice::Run {
+        spice::Run {
+            name: "edges".into(),
+            dir: PathBuf::new(),
+            log: PathBuf::new(),
+            measures: measures.iter().map(|(n, v)| (n.to_string(), *v)).collect(),
+            points: Some(1000),
+        }
+    }
+
+    const SETTLED: [(&str, f64); 8] = [
+        ("tphl", 330e-12),
+        ("tplh", 335e-12),
+        ("qa_fall", -3e-16),
+        ("qb_rise", 1.2e-13),
+        ("icb_peak", 2e-3),
+        ("ica_peak", 4e-6),
+        ("y_low", 1e-6),
+        ("y_high", 1.2),
+    ];
+
+    #[test]
+    fn edge_figures_are_read_and_checked() {
+        let e = edges_from(&edge_run(&SETTLED), 1.2, 0.5e-12).unwrap();
+        assert!((e.mismatch() - 5e-12).abs() < 1e-18);
+        assert!((e.qb_share - 0.2).abs() < 1e-12);
+        assert_eq!(e.slower(), 335e-12);
+        // a zero delay from an aborted run, a missing figure, an output short of a rail
+        for (name, value) in [("tphl", 0.0), ("y_high", 1.0), ("y_low", 0.2)] {
+            let bad: Vec<(&str, f64)> = SETTLED.iter().map(|&(n, v)| (n, if n == name { value } else { v })).collect();
+            assert!(edges_from(&edge_run(&bad), 1.2, 0.5e-12).is_err(), "{name} = {value}");
+        }
+        assert!(edges_from(&edge_run(&SETTLED[1..]), 1.2, 0.5e-12).is_err());
     }
 
     #[test]

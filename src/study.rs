@@ -448,6 +448,52 @@ mod tests {
         assert_eq!(w % (fingers * 10), 0);
     }
 
+    fn edges(tphl_ps: f64, tplh_ps: f64) -> Edges {
+        Edges { tphl: tphl_ps * 1e-12, tplh: tplh_ps * 1e-12, qa_share: 0.0, qb_share: 0.2, icb_peak: 2e-3, ica_peak: 0.0 }
+    }
+
+    fn balanced(skew: f64, typ: (f64, f64), slow: (f64, f64)) -> Balanced {
+        Balanced { knobs: Knobs { p_width: 30000.0, skew }, typ: edges(typ.0, typ.1), slow: edges(slow.0, slow.1) }
+    }
+
+    #[test]
+    fn the_smaller_spread_wins_in_both_orders() {
+        // worst mismatch 6 ps against 9 ps
+        let narrow = balanced(0.0, (330.0, 336.0), (480.0, 475.0));
+        let wide = balanced(0.75, (320.0, 329.0), (470.0, 462.0));
+        for order in [[narrow, wide], [wide, narrow]] {
+            assert_eq!(pick(&order).unwrap().knobs.skew, 0.0);
+        }
+        // equally narrow: the faster one
+        let slower = balanced(-0.75, (340.0, 346.0), (490.0, 484.0));
+        for order in [[narrow, slower], [slower, narrow]] {
+            assert_eq!(pick(&order).unwrap().knobs.skew, 0.0);
+        }
+        assert!(pick(&[]).is_none());
+    }
+
+    #[test]
+    fn the_width_steps_toward_the_centre_and_stops() {
+        let (lo, hi) = (10000.0, 35000.0);
+        // rise slower than fall at both corners: widen P
+        let first = [(20000.0, balanced(0.0, (330.0, 350.0), (480.0, 490.0)))];
+        assert!(next_width(&first, lo, hi).unwrap() > 20000.0);
+        let first = [(20000.0, balanced(0.0, (350.0, 330.0), (490.0, 480.0)))];
+        assert!(next_width(&first, lo, hi).unwrap() < 20000.0);
+        // a secant from +15 ps at 20 um and -5 ps at 24 um lands at 23 um
+        let two = [
+            (20000.0, balanced(0.0, (330.0, 345.0), (480.0, 495.0))),
+            (24000.0, balanced(0.0, (340.0, 335.0), (490.0, 485.0))),
+        ];
+        assert!((next_width(&two, lo, hi).unwrap() - 23000.0).abs() < 1.0);
+        // centred within half a picosecond
+        let done = [(20000.0, balanced(0.0, (330.0, 330.4), (480.0, 480.0)))];
+        assert!(next_width(&done, lo, hi).is_none());
+        // pinned at the bound
+        let pinned = [(35000.0, balanced(0.0, (330.0, 360.0), (480.0, 510.0)))];
+        assert!(next_width(&pinned, lo, hi).is_none());
+    }
+
     #[test]
     fn skew_moves_the_two_halves_apart_and_keeps_their_product() {
         let base = scaled(10000);

@@ -13,12 +13,12 @@ that `shoreflop size` chose for the two Nx = 1 cells and the runs behind them.
 
 | Device | shbinv_nx1 | shbtri_nx1 | Role |
 |---|---|---|---|
-| P1, Pb | 31.68 µm | TRI_P µm | pull-up pair, and Qb's base drive |
-| N2, Na | 16 µm | TRI_N µm | pull-down pair, and Qa's base feed |
+| P1, Pb | 31.68 µm | 25.22 µm | pull-up pair, and Qb's base drive |
+| N2, Na | 16 µm | 12 µm | pull-down pair, and Qa's base feed |
 | N1, N3 | 2 µm | 2 µm | bu to Y, bd to ground |
-| Rb (rsil, 0.5 µm wide) | 11 µm | TRI_L µm | Qb's emitter ballast |
+| Rb (rsil, 0.5 µm wide) | 11 µm | 10 µm | Qb's emitter ballast |
 | D1 | 2 / 2 µm | 2 / 2 µm | first inverter of the clamp chain (P / N) |
-| D2 | 8 / 8 µm | TRI_D2 µm | second inverter: its pull-up times Na, its pull-down Pb |
+| D2 | 8 / 8 µm | 7.76 / 4.65 µm, and a NOR for Pb | second inverter: its pull-up times Na, its pull-down Pb |
 | input buffer | 4.8 / 2.4 µm, then 16 / 8 µm | the three-state gating, same stages | pays for the stage's input capacitance |
 
 All MOS are sg13_lv_nmos and sg13_lv_pmos at L = 0.13 µm, in fingers of at
@@ -28,14 +28,20 @@ most 1 µm so that they fit the N and P bands of the slice. The values are the
 In the three-state cell Pb has its own gate, ckp = !(d1 | TE_B), which equals
 ck while the driver is enabled and turns Pb on in Z. With N1 alone, bu would
 rise only to a threshold below a line that another driver holds high, and
-Qb's emitter-base junction would sit 0.72 V in reverse (measured on the first
-layout, slow devices at 1.32 V and −40 °C).
+Qb's emitter-base junction would sit 0.72 V in reverse. That figure came from
+`signoff sim signoff/shoreflop.toml soa_shbtri_nx1 --corner slow` on an
+intermediate layout of this issue that lacked the gate (slow devices, 1.32 V,
+−40 °C). The gate also makes the disabled output carry bu, about 95 fF in all,
+which the logic check's pull cannot move to within 10 % of VDD at slow; the
+own rows `shbtri_nx1_z_pull_high` and `_low` show that it follows a pull to
+either rail (see `signoff/pending`).
 
 ## Emitter ballast
 
 Without a limit, P1 drives bu to VDD while the output is still low and Qb
-peaks at 5.8 mA at typ and 7.7 mA on fast devices at 125 °C (0.5 pF, the
-first layout). Shrinking P1 does not help, because P1 also carries the rising
+peaks at 5.8 mA at typ and 7.7 mA on fast devices at 125 °C, both at 1.32 V
+and 0.5 pF. These came from an ngspice run of the extracted first layout
+(commit ac18ba5, 4 µm output devices and no ballast). Shrinking P1 does not help, because P1 also carries the rising
 edge. We therefore limit Qb on its own path with an rsil ballast between its
 emitter and the output, so that its current is about (VDD − VBE − v) / R.
 A slew-limited base drive would have to slow bu, which P1 also needs for the
@@ -101,7 +107,7 @@ five skews and keeps the one with the smaller spread.
 | Cell | P1 / N2 | mismatch typ | mismatch slow | slower edge typ |
 |---|---|---|---|---|
 | shbinv_nx1 | 1.98 | +4.0 ps | −4.6 ps | 330.6 ps |
-| shbtri_nx1 | TRI_RATIO | TRI_MT | TRI_MS | TRI_SLOWER |
+| shbtri_nx1 | 2.10 | +2.8 ps | −3.2 ps | 355.3 ps |
 
 ## Speed and scale
 
@@ -119,8 +125,10 @@ sets the speed. We ran the study of shbinv_nx1 at five scales:
 The gain falls below 2 % a step past 16 µm, because the input buffer and the
 clamp chain set a floor of about 200 ps, while the input capacitance and the
 P band grow with the scale. shbinv_nx1 uses 16 µm. The three-state gating
-and the gate of Pb take more room and load, so shbtri_nx1 uses TRI_N µm,
-and its front end partly sits in the HBT band.
+and the gate of Pb take more room and load, so part of shbtri_nx1's front end
+already sits in the HBT band at 12 µm. We ran it at 10 µm (371.0 ps,
++4.7 / −4.0 ps) and 12 µm (355.3 ps) and took 12 µm; larger scales were
+not run, because they would also raise the disabled output's capacitance.
 
 sg13g2_buf_16 from the kit's netlist, under the same input edge and load,
 takes 187.5 ps at typ, so shbinv_nx1 is 1.76 times slower on the schematic.
@@ -162,14 +170,27 @@ clamped form is built.
 
 `make sizing-extracted` runs the same corner sweep and stress points on the
 netlists that `signoff extract` writes. Its reports sit beside the schematic
-ones. EXTRACTED_SUMMARY
+ones.
+
+| Cell | slower edge at typ | mismatch typ | mismatch slow | mismatch fast | Qb peak |
+|---|---|---|---|---|---|
+| shbinv_nx1 | 379.6 ps | +6.4 ps | −2.4 ps | −7.4 ps | 2.44 mA |
+| shbtri_nx1 | 421.3 ps | +10.1 ps | +7.9 ps | −16.6 ps | 2.58 mA |
+
+The wiring adds about 50 ps to shbinv_nx1 and 65 ps to shbtri_nx1 at typ.
+In the three-state cell it delays the rise more than the fall and moves the
+balance by about 8 ps at typ and 11 ps at slow, so a second pass of the study
+with the extracted net capacitances would centre it again. Neither cell has a
+mismatch row; the rows that hold launch timing belong to shodfr_bt. The Qb
+peaks are the worst of the six stress points, on fast devices at −40 °C in
+both cells.
 
 ## Runs
 
 | Report | Command |
 |---|---|
 | `doc/sizing/shbinv_nx1.md` | `make sizing` (`shoreflop size --n-width 16000`) |
-| `doc/sizing/shbtri_nx1.md` | `make sizing` (`shoreflop size --tristate --n-width TRI_NW`) |
+| `doc/sizing/shbtri_nx1.md` | `make sizing` (`shoreflop size --tristate --n-width 12000`) |
 | `doc/sizing/shbinv_nx1_extracted.md`, `doc/sizing/shbtri_nx1_extracted.md` | `make sizing-extracted` |
 | the scale table | `shoreflop size --n-width N` for N = 10000, 12000, 14000, 16000 and 20000 |
 

@@ -58,14 +58,16 @@ From the outer edge in, a slice holds:
 | 0 to 1 | output pin and routing |
 | up to 8 | N band: NMOS devices, each with its own ptap1 tie |
 | 10 to 12 | VSS rail (rows 9 and 13 stay free) |
-| 14 to 31 | HBT band: the npn13G2 pair and the decoupling |
+| 14 to 31 | HBT band: the npn13G2 pair, Qb's rsil ballast, the last front-end devices of an N or P band that would not fit the slice width, and decoupling in the rest |
 | 33 to 35 | VDD rail (rows 32 and 36 stay free) |
 | 37 to 50 | P band: PMOS devices, each in its own NWell with an ntap1 tie |
 | 52 to 53 | input pins and routing |
 
 Each HBT therefore sits between its own supply rails (Qa's emitter on VSS,
 Qb's collector on VDD), and the clamp devices sit beside the rail they
-return to.
+return to. The circuit lists the stage devices before the input buffer and
+the clamp chain, so when a band is too wide it is the front end that moves
+into the HBT band (in shbtri_nx1 the three PMOS of the clamp chain do).
 
 ## Ties and wells
 
@@ -80,7 +82,8 @@ cell passes the kit's DRC alone and beside any other cell on any side
 
 ## Decoupling
 
-The free width of the HBT band is filled with MOS capacitors between VDD and
+The free width of the HBT band (six capacitors in shbinv_nx1, four in
+shbtri_nx1) is filled with MOS capacitors between VDD and
 VSS, alternating an NMOS (W = 4 µm, L = 2 µm, two fingers, gate on VDD) and
 a PMOS of the same size (gate on VSS). They are devices of the circuit, so
 the CDL lists them and LVS matches them. Their capacitance has not been
