@@ -392,6 +392,55 @@ pub fn reference_inverter(sizes: &StageSizes) -> Circuit {
     Circuit { name: "reference_inverter".into(), ports, devices, tristate: false, drive: Some(Drive::Nx1) }
 }
 
+// NETLIST LINES
+
+#[derive(Clone, Copy, PartialEq, Eq)]
+enum Netlist {
+    Cdl,   // for LVS: MOS and HBTs as primitives, m for the emitter count
+    Spice, // for ngspice: the kit's subcircuits, Nx for the emitter count
+}
+
+fn device_line(device: &Device, form: Netlist) -> Option<String> {
+    let v = &device.variant;
+    let net = |t: &str| device.net(t).unwrap_or("?").to_string();
+    let prefix = if form == Netlist::Spice { "X" } else { "" };
+    Some(match v.kind {
+        Kind::Nmos | Kind::Pmos => {
+            let model = if v.kind == Kind::Nmos { "sg13_lv_nmos" } else { "sg13_lv_pmos" };
+            let m = if form == Netlist::Cdl { " m=1" } else { "" };
+            format!(
+                "{prefix}M{} {} {} {} {} {model} w={} l={} ng={}{m}",
+                device.name,
+                net("D"),
+                net("G"),
+                net("S"),
+                net("W"),
+                microns(v.w_nm),
+                microns(v.l_nm),
+                v.ng
+            )
+        }
+        Kind::Npn => {
+            let size = match form {
+                Netlist::Cdl => format!("le=900n we=70n m={}", v.nx),
+                Netlist::Spice => format!("Nx={}", v.nx),
+            };
+            format!("{prefix}Q{} {} {} {} {} npn13G2 {size}", device.name, net("C"), net("B"), net("E"), net("BN"))
+        }
+        // LVS takes PLUS and MINUS as interchangeable and leaves BN unchecked
+        Kind::Rsil => format!(
+            "X{} {} {} {} rsil w={} l={}",
+            device.name,
+            net("PLUS"),
+            net("MINUS"),
+            net("BN"),
+            microns(v.w_nm),
+            microns(v.l_nm)
+        ),
+        Kind::Ntap1 | Kind::Ptap1 => return None,
+    })
+}
+
 impl Circuit {
     pub fn nets(&self) -> BTreeSet<String> {
         self.devices
@@ -455,53 +504,8 @@ impl Circuit {
             .collect();
         writeln!(out, "*.PININFO {}", pininfo.join(" ")).unwrap();
         for device in &self.devices {
-            let v = &device.variant;
-            let net = |t: &str| device.net(t).unwrap_or("?").to_string();
-            match v.kind {
-                Kind::Nmos | Kind::Pmos => {
-                    let model = if v.kind == Kind::Nmos { "sg13_lv_nmos" } else { "sg13_lv_pmos" };
-                    writeln!(
-                        out,
-                        "M{} {} {} {} {} {model} w={} l={} ng={} m=1",
-                        device.name,
-                        net("D"),
-                        net("G"),
-                        net("S"),
-                        net("W"),
-                        microns(v.w_nm),
-                        microns(v.l_nm),
-                        v.ng
-                    )
-                    .unwrap();
-                }
-                Kind::Npn => {
-                    writeln!(
-                        out,
-                        "Q{} {} {} {} {} npn13G2 le=900n we=70n m={}",
-                        device.name,
-                        net("C"),
-                        net("B"),
-                        net("E"),
-                        net("BN"),
-                        v.nx
-                    )
-                    .unwrap();
-                }
-                Kind::Rsil => {
-                    // LVS takes PLUS and MINUS as interchangeable and leaves BN unchecked
-                    writeln!(
-                        out,
-                        "X{} {} {} {} rsil w={} l={}",
-                        device.name,
-                        net("PLUS"),
-                        net("MINUS"),
-                        net("BN"),
-                        microns(v.w_nm),
-                        microns(v.l_nm)
-                    )
-                    .unwrap();
-                }
-                Kind::Ntap1 | Kind::Ptap1 => {}
+            if let Some(line) = device_line(device, Netlist::Cdl) {
+                writeln!(out, "{line}").unwrap();
             }
         }
         writeln!(out, ".ENDS").unwrap();
@@ -516,43 +520,8 @@ impl Circuit {
         let ports: Vec<&str> = self.ports.iter().map(|p| p.name.as_str()).collect();
         writeln!(out, ".subckt {} {}", self.name, ports.join(" ")).unwrap();
         for device in &self.devices {
-            let v = &device.variant;
-            let net = |t: &str| device.net(t).unwrap_or("?").to_string();
-            match v.kind {
-                Kind::Nmos | Kind::Pmos => {
-                    let model = if v.kind == Kind::Nmos { "sg13_lv_nmos" } else { "sg13_lv_pmos" };
-                    writeln!(
-                        out,
-                        "XM{} {} {} {} {} {model} w={} l={} ng={}",
-                        device.name,
-                        net("D"),
-                        net("G"),
-                        net("S"),
-                        net("W"),
-                        microns(v.w_nm),
-                        microns(v.l_nm),
-                        v.ng
-                    )
-                    .unwrap();
-                }
-                Kind::Npn => {
-                    writeln!(out, "XQ{} {} {} {} {} npn13G2 Nx={}", device.name, net("C"), net("B"), net("E"), net("BN"), v.nx)
-                        .unwrap();
-                }
-                Kind::Rsil => {
-                    writeln!(
-                        out,
-                        "X{} {} {} {} rsil w={} l={}",
-                        device.name,
-                        net("PLUS"),
-                        net("MINUS"),
-                        net("BN"),
-                        microns(v.w_nm),
-                        microns(v.l_nm)
-                    )
-                    .unwrap();
-                }
-                Kind::Ntap1 | Kind::Ptap1 => {}
+            if let Some(line) = device_line(device, Netlist::Spice) {
+                writeln!(out, "{line}").unwrap();
             }
         }
         writeln!(out, ".ends").unwrap();
