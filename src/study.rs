@@ -8,9 +8,6 @@ use crate::corner::{self, Corner};
 use crate::sizing::{self, Bench, Edges, Fits};
 use crate::spice;
 
-// The sizing study of the clamped stage: fits, ballast, balance over typ and
-// slow, and the corner sweep of the result, written as one report.
-
 pub struct StudyOptions {
     pub out: PathBuf,
     pub extracted: Option<PathBuf>, // only check this extracted netlist at the corners
@@ -104,6 +101,10 @@ fn edges_of(
         .collect()
 }
 
+pub fn worst_qb_peak(edges: &[Edges]) -> Result<f64> {
+    edges.iter().map(|e| e.icb_peak).reduce(f64::max).ok_or_else(|| anyhow!("no stress point was run"))
+}
+
 // BALLAST
 // The shortest rsil, in whole micrometres, that keeps Qb's peak at or under
 // the target at every stress point; found by bisection on the length.
@@ -112,7 +113,7 @@ fn choose_ballast(dir: &Path, base: &StageSizes, tristate: bool, workers: usize,
         let sizes = StageSizes { ballast_l: length_um * 1000, ..*base };
         let points: Vec<(StageSizes, Corner)> = corner::soa_points().into_iter().map(|c| (sizes, c)).collect();
         let edges = edges_at(&dir.join(format!("l{length_um}")), &points, tristate, sizing::SOA_SLEW, workers)?;
-        Ok(edges.iter().map(|e| e.icb_peak).fold(f64::MIN, f64::max))
+        worst_qb_peak(&edges)
     };
     let (mut short, mut long) = BALLAST_RANGE_UM;
     let peak_long = worst(long)?;
@@ -454,6 +455,14 @@ mod tests {
 
     fn balanced(skew: f64, typ: (f64, f64), slow: (f64, f64)) -> Balanced {
         Balanced { knobs: Knobs { p_width: 30000.0, skew }, typ: edges(typ.0, typ.1), slow: edges(slow.0, slow.1) }
+    }
+
+    #[test]
+    fn the_worst_qb_peak_wins_in_both_orders() {
+        let (low, high) = (Edges { icb_peak: 2.1e-3, ..edges(330.0, 330.0) }, Edges { icb_peak: 2.6e-3, ..edges(330.0, 330.0) });
+        assert_eq!(worst_qb_peak(&[low, high]).unwrap(), 2.6e-3);
+        assert_eq!(worst_qb_peak(&[high, low]).unwrap(), 2.6e-3);
+        assert!(worst_qb_peak(&[]).is_err());
     }
 
     #[test]
