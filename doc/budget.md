@@ -7,27 +7,39 @@ cell and corner can be checked against real figures.
 
 ## CI steps
 
-Figures from `.ci/run` on a clean clone of commit ceead1c, with an empty
-HOME. Each step is timed by `scripts/timed`; the cargo build of the release
-binary falls in the first step that needs it.
+Figures from `.ci/run` on a clean clone of commit 297903c beside the
+project, with an empty HOME, held to two cores of the development machine by
+`taskset -c 0,1`, so that they stand for the two-core machine that the
+60-minute line must also hold on. Each step is timed by `scripts/timed`; the
+cargo build of the release binary falls in the first step that needs it.
 
-| Step | What it runs | Wall time |
+| Step | What it runs | Wall time, 2 cores |
 |---|---|---|
-| unit tests | cargo test (release build included), Python tests | 47.0 s |
-| device export | release build of the generator, `scripts/devices.py` in KLayout | 14.9 s |
-| access cell drc | kit DRC of every access cell alone and of every abutted pair | 94.6 s |
-| router cell drc | routing and kit DRC of the router test cell, feature check | 35.7 s |
-| gen, route, abstract | shbinv_nx1 and shbtri_nx1 from source to LEF | 1.1 s |
-| signoff run | `signoff run signoff/shoreflop.toml`, three planted faults included | 123.2 s |
-| whole run | | 316 s |
+| unit tests | cargo build and test (the ngspice runner, the sizing equations against ngspice at one point), Python tests with the rsil cells in KLayout | 109.9 s |
+| device export | `scripts/devices.py` in KLayout, rsil cells included | 26.0 s |
+| access cell drc | kit DRC of every access cell alone and of every abutted pair | 137.9 s |
+| router cell drc | routing and kit DRC of the router test cell, feature check | 23.0 s |
+| gen, route, abstract | shbinv_nx1 and shbtri_nx1 from source to LEF | 1.9 s |
+| signoff run | `signoff run signoff/shoreflop.toml` at typ, slow and fast, with the swing, SOA and Z-pull benches and four planted faults | 706.7 s |
+| whole run | | 1005 s |
 
-The same run on commit 1cb3f46 took 271 s. The difference is mostly load:
-during the later run a cargo test ran beside it on the same machine.
+Inside the signoff run, logic took 278 s, spec 406 s and the faults 298 s
+(signoff runs checks side by side, so these overlap). The fast corner added
+with this issue runs every row and the logic check a third time, and the
+benches are the largest share: each SOA row runs its bench at two
+temperatures on each of three corners.
 
-The plan's budget gives 4 minutes to the Rust build, 2 to device export and
-layout, and 15 to the cells' signoff run. The measured steps sit well inside
-those lines. The DRC runs use every core that KLayout finds, so on a machine
-with fewer cores the two DRC steps and the signoff run will take longer.
+The earlier figures, before the stage benches, were 316 s on eight cores for
+commit ceead1c. The plan's budget gives 15 minutes to the cells' signoff run
+with characterisation still to come, so the 12 minutes measured here leave
+little room. Characterisation has to fit beside them.
+
+## Sizing study
+
+`make sizing` is not part of CI. Its runs count their transients: the study
+of shbinv_nx1 at N2 = 16 µm took 104 transients with 782,093 time points in
+all (the last line of `doc/sizing/shbinv_nx1.md`), about 6 minutes with four
+ngspice workers on eight cores together with the three-state study.
 
 ## One transient on the extracted stage
 
@@ -39,18 +51,34 @@ ngspice session a corner, one thread.
 
 | Corner | Devices, VDD, temperature | Wall time (three runs) | Time points | tPHL |
 |---|---|---|---|---|
-| typ | tt, HBT typ, 1.20 V, 25 °C | 3.58, 3.44, 3.29 s | 5014 | 453.3 ps |
-| slow | ss, HBT wcs, 1.08 V, 125 °C | 3.91, 3.58, 3.40 s | 5014 | 731.6 ps |
+| typ, first layout | tt, HBT typ, 1.20 V, 25 °C | 3.58, 3.44, 3.29 s | 5014 | 453.3 ps |
+| slow, first layout | ss, HBT wcs, 1.08 V, 125 °C | 3.91, 3.58, 3.40 s | 5014 | 731.6 ps |
+| typ, sized layout | tt, HBT and rsil typ, 1.20 V, 25 °C | 14.71, 23.66, 20.96 s | 5014 | 333.6 ps |
+| slow, sized layout | ss, HBT and rsil wcs, 1.08 V, 125 °C | 23.36, 18.18, 19.34 s | 5014 | 523.1 ps |
 
 The runs were made on the tree of commit ceead1c with the machine otherwise
-idle. About 0.3 s of each run is loading the models and the netlist; the rest
+idle, with the first layout (4 µm output devices, no ballast). They used
+ngspice's default of two threads, because ngspice ignores OMP_NUM_THREADS;
+`scripts/edge_budget.sh` now sets one thread in the run folder's
+`.spiceinit`, as every run of ours does. In this issue's runs one thread took
+about 1.4 times as long as two (5.2 s against 3.7 s for one transient of a
+schematic stage, `build/explore`, not kept). About 0.3 s of each run is loading the models and the netlist; the rest
 is the transient, most of it in evaluating the PSP models. The cost scales
 with the number of time points, so a bench that packs several edges into one
 transient costs about 0.6 ms of wall time per time point on this netlist.
+
+The sized layout was run three times with `make budget` on the tree of this
+issue's last commit, one thread, while nothing else ran on the machine. Its
+extracted netlist holds 167 MOS fingers against about 40 before (the output
+devices grew from 4 to 16 and 32 µm), and each edge now costs 15 to 24 s, or
+3 to 5 ms a time point. This changes the characterisation budget below by a
+factor of four to six.
 
 At 3.5 s a transient, 25 transients per cell and corner cost about 90 s, and
 the twelve cells of the plan about 18 minutes a corner with typ and slow side
 by side. That is above the plan's 15-minute line for characterisation, so
 the benches must either keep fewer time points per edge (a coarser step where
-the waveform is flat) or stay below 25 transients per cell. The
-characterisation issue will take this up with its own counts.
+the waveform is flat) or stay below 25 transients per cell. At the sized
+layout's 15 to 24 s a transient, 25 transients cost six to ten minutes per
+cell and corner, so the characterisation issue must cut time points per edge
+hard, not only the number of transients.
