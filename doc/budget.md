@@ -24,8 +24,7 @@ cargo build of the release binary falls in the first step that needs it.
 | whole run | | 1005 s |
 
 Inside the signoff run, logic took 278 s, spec 406 s and the faults 298 s
-(signoff runs checks side by side, so these overlap). The fast corner added
-with this issue runs every row and the logic check a third time, and the
+(signoff runs checks side by side, so these overlap). The fast corner runs every row and the logic check a third time, and the
 benches are the largest share: each SOA row runs its bench at two
 temperatures on each of three corners.
 
@@ -60,15 +59,15 @@ The runs were made on the tree of commit ceead1c with the machine otherwise
 idle, with the first layout (4 µm output devices, no ballast). They used
 ngspice's default of two threads, because ngspice ignores OMP_NUM_THREADS;
 `scripts/edge_budget.sh` now sets one thread in the run folder's
-`.spiceinit`, as every run of ours does. In this issue's runs one thread took
+`.spiceinit`, as every run of ours does. In the sizing runs one thread took
 about 1.4 times as long as two (5.2 s against 3.7 s for one transient of a
 schematic stage, `build/explore`, not kept). About 0.3 s of each run is loading the models and the netlist; the rest
 is the transient, most of it in evaluating the PSP models. The cost scales
 with the number of time points, so a bench that packs several edges into one
 transient costs about 0.6 ms of wall time per time point on this netlist.
 
-The sized layout was run three times with `make budget` on the tree of this
-issue's last commit, one thread, while nothing else ran on the machine. Its
+The sized layout was run three times with `make budget` on the tree of
+commit 6c9982c (with the bench's rsil fix), one thread, while nothing else ran on the machine. Its
 extracted netlist holds 167 MOS fingers against about 40 before (the output
 devices grew from 4 to 16 and 32 µm), and each edge now costs 15 to 24 s, or
 3 to 5 ms a time point. This changes the characterisation budget below by a
@@ -80,5 +79,5 @@ by side. That is above the plan's 15-minute line for characterisation, so
 the benches must either keep fewer time points per edge (a coarser step where
 the waveform is flat) or stay below 25 transients per cell. At the sized
 layout's 15 to 24 s a transient, 25 transients cost six to ten minutes per
-cell and corner, so the characterisation issue must cut time points per edge
+cell and corner, so characterisation must cut time points per edge
 hard, not only the number of transients.

@@ -30,7 +30,7 @@ ck while the driver is enabled and turns Pb on in Z. With N1 alone, bu would
 rise only to a threshold below a line that another driver holds high, and
 Qb's emitter-base junction would sit 0.72 V in reverse. That figure came from
 `signoff sim signoff/shoreflop.toml soa_shbtri_nx1 --corner slow` on an
-intermediate layout of this issue that lacked the gate (slow devices, 1.32 V,
+intermediate layout that lacked the gate (slow devices, 1.32 V,
 −40 °C). The gate also makes the disabled output carry bu, about 95 fF in all,
 which the logic check's pull cannot move to within 10 % of VDD at slow; the
 own rows `shbtri_nx1_z_pull_high` and `_low` show that it follows a pull to
