@@ -24,14 +24,15 @@ cargo build of the release binary falls in the first step that needs it.
 | whole run | | 1005 s |
 
 Inside the signoff run, logic took 278 s, spec 406 s and the faults 298 s
-(signoff runs checks side by side, so these overlap). The fast corner runs every row and the logic check a third time, and the
-benches are the largest share: each SOA row runs its bench at two
-temperatures on each of three corners.
+(signoff runs checks side by side, so these overlap). The fast corner runs
+every row and the logic check a third time, and the benches are the largest
+share: each SOA row runs its bench at two temperatures on each of three
+corners.
 
 The earlier figures, before the stage benches, were 316 s on eight cores for
-commit ceead1c. The plan's budget gives 15 minutes to the cells' signoff run
-with characterisation still to come, so the 12 minutes measured here leave
-little room. Characterisation has to fit beside them.
+commit ceead1c. The plan's budget gives 15 minutes to the cells' signoff run,
+and the 12 minutes measured here on two cores, for two of the twelve cells,
+leave little room for the cells still to come.
 
 ## Sizing study
 
@@ -67,7 +68,7 @@ with the number of time points, so a bench that packs several edges into one
 transient costs about 0.6 ms of wall time per time point on this netlist.
 
 The sized layout was run three times with `make budget` on the tree of
-commit 6c9982c (with the bench's rsil fix), one thread, while nothing else ran on the machine. Its
+commit 46083fe, one thread, while nothing else ran on the machine. Its
 extracted netlist holds 167 MOS fingers against about 40 before (the output
 devices grew from 4 to 16 and 32 µm), and each edge now costs 15 to 24 s, or
 3 to 5 ms a time point. This changes the characterisation budget below by a
