@@ -61,8 +61,10 @@ Serious findings
      - breaks a requirement
      - N1 returns to Y. In Z, P1 and N2 are off while N1 and Na stay on.
        N1 alone lifts bu only to a threshold below a line held high, which
-       left Qb reversed by 0.72 V at slow and −40 °C, so the three-state
-       stage also turns Pb on in Z (its gate is ``!(d1 | TE_B)``).
+       left Qb reversed by 0.72 V at slow and −40 °C (``signoff sim`` of
+       ``soa_shbtri_nx1`` on an intermediate layout without the gate, see
+       ``doc/sizing.md``), so the three-state stage also turns Pb on in Z
+       (its gate is ``!(d1 | TE_B)``).
      - Topology: unit tests ``stage_topology_follows_the_devices_table`` and
        ``tristate_gates_p1_n1_and_n2_apart``; LVS of both cells by signoff.
        The rows ``shbinv_nx1_veb`` and ``shbtri_nx1_veb`` judge the largest

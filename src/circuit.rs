@@ -441,6 +441,22 @@ fn device_line(device: &Device, form: Netlist) -> Option<String> {
     })
 }
 
+// The clamp delay chain alone, loaded by the gates of Pb and Na, for the
+// sizing study's clamp delays.
+pub fn clamp_chain(sizes: &StageSizes) -> Circuit {
+    let mut devices = inverter("D1", "d1", "A", sizes.d1p, sizes.d1n);
+    devices.extend(inverter("D2", "ck", "d1", sizes.d2p, sizes.d2n));
+    devices.push(pmos("Pb", sizes.pb, fingers(sizes.pb), "VDD", "ck", "VDD"));
+    devices.push(nmos("Na", sizes.na, fingers(sizes.na), "VSS", "ck", "VSS"));
+    let ports = vec![
+        Port { name: "A".into(), direction: Direction::Input },
+        Port { name: "ck".into(), direction: Direction::Output },
+        Port { name: "VDD".into(), direction: Direction::Supply },
+        Port { name: "VSS".into(), direction: Direction::Supply },
+    ];
+    Circuit { name: "clamp_chain".into(), ports, devices, tristate: false, drive: None }
+}
+
 impl Circuit {
     pub fn nets(&self) -> BTreeSet<String> {
         self.devices

@@ -185,15 +185,14 @@ fn size(args: &Arguments) -> Result<()> {
     };
     let tristate = args.flag("tristate");
     let options = study::StudyOptions {
-        extracted: args.value("extracted").map(PathBuf::from),
-        out: PathBuf::from(args.value("out").unwrap_or(if tristate { "build/sizing/shbtri_nx1" } else { "build/sizing/shbinv_nx1" })),
+        out: args.value("out").map(PathBuf::from).unwrap_or_else(|| Path::new("build/sizing").join(sizing::stage_cell(tristate))),
         tristate,
         n_width: number("n-width", 10000)? as u32,
         workers: number("workers", 4)?.max(1),
         rounds: number("rounds", 6)?.max(1),
     };
-    match &options.extracted {
-        Some(netlist) => print!("{}", study::check_extracted(&options, netlist)?),
+    match args.value("extracted") {
+        Some(netlist) => print!("{}", study::check_extracted(&options, Path::new(netlist))?),
         None => print!("{}", study::run(&options)?),
     }
     Ok(())

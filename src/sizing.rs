@@ -401,6 +401,14 @@ pub fn run_all(decks: Vec<(PathBuf, String)>, workers: usize) -> Result<Vec<spic
 
 // THE CELLS OF THE STUDY
 
+pub fn stage_cell(tristate: bool) -> &'static str {
+    if tristate {
+        "shbtri_nx1"
+    } else {
+        "shbinv_nx1"
+    }
+}
+
 pub fn stage_options(tristate: bool) -> Options {
     Options { flip_flop: None, stage: Stage::Inv, tristate, drive: Some(Drive::Nx1) }
 }
@@ -419,21 +427,12 @@ pub fn bare_stage(sizes: &StageSizes) -> Result<Circuit> {
     Ok(c)
 }
 
-// the clamp delay chain alone, loaded by the gates of Pb and Na
 pub fn chain_deck(sizes: &StageSizes, corner: &Corner) -> String {
     let mut deck = String::from("* clamp delay chain\n");
     deck += &corner.header();
     deck += ".option acct\n";
-    let mos = |name: &str, kind: &str, d: &str, g: &str, s: &str, b: &str, w: u32| {
-        format!("X{name} {d} {g} {s} {b} sg13_lv_{kind} w={} l=0.13u ng={}\n", circuit::microns(w), circuit::fingers(w))
-    };
-    deck += &mos("D1p", "pmos", "d1", "in", "vdd", "vdd", sizes.d1p);
-    deck += &mos("D1n", "nmos", "d1", "in", "0", "0", sizes.d1n);
-    deck += &mos("D2p", "pmos", "ck", "d1", "vdd", "vdd", sizes.d2p);
-    deck += &mos("D2n", "nmos", "ck", "d1", "0", "0", sizes.d2n);
-    deck += &mos("Pb", "pmos", "vdd", "ck", "vdd", "vdd", sizes.pb);
-    deck += &mos("Na", "nmos", "0", "ck", "0", "0", sizes.na);
-    writeln!(deck, "VDD vdd 0 {{vdd}}\nVIN in 0 {}", ramp(corner.vdd, 1e-12)).unwrap();
+    deck += &circuit::clamp_chain(sizes).spice();
+    writeln!(deck, "VDD vdd 0 {{vdd}}\nVIN in 0 {}\nX1 in ck vdd 0 clamp_chain", ramp(corner.vdd, 1e-12)).unwrap();
     writeln!(deck, ".tran {STEP:e} {STOP:e}").unwrap();
     let half = corner.vdd / 2.0;
     writeln!(deck, ".meas tran t_na trig v(in) val={half} rise=1 targ v(ck) val={half} rise=1").unwrap();

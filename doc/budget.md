@@ -60,10 +60,8 @@ The runs were made on the tree of commit ceead1c with the machine otherwise
 idle, with the first layout (4 µm output devices, no ballast). They used
 ngspice's default of two threads, because ngspice ignores OMP_NUM_THREADS;
 `scripts/edge_budget.sh` now sets one thread in the run folder's
-`.spiceinit`, as every run of ours does. In the sizing runs one thread took
-about 1.4 times as long as two (5.2 s against 3.7 s for one transient of a
-schematic stage, `build/explore`, not kept). About 0.3 s of each run is loading the models and the netlist; the rest
-is the transient, most of it in evaluating the PSP models. The cost scales
+`.spiceinit`, as every run of ours does. About 0.3 s of each run is loading
+the models and the netlist; the rest is the transient, most of it in evaluating the PSP models. The cost scales
 with the number of time points, so a bench that packs several edges into one
 transient costs about 0.6 ms of wall time per time point on this netlist.
 
