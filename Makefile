@@ -14,7 +14,12 @@ export OMP_NUM_THREADS := 1
 CELLS := shbinv_nx1 shbtri_nx1
 BIN := build/target/release/shoreflop
 TIMED := scripts/timed
-DRC := $(PYTHON_EXE) $(KLAYOUT_PATH)/tech/drc/run_drc.py --no_density
+# KLayout 0.30.8 crashed twice (signal 11, in a free) in the deep-mode pairs
+# run with eight threads; runs with three threads, or held to two cores, did
+# not. run_drc.py takes the thread count from --density_thr for every table,
+# not only for density.
+DRC_THREADS ?= 2
+DRC := $(PYTHON_EXE) $(KLAYOUT_PATH)/tech/drc/run_drc.py --no_density --density_thr=$(DRC_THREADS)
 DRC_COUNT := $(PYTHON_EXE) scripts/drc_count.py
 ROUTER_CELL := tests/cases/router_cell
 RSIL_CELL := tests/cases/rsil_cell
