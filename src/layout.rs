@@ -11,6 +11,7 @@ use crate::geom::{Layer, Rect};
 use crate::router::{self, rules, Fixed, Grid, MatchGroup, NetSpec, Node, Problem, Routed, ShapeLayer};
 use crate::sym::{Edge, Sym};
 use crate::template::{RAIL_WIDTH, SIDE_KEEPOUT, STRAP_WIDTH};
+use crate::wiring;
 
 // A drawn shape of the top cell, with the net it belongs to
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -51,7 +52,7 @@ fn router_layer(layer: Layer) -> Option<ShapeLayer> {
     }
 }
 
-fn kit_layer(layer: ShapeLayer) -> Layer {
+pub fn kit_layer(layer: ShapeLayer) -> Layer {
     match layer {
         ShapeLayer::Metal1 => Layer::Metal1,
         ShapeLayer::Metal2 => Layer::Metal2,
@@ -281,6 +282,12 @@ pub fn report(slice: &Slice, routed: &Routed) -> String {
     for (net, length) in &routed.lengths {
         writeln!(out, "{net} {:.2}", *length as f64 / 1000.0).unwrap();
     }
+    writeln!(out, "{}", wiring::HEADER).unwrap();
+    for (net, rows) in wiring::rows(&routed.shapes) {
+        for row in rows {
+            writeln!(out, "{net} {row}").unwrap();
+        }
+    }
     writeln!(out, "group spread_um tolerance_um").unwrap();
     for group in &slice.sym.groups {
         let spread = routed.spreads.get(&group.name).copied().unwrap_or(0);
@@ -450,6 +457,16 @@ mod tests {
         assert_eq!(labels, vec!["n"]);
         let refs = top.elems.iter().filter(|e| matches!(e, GdsElement::GdsStructRef(_))).count();
         assert_eq!(refs, 2);
+    }
+
+    #[test]
+    fn report_reads_back_with_the_routed_wiring() {
+        let slice = prepare(&sym(), &table()).unwrap();
+        let routed = router::route(&slice.problem).unwrap();
+        let read = wiring::read(&report(&slice, &routed)).unwrap();
+        assert_eq!(read.lengths["n"], routed.lengths["n"] as f64 / 1000.0);
+        assert_eq!(read.nets, wiring::rows(&routed.shapes));
+        assert!(read.nets["n"].iter().any(|row| row.layer.is_metal()));
     }
 
     #[test]

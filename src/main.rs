@@ -13,6 +13,7 @@ mod spice;
 mod study;
 mod sym;
 mod template;
+mod wiring;
 
 use std::collections::BTreeSet;
 use std::path::{Path, PathBuf};
