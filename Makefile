@@ -1,5 +1,12 @@
+# The same defaults as .ci/run, so that make works from a clean login too
 PDK_ROOT ?= /opt/pdk
-PYTHON_EXE ?= python3
+RUSTUP_HOME ?= /root/.rustup
+ifeq ($(origin PYTHON_EXE),undefined)
+PYTHON_EXE := $(shell for candidate in /opt/eda/bin/python3 python3; do \
+  $$candidate -c 'import klayout.db' >/dev/null 2>&1 && { echo $$candidate; break; }; done)
+endif
+export RUSTUP_HOME
+export PATH := $(PATH):/root/.cargo/bin
 KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 CARGO ?= cargo
@@ -12,13 +19,15 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
 CELLS := shbinv_nx1 shbtri_nx1
+CORNERS := typ slow fast
+TYP_LIB := lib/shoreflop_typ_1p20V_25C.lib
 BIN := build/target/release/shoreflop
 TIMED := scripts/timed
 # KLayout 0.30.8 crashed twice (signal 11, in a free) in the deep-mode pairs
 # run with eight threads; runs with three threads, or held to two cores, did
 # not. run_drc.py takes the thread count from --density_thr for every table,
 # not only for density.
-DRC_THREADS ?= 2
+DRC_THREADS ?= 1
 DRC := $(PYTHON_EXE) $(KLAYOUT_PATH)/tech/drc/run_drc.py --no_density --density_thr=$(DRC_THREADS)
 DRC_COUNT := $(PYTHON_EXE) scripts/drc_count.py
 ROUTER_CELL := tests/cases/router_cell
@@ -27,10 +36,10 @@ RSIL_CELL := tests/cases/rsil_cell
 gen_options_shbinv_nx1 := --stage inv --drive nx1
 gen_options_shbtri_nx1 := --stage inv --tristate --drive nx1
 
-.PHONY: budget all devices cells views gds check-devices check-router-cell sizing sizing-extracted test ci signoff pending clean
+.PHONY: budget all devices cells views gds extracted lib check-devices check-router-cell sizing sizing-extracted test ci signoff pending clean
 .DELETE_ON_ERROR:
 
-all: cells
+all: cells lib
 
 # BUILD
 
@@ -51,8 +60,8 @@ build/devices/devices.json: build/devices/variants.json scripts/devices.py
 devices: build/devices/devices.json
 
 define CELL_RULES
-build/views/$(1)/$(1).sym: build/devices/devices.json $$(BIN)
-	$$(BIN) gen $$(gen_options_$(1)) --out build/views/$(1) --devices build/devices/devices.json
+build/views/$(1)/$(1).sym: build/devices/devices.json $$(BIN) $(TYP_LIB)
+	$$(BIN) gen $$(gen_options_$(1)) --out build/views/$(1) --devices build/devices/devices.json --liberty $(TYP_LIB)
 
 build/gds/$(1).gds: build/views/$(1)/$(1).sym
 	$$(BIN) route build/views/$(1) --out build/gds --devices build/devices
@@ -71,6 +80,22 @@ views: cells
 	  mkdir -p cells/$$cell; \
 	  for view in sym cdl v lef; do cp build/views/$$cell/$$cell.$$view cells/$$cell/; done; \
 	done
+	mkdir -p lib
+	if ls build/lib/*.lib >/dev/null 2>&1; then cp build/lib/*.lib lib/; fi
+
+# CHARACTERISATION
+# One ngspice session a corner, side by side, on the netlists that signoff
+# extracts. make views copies the Liberty into lib/; the Verilog's specify
+# delays come from the committed typ Liberty.
+
+extracted: cells
+	$(SIGNOFF) extract signoff/shoreflop.toml $(CELLS)
+
+char-%:
+	$(BIN) char --corner $* --out build/lib
+
+lib: extracted
+	$(MAKE) --no-print-directory -j3 $(foreach c,$(CORNERS),char-$(c))
 
 # OWN CHECKS
 # The access cells alone and abutted in pairs, and the router test cell, each
@@ -78,14 +103,14 @@ views: cells
 
 check-devices: build/devices/devices.json
 	$(DRC) --path=build/devices/devices.gds --topcell=sf_check_alone --run_dir=build/drc/alone > build/drc_alone.log 2>&1 || true
-	$(DRC_COUNT) build/drc/alone
+	$(DRC_COUNT) build/drc/alone || { tail -n 20 build/drc_alone.log; exit 1; }
 	$(DRC) --path=build/devices/devices.gds --topcell=sf_check_pairs --run_dir=build/drc/pairs > build/drc_pairs.log 2>&1 || true
-	$(DRC_COUNT) build/drc/pairs
+	$(DRC_COUNT) build/drc/pairs || { tail -n 20 build/drc_pairs.log; exit 1; }
 
 check-router-cell: build/devices/devices.json $(BIN)
 	$(BIN) route $(ROUTER_CELL) --out build/gds --devices build/devices
 	$(DRC) --path=build/gds/router_cell.gds --topcell=router_cell --run_dir=build/drc/router_cell > build/drc_router_cell.log 2>&1 || true
-	$(DRC_COUNT) build/drc/router_cell
+	$(DRC_COUNT) build/drc/router_cell || { tail -n 20 build/drc_router_cell.log; exit 1; }
 	$(PYTHON_EXE) scripts/router_cell_features.py build/gds/router_cell.gds
 
 # COST OF ONE TRANSIENT
@@ -132,7 +157,8 @@ ci:
 	$(TIMED) "access cell drc" $(MAKE) --no-print-directory check-devices
 	$(TIMED) "router cell drc" $(MAKE) --no-print-directory check-router-cell
 	$(TIMED) "gen, route, abstract" $(MAKE) --no-print-directory cells
+	$(TIMED) "characterisation" $(MAKE) --no-print-directory lib
 	$(TIMED) "signoff run" $(MAKE) --no-print-directory signoff
 
 clean:
-	rm -rf build/devices build/gds build/views build/drc build/signoff
+	rm -rf build/devices build/gds build/views build/drc build/signoff build/extracted build/char build/lib

@@ -544,7 +544,8 @@ impl Circuit {
         out
     }
 
-    pub fn verilog(&self) -> String {
+    // a specify block, whose delays come from the typ Liberty, goes in as given
+    pub fn verilog(&self, specify: Option<&str>) -> String {
         let mut out = String::new();
         let signals: Vec<&Port> = self
             .ports
@@ -571,6 +572,10 @@ impl Circuit {
             writeln!(out, "\tnot ({}, A);", output.name).unwrap();
         }
         writeln!(out).unwrap();
+        if let Some(block) = specify {
+            out.push_str(block);
+            writeln!(out).unwrap();
+        }
         writeln!(out, "endmodule").unwrap();
         writeln!(out, "`endcelldefine").unwrap();
         out
@@ -638,8 +643,8 @@ mod tests {
 
     #[test]
     fn verilog_matches_function() {
-        assert!(stage(false).verilog().contains("not (Y, A);"));
-        assert!(stage(true).verilog().contains("notif0 (Y, A, TE_B);"));
+        assert!(stage(false).verilog(None).contains("not (Y, A);"));
+        assert!(stage(true).verilog(None).contains("notif0 (Y, A, TE_B);"));
     }
 
     #[test]

@@ -33,6 +33,15 @@ impl Drive {
         }
     }
 
+    // the largest load of the index, and Liberty's max_capacitance
+    pub fn rated_load_pf(&self) -> f64 {
+        match self {
+            Drive::Nx1 => 0.5,
+            Drive::Nx2 => 1.0,
+            Drive::Nx4 => 2.0,
+        }
+    }
+
     pub fn parse(text: &str) -> Result<Drive> {
         Ok(match text {
             "nx1" => Drive::Nx1,

@@ -1,10 +1,12 @@
 mod abstraction;
+mod char;
 mod circuit;
 mod corner;
 mod devices;
 mod gen;
 mod geom;
 mod layout;
+mod liberty;
 mod library;
 mod router;
 mod sizing;
@@ -24,12 +26,13 @@ use anyhow::{anyhow, bail, Context, Result};
 const USAGE: &str = "\
 usage:
   shoreflop gen [--ff KIND] [--stage inv|nand2|nor2|none] [--tristate] [--drive nx1|nx2|nx4]
-                [--out DIR] [--devices FILE] [--kit KIT]
+                [--out DIR] [--devices FILE] [--kit KIT] [--liberty TYP_LIB]
   shoreflop variants [--out FILE] [--also SYM ...]
   shoreflop route CELL_DIR [--out DIR] [--devices DIR]
   shoreflop abstract CELL_DIR [--gds FILE] [--out DIR]
   shoreflop size [--tristate] [--n-width NM] [--out DIR] [--workers N] [--rounds N] [--extracted NETLIST]
   shoreflop soa --emitters N [--three-state] [--log FILE]
+  shoreflop char --corner typ|slow|fast [--cells A,B] [--out DIR] [--extracted DIR] [--views DIR]
   shoreflop cells";
 
 struct Arguments {
@@ -94,7 +97,7 @@ fn cell_name(dir: &Path) -> Result<String> {
 // COMMANDS
 
 fn gen(args: &Arguments) -> Result<()> {
-    args.only(&["ff", "stage", "tristate", "drive", "out", "devices", "kit"])?;
+    args.only(&["ff", "stage", "tristate", "drive", "out", "devices", "kit", "liberty"])?;
     let options = library::options_from(args.value("ff"), args.value("stage"), args.flag("tristate"), args.value("drive"))?;
     let row = library::lookup(&options);
     let (name, out) = match (row, args.value("out")) {
@@ -115,7 +118,11 @@ fn gen(args: &Arguments) -> Result<()> {
     std::fs::create_dir_all(&out).with_context(|| format!("cannot create {}", out.display()))?;
     std::fs::write(out.join(format!("{name}.sym")), sym.write())?;
     std::fs::write(out.join(format!("{name}.cdl")), circuit.cdl())?;
-    std::fs::write(out.join(format!("{name}.v")), circuit.verilog())?;
+    let specify = match args.value("liberty") {
+        Some(path) => Some(liberty::specify(&liberty::read(Path::new(path))?, &name)?),
+        None => None,
+    };
+    std::fs::write(out.join(format!("{name}.v")), circuit.verilog(specify.as_deref()))?;
     Ok(())
 }
 
@@ -207,6 +214,22 @@ fn cells() -> Result<()> {
     Ok(())
 }
 
+fn char_command(args: &Arguments) -> Result<()> {
+    args.only(&["corner", "cells", "out", "extracted", "views"])?;
+    let corner = args.value("corner").ok_or_else(|| anyhow!("char needs --corner typ, slow or fast"))?;
+    let cells: Vec<String> = match args.value("cells") {
+        Some(list) => list.split(',').map(str::to_string).collect(),
+        None => char::CELLS.iter().map(|name| name.to_string()).collect(),
+    };
+    char::command(
+        corner,
+        &cells,
+        Path::new(args.value("extracted").unwrap_or("build/extracted")),
+        Path::new(args.value("views").unwrap_or("build/views")),
+        Path::new(args.value("out").unwrap_or("build/lib")),
+    )
+}
+
 fn main() -> ExitCode {
     let words: Vec<String> = std::env::args().skip(1).collect();
     let Some(command) = words.first() else {
@@ -220,6 +243,7 @@ fn main() -> ExitCode {
         "abstract" => abstract_command(&args),
         "size" => size(&args),
         "cells" => cells(),
+        "char" => char_command(&args),
         "soa" => args
             .only(&["emitters", "log", "three-state"])
             .and_then(|()| soa::command(args.value("emitters"), args.value("log"), args.flag("three-state"))),

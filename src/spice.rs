@@ -30,6 +30,43 @@ pub struct Run {
 // time-point count (.option acct, or rusage in a control block), and the
 // count must reach `floor`.
 pub fn run(parent: &Path, name: &str, deck: &str, floor: u64) -> Result<Run> {
+    let (dir, log, text, status) = start(parent, name, deck, &[])?;
+    let verdict = check(&text, deck, floor);
+    if !status.success() {
+        let reason = match &verdict {
+            Err(error) => format!(", {error:#}"),
+            Ok(_) => String::new(),
+        };
+        bail!("ngspice run {name} exited with {status}{reason} (log {})", log.display());
+    }
+    let (measures, points) = verdict.with_context(|| format!("ngspice run {name} failed (log {})", log.display()))?;
+    Ok(Run { name: name.into(), dir, log, measures, points })
+}
+
+// A session runs a control script over several circuits (the files beside
+// it), each transient counting its own time points, so only the log's
+// soundness is judged here.
+pub struct Session {
+    pub dir: PathBuf,
+    pub path: PathBuf,
+    pub log: String,
+}
+
+pub fn session(parent: &Path, name: &str, script: &str, files: &[(String, String)]) -> Result<Session> {
+    let (dir, path, log, status) = start(parent, name, script, files)?;
+    let verdict = sound(&log);
+    if !status.success() {
+        let reason = match &verdict {
+            Err(error) => format!(", {error:#}"),
+            Ok(_) => String::new(),
+        };
+        bail!("ngspice session {name} exited with {status}{reason} (log {})", path.display());
+    }
+    verdict.with_context(|| format!("ngspice session {name} failed (log {})", path.display()))?;
+    Ok(Session { dir, path, log })
+}
+
+fn start(parent: &Path, name: &str, deck: &str, files: &[(String, String)]) -> Result<(PathBuf, PathBuf, String, std::process::ExitStatus)> {
     let dir = parent.join(name);
     std::fs::create_dir_all(&dir).with_context(|| format!("ngspice run {name}: cannot create {}", dir.display()))?;
 
@@ -44,6 +81,9 @@ pub fn run(parent: &Path, name: &str, deck: &str, floor: u64) -> Result<Run> {
     init.push_str("set num_threads=1\n");
     std::fs::write(dir.join(".spiceinit"), init)?;
     std::fs::write(dir.join(format!("{name}.sp")), deck)?;
+    for (file, text) in files {
+        std::fs::write(dir.join(file), text)?;
+    }
 
     let log = dir.join(format!("{name}.log"));
     let output = File::create(&log).with_context(|| format!("ngspice run {name}: cannot create {}", log.display()))?;
@@ -64,16 +104,7 @@ pub fn run(parent: &Path, name: &str, deck: &str, floor: u64) -> Result<Run> {
         })?;
 
     let text = String::from_utf8_lossy(&std::fs::read(&log)?).into_owned();
-    let verdict = check(&text, deck, floor);
-    if !status.success() {
-        let reason = match &verdict {
-            Err(error) => format!(", {error:#}"),
-            Ok(_) => String::new(),
-        };
-        bail!("ngspice run {name} exited with {status}{reason} (log {})", log.display());
-    }
-    let (measures, points) = verdict.with_context(|| format!("ngspice run {name} failed (log {})", log.display()))?;
-    Ok(Run { name: name.into(), dir, log, measures, points })
+    Ok((dir, log, text, status))
 }
 
 // An aborted transient can still print its delays, as zeros.

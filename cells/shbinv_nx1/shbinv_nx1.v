@@ -8,5 +8,9 @@ module shbinv_nx1 (Y, A);
 
 	not (Y, A);
 
+	specify
+		(A => Y) = (0.380, 0.373);
+	endspecify
+
 endmodule
 `endcelldefine

@@ -8,5 +8,10 @@ module shbtri_nx1 (Y, A, TE_B);
 
 	notif0 (Y, A, TE_B);
 
+	specify
+		(A => Y) = (0.421, 0.411);
+		(TE_B => Y) = (0.396, 0.278, 0.166, 0.396, 0.237, 0.278);
+	endspecify
+
 endmodule
 `endcelldefine

@@ -1,0 +1,1295 @@
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+use anyhow::{anyhow, bail, Context, Result};
+
+use crate::corner::{self, Corner};
+use crate::library::{self, Stage};
+use crate::liberty;
+use crate::spice;
+
+// GRID AND THRESHOLDS
+// As in the kit's Liberty: delay at 50 %, slew from 20 % to 80 %, derate 1,
+// and a straight input ramp whose 20-80 % time is the index slew.
+
+pub const SLEWS_NS: [f64; 3] = [0.05, 0.15, 0.4];
+pub const LOAD_SHARES: [f64; 4] = [0.1, 0.25, 0.5, 1.0];
+pub const LOWER: f64 = 0.2;
+pub const MIDDLE: f64 = 0.5;
+pub const UPPER: f64 = 0.8;
+
+// Long steps between edges, tight charge control on them: at 100 ps and
+// reltol 1e-4 with chgtol 1e-16 the six edges of one transient came within
+// 0.2 ps of a 1 ps-step run, where the default tolerances missed by 1.7 ps.
+pub const MAX_STEP_PS: f64 = 100.0;
+pub const OPTIONS: &str = ".option reltol=1e-4 chgtol=1e-16";
+pub const REFERENCE_STEP_PS: f64 = 1.0;
+pub const REFERENCE_TOLERANCE_PS: f64 = 0.5;
+
+// three_state_disable: the output moves 10 % of the swing through this pull
+pub const PULL_OHMS: f64 = 1000.0;
+pub const DISABLE_SHARE: f64 = 0.1;
+const PULL_LEAD: f64 = 0.5e-9; // before a disable edge, and ends before the enable edge
+
+// settled before the next edge: within this share of the swing
+const SETTLED_SHARE: f64 = 0.02;
+
+// CORNERS
+
+pub fn corner(name: &str) -> Result<Corner> {
+    match name {
+        "typ" => Ok(corner::TYP),
+        "slow" => Ok(corner::SLOW),
+        "fast" => Ok(corner::FAST),
+        _ => bail!("unknown corner {name}: char knows typ, slow and fast"),
+    }
+}
+
+// the kit's naming, as in sg13g2_stdcell_typ_1p20V_25C.lib
+pub fn library_name(corner: &Corner) -> String {
+    let volts = format!("{:.2}", corner.vdd).replace('.', "p");
+    let temp = if corner.temp < 0.0 { format!("m{}", -corner.temp) } else { format!("{}", corner.temp) };
+    format!("shoreflop_{}_{volts}V_{temp}C", corner.name)
+}
+
+// time between edges, long enough for the slow rise through P1 and Pb
+fn gap(corner: &Corner) -> f64 {
+    match corner.name {
+        "slow" => 10e-9,
+        _ => 6e-9,
+    }
+}
+
+// CELLS
+
+pub const CELLS: [&str; 2] = ["shbinv_nx1", "shbtri_nx1"];
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Form {
+    Inverter,
+    ThreeState,
+}
+
+#[derive(Clone, Copy, Debug)]
+pub struct Cell {
+    pub name: &'static str,
+    pub form: Form,
+    pub rated_load: f64, // F
+    pub ceiling: u64,    // time points per corner
+}
+
+impl Cell {
+    pub fn loads(&self) -> Vec<f64> {
+        LOAD_SHARES.iter().map(|share| share * self.rated_load).collect()
+    }
+
+    pub fn inputs(&self) -> Vec<&'static str> {
+        match self.form {
+            Form::Inverter => vec!["A"],
+            Form::ThreeState => vec!["A", "TE_B"],
+        }
+    }
+
+    pub fn ports(&self) -> &'static str {
+        match self.form {
+            Form::Inverter => "a y vdd vss",
+            Form::ThreeState => "a te_b y vdd vss",
+        }
+    }
+}
+
+pub fn cell(name: &str) -> Result<Cell> {
+    let row = library::CELLS
+        .iter()
+        .find(|row| row.name == name)
+        .ok_or_else(|| anyhow!("{name} has no row in the cell table"))?;
+    let options = row.options;
+    let form = match (options.flip_flop, options.stage, options.tristate) {
+        (None, Stage::Inv, false) => Form::Inverter,
+        (None, Stage::Inv, true) => Form::ThreeState,
+        _ => bail!("char has no benches for {name} yet"),
+    };
+    let drive = options.drive.ok_or_else(|| anyhow!("{name} has no drive"))?;
+    let ceiling = match form {
+        Form::Inverter => 12_000,
+        Form::ThreeState => 40_000,
+    };
+    Ok(Cell { name: row.name, form, rated_load: drive.rated_load_pf() * 1e-12, ceiling })
+}
+
+// SCHEDULE
+// Every edge of one transient, each starting from settled levels.
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Kind {
+    Combinational,
+    Enable,
+    Disable,
+}
+
+#[derive(Clone, Copy, Debug)]
+pub struct Arc {
+    pub kind: Kind,
+    pub output_rising: bool, // for Disable: rising means 0 to Z (pulled up)
+    pub slew: usize,
+}
+
+#[derive(Clone, Debug)]
+pub struct Event {
+    pub pin: &'static str,
+    pub at: f64, // 50 % point
+    pub rising: bool,
+    pub slew: f64, // 20-80 %
+    pub arc: Option<Arc>,
+}
+
+impl Event {
+    pub fn ramp(&self) -> f64 {
+        ramp(self.slew)
+    }
+
+    pub fn start(&self) -> f64 {
+        self.at - self.ramp() / 2.0
+    }
+}
+
+pub fn ramp(slew: f64) -> f64 {
+    slew / (UPPER - LOWER)
+}
+
+#[derive(Clone, Debug)]
+pub struct Pull {
+    pub from: f64,
+    pub to: f64,
+    pub high: bool,
+}
+
+#[derive(Clone, Debug)]
+pub struct Schedule {
+    pub events: Vec<Event>,
+    pub pulls: Vec<Pull>,
+    pub stop: f64,
+}
+
+pub fn schedule(cell: &Cell, corner: &Corner) -> Schedule {
+    let gap = gap(corner);
+    let quick = SLEWS_NS[0] * 1e-9;
+    let mut events = vec![];
+    let mut pulls = vec![];
+    let mut at = 1e-9;
+    let push = |events: &mut Vec<Event>, at: &mut f64, pin, rising, slew, arc| {
+        events.push(Event { pin, at: *at, rising, slew, arc });
+        *at += gap;
+    };
+
+    // A to Y, with TE_B low
+    for (k, slew) in SLEWS_NS.iter().enumerate() {
+        let slew = slew * 1e-9;
+        let fall = Arc { kind: Kind::Combinational, output_rising: false, slew: k };
+        let rise = Arc { kind: Kind::Combinational, output_rising: true, slew: k };
+        push(&mut events, &mut at, "A", true, slew, Some(fall));
+        push(&mut events, &mut at, "A", false, slew, Some(rise));
+    }
+
+    // TE_B to Y: disable with a pull to the other rail, then enable from there
+    if cell.form == Form::ThreeState {
+        for (k, slew) in SLEWS_NS.iter().enumerate() {
+            let slew = slew * 1e-9;
+            for high in [true, false] {
+                // Y is driven high while A is low
+                let from = at - PULL_LEAD;
+                let disable = Arc { kind: Kind::Disable, output_rising: !high, slew: k };
+                push(&mut events, &mut at, "TE_B", true, slew, Some(disable));
+                pulls.push(Pull { from, to: at - PULL_LEAD, high: !high });
+                let enable = Arc { kind: Kind::Enable, output_rising: high, slew: k };
+                push(&mut events, &mut at, "TE_B", false, slew, Some(enable));
+                push(&mut events, &mut at, "A", high, quick, None);
+            }
+        }
+    }
+    Schedule { events, pulls, stop: at }
+}
+
+// levels of every input and of Y before each event
+pub fn levels(cell: &Cell, schedule: &Schedule) -> Vec<BTreeMap<&'static str, bool>> {
+    let mut state: BTreeMap<&'static str, bool> = cell.inputs().into_iter().map(|pin| (pin, false)).collect();
+    let mut found = vec![];
+    for event in &schedule.events {
+        found.push(state.clone());
+        state.insert(event.pin, event.rising);
+    }
+    found
+}
+
+// PWL of one input over the schedule
+pub fn pwl(schedule: &Schedule, pin: &str, vdd: f64) -> String {
+    let mut level = 0.0;
+    let mut points = vec![(0.0, 0.0)];
+    for event in schedule.events.iter().filter(|e| e.pin == pin) {
+        let next = if event.rising { vdd } else { 0.0 };
+        points.push((event.start(), level));
+        points.push((event.start() + event.ramp(), next));
+        level = next;
+    }
+    points_text(&points)
+}
+
+fn points_text(points: &[(f64, f64)]) -> String {
+    let words: Vec<String> = points.iter().map(|(t, v)| format!("{t:.6e} {v:.6}")).collect();
+    format!("pwl({})", words.join(" "))
+}
+
+// the pull switch's control and the rail that it pulls to
+fn pull_sources(schedule: &Schedule, vdd: f64) -> (String, String) {
+    let edge = 10e-12;
+    let mut control = vec![(0.0, 0.0)];
+    let mut target = vec![(0.0, 0.0)];
+    for pull in &schedule.pulls {
+        let level = if pull.high { vdd } else { 0.0 };
+        target.push((pull.from - 2.0 * edge, target.last().unwrap().1));
+        target.push((pull.from - edge, level));
+        control.push((pull.from, 0.0));
+        control.push((pull.from + edge, 1.0));
+        control.push((pull.to, 1.0));
+        control.push((pull.to + edge, 0.0));
+    }
+    (points_text(&control), points_text(&target))
+}
+
+// DECKS
+
+pub fn cell_deck(cell: &Cell, corner: &Corner, netlist: &Path, schedule: &Schedule) -> String {
+    let vdd = corner.vdd;
+    let mut deck = String::new();
+    writeln!(deck, "* shoreflop char: {} at {}", cell.name, corner.label()).unwrap();
+    deck.push_str(&corner.header());
+    writeln!(deck, "{OPTIONS}").unwrap();
+    writeln!(deck, ".param cload={:e}", cell.rated_load).unwrap();
+    writeln!(deck, ".include {}", netlist.display()).unwrap();
+    writeln!(deck, "vvdd vdd 0 {vdd}").unwrap();
+    writeln!(deck, "vvss vss 0 0").unwrap();
+    for pin in cell.inputs() {
+        writeln!(deck, "v{} {} 0 {}", pin.to_lowercase(), pin.to_lowercase(), pwl(schedule, pin, vdd)).unwrap();
+    }
+    writeln!(deck, "x1 {} {}", cell.ports(), cell.name).unwrap();
+    writeln!(deck, "cl y 0 {{cload}}").unwrap();
+    if cell.form == Form::ThreeState {
+        let (control, target) = pull_sources(schedule, vdd);
+        writeln!(deck, "vpullon pullon 0 {control}").unwrap();
+        writeln!(deck, "vpull pull 0 {target}").unwrap();
+        writeln!(deck, "spull y pull pullon 0 pullswitch").unwrap();
+        writeln!(deck, ".model pullswitch sw vt=0.5 vh=0.1 ron={PULL_OHMS} roff=1e13").unwrap();
+    }
+    deck.push_str(".end\n");
+    deck
+}
+
+// DC states, and Y forced in Z, for leakage and the three-state capacitance
+pub fn aux_deck(cell: &Cell, corner: &Corner, netlist: &Path) -> String {
+    let vdd = corner.vdd;
+    let mut deck = String::new();
+    writeln!(deck, "* shoreflop char: {} at {}, states and Y in Z", cell.name, corner.label()).unwrap();
+    deck.push_str(&corner.header());
+    writeln!(deck, "{OPTIONS}").unwrap();
+    writeln!(deck, ".include {}", netlist.display()).unwrap();
+    writeln!(deck, "vvdd vdd 0 {vdd}").unwrap();
+    writeln!(deck, "vvss vss 0 0").unwrap();
+    for pin in cell.inputs() {
+        writeln!(deck, "v{} {} 0 dc 0", pin.to_lowercase(), pin.to_lowercase()).unwrap();
+    }
+    writeln!(deck, "x1 {} {}", cell.ports(), cell.name).unwrap();
+    writeln!(deck, "ryf y yf 1e15").unwrap();
+    let swing = points_text(&y_swing(vdd));
+    writeln!(deck, "vyf yf 0 dc 0 ac 1 {swing}").unwrap();
+    deck.push_str(".end\n");
+    deck
+}
+
+// Y forced up and down again in Z, for charge over swing
+pub const Y_SWING_RISE: f64 = 1e-9;
+pub const Y_SWING_FALL: f64 = 5e-9;
+pub const Y_SWING_STOP: f64 = 9e-9;
+const Y_SWING_RAMP: f64 = 0.25e-9;
+
+fn y_swing(vdd: f64) -> Vec<(f64, f64)> {
+    vec![
+        (0.0, 0.0),
+        (Y_SWING_RISE, 0.0),
+        (Y_SWING_RISE + Y_SWING_RAMP, vdd),
+        (Y_SWING_FALL, vdd),
+        (Y_SWING_FALL + Y_SWING_RAMP, 0.0),
+    ]
+}
+
+// every input state, and for a three-state cell Y forced to each rail in Z
+#[derive(Clone, Debug, PartialEq)]
+pub struct State {
+    pub inputs: Vec<(&'static str, bool)>,
+    pub forced: Option<bool>,
+}
+
+impl State {
+    pub fn label(&self) -> String {
+        let mut words: Vec<String> = self.inputs.iter().map(|(pin, high)| format!("{pin}={}", u8::from(*high))).collect();
+        if let Some(high) = self.forced {
+            words.push(format!("Y={}", u8::from(high)));
+        }
+        words.join(" ")
+    }
+
+    // Liberty's when
+    pub fn when(&self) -> String {
+        let terms: Vec<String> =
+            self.inputs.iter().map(|(pin, high)| if *high { pin.to_string() } else { format!("!{pin}") }).collect();
+        terms.join("&")
+    }
+
+    pub fn disabled(&self) -> bool {
+        self.inputs.iter().any(|(pin, high)| *pin == "TE_B" && *high)
+    }
+}
+
+pub fn states(cell: &Cell) -> Vec<State> {
+    let inputs = cell.inputs();
+    let mut found = vec![];
+    for code in 0..(1u32 << inputs.len()) {
+        let levels: Vec<(&'static str, bool)> =
+            inputs.iter().enumerate().map(|(k, pin)| (*pin, code >> (inputs.len() - 1 - k) & 1 == 1)).collect();
+        let state = State { inputs: levels, forced: None };
+        if state.disabled() {
+            for high in [false, true] {
+                found.push(State { forced: Some(high), ..state.clone() });
+            }
+        } else {
+            found.push(state);
+        }
+    }
+    found
+}
+
+// Y's capacitance in Z by small-signal AC at these shares of the swing, for
+// a second figure beside charge over swing
+pub const AC_POINTS: usize = 7;
+
+// SESSION
+// One ngspice process for the corner: every cell's transients, states and
+// checks from one control script.
+
+#[derive(Debug)]
+pub struct Plan {
+    pub corner: Corner,
+    pub cells: Vec<Cell>,
+    pub netlists: BTreeMap<&'static str, PathBuf>,
+    pub reference: bool, // the 1 ps comparison, at typ
+}
+
+fn tag(cell: &Cell, load: usize) -> String {
+    format!("{}_l{load}", cell.name)
+}
+
+pub fn control_script(plan: &Plan) -> String {
+    let corner = &plan.corner;
+    let vdd = corner.vdd;
+    let step = MAX_STEP_PS * 1e-12;
+    let mut out = String::new();
+    writeln!(out, "* shoreflop char session, {}", corner.label()).unwrap();
+    out.push_str(".control\nset wr_singlescale\nset wr_vecnames\n");
+    for cell in &plan.cells {
+        let schedule = schedule(cell, corner);
+        writeln!(out, "source {}.cir", cell.name).unwrap();
+        for (k, load) in cell.loads().iter().enumerate() {
+            let tag = tag(cell, k);
+            writeln!(out, "alterparam cload={load:e}").unwrap();
+            writeln!(out, "reset").unwrap();
+            writeln!(out, "tran 1p {:e} 0 {step:e}", schedule.stop).unwrap();
+            writeln!(out, "let points = length(time)").unwrap();
+            writeln!(out, "echo \"points {tag} $&points\"").unwrap();
+            let inputs: Vec<String> = cell.inputs().iter().map(|pin| format!("i(v{})", pin.to_lowercase())).collect();
+            let inputs_v: Vec<String> = cell.inputs().iter().map(|pin| format!("v({})", pin.to_lowercase())).collect();
+            writeln!(out, "wrdata {tag}.txt {} v(y) i(vvdd) {}", inputs_v.join(" "), inputs.join(" ")).unwrap();
+            writeln!(out, "destroy all").unwrap();
+        }
+        writeln!(out, "remcirc").unwrap();
+
+        // states
+        writeln!(out, "source {}_aux.cir", cell.name).unwrap();
+        for (k, state) in states(cell).iter().enumerate() {
+            for (pin, high) in &state.inputs {
+                writeln!(out, "alter v{} dc = {}", pin.to_lowercase(), if *high { vdd } else { 0.0 }).unwrap();
+            }
+            match state.forced {
+                Some(high) => {
+                    writeln!(out, "alter ryf = 1").unwrap();
+                    writeln!(out, "alter vyf dc = {}", if high { vdd } else { 0.0 }).unwrap();
+                }
+                None => writeln!(out, "alter ryf = 1e15").unwrap(),
+            }
+            writeln!(out, "op").unwrap();
+            let mut power = format!("-{vdd}*i(vvdd)");
+            for (pin, high) in &state.inputs {
+                if *high {
+                    write!(power, " - {vdd}*i(v{})", pin.to_lowercase()).unwrap();
+                }
+            }
+            if state.forced == Some(true) {
+                write!(power, " - {vdd}*i(vyf)").unwrap();
+            }
+            writeln!(out, "let leak_{}_s{k} = {power}", cell.name).unwrap();
+            writeln!(out, "let vy_{}_s{k} = v(y)", cell.name).unwrap();
+            writeln!(out, "print leak_{0}_s{k} vy_{0}_s{k}", cell.name).unwrap();
+            writeln!(out, "destroy all").unwrap();
+        }
+
+        // Y in Z, by charge and by AC
+        if cell.form == Form::ThreeState {
+            writeln!(out, "alter va dc = 0").unwrap();
+            writeln!(out, "alter vte_b dc = {vdd}").unwrap();
+            writeln!(out, "alter ryf = 1").unwrap();
+            writeln!(out, "alter vyf dc = 0").unwrap();
+            writeln!(out, "tran 1p {Y_SWING_STOP:e} 0 20p").unwrap();
+            writeln!(out, "let points = length(time)").unwrap();
+            writeln!(out, "echo \"points {}_z $&points\"", cell.name).unwrap();
+            writeln!(out, "wrdata {}_z.txt v(y) i(vyf)", cell.name).unwrap();
+            writeln!(out, "destroy all").unwrap();
+            for k in 0..AC_POINTS {
+                let volts = vdd * k as f64 / (AC_POINTS - 1) as f64;
+                writeln!(out, "alter vyf dc = {volts}").unwrap();
+                writeln!(out, "ac lin 1 1meg 1meg").unwrap();
+                writeln!(out, "let cz_{}_{k} = abs(imag(i(vyf)))/(2*pi*1e6)", cell.name).unwrap();
+                writeln!(out, "print cz_{}_{k}", cell.name).unwrap();
+                writeln!(out, "destroy all").unwrap();
+            }
+        }
+        writeln!(out, "remcirc").unwrap();
+    }
+
+    // one edge at our step and at 1 ps
+    if plan.reference {
+        for (label, max) in [("ours", step), ("fine", REFERENCE_STEP_PS * 1e-12)] {
+                writeln!(out, "source reference.cir").unwrap();
+                writeln!(out, "tran 1p {:e} 0 {max:e}", REFERENCE_STOP).unwrap();
+                writeln!(out, "let points = length(time)").unwrap();
+                writeln!(out, "echo \"points reference_{label} $&points\"").unwrap();
+                writeln!(out, "wrdata reference_{label}.txt v(a) v(y)").unwrap();
+                writeln!(out, "destroy all").unwrap();
+            writeln!(out, "remcirc").unwrap();
+        }
+    }
+    out.push_str("quit\n.endc\n.end\n");
+    out
+}
+
+// the single edge of the 1 ps comparison: A rises at 0.15 ns into the rated load
+pub const REFERENCE_AT: f64 = 1e-9;
+pub const REFERENCE_STOP: f64 = 4e-9;
+
+pub fn reference_deck(cell: &Cell, corner: &Corner, netlist: &Path) -> String {
+    let schedule = Schedule {
+        events: vec![Event { pin: "A", at: REFERENCE_AT, rising: true, slew: SLEWS_NS[1] * 1e-9, arc: None }],
+        pulls: vec![],
+        stop: REFERENCE_STOP,
+    };
+    cell_deck(cell, corner, netlist, &schedule)
+}
+
+// WAVES
+// wrdata with one time column and a header of vector names
+
+#[derive(Debug)]
+pub struct Waves {
+    pub names: Vec<String>,
+    pub time: Vec<f64>,
+    pub columns: Vec<Vec<f64>>,
+}
+
+impl Waves {
+    pub fn parse(text: &str, label: &str) -> Result<Waves> {
+        let mut lines = text.lines();
+        let header = lines.next().ok_or_else(|| anyhow!("{label}: the wave file is empty"))?;
+        let names: Vec<String> = header.split_whitespace().map(str::to_string).collect();
+        if names.first().map(String::as_str) != Some("time") || names.len() < 2 {
+            bail!("{label}: the wave file has no time column");
+        }
+        let mut time = vec![];
+        let mut columns = vec![vec![]; names.len() - 1];
+        for (index, line) in lines.enumerate() {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            if words.len() != names.len() {
+                bail!("{label}: line {} has {} columns, not {}", index + 2, words.len(), names.len());
+            }
+            let mut values = vec![];
+            for word in words {
+                match word.parse::<f64>() {
+                    Ok(value) if value.is_finite() => values.push(value),
+                    _ => bail!("{label}: line {} holds `{word}`", index + 2),
+                }
+            }
+            if let Some(last) = time.last() {
+                if values[0] < *last {
+                    bail!("{label}: time runs backwards at line {}", index + 2);
+                }
+            }
+            time.push(values[0]);
+            for (column, value) in columns.iter_mut().zip(&values[1..]) {
+                column.push(value.clone());
+            }
+        }
+        if time.len() < 2 {
+            bail!("{label}: the wave file has no data");
+        }
+        Ok(Waves { names, time, columns })
+    }
+
+    pub fn column(&self, name: &str) -> Result<&[f64]> {
+        let index = self
+            .names
+            .iter()
+            .position(|n| n.eq_ignore_ascii_case(name))
+            .ok_or_else(|| anyhow!("the wave file has no {name}"))?;
+        Ok(&self.columns[index - 1])
+    }
+
+    pub fn value_at(&self, name: &str, at: f64) -> Result<f64> {
+        let column = self.column(name)?;
+        Ok(interpolate(&self.time, column, at))
+    }
+
+    // first crossing of a level in one direction, within [from, to]
+    pub fn crossing(&self, name: &str, level: f64, rising: bool, from: f64, to: f64) -> Result<Option<f64>> {
+        let column = self.column(name)?;
+        Ok(crossing(&self.time, column, level, rising, from, to))
+    }
+
+    // integral of a column over [from, to], trapezoids
+    pub fn integral(&self, name: &str, from: f64, to: f64) -> Result<f64> {
+        Ok(integral(&self.time, self.column(name)?, from, to))
+    }
+}
+
+pub fn interpolate(time: &[f64], values: &[f64], at: f64) -> f64 {
+    match time.iter().position(|t| *t >= at) {
+        None => *values.last().unwrap(),
+        Some(0) => values[0],
+        Some(k) => {
+            let (t0, t1) = (time[k - 1], time[k]);
+            if t1 == t0 {
+                values[k]
+            } else {
+                values[k - 1] + (values[k] - values[k - 1]) * (at - t0) / (t1 - t0)
+            }
+        }
+    }
+}
+
+pub fn crossing(time: &[f64], values: &[f64], level: f64, rising: bool, from: f64, to: f64) -> Option<f64> {
+    for k in 1..time.len() {
+        if time[k] < from || time[k - 1] > to {
+            continue;
+        }
+        let (a, b) = (values[k - 1] - level, values[k] - level);
+        let crossed = if rising { a < 0.0 && b >= 0.0 } else { a > 0.0 && b <= 0.0 };
+        if crossed {
+            let at = time[k - 1] + (time[k] - time[k - 1]) * a / (a - b);
+            if at >= from && at <= to {
+                return Some(at);
+            }
+        }
+    }
+    None
+}
+
+pub fn integral(time: &[f64], values: &[f64], from: f64, to: f64) -> f64 {
+    let mut sum = 0.0;
+    for k in 1..time.len() {
+        let (t0, t1) = (time[k - 1].max(from), time[k].min(to));
+        if t1 <= t0 {
+            continue;
+        }
+        let v0 = interpolate(time, values, t0);
+        let v1 = interpolate(time, values, t1);
+        sum += (v0 + v1) / 2.0 * (t1 - t0);
+    }
+    sum
+}
+
+// MEASURES
+
+#[derive(Clone, Debug, Default)]
+pub struct Edge {
+    pub delay: f64,
+    pub slew: f64,
+    pub energy: f64,
+}
+
+pub type Key = (Kind, bool, usize, usize); // kind, output rising, slew, load
+
+#[derive(Clone, Debug, Default)]
+pub struct Results {
+    pub edges: BTreeMap<String, Edge>,
+    pub points: u64,
+    pub transients: u64,
+    pub capacitance: BTreeMap<(String, bool), f64>, // pin, rising
+    pub leakage: Vec<(State, f64)>,
+    pub z_capacitance: Option<(f64, f64)>, // rise, fall
+    pub z_capacitance_ac: Option<f64>,
+    pub static_y: Vec<(State, f64)>,
+}
+
+pub fn key_name(key: &Key) -> String {
+    let kind = match key.0 {
+        Kind::Combinational => "A",
+        Kind::Enable => "TE_B_enable",
+        Kind::Disable => "TE_B_disable",
+    };
+    format!("{kind}/{}/s{}/l{}", if key.1 { "rise" } else { "fall" }, key.2, key.3)
+}
+
+pub fn edge<'a>(results: &'a Results, key: &Key) -> Result<&'a Edge> {
+    results.edges.get(&key_name(key)).ok_or_else(|| anyhow!("no figure for {}", key_name(key)))
+}
+
+// Each edge of one transient: delay, slew and supply energy, after checking
+// that the levels had settled before it.
+pub fn measure(cell: &Cell, corner: &Corner, schedule: &Schedule, waves: &Waves, load: usize, results: &mut Results) -> Result<()> {
+    let vdd = corner.vdd;
+    let levels = levels(cell, schedule);
+    let stop = *waves.time.last().unwrap();
+    if (stop - schedule.stop).abs() > 1e-12 + 1e-6 * schedule.stop {
+        bail!("the transient ended at {stop:e} s, short of {:e} s", schedule.stop);
+    }
+    for (index, event) in schedule.events.iter().enumerate() {
+        let start = event.start();
+        let end = schedule.events.get(index + 1).map(|next| next.start()).unwrap_or(schedule.stop);
+        let before = &levels[index];
+        let driving = !before.get("TE_B").copied().unwrap_or(false);
+        // a disable edge's pull starts before it, so its level is read before the pull
+        let settled_at = match event.arc {
+            Some(Arc { kind: Kind::Disable, .. }) => event.at - PULL_LEAD - 0.1e-9,
+            _ => start,
+        };
+        let y_settled = waves.value_at("v(y)", settled_at)?;
+        let y_before = waves.value_at("v(y)", start)?;
+
+        // settled: a driven output at !A, an output about to be enabled at the other rail
+        let expected = match event.arc {
+            Some(Arc { kind: Kind::Enable, output_rising, .. }) => Some(!output_rising),
+            _ if driving => Some(!before["A"]),
+            _ => None,
+        };
+        if let Some(high) = expected {
+            let rail = if high { vdd } else { 0.0 };
+            if (y_settled - rail).abs() > SETTLED_SHARE * vdd {
+                bail!("Y stood at {y_settled:.4} V, not settled at {rail} V, before edge {index} ({} at {:.3} ns)", event.pin, event.at * 1e9);
+            }
+        }
+
+        let Some(arc) = event.arc else { continue };
+        let key: Key = (arc.kind, arc.output_rising, arc.slew, load);
+        let found = match arc.kind {
+            Kind::Combinational | Kind::Enable => {
+                let rising = arc.output_rising;
+                let at = |share: f64| -> Result<f64> {
+                    let level = vdd * share;
+                    waves
+                        .crossing("v(y)", level, rising, start, end)?
+                        .ok_or_else(|| anyhow!("Y never crossed {level:.3} V after edge {index} ({} at {:.3} ns)", event.pin, event.at * 1e9))
+                };
+                let middle = at(MIDDLE)?;
+                let (first, last) = if rising { (at(LOWER)?, at(UPPER)?) } else { (at(UPPER)?, at(LOWER)?) };
+                Edge { delay: middle - event.at, slew: last - first, energy: 0.0 }
+            }
+            Kind::Disable => {
+                // The pull makes the driven level droop (by a fifth at slow), so the
+                // delay is to a 10 % move from that level, and the slew spans 20 % to
+                // 80 % of the way from it to the pulled rail.
+                let rising = arc.output_rising;
+                let target = if rising { vdd } else { 0.0 };
+                let share = |part: f64| y_before + (target - y_before) * part;
+                let level = if rising { y_before + DISABLE_SHARE * vdd } else { y_before - DISABLE_SHARE * vdd };
+                let never = || anyhow!("Y never left its driven level after disable edge {index} at {:.3} ns", event.at * 1e9);
+                let moved = waves.crossing("v(y)", level, rising, start, end)?.ok_or_else(never)?;
+                let first = waves.crossing("v(y)", share(LOWER), rising, start, end)?.ok_or_else(never)?;
+                let last = waves.crossing("v(y)", share(UPPER), rising, start, end)?.ok_or_else(never)?;
+                Edge { delay: moved - event.at, slew: last - first, energy: 0.0 }
+            }
+        };
+        if found.delay <= 0.0 || found.slew <= 0.0 {
+            bail!("edge {index} ({}): delay {:e} s, slew {:e} s, not positive", key_name(&key), found.delay, found.slew);
+        }
+
+        // supply energy over the edge, less the standing current at its end
+        let charge = -waves.integral("i(vvdd)", start, end)?;
+        let tail = (end - 0.5e-9).max(start);
+        let standing = -waves.integral("i(vvdd)", tail, end)? / (end - tail);
+        let energy = vdd * (charge - standing * (end - start));
+        let mut found = found;
+        found.energy = energy;
+        results.edges.insert(key_name(&key), found);
+    }
+
+    // input pin charge at the lightest load and quickest slew
+    if load == 0 {
+        for event in schedule.events.iter().filter(|e| e.arc.map(|a| a.slew == 0).unwrap_or(false)) {
+            let index = schedule.events.iter().position(|e| std::ptr::eq(e, event)).unwrap();
+            let end = schedule.events.get(index + 1).map(|next| next.start()).unwrap_or(schedule.stop);
+            let charge = -waves.integral(&format!("i(v{})", event.pin.to_lowercase()), event.start(), end)?;
+            let farads = charge.abs() / vdd;
+            let entry = results.capacitance.entry((event.pin.to_string(), event.rising)).or_insert(0.0);
+            *entry = entry.max(farads);
+        }
+    }
+    Ok(())
+}
+
+// charge over swing of Y in Z, rise and fall
+pub fn z_capacitance(waves: &Waves, vdd: f64) -> Result<(f64, f64)> {
+    let mut found = vec![];
+    for (from, to) in [(Y_SWING_RISE, Y_SWING_FALL), (Y_SWING_FALL, Y_SWING_STOP)] {
+        let charge = -waves.integral("i(vyf)", from - 0.1e-9, to)?;
+        let swing = waves.value_at("v(y)", to)? - waves.value_at("v(y)", from - 0.1e-9)?;
+        if swing.abs() < 0.9 * vdd {
+            bail!("Y in Z moved only {swing:.3} V when forced over the swing");
+        }
+        found.push(charge / swing);
+    }
+    if found.iter().any(|c| *c <= 0.0) {
+        bail!("Y's capacitance in Z came out {:?}, not positive", found);
+    }
+    Ok((found[0], found[1]))
+}
+
+// the mean of C(V) over the swing, trapezoids over equal steps
+pub fn ac_mean(values: &[f64]) -> Result<f64> {
+    if values.len() < 2 {
+        bail!("Y's AC capacitance needs two points or more, {} given", values.len());
+    }
+    if values.iter().any(|v| !v.is_finite() || *v <= 0.0) {
+        bail!("Y's AC capacitance holds a value that is not positive: {values:?}");
+    }
+    let steps = (values.len() - 1) as f64;
+    let inner: f64 = values[1..values.len() - 1].iter().sum();
+    Ok((values[0] / 2.0 + inner + values[values.len() - 1] / 2.0) / steps)
+}
+
+// the two figures of Y in Z must agree
+pub const Z_AGREEMENT: f64 = 0.1;
+
+pub fn agree(charge: f64, ac: f64) -> Result<()> {
+    if ((charge - ac) / ac).abs() > Z_AGREEMENT {
+        bail!(
+            "Y's capacitance in Z is {:.2} fF by charge over swing but {:.2} fF by AC, more than {:.0} % apart",
+            charge * 1e15,
+            ac * 1e15,
+            Z_AGREEMENT * 100.0
+        );
+    }
+    Ok(())
+}
+
+// SESSION RESULTS
+
+// "points TAG N" lines
+pub fn point_lines(log: &str) -> Result<BTreeMap<String, u64>> {
+    let mut found = BTreeMap::new();
+    for (index, line) in log.lines().enumerate() {
+        let Some(rest) = line.trim().strip_prefix("points ") else { continue };
+        let words: Vec<&str> = rest.split_whitespace().collect();
+        let count = match words.as_slice() {
+            [_, count] => count.parse::<f64>().ok().filter(|c| c.is_finite() && *c >= 0.0 && c.fract() == 0.0),
+            _ => None,
+        };
+        let Some(count) = count else {
+            bail!("the time-point line is garbled (line {}: {})", index + 1, line.trim());
+        };
+        if found.insert(words[0].to_string(), count as u64).is_some() {
+            bail!("the time points of {} are printed twice (line {})", words[0], index + 1);
+        }
+    }
+    Ok(found)
+}
+
+fn read_waves(dir: &Path, tag: &str, counts: &BTreeMap<String, u64>) -> Result<Waves> {
+    let path = dir.join(format!("{tag}.txt"));
+    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+    let waves = Waves::parse(&text, tag)?;
+    let printed = *counts.get(tag).ok_or_else(|| anyhow!("ngspice printed no time-point count for {tag}"))?;
+    if printed != waves.time.len() as u64 {
+        bail!("{tag}: ngspice counted {printed} time points but wrote {}", waves.time.len());
+    }
+    Ok(waves)
+}
+
+pub fn gather(plan: &Plan, dir: &Path, log: &str) -> Result<BTreeMap<&'static str, Results>> {
+    let counts = point_lines(log)?;
+    let measures = spice::measures(log)?;
+    let corner = &plan.corner;
+    let mut all = BTreeMap::new();
+    for cell in &plan.cells {
+        let schedule = schedule(cell, corner);
+        let mut results = Results::default();
+        for k in 0..LOAD_SHARES.len() {
+            let tag = tag(cell, k);
+            let waves = read_waves(dir, &tag, &counts)?;
+            results.points += waves.time.len() as u64;
+            results.transients += 1;
+            measure(cell, corner, &schedule, &waves, k, &mut results).with_context(|| format!("{tag} at {}", corner.name))?;
+        }
+        for (k, state) in states(cell).into_iter().enumerate() {
+            let name = format!("leak_{}_s{k}", cell.name);
+            let watts = *measures.get(&name).ok_or_else(|| anyhow!("ngspice printed no {name}"))?;
+            let y = *measures.get(&format!("vy_{}_s{k}", cell.name)).ok_or_else(|| anyhow!("ngspice printed no Y level for {name}"))?;
+            if watts <= 0.0 {
+                bail!("{}: leakage {watts:e} W in state {} is not positive", cell.name, state.label());
+            }
+            results.leakage.push((state.clone(), watts));
+            results.static_y.push((state, y));
+        }
+        if cell.form == Form::ThreeState {
+            let tag = format!("{}_z", cell.name);
+            let waves = read_waves(dir, &tag, &counts)?;
+            results.points += waves.time.len() as u64;
+            results.transients += 1;
+            let (rise, fall) = z_capacitance(&waves, corner.vdd).with_context(|| format!("{tag} at {}", corner.name))?;
+            let mut ac = vec![];
+            for k in 0..AC_POINTS {
+                let name = format!("cz_{}_{k}", cell.name);
+                ac.push(*measures.get(&name).ok_or_else(|| anyhow!("ngspice printed no {name}"))?);
+            }
+            let ac = ac_mean(&ac)?;
+            agree((rise + fall) / 2.0, ac).with_context(|| format!("{} at {}", cell.name, corner.name))?;
+            results.z_capacitance = Some((rise, fall));
+            results.z_capacitance_ac = Some(ac);
+        }
+        within_ceiling(cell, corner.name, results.points)?;
+        all.insert(cell.name, results);
+    }
+    Ok(all)
+}
+
+pub fn within_ceiling(cell: &Cell, corner: &str, points: u64) -> Result<()> {
+    if points > cell.ceiling {
+        bail!("{} at {corner}: {points} time points, past the ceiling of {}", cell.name, cell.ceiling);
+    }
+    Ok(())
+}
+
+// the 1 ps comparison: (our delay, the fine one)
+pub fn reference(dir: &Path, log: &str, vdd: f64) -> Result<(f64, f64, u64)> {
+    let counts = point_lines(log)?;
+    let mut delays = vec![];
+    let mut fine_points = 0;
+    for label in ["ours", "fine"] {
+        let tag = format!("reference_{label}");
+        let waves = read_waves(dir, &tag, &counts)?;
+        fine_points = waves.time.len() as u64;
+        let input = waves
+            .crossing("v(a)", vdd * MIDDLE, true, 0.0, REFERENCE_STOP)?
+            .ok_or_else(|| anyhow!("{tag}: A never crossed"))?;
+        let output = waves
+            .crossing("v(y)", vdd * MIDDLE, false, input, REFERENCE_STOP)?
+            .ok_or_else(|| anyhow!("{tag}: Y never crossed"))?;
+        if output <= input {
+            bail!("{tag}: the delay is not positive");
+        }
+        delays.push(output - input);
+    }
+    Ok((delays[0], delays[1], fine_points))
+}
+
+pub fn compare_reference(ours: f64, fine: f64) -> Result<()> {
+    if (ours - fine).abs() > REFERENCE_TOLERANCE_PS * 1e-12 {
+        bail!(
+            "the delay at a {MAX_STEP_PS} ps maximum step is {:.2} ps against {:.2} ps at {REFERENCE_STEP_PS} ps, more than {REFERENCE_TOLERANCE_PS} ps apart",
+            ours * 1e12,
+            fine * 1e12
+        );
+    }
+    Ok(())
+}
+
+// COMMAND
+
+#[derive(Debug)]
+pub struct Outcome {
+    pub results: BTreeMap<&'static str, Results>,
+    pub reference: Option<(f64, f64, u64)>,
+    pub seconds: f64,
+}
+
+pub fn plan(corner_name: &str, cell_names: &[String], extracted: &Path) -> Result<Plan> {
+    let corner = corner(corner_name)?;
+    let mut cells = vec![];
+    let mut netlists = BTreeMap::new();
+    for name in cell_names {
+        let cell = cell(name)?;
+        let netlist = extracted.join(format!("{name}.spice"));
+        if !netlist.is_file() {
+            bail!("no extracted netlist for {name} at {} (run signoff extract first)", netlist.display());
+        }
+        let netlist = netlist.canonicalize()?;
+        netlists.insert(cell.name, netlist);
+        cells.push(cell);
+    }
+    if cells.is_empty() {
+        bail!("no cells to characterise");
+    }
+    Ok(Plan { reference: corner.name == "typ", corner, cells, netlists })
+}
+
+pub fn run(plan: &Plan, runs: &Path) -> Result<Outcome> {
+    let started = Instant::now();
+    let corner = &plan.corner;
+    let mut files = vec![];
+    for cell in &plan.cells {
+        let netlist = &plan.netlists[cell.name];
+        files.push((format!("{}.cir", cell.name), cell_deck(cell, corner, netlist, &schedule(cell, corner))));
+        files.push((format!("{}_aux.cir", cell.name), aux_deck(cell, corner, netlist)));
+    }
+    if plan.reference {
+        let cell = &plan.cells[0];
+        files.push(("reference.cir".into(), reference_deck(cell, corner, &plan.netlists[cell.name])));
+    }
+    let name = format!("char_{}", corner.name);
+    let session = spice::session(runs, &name, &control_script(plan), &files)?;
+    let results = gather(plan, &session.dir, &session.log).with_context(|| format!("ngspice session {name} (log {})", session.path.display()))?;
+    let reference = if plan.reference {
+        let found = reference(&session.dir, &session.log, corner.vdd)?;
+        compare_reference(found.0, found.1)?;
+        Some(found)
+    } else {
+        None
+    };
+    Ok(Outcome { results, reference, seconds: started.elapsed().as_secs_f64() })
+}
+
+pub fn command(corner_name: &str, cell_names: &[String], extracted: &Path, lef_dir: &Path, out: &Path) -> Result<()> {
+    let plan = plan(corner_name, cell_names, extracted)?;
+    let mut areas = BTreeMap::new();
+    for cell in &plan.cells {
+        areas.insert(cell.name, liberty::area(&lef_dir.join(cell.name).join(format!("{}.lef", cell.name)))?);
+    }
+    let runs = Path::new("build/char");
+    let outcome = run(&plan, runs)?;
+    for cell in &plan.cells {
+        let results = &outcome.results[cell.name];
+        println!(
+            "char {} {}: {} transients, {} time points (ceiling {})",
+            corner_name, cell.name, results.transients, results.points, cell.ceiling
+        );
+    }
+    if let Some((ours, fine, points)) = outcome.reference {
+        println!(
+            "char {corner_name}: one delay at a {MAX_STEP_PS} ps step {:.2} ps, at {REFERENCE_STEP_PS} ps {:.2} ps ({points} points)",
+            ours * 1e12,
+            fine * 1e12
+        );
+    }
+    let text = liberty::write(&plan, &outcome.results, &areas)?;
+    std::fs::create_dir_all(out).with_context(|| format!("cannot create {}", out.display()))?;
+    let path = out.join(format!("{}.lib", library_name(&plan.corner)));
+    std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+    let figures = out.join(format!("char_{}.json", plan.corner.name));
+    std::fs::write(&figures, summary(&plan, &outcome))?;
+    println!("char {corner_name}: wrote {} in {:.1} s", path.display(), outcome.seconds);
+    Ok(())
+}
+
+// raw figures for the datasheet and the budget note
+fn summary(plan: &Plan, outcome: &Outcome) -> String {
+    let mut cells = serde_json::Map::new();
+    for cell in &plan.cells {
+        let results = &outcome.results[cell.name];
+        let mut edges = serde_json::Map::new();
+        for (name, edge) in &results.edges {
+            edges.insert(name.clone(), serde_json::json!({"delay_s": edge.delay, "slew_s": edge.slew, "energy_j": edge.energy}));
+        }
+        let capacitance: BTreeMap<String, f64> =
+            results.capacitance.iter().map(|((pin, rising), c)| (format!("{pin}/{}", if *rising { "rise" } else { "fall" }), *c)).collect();
+        let leakage: BTreeMap<String, f64> = results.leakage.iter().map(|(state, watts)| (state.label(), *watts)).collect();
+        cells.insert(
+            cell.name.to_string(),
+            serde_json::json!({
+                "rated_load_f": cell.rated_load,
+                "transients": results.transients,
+                "points": results.points,
+                "ceiling": cell.ceiling,
+                "edges": edges,
+                "capacitance_f": capacitance,
+                "leakage_w": leakage,
+                "z_capacitance_f": results.z_capacitance.map(|(r, f)| vec![r, f]),
+                "z_capacitance_ac_f": results.z_capacitance_ac,
+            }),
+        );
+    }
+    let json = serde_json::json!({
+        "generated_by": "shoreflop char",
+        "corner": plan.corner.name,
+        "vdd": plan.corner.vdd,
+        "temp": plan.corner.temp,
+        "seconds": outcome.seconds,
+        "reference_ps": outcome.reference.map(|(a, b, _)| vec![a * 1e12, b * 1e12]),
+        "cells": cells,
+    });
+    serde_json::to_string_pretty(&json).unwrap() + "\n"
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn message<T: std::fmt::Debug>(result: Result<T>) -> String {
+        format!("{:#}", result.expect_err("expected a failure"))
+    }
+
+    fn inverter() -> Cell {
+        cell("shbinv_nx1").unwrap()
+    }
+
+    fn tristate() -> Cell {
+        cell("shbtri_nx1").unwrap()
+    }
+
+    // A clean ramp of Y between two rails, as ngspice would write it
+    fn waves(time: &[f64], y: &[f64]) -> Waves {
+        let mut text = String::from(" time v(y)\n");
+        for (t, v) in time.iter().zip(y) {
+            text.push_str(&format!(" {t:e} {v:e}\n"));
+        }
+        Waves::parse(&text, "test").unwrap()
+    }
+
+    // CORNERS AND CELLS
+
+    #[test]
+    fn unknown_corner_fails() {
+        assert!(message(corner("nokit")).contains("unknown corner nokit"));
+        assert_eq!(corner("slow").unwrap().vdd, 1.08);
+    }
+
+    #[test]
+    fn library_names_follow_the_kit() {
+        assert_eq!(library_name(&corner("typ").unwrap()), "shoreflop_typ_1p20V_25C");
+        assert_eq!(library_name(&corner("slow").unwrap()), "shoreflop_slow_1p08V_125C");
+        assert_eq!(library_name(&corner("fast").unwrap()), "shoreflop_fast_1p32V_m40C");
+    }
+
+    #[test]
+    fn cells_without_a_row_or_a_bench_fail() {
+        assert!(message(cell("nocell")).contains("no row in the cell table"));
+        assert!(message(cell("shdfr")).contains("no benches"));
+        assert_eq!(inverter().rated_load, 0.5e-12);
+    }
+
+    #[test]
+    fn missing_netlist_fails_before_anything_runs() {
+        let empty = std::env::temp_dir().join("shoreflop_char_no_netlists");
+        std::fs::create_dir_all(&empty).unwrap();
+        let text = message(plan("typ", &["shbinv_nx1".into()], &empty));
+        assert!(text.contains("no extracted netlist for shbinv_nx1"), "{text}");
+        assert!(message(plan("nokit", &["shbinv_nx1".into()], &empty)).contains("unknown corner"));
+    }
+
+    // SCHEDULE
+
+    #[test]
+    fn one_transient_carries_every_slew_for_both_edges() {
+        let found = schedule(&inverter(), &corner::TYP);
+        let arcs: Vec<Arc> = found.events.iter().filter_map(|e| e.arc).collect();
+        assert_eq!(arcs.len(), 2 * SLEWS_NS.len());
+        for k in 0..SLEWS_NS.len() {
+            assert!(arcs.iter().any(|a| a.slew == k && a.output_rising));
+            assert!(arcs.iter().any(|a| a.slew == k && !a.output_rising));
+        }
+    }
+
+    #[test]
+    fn three_state_schedule_has_enable_and_disable_of_both_senses() {
+        let found = schedule(&tristate(), &corner::TYP);
+        for kind in [Kind::Enable, Kind::Disable] {
+            for rising in [true, false] {
+                let count = found.events.iter().filter(|e| e.arc.map(|a| a.kind == kind && a.output_rising == rising).unwrap_or(false)).count();
+                assert_eq!(count, SLEWS_NS.len(), "{kind:?} rising {rising}");
+            }
+        }
+        // every enable edge follows a pull to the rail it leaves
+        for (index, event) in found.events.iter().enumerate() {
+            if let Some(Arc { kind: Kind::Enable, output_rising, .. }) = event.arc {
+                let pull = found.pulls.iter().find(|p| p.to < event.start() && p.to > found.events[index - 1].at).unwrap();
+                assert_eq!(pull.high, !output_rising);
+            }
+        }
+    }
+
+    #[test]
+    fn ramp_spans_the_slew_over_twenty_to_eighty_percent() {
+        assert!((ramp(0.15e-9) - 0.25e-9).abs() < 1e-18);
+        let text = pwl(&schedule(&inverter(), &corner::TYP), "A", 1.2);
+        assert!(text.starts_with("pwl(0.000000e0 0.000000 "), "{text}");
+    }
+
+    // WAVES
+
+    #[test]
+    fn garbled_or_short_wave_files_fail() {
+        assert!(message(Waves::parse("", "w")).contains("empty"));
+        assert!(message(Waves::parse(" v(y) time\n 0 0\n", "w")).contains("no time column"));
+        assert!(message(Waves::parse(" time v(y)\n 0 0\n 1e-9\n", "w")).contains("columns"));
+        assert!(message(Waves::parse(" time v(y)\n 0 0\n 1e-9 nan\n", "w")).contains("holds `nan`"));
+        assert!(message(Waves::parse(" time v(y)\n 1e-9 0\n 0 0\n", "w")).contains("backwards"));
+        assert!(message(Waves::parse(" time v(y)\n 0 0\n", "w")).contains("no data"));
+    }
+
+    #[test]
+    fn crossings_are_found_in_their_own_direction_only() {
+        let w = waves(&[0.0, 1.0, 2.0, 3.0], &[0.0, 1.0, 0.0, 1.0]);
+        assert_eq!(w.crossing("v(y)", 0.5, true, 0.0, 3.0).unwrap(), Some(0.5));
+        assert_eq!(w.crossing("v(y)", 0.5, false, 0.0, 3.0).unwrap(), Some(1.5));
+        assert_eq!(w.crossing("v(y)", 0.5, true, 1.0, 3.0).unwrap(), Some(2.5));
+        assert_eq!(w.crossing("v(y)", 2.0, true, 0.0, 3.0).unwrap(), None);
+        // a sample that lands on the level counts once
+        let w = waves(&[0.0, 1.0, 2.0], &[0.0, 0.5, 1.0]);
+        assert_eq!(w.crossing("v(y)", 0.5, true, 0.0, 2.0).unwrap(), Some(1.0));
+    }
+
+    #[test]
+    fn integral_of_a_ramp_is_its_area() {
+        let w = waves(&[0.0, 1.0, 2.0], &[0.0, 2.0, 2.0]);
+        assert!((w.integral("v(y)", 0.0, 2.0).unwrap() - 3.0).abs() < 1e-12);
+        assert!((w.integral("v(y)", 0.5, 1.5).unwrap() - (0.75 + 1.0)).abs() < 1e-12);
+    }
+
+    #[test]
+    fn time_point_lines_are_read_strictly() {
+        let counts = point_lines("points a_l0 1234\nother\npoints b 5\n").unwrap();
+        assert_eq!(counts["a_l0"], 1234);
+        assert!(message(point_lines("points a 12x\n")).contains("garbled"));
+        assert!(message(point_lines("points a\n")).contains("garbled"));
+        assert!(message(point_lines("points a 3\npoints a 3\n")).contains("twice"));
+    }
+
+    // MEASURES
+
+    fn one_edge() -> (Cell, Schedule) {
+        let cell = inverter();
+        let schedule = Schedule {
+            events: vec![Event { pin: "A", at: 1e-9, rising: true, slew: 0.05e-9, arc: Some(Arc { kind: Kind::Combinational, output_rising: false, slew: 0 }) }],
+            pulls: vec![],
+            stop: 3e-9,
+        };
+        (cell, schedule)
+    }
+
+    fn edge_waves(y: &[f64], stop: f64) -> Waves {
+        let time = [0.0, 0.9e-9, 1.1e-9, 1.2e-9, 1.3e-9, stop];
+        let mut text = String::from(" time v(y) i(vvdd) i(va)\n");
+        for (t, v) in time.iter().zip(y) {
+            text.push_str(&format!(" {t:e} {v:e} -1e-9 0\n"));
+        }
+        Waves::parse(&text, "edge").unwrap()
+    }
+
+    #[test]
+    fn a_clean_edge_gives_delay_and_slew() {
+        let (cell, schedule) = one_edge();
+        let waves = edge_waves(&[1.2, 1.2, 1.2, 0.6, 0.0, 0.0], 3e-9);
+        let mut results = Results::default();
+        measure(&cell, &corner::TYP, &schedule, &waves, 1, &mut results).unwrap();
+        let found = edge(&results, &(Kind::Combinational, false, 0, 1)).unwrap();
+        assert!((found.delay - 0.2e-9).abs() < 1e-15, "{found:?}");
+        assert!((found.slew - 0.12e-9).abs() < 1e-15, "{found:?}");
+    }
+
+    #[test]
+    fn an_aborted_transient_fails_although_its_waves_look_whole() {
+        let (cell, schedule) = one_edge();
+        let waves = edge_waves(&[1.2, 1.2, 1.2, 0.6, 0.0, 0.0], 2e-9);
+        let text = message(measure(&cell, &corner::TYP, &schedule, &waves, 1, &mut Results::default()));
+        assert!(text.contains("short of"), "{text}");
+    }
+
+    #[test]
+    fn an_output_that_never_switches_fails() {
+        let (cell, schedule) = one_edge();
+        let waves = edge_waves(&[1.2; 6], 3e-9);
+        assert!(message(measure(&cell, &corner::TYP, &schedule, &waves, 1, &mut Results::default())).contains("never crossed"));
+    }
+
+    #[test]
+    fn an_output_that_had_not_settled_fails() {
+        let (cell, schedule) = one_edge();
+        let waves = edge_waves(&[1.0, 1.0, 1.0, 0.6, 0.0, 0.0], 3e-9);
+        assert!(message(measure(&cell, &corner::TYP, &schedule, &waves, 1, &mut Results::default())).contains("not settled"));
+    }
+
+    #[test]
+    fn a_delay_that_is_not_positive_fails() {
+        // Y already half way before the input's 50 % point
+        let (cell, mut schedule) = one_edge();
+        schedule.events[0].at = 1.25e-9;
+        schedule.events[0].slew = 0.5e-9;
+        let waves = edge_waves(&[1.2, 1.2, 1.0, 0.6, 0.0, 0.0], 3e-9);
+        let text = message(measure(&cell, &corner::TYP, &schedule, &waves, 1, &mut Results::default()));
+        assert!(text.contains("not positive") || text.contains("not settled"), "{text}");
+    }
+
+    // LIMITS
+
+    #[test]
+    fn time_points_past_the_ceiling_fail() {
+        let cell = inverter();
+        within_ceiling(&cell, "typ", cell.ceiling).unwrap();
+        assert!(message(within_ceiling(&cell, "typ", cell.ceiling + 1)).contains("past the ceiling"));
+    }
+
+    #[test]
+    fn fine_step_comparison_holds_half_a_picosecond() {
+        compare_reference(300.49e-12, 300.0e-12).unwrap();
+        compare_reference(300.0e-12, 300.49e-12).unwrap();
+        assert!(message(compare_reference(300.51e-12, 300.0e-12)).contains("apart"));
+        assert!(message(compare_reference(300.0e-12, 300.51e-12)).contains("apart"));
+    }
+
+    #[test]
+    fn the_two_figures_of_y_in_z_must_agree() {
+        agree(1.099e-13, 1.0e-13).unwrap();
+        agree(0.901e-13, 1.0e-13).unwrap();
+        assert!(message(agree(1.101e-13, 1.0e-13)).contains("apart"));
+        assert!(message(agree(0.899e-13, 1.0e-13)).contains("apart"));
+    }
+
+    #[test]
+    fn ac_mean_is_the_trapezoid_mean_and_refuses_bad_points() {
+        assert!((ac_mean(&[1.0, 2.0, 3.0]).unwrap() - 2.0).abs() < 1e-12);
+        assert!((ac_mean(&[1.0, 1.0, 4.0]).unwrap() - 1.75).abs() < 1e-12);
+        assert!(message(ac_mean(&[1.0])).contains("two points"));
+        assert!(message(ac_mean(&[1.0, -1.0])).contains("not positive"));
+    }
+
+    #[test]
+    fn states_cover_every_input_and_both_rails_in_z() {
+        assert_eq!(states(&inverter()).len(), 2);
+        let found = states(&tristate());
+        assert_eq!(found.len(), 6);
+        assert_eq!(found.iter().filter(|s| s.forced.is_some()).count(), 4);
+        assert!(found.iter().any(|s| s.when() == "A&TE_B" && s.forced == Some(true)));
+    }
+
+    // THE WHOLE SESSION
+
+    // The inconsistent initial condition aborts the transient, and char must
+    // fail although ngspice exits 0 and goes on with the next command.
+    #[test]
+    fn inconsistent_initial_condition_fails_char() {
+        if std::env::var("PDK_ROOT").is_err() {
+            panic!("PDK_ROOT is not set, so the session cannot run");
+        }
+        let cases = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/char/inconsistent_ic");
+        let plan = plan("typ", &["shbinv_nx1".into()], &cases).unwrap();
+        let plan = Plan { reference: false, ..plan };
+        let runs = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/test-runs/char");
+        let text = message(run(&plan, &runs));
+        assert!(text.contains("aborted") || text.contains("timestep too small"), "{text}");
+    }
+}

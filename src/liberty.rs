@@ -1,0 +1,369 @@
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::Path;
+
+use anyhow::{anyhow, bail, Context, Result};
+use liberty_db::{DefaultCtx, Library};
+
+use crate::char::{self, Cell, Form, Key, Kind, Plan, Results, LOAD_SHARES, SLEWS_NS};
+
+// UNITS
+// ns, pF, V, pJ for internal energy, pW for leakage
+
+const NS: f64 = 1e9;
+const PF: f64 = 1e12;
+const PJ: f64 = 1e12;
+const PW: f64 = 1e12;
+
+// GROUP TREE
+// Built here, then parsed by liberty-db, which checks every attribute
+// against the Liberty reference and formats the file.
+
+#[derive(Clone, Debug)]
+enum Line {
+    Simple(String, String),
+    Complex(String, Vec<String>),
+}
+
+#[derive(Clone, Debug)]
+struct Group {
+    kind: String,
+    name: String,
+    lines: Vec<Line>,
+    groups: Vec<Group>,
+}
+
+impl Group {
+    fn new(kind: &str, name: &str) -> Group {
+        Group { kind: kind.into(), name: name.into(), lines: vec![], groups: vec![] }
+    }
+
+    fn simple(&mut self, key: &str, value: impl ToString) -> &mut Self {
+        self.lines.push(Line::Simple(key.into(), value.to_string()));
+        self
+    }
+
+    fn quoted(&mut self, key: &str, value: &str) -> &mut Self {
+        self.simple(key, format!("\"{value}\""))
+    }
+
+    fn complex(&mut self, key: &str, values: Vec<String>) -> &mut Self {
+        self.lines.push(Line::Complex(key.into(), values));
+        self
+    }
+
+    fn render(&self, out: &mut String, depth: usize) {
+        let pad = "  ".repeat(depth);
+        writeln!(out, "{pad}{} ({}) {{", self.kind, self.name).unwrap();
+        for line in &self.lines {
+            match line {
+                Line::Simple(key, value) => writeln!(out, "{pad}  {key} : {value};").unwrap(),
+                Line::Complex(key, values) => writeln!(out, "{pad}  {key} ({});", values.join(", ")).unwrap(),
+            }
+        }
+        for group in &self.groups {
+            group.render(out, depth + 1);
+        }
+        writeln!(out, "{pad}}}").unwrap();
+    }
+}
+
+fn number(value: f64) -> String {
+    let text = format!("{:.6}", value);
+    let text = text.trim_end_matches('0').trim_end_matches('.');
+    if text == "-0" { "0".into() } else { text.into() }
+}
+
+fn row(values: &[f64]) -> String {
+    format!("\"{}\"", values.iter().map(|v| number(*v)).collect::<Vec<_>>().join(", "))
+}
+
+// AREA
+// from the cell's LEF, which the liberty check compares with
+
+pub fn area(lef: &Path) -> Result<f64> {
+    let library = lef21::LefLibrary::open(lef).map_err(|error| anyhow!("cannot read {}: {error:?}", lef.display()))?;
+    let found = library.macros.first().ok_or_else(|| anyhow!("{} holds no macro", lef.display()))?;
+    let (width, height) = found.size.as_ref().ok_or_else(|| anyhow!("{} gives no SIZE", lef.display()))?;
+    let width: f64 = width.to_string().parse()?;
+    let height: f64 = height.to_string().parse()?;
+    if width <= 0.0 || height <= 0.0 {
+        bail!("{}: SIZE {width} BY {height} is not an area", lef.display());
+    }
+    Ok(width * height)
+}
+
+// LIBRARY
+
+fn template_name(kind: &str, cell: &Cell) -> String {
+    format!("{kind}_3x4_{}ff", (cell.rated_load * 1e15).round())
+}
+
+fn load_index(cell: &Cell) -> Vec<String> {
+    vec![row(&cell.loads().iter().map(|c| c * PF).collect::<Vec<_>>())]
+}
+
+fn slew_index() -> Vec<String> {
+    vec![row(&SLEWS_NS)]
+}
+
+fn header(plan: &Plan) -> Group {
+    let corner = &plan.corner;
+    let name = char::library_name(corner);
+    let mut library = Group::new("library", &name);
+    library
+        .simple("delay_model", "table_lookup")
+        .quoted("time_unit", "1ns")
+        .quoted("voltage_unit", "1V")
+        .quoted("current_unit", "1uA")
+        .quoted("leakage_power_unit", "1pW")
+        .quoted("pulling_resistance_unit", "1kohm")
+        .complex("capacitive_load_unit", vec!["1".into(), "pf".into()])
+        .simple("nom_process", 1)
+        .simple("nom_temperature", number(corner.temp))
+        .simple("nom_voltage", number(corner.vdd))
+        .complex("voltage_map", vec!["VDD".into(), number(corner.vdd)])
+        .complex("voltage_map", vec!["VSS".into(), "0".into()])
+        .simple("input_threshold_pct_rise", 50)
+        .simple("input_threshold_pct_fall", 50)
+        .simple("output_threshold_pct_rise", 50)
+        .simple("output_threshold_pct_fall", 50)
+        .simple("slew_lower_threshold_pct_rise", 20)
+        .simple("slew_lower_threshold_pct_fall", 20)
+        .simple("slew_upper_threshold_pct_rise", 80)
+        .simple("slew_upper_threshold_pct_fall", 80)
+        .simple("slew_derate_from_library", 1)
+        .simple("default_max_transition", number(SLEWS_NS[2]))
+        .simple("default_operating_conditions", &name);
+    let mut conditions = Group::new("operating_conditions", &name);
+    conditions.simple("process", 1).simple("temperature", number(corner.temp)).simple("voltage", number(corner.vdd));
+    library.groups.push(conditions);
+
+    let mut done = vec![];
+    for cell in &plan.cells {
+        let delay = template_name("delay", cell);
+        if done.contains(&delay) {
+            continue;
+        }
+        done.push(delay.clone());
+        let mut table = Group::new("lu_table_template", &delay);
+        table
+            .simple("variable_1", "input_net_transition")
+            .simple("variable_2", "total_output_net_capacitance")
+            .complex("index_1", slew_index())
+            .complex("index_2", load_index(cell));
+        library.groups.push(table);
+        let mut power = Group::new("power_lut_template", &template_name("energy", cell));
+        power
+            .simple("variable_1", "input_transition_time")
+            .simple("variable_2", "total_output_net_capacitance")
+            .complex("index_1", slew_index())
+            .complex("index_2", load_index(cell));
+        library.groups.push(power);
+    }
+    library
+}
+
+// one table over slew (rows) and load (columns)
+fn table(kind: &str, template: &str, cell: &Cell, value: impl Fn(usize, usize) -> Result<f64>) -> Result<Group> {
+    let mut group = Group::new(kind, template);
+    group.complex("index_1", slew_index()).complex("index_2", load_index(cell));
+    let mut rows = vec![];
+    for slew in 0..SLEWS_NS.len() {
+        let mut values = vec![];
+        for load in 0..LOAD_SHARES.len() {
+            values.push(value(slew, load)?);
+        }
+        rows.push(row(&values));
+    }
+    group.complex("values", rows);
+    Ok(group)
+}
+
+fn timing(cell: &Cell, results: &Results, related: &str, kind: Kind) -> Result<Group> {
+    let (sense, type_) = match kind {
+        Kind::Combinational => ("negative_unate", "combinational"),
+        Kind::Enable => ("negative_unate", "three_state_enable"),
+        Kind::Disable => ("positive_unate", "three_state_disable"),
+    };
+    let mut group = Group::new("timing", "");
+    group.quoted("related_pin", related).simple("timing_sense", sense).simple("timing_type", type_);
+    let template = template_name("delay", cell);
+    for rising in [true, false] {
+        let edge = if rising { "rise" } else { "fall" };
+        let figure = |slew, load| -> Result<&char::Edge> { char::edge(results, &(kind, rising, slew, load)) };
+        group.groups.push(table(&format!("cell_{edge}"), &template, cell, |s, l| Ok(figure(s, l)?.delay * NS))?);
+        group.groups.push(table(&format!("{edge}_transition"), &template, cell, |s, l| Ok(figure(s, l)?.slew * NS))?);
+    }
+    Ok(group)
+}
+
+// internal energy per edge: the supply's, less the load's CV2 where the
+// supply charges it
+fn internal_power(cell: &Cell, results: &Results, related: &str, kind: Kind, vdd: f64) -> Result<Group> {
+    let mut group = Group::new("internal_power", "");
+    group.quoted("related_pin", related);
+    let template = template_name("energy", cell);
+    let loads = cell.loads();
+    for rising in [true, false] {
+        let edge = if rising { "rise" } else { "fall" };
+        group.groups.push(table(&format!("{edge}_power"), &template, cell, |s, l| {
+            let key: Key = (kind, rising, s, l);
+            let supply = char::edge(results, &key)?.energy;
+            let load = if rising { loads[l] * vdd * vdd } else { 0.0 };
+            Ok((supply - load) * PJ)
+        })?);
+    }
+    Ok(group)
+}
+
+fn pin_capacitance(group: &mut Group, rise: f64, fall: f64) {
+    group
+        .simple("capacitance", number((rise + fall) / 2.0 * PF))
+        .simple("rise_capacitance", number(rise * PF))
+        .simple("fall_capacitance", number(fall * PF));
+}
+
+fn cell_group(cell: &Cell, results: &Results, area: f64, vdd: f64) -> Result<Group> {
+    let mut group = Group::new("cell", cell.name);
+    group.simple("area", number(area));
+
+    // leakage: the larger of Y's two rails in Z
+    let mut states: BTreeMap<String, f64> = BTreeMap::new();
+    for (state, watts) in &results.leakage {
+        let entry = states.entry(state.when()).or_insert(0.0);
+        *entry = entry.max(*watts);
+    }
+    let mean = states.values().sum::<f64>() / states.len() as f64;
+    group.simple("cell_leakage_power", number(mean * PW));
+    for pg in [("VDD", "primary_power"), ("VSS", "primary_ground")] {
+        let mut pin = Group::new("pg_pin", pg.0);
+        pin.simple("pg_type", pg.1).simple("voltage_name", pg.0);
+        group.groups.push(pin);
+    }
+    for (when, watts) in &states {
+        let mut leakage = Group::new("leakage_power", "");
+        leakage.quoted("when", when).simple("value", number(watts * PW)).simple("related_pg_pin", "VDD");
+        group.groups.push(leakage);
+    }
+
+    for pin in cell.inputs() {
+        let rise = *results.capacitance.get(&(pin.to_string(), true)).ok_or_else(|| anyhow!("no rising capacitance of {pin}"))?;
+        let fall = *results.capacitance.get(&(pin.to_string(), false)).ok_or_else(|| anyhow!("no falling capacitance of {pin}"))?;
+        let mut input = Group::new("pin", pin);
+        input
+            .simple("direction", "input")
+            .simple("related_power_pin", "VDD")
+            .simple("related_ground_pin", "VSS")
+            .simple("max_transition", number(SLEWS_NS[2]));
+        pin_capacitance(&mut input, rise, fall);
+        group.groups.push(input);
+    }
+
+    let mut output = Group::new("pin", "Y");
+    output
+        .simple("direction", "output")
+        .quoted("function", "!A")
+        .simple("related_power_pin", "VDD")
+        .simple("related_ground_pin", "VSS")
+        .simple("max_capacitance", number(cell.rated_load * PF));
+    if cell.form == Form::ThreeState {
+        let (rise, fall) = results.z_capacitance.ok_or_else(|| anyhow!("no capacitance of Y in Z"))?;
+        output.quoted("three_state", "TE_B");
+        pin_capacitance(&mut output, rise, fall);
+    }
+    output.groups.push(timing(cell, results, "A", Kind::Combinational)?);
+    if cell.form == Form::ThreeState {
+        output.groups.push(timing(cell, results, "TE_B", Kind::Enable)?);
+        output.groups.push(timing(cell, results, "TE_B", Kind::Disable)?);
+    }
+    output.groups.push(internal_power(cell, results, "A", Kind::Combinational, vdd)?);
+    if cell.form == Form::ThreeState {
+        output.groups.push(internal_power(cell, results, "TE_B", Kind::Enable, vdd)?);
+    }
+    group.groups.push(output);
+    Ok(group)
+}
+
+pub fn write(plan: &Plan, results: &BTreeMap<&'static str, Results>, areas: &BTreeMap<&'static str, f64>) -> Result<String> {
+    let mut library = header(plan);
+    for cell in &plan.cells {
+        let found = results.get(cell.name).ok_or_else(|| anyhow!("no results for {}", cell.name))?;
+        let area = *areas.get(cell.name).ok_or_else(|| anyhow!("no area for {}", cell.name))?;
+        library.groups.push(cell_group(cell, found, area, plan.corner.vdd).with_context(|| format!("Liberty of {}", cell.name))?);
+    }
+    let mut text = String::new();
+    library.render(&mut text, 0);
+    let corner = &plan.corner;
+    format(&text, &format!("{}, {:.2} V, {} C", corner.name, corner.vdd, corner.temp))
+}
+
+// parsed, formatted, and read back once more
+pub fn format(text: &str, corner: &str) -> Result<String> {
+    let mut library = Library::<DefaultCtx>::parse_lib(text, None).map_err(|error| anyhow!("liberty-db refused the library: {error:?}"))?;
+    *library.comments_this_entry().or_default() =
+        format!("Generated by shoreflop char from ngspice runs on the extracted cells at {corner}.\nEdit the generator, not this file.");
+    let formatted = library.to_string();
+    Library::<DefaultCtx>::parse_lib(&formatted, None).map_err(|error| anyhow!("liberty-db cannot read back what it wrote: {error:?}"))?;
+    Ok(formatted)
+}
+
+// READING
+// One delay at a grid point, for the Verilog specify block
+
+pub fn read(path: &Path) -> Result<Library<DefaultCtx>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    Library::<DefaultCtx>::parse_lib(&text, None).map_err(|error| anyhow!("{}: not a Liberty library: {error:?}", path.display()))
+}
+
+// (rise, fall) of the table pair cell_rise and cell_fall of one timing group,
+// at one slew and load of the index
+fn grid_value(found: &liberty_db::timing::items::TimingTableLookUp<DefaultCtx>, slew: f64, load: f64) -> Result<f64> {
+    let row = found.index_1.iter().position(|v| (v - slew).abs() < 1e-9).ok_or_else(|| anyhow!("slew {slew} is not in the index"))?;
+    let column = found.index_2.iter().position(|v| (v - load).abs() < 1e-9).ok_or_else(|| anyhow!("load {load} is not in the index"))?;
+    found
+        .values
+        .get(row * found.index_2.len() + column)
+        .copied()
+        .ok_or_else(|| anyhow!("the table has too few values"))
+}
+
+// Verilog specify delays from one grid point of a library: 0.15 ns input
+// slew into the rated load
+pub const SPECIFY_SLEW_NS: f64 = 0.15;
+
+pub fn specify(library: &Library<DefaultCtx>, cell_name: &str) -> Result<String> {
+    let cell = library.cell.iter().find(|c| c.name == cell_name).ok_or_else(|| anyhow!("the library has no cell {cell_name}"))?;
+    let output = cell.pin.iter().find(|p| p.name.to_string() == "Y").ok_or_else(|| anyhow!("{cell_name} has no pin Y"))?;
+    let load = output.max_capacitance.ok_or_else(|| anyhow!("{cell_name}/Y has no max_capacitance"))?;
+    let mut arcs: BTreeMap<(String, String), (f64, f64)> = BTreeMap::new();
+    for timing in output.timing.iter() {
+        let related = timing.related_pin.to_string();
+        let kind = timing.timing_type.map(|t| t.to_string()).unwrap_or_else(|| "combinational".into());
+        let rise = timing.cell_rise.as_ref().ok_or_else(|| anyhow!("{cell_name}: {related} {kind} has no cell_rise"))?;
+        let fall = timing.cell_fall.as_ref().ok_or_else(|| anyhow!("{cell_name}: {related} {kind} has no cell_fall"))?;
+        let pair = (grid_value(rise, SPECIFY_SLEW_NS, load)?, grid_value(fall, SPECIFY_SLEW_NS, load)?);
+        arcs.insert((related, kind), pair);
+    }
+    let get = |related: &str, kind: &str| -> Result<(f64, f64)> {
+        arcs.get(&(related.to_string(), kind.to_string())).copied().ok_or_else(|| anyhow!("{cell_name} has no {kind} arc from {related}"))
+    };
+    let mut out = String::new();
+    writeln!(out, "\tspecify").unwrap();
+    let (rise, fall) = get("A", "combinational")?;
+    writeln!(out, "\t\t(A => Y) = ({}, {});", delay(rise), delay(fall)).unwrap();
+    if arcs.keys().any(|(related, _)| related == "TE_B") {
+        // 01, 10, 0z, z1, 1z, z0
+        let (enable_rise, enable_fall) = get("TE_B", "three_state_enable")?;
+        let (disable_rise, disable_fall) = get("TE_B", "three_state_disable")?;
+        let six = [enable_rise, enable_fall, disable_rise, enable_rise, disable_fall, enable_fall];
+        let words: Vec<String> = six.iter().map(|v| delay(*v)).collect();
+        writeln!(out, "\t\t(TE_B => Y) = ({});", words.join(", ")).unwrap();
+    }
+    writeln!(out, "\tendspecify").unwrap();
+    Ok(out)
+}
+
+fn delay(ns: f64) -> String {
+    format!("{ns:.3}")
+}
