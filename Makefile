@@ -36,7 +36,7 @@ RSIL_CELL := tests/cases/rsil_cell
 gen_options_shbinv_nx1 := --stage inv --drive nx1
 gen_options_shbtri_nx1 := --stage inv --tristate --drive nx1
 
-.PHONY: budget all devices cells views gds extracted lib check-devices check-router-cell sizing sizing-extracted test ci signoff pending clean
+.PHONY: budget all devices cells views gds extracted lib datasheet check-devices check-router-cell sizing sizing-extracted test ci signoff pending clean
 .DELETE_ON_ERROR:
 
 all: cells lib
@@ -96,6 +96,18 @@ char-%:
 
 lib: extracted
 	$(MAKE) --no-print-directory -j3 $(foreach c,$(CORNERS),char-$(c))
+
+# DATASHEET
+# The Liberty runs again with the clock and PRBS7 benches of every cell; the
+# PRBS grid takes a quarter of an hour, so make ci leaves it out and the table
+# is committed.
+
+sheet-%:
+	$(BIN) char --corner $* --out build/lib --datasheet
+
+datasheet: extracted
+	$(MAKE) --no-print-directory -j3 $(foreach c,$(CORNERS),sheet-$(c))
+	$(BIN) datasheet --figures build/lib --routes build/gds --out doc/datasheet.md
 
 # OWN CHECKS
 # The access cells alone and abutted in pairs, and the router test cell, each

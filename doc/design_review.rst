@@ -94,23 +94,42 @@ Serious findings
    * - 6
      - An aborted ngspice transient prints zero delays and exits 0.
      - breaks a requirement
-     - Count time points, scan the log, reject delays that are not positive.
-     - *not built*: comes with characterisation (pending
-       ``unbuilt:char:typ_slow``).
+     - char counts each transient's time points against the rows it wrote
+       and checks its stop time, scans the log, requires settled levels
+       before every edge and rejects delays and slews that are not positive.
+     - ``inconsistent_initial_condition_fails_char`` runs char's whole
+       session on ``tests/cases/char/inconsistent_ic/`` and must fail; the
+       unit tests ``an_aborted_transient_fails_although_its_waves_look_whole``,
+       ``a_delay_that_is_not_positive_fails``,
+       ``garbled_or_short_wave_files_fail`` and
+       ``time_point_lines_are_read_strictly`` in ``src/char.rs``; the
+       runner's ``aborted_log_fails_although_its_measures_look_well_formed``
+       and ``inconsistent_initial_condition_fails_the_run`` in
+       ``src/spice.rs``.
    * - 7
      - The bank's fast Liberty was never re-simulated, and ``make corners``
        wrote over committed files.
      - breaks a requirement
-     - ``signoff/shoreflop_fast.toml`` for the bank's cells; ``make corners``
-       writes under ``build/corners``.
-     - *not built* (pending ``unbuilt:corners:fast_bank``).
+     - The fast corner is a corner of ``signoff/shoreflop.toml`` and char
+       writes Liberty at typ, slow and fast for every cell there, so
+       signoff's liberty and arcs checks re-simulate all three. char writes
+       under ``build/lib``, and ``[[rebuilt]]`` compares that with ``lib/``.
+     - liberty and arcs at every corner in ``signoff run``; ``rebuilt`` on
+       ``lib/*.lib``. *Not built*: the bank's own configuration and
+       ``make corners`` (pending ``unbuilt:corners:fast_bank`` and
+       ``unbuilt:corners:make_corners``).
    * - 8
      - The characterisation grid did not fit the 60-minute CI limit.
      - blocks the product
-     - Multi-edge benches and a counted budget of 25 transients per cell and
-       corner; the real cost is measured first.
-     - ``make ci`` prints each step's wall time; the cost of one transient on
-       the extracted netlist is in ``doc/budget.md``.
+     - One transient a load carries every index slew for both edges (and
+       the TE_B arcs), with a 100 ps maximum step between edges. Each cell
+       has a ceiling of time points per corner.
+     - ``make ci`` prints the characterisation step's wall time and char
+       prints each cell's transients and time points; the unit test
+       ``time_points_past_the_ceiling_fail``; every typ run compares one
+       delay with a 1 ps-step run (``fine_step_comparison_holds_half_a_picosecond``
+       for the bound); the figures and the extrapolation to twelve cells
+       are in ``doc/budget.md``.
    * - 9
      - Supply drop, not the clock tree, sets the bank's skew, and OpenSTA at
        fixed VDD cannot see it.
@@ -182,8 +201,59 @@ stands. Parts that are not built carry the rule in their pending row.
      - Not built. Setup, hold and recovery are to pass only with
        clock-to-pad within 5 ps of its early-data value, and the datasheet
        states it.
-     - *not built*: unit tests of the push-out at 4.9 and 5.1 ps
-       (``unbuilt:char:typ_slow``).
+     - *not built*: unit tests of the push-out at 4.9 and 5.1 ps come with
+       the first flip-flop (``unbuilt:cell:shdfr``).
+
+Later findings of the second round
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - #
+     - Case
+     - Outcome
+     - Test or run
+   * - 16
+     - The rise ends through P1 and Pb in series, so at the rate where the
+       output just reaches 90 % the delay moves with the data pattern.
+     - Partly built. The datasheet's maximum rate is the highest bit rate
+       at which a PRBS7 pattern moves the delay by at most 2 ps peak to peak
+       for each polarity, or the current limit if lower, and it names which
+       sets it; the 90 % rate stands beside it.
+     - ``make datasheet`` (``doc/datasheet.md``); the unit tests
+       ``spread_just_past_the_limit_fails_the_rate``,
+       ``the_rate_needs_every_longer_period_to_pass_in_either_order``,
+       ``a_grid_that_never_or_always_passes_fails`` and
+       ``spread_takes_the_worse_polarity_in_either_order`` in
+       ``src/datasheet.rs``. *Not built*: the PRBS7 run of
+       ``timing_shodfr_bt`` and its row (``unbuilt:cell:shodfr_bt``).
+   * - 17
+     - bu, bd and the Y branches carry most of the load's charge but were
+       routed at minimum width with one cut.
+     - Partly built. The route report gives every net's narrowest line and
+       fewest cuts a layer, ``src/wiring.rs`` rates a net at half the
+       process specification's densities, and the datasheet's maximum rate
+       takes the current limit of the power-path nets on fast devices at
+       1.32 V.
+     - The unit tests of ``src/wiring.rs`` (each width boundary just inside
+       and just past, fewest cuts, via against wire in both orders) and
+       ``current_limit_picks_the_least_rated_branch_in_either_order`` and
+       ``a_branch_just_past_its_rating_fails`` in ``src/datasheet.rs``.
+       *Not built*: power-path routing and the single-cut bd fault at nx4
+       (``unbuilt:cell:shodfr_bt``).
+   * - 18
+     - A scan cell with set and reset needs about twenty constraint
+       searches, far over a budget of 25 transients at five each.
+     - Partly built. The budget counts time points per cell and corner,
+       with long steps between edges checked against a 1 ps run; the stage
+       cells' arcs share transients. Constraint searches come with the
+       flip-flops.
+     - char prints each cell's time points and transients per corner;
+       ``doc/budget.md`` records them with the two-core CI run and the
+       extrapolation to twelve cells. *Not built*: the searches advancing
+       together (``unbuilt:cell:shdfr``).
 
 Other points
 ------------

@@ -6,6 +6,7 @@ use std::time::Instant;
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::corner::{self, Corner};
+use crate::datasheet;
 use crate::library::{self, Stage};
 use crate::liberty;
 use crate::spice;
@@ -403,13 +404,10 @@ pub fn control_script(plan: &Plan) -> String {
             let tag = tag(cell, k);
             writeln!(out, "alterparam cload={load:e}").unwrap();
             writeln!(out, "reset").unwrap();
-            writeln!(out, "tran 1p {:e} 0 {step:e}", schedule.stop).unwrap();
-            writeln!(out, "let points = length(time)").unwrap();
-            writeln!(out, "echo \"points {tag} $&points\"").unwrap();
             let inputs: Vec<String> = cell.inputs().iter().map(|pin| format!("i(v{})", pin.to_lowercase())).collect();
             let inputs_v: Vec<String> = cell.inputs().iter().map(|pin| format!("v({})", pin.to_lowercase())).collect();
-            writeln!(out, "wrdata {tag}.txt {} v(y) i(vvdd) {}", inputs_v.join(" "), inputs.join(" ")).unwrap();
-            writeln!(out, "destroy all").unwrap();
+            let vectors = format!("{} v(y) i(vvdd) {}", inputs_v.join(" "), inputs.join(" "));
+            transient(&mut out, &tag, schedule.stop, step, &vectors);
         }
         writeln!(out, "remcirc").unwrap();
 
@@ -448,11 +446,7 @@ pub fn control_script(plan: &Plan) -> String {
             writeln!(out, "alter vte_b dc = {vdd}").unwrap();
             writeln!(out, "alter ryf = 1").unwrap();
             writeln!(out, "alter vyf dc = 0").unwrap();
-            writeln!(out, "tran 1p {Y_SWING_STOP:e} 0 20p").unwrap();
-            writeln!(out, "let points = length(time)").unwrap();
-            writeln!(out, "echo \"points {}_z $&points\"", cell.name).unwrap();
-            writeln!(out, "wrdata {}_z.txt v(y) i(vyf)", cell.name).unwrap();
-            writeln!(out, "destroy all").unwrap();
+            transient(&mut out, &format!("{}_z", cell.name), Y_SWING_STOP, 20e-12, "v(y) i(vyf)");
             for k in 0..AC_POINTS {
                 let volts = vdd * k as f64 / (AC_POINTS - 1) as f64;
                 writeln!(out, "alter vyf dc = {volts}").unwrap();
@@ -468,17 +462,22 @@ pub fn control_script(plan: &Plan) -> String {
     // one edge at our step and at 1 ps
     if plan.reference {
         for (label, max) in [("ours", step), ("fine", REFERENCE_STEP_PS * 1e-12)] {
-                writeln!(out, "source reference.cir").unwrap();
-                writeln!(out, "tran 1p {:e} 0 {max:e}", REFERENCE_STOP).unwrap();
-                writeln!(out, "let points = length(time)").unwrap();
-                writeln!(out, "echo \"points reference_{label} $&points\"").unwrap();
-                writeln!(out, "wrdata reference_{label}.txt v(a) v(y)").unwrap();
-                writeln!(out, "destroy all").unwrap();
+            writeln!(out, "source reference.cir").unwrap();
+            transient(&mut out, &format!("reference_{label}"), REFERENCE_STOP, max, "v(a) v(y)");
             writeln!(out, "remcirc").unwrap();
         }
     }
     out.push_str("quit\n.endc\n.end\n");
     out
+}
+
+// one transient of a control script, counted and written out
+pub fn transient(out: &mut String, tag: &str, stop: f64, max_step: f64, vectors: &str) {
+    writeln!(out, "tran 1p {stop:e} 0 {max_step:e}").unwrap();
+    writeln!(out, "let points = length(time)").unwrap();
+    writeln!(out, "echo \"points {tag} $&points\"").unwrap();
+    writeln!(out, "wrdata {tag}.txt {vectors}").unwrap();
+    writeln!(out, "destroy all").unwrap();
 }
 
 // the single edge of the 1 ps comparison: A rises at 0.15 ns into the rated load
@@ -788,6 +787,36 @@ pub fn agree(charge: f64, ac: f64) -> Result<()> {
     Ok(())
 }
 
+// Figures that signoff does not simulate again, each beside a second one.
+// The disable edge at the rated load is the pull's RC decay once the stage is
+// off, whose 20-80 % time is ln 4 R C. The enable edges move the same load
+// through the same stage as A's edges, so their energy is alike.
+pub const DISABLE_SLEW_TOLERANCE: f64 = 0.05;
+pub const ENABLE_ENERGY_TOLERANCE: f64 = 0.25;
+
+pub fn disable_slew_hand(load: f64, z_capacitance: f64) -> f64 {
+    4f64.ln() * PULL_OHMS * (load + z_capacitance)
+}
+
+pub fn near(found: f64, expected: f64, tolerance: f64, what: &str) -> Result<()> {
+    if !(found.is_finite() && expected > 0.0) || ((found - expected) / expected).abs() > tolerance {
+        bail!("{what} is {found:.4e} against {expected:.4e}, more than {:.0} % apart", tolerance * 100.0);
+    }
+    Ok(())
+}
+
+fn second_figures(cell: &Cell, results: &Results) -> Result<()> {
+    let load = LOAD_SHARES.len() - 1;
+    let (rise, fall) = results.z_capacitance.ok_or_else(|| anyhow!("no capacitance of Y in Z"))?;
+    let hand = disable_slew_hand(cell.rated_load, (rise + fall) / 2.0);
+    for rising in [true, false] {
+        let found = edge(results, &(Kind::Disable, rising, 1, load))?.slew;
+        near(found, hand, DISABLE_SLEW_TOLERANCE, "the disable edge's transition at the rated load")?;
+    }
+    let pair = |kind| -> Result<f64> { Ok(edge(results, &(kind, true, 1, load))?.energy + edge(results, &(kind, false, 1, load))?.energy) };
+    near(pair(Kind::Enable)?, pair(Kind::Combinational)?, ENABLE_ENERGY_TOLERANCE, "the enable edges' energy")
+}
+
 // SESSION RESULTS
 
 // "points TAG N" lines
@@ -810,7 +839,7 @@ pub fn point_lines(log: &str) -> Result<BTreeMap<String, u64>> {
     Ok(found)
 }
 
-fn read_waves(dir: &Path, tag: &str, counts: &BTreeMap<String, u64>) -> Result<Waves> {
+pub fn read_waves(dir: &Path, tag: &str, counts: &BTreeMap<String, u64>) -> Result<Waves> {
     let path = dir.join(format!("{tag}.txt"));
     let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
     let waves = Waves::parse(&text, tag)?;
@@ -861,6 +890,7 @@ pub fn gather(plan: &Plan, dir: &Path, log: &str) -> Result<BTreeMap<&'static st
             agree((rise + fall) / 2.0, ac).with_context(|| format!("{} at {}", cell.name, corner.name))?;
             results.z_capacitance = Some((rise, fall));
             results.z_capacitance_ac = Some(ac);
+            second_figures(cell, &results).with_context(|| format!("{} at {}", cell.name, corner.name))?;
         }
         within_ceiling(cell, corner.name, results.points)?;
         all.insert(cell.name, results);
@@ -964,7 +994,7 @@ pub fn run(plan: &Plan, runs: &Path) -> Result<Outcome> {
     Ok(Outcome { results, reference, seconds: started.elapsed().as_secs_f64() })
 }
 
-pub fn command(corner_name: &str, cell_names: &[String], extracted: &Path, lef_dir: &Path, out: &Path) -> Result<()> {
+pub fn command(corner_name: &str, cell_names: &[String], extracted: &Path, lef_dir: &Path, out: &Path, sheet: bool) -> Result<()> {
     let plan = plan(corner_name, cell_names, extracted)?;
     let mut areas = BTreeMap::new();
     for cell in &plan.cells {
@@ -990,14 +1020,44 @@ pub fn command(corner_name: &str, cell_names: &[String], extracted: &Path, lef_d
     std::fs::create_dir_all(out).with_context(|| format!("cannot create {}", out.display()))?;
     let path = out.join(format!("{}.lib", library_name(&plan.corner)));
     std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+    let mut sheets = BTreeMap::new();
+    if sheet {
+        for cell in &plan.cells {
+            let found = datasheet::run(cell, &plan.corner, &plan.netlists[cell.name], runs)?;
+            check_hand_current(cell, &plan.corner, &outcome.results[cell.name], &found.clock)?;
+            println!("char {corner_name} {}: datasheet benches, {} time points", cell.name, found.points);
+            sheets.insert(cell.name, datasheet::to_json(&found));
+        }
+    }
     let figures = out.join(format!("char_{}.json", plan.corner.name));
-    std::fs::write(&figures, summary(&plan, &outcome))?;
+    std::fs::write(&figures, summary(&plan, &outcome, &sheets))?;
     println!("char {corner_name}: wrote {} in {:.1} s", path.display(), outcome.seconds);
     Ok(())
 }
 
+// The 100 MHz bench's average supply current against the energy of one
+// rise and one fall at the same slew and load, plus leakage.
+fn check_hand_current(cell: &Cell, corner: &Corner, results: &Results, clock: &datasheet::Clock) -> Result<()> {
+    let load = LOAD_SHARES.len() - 1;
+    let rise = edge(results, &(Kind::Combinational, true, 1, load))?.energy;
+    let fall = edge(results, &(Kind::Combinational, false, 1, load))?.energy;
+    let driven: Vec<f64> = results.leakage.iter().filter(|(state, _)| !state.disabled()).map(|(_, watts)| *watts).collect();
+    let leakage = driven.iter().sum::<f64>() / driven.len() as f64;
+    let switched = (rise + fall) / (corner.vdd * corner.vdd);
+    let hand = datasheet::hand_current(switched, corner.vdd, datasheet::CLOCK_HZ, leakage);
+    datasheet::against_hand(clock.average, hand).with_context(|| format!("{} at {}", cell.name, corner.name))?;
+    println!(
+        "char {} {}: supply current at 100 MHz {:.2} uA, C VDD f plus leakage {:.2} uA",
+        corner.name,
+        cell.name,
+        clock.average * 1e6,
+        hand * 1e6
+    );
+    Ok(())
+}
+
 // raw figures for the datasheet and the budget note
-fn summary(plan: &Plan, outcome: &Outcome) -> String {
+fn summary(plan: &Plan, outcome: &Outcome, sheets: &BTreeMap<&'static str, serde_json::Value>) -> String {
     let mut cells = serde_json::Map::new();
     for cell in &plan.cells {
         let results = &outcome.results[cell.name];
@@ -1020,6 +1080,7 @@ fn summary(plan: &Plan, outcome: &Outcome) -> String {
                 "leakage_w": leakage,
                 "z_capacitance_f": results.z_capacitance.map(|(r, f)| vec![r, f]),
                 "z_capacitance_ac_f": results.z_capacitance_ac,
+                "datasheet": sheets.get(cell.name),
             }),
         );
     }
@@ -1257,6 +1318,20 @@ mod tests {
         agree(0.901e-13, 1.0e-13).unwrap();
         assert!(message(agree(1.101e-13, 1.0e-13)).contains("apart"));
         assert!(message(agree(0.899e-13, 1.0e-13)).contains("apart"));
+    }
+
+    #[test]
+    fn second_figures_hold_their_bounds_either_side() {
+        let hand = disable_slew_hand(0.5e-12, 0.1e-12);
+        assert!((hand - 4f64.ln() * 0.6e-9).abs() < 1e-15);
+        near(hand * 1.049, hand, DISABLE_SLEW_TOLERANCE, "slew").unwrap();
+        near(hand * 0.951, hand, DISABLE_SLEW_TOLERANCE, "slew").unwrap();
+        assert!(message(near(hand * 1.051, hand, DISABLE_SLEW_TOLERANCE, "slew")).contains("apart"));
+        assert!(message(near(hand * 0.949, hand, DISABLE_SLEW_TOLERANCE, "slew")).contains("apart"));
+        near(1.24, 1.0, ENABLE_ENERGY_TOLERANCE, "energy").unwrap();
+        assert!(message(near(1.26, 1.0, ENABLE_ENERGY_TOLERANCE, "energy")).contains("apart"));
+        assert!(message(near(2.0, 1.0, ENABLE_ENERGY_TOLERANCE, "energy")).contains("apart"));
+        assert!(message(near(f64::NAN, 1.0, ENABLE_ENERGY_TOLERANCE, "energy")).contains("apart"));
     }
 
     #[test]

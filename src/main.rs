@@ -2,6 +2,7 @@ mod abstraction;
 mod char;
 mod circuit;
 mod corner;
+mod datasheet;
 mod devices;
 mod gen;
 mod geom;
@@ -32,7 +33,8 @@ usage:
   shoreflop abstract CELL_DIR [--gds FILE] [--out DIR]
   shoreflop size [--tristate] [--n-width NM] [--out DIR] [--workers N] [--rounds N] [--extracted NETLIST]
   shoreflop soa --emitters N [--three-state] [--log FILE]
-  shoreflop char --corner typ|slow|fast [--cells A,B] [--out DIR] [--extracted DIR] [--views DIR]
+  shoreflop char --corner typ|slow|fast [--cells A,B] [--out DIR] [--extracted DIR] [--views DIR] [--datasheet]
+  shoreflop datasheet [--figures DIR] [--routes DIR] [--out FILE]
   shoreflop cells";
 
 struct Arguments {
@@ -40,7 +42,7 @@ struct Arguments {
     options: Vec<(String, Option<String>)>,
 }
 
-const FLAGS: [&str; 2] = ["--tristate", "--three-state"];
+const FLAGS: [&str; 3] = ["--tristate", "--three-state", "--datasheet"];
 
 fn parse(words: &[String]) -> Result<Arguments> {
     let mut positional = vec![];
@@ -215,7 +217,7 @@ fn cells() -> Result<()> {
 }
 
 fn char_command(args: &Arguments) -> Result<()> {
-    args.only(&["corner", "cells", "out", "extracted", "views"])?;
+    args.only(&["corner", "cells", "out", "extracted", "views", "datasheet"])?;
     let corner = args.value("corner").ok_or_else(|| anyhow!("char needs --corner typ, slow or fast"))?;
     let cells: Vec<String> = match args.value("cells") {
         Some(list) => list.split(',').map(str::to_string).collect(),
@@ -227,7 +229,29 @@ fn char_command(args: &Arguments) -> Result<()> {
         Path::new(args.value("extracted").unwrap_or("build/extracted")),
         Path::new(args.value("views").unwrap_or("build/views")),
         Path::new(args.value("out").unwrap_or("build/lib")),
+        args.flag("datasheet"),
     )
+}
+
+// doc/datasheet.md from char's figures of every corner and the route reports
+fn datasheet_command(args: &Arguments) -> Result<()> {
+    args.only(&["figures", "routes", "out"])?;
+    let figures = Path::new(args.value("figures").unwrap_or("build/lib"));
+    let routes = Path::new(args.value("routes").unwrap_or("build/gds"));
+    let mut corners = vec![];
+    for corner in ["typ", "slow", "fast"] {
+        let path = figures.join(format!("char_{corner}.json"));
+        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+        corners.push(serde_json::from_str(&text).with_context(|| format!("{} is not JSON", path.display()))?);
+    }
+    let mut reports = std::collections::BTreeMap::new();
+    for name in char::CELLS {
+        let path = routes.join(format!("{name}.route.txt"));
+        reports.insert(name.to_string(), std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?);
+    }
+    let text = datasheet::table(&corners, &reports)?;
+    let out = args.value("out").unwrap_or("doc/datasheet.md");
+    std::fs::write(out, text).with_context(|| format!("cannot write {out}"))
 }
 
 fn main() -> ExitCode {
@@ -244,6 +268,7 @@ fn main() -> ExitCode {
         "size" => size(&args),
         "cells" => cells(),
         "char" => char_command(&args),
+        "datasheet" => datasheet_command(&args),
         "soa" => args
             .only(&["emitters", "log", "three-state"])
             .and_then(|()| soa::command(args.value("emitters"), args.value("log"), args.flag("three-state"))),

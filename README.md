@@ -18,15 +18,19 @@ device.
 
 ## Commands
 
-Set up and run the main job (builds the generator, exports the device cells
-and writes every view of the built cells under `build/`):
+Set up and run the main job (builds the generator, exports the device cells,
+writes every view of the built cells under `build/` and characterises them at
+typ, slow and fast into `build/lib/`):
 
     make
 
 Run the tests (unit tests, the access-cell and router-cell DRC runs, the
-cells from source and the whole sign-off):
+cells from source, their characterisation and the whole sign-off):
 
     make ci
+
+Both take the same defaults as `.ci/run` (`PDK_ROOT`, `RUSTUP_HOME`, cargo on
+`PATH`, a Python with the klayout module), so they work from a clean login.
 
 `.ci/run` is what CI calls. It checks the tools, sets `RUSTUP_HOME` and a
 `CARGO_HOME` under `build/`, runs `make ci`, prints each step's wall time and
@@ -38,14 +42,21 @@ committed views in `cells/`, for a change that is meant to move them),
 `make devices`, `make check-devices`, `make check-router-cell`,
 `make budget` (the cost of one transient on the extracted stage, recorded in
 `doc/budget.md`), `make sizing` (the sizing study of both stage cells, a few
-minutes of ngspice, into `doc/sizing/`) and `make sizing-extracted` (the same
-corner sweep on the extracted layouts).
+minutes of ngspice, into `doc/sizing/`), `make sizing-extracted` (the same
+corner sweep on the extracted layouts), `make lib` (`signoff extract` and the
+three corners of `shoreflop char` side by side) and `make datasheet` (char
+again with the clock and PRBS7 benches, about a quarter of an hour, into
+`doc/datasheet.md`). `make views` also copies `build/lib/*.lib` into `lib/`.
 
 The generator's commands are `gen`, `route`, `abstract`, `variants` and
-`cells` for the layout, `size` for the sizing study (`doc/sizing.md`), and
+`cells` for the layout, `size` for the sizing study (`doc/sizing.md`),
 `soa`, which the SOA benches run after ngspice to pick the worst collector
 current, reverse emitter-base voltage and collector-emitter voltage of Qa and
-Qb over every edge (and, with `--three-state`, over the Z state).
+Qb over every edge (and, with `--three-state`, over the Z state), `char`,
+which writes Liberty at one corner (`doc/characterisation.md`), and
+`datasheet`, which builds `doc/datasheet.md` from char's figures. `gen
+--liberty` writes the Verilog `specify` delays from the committed typ
+Liberty, at 0.15 ns input slew and the rated load.
 
 ## Tools
 
@@ -53,7 +64,7 @@ Qb over every edge (and, with `--three-state`, over the Z state).
 |---|---|
 | Rust (cargo) | the generator; Cargo.lock is committed and builds use `--locked` |
 | KLayout with the kit's SG13_dev PCells | `scripts/devices.py` and the kit's DRC deck |
-| ngspice | the sizing study, its unit tests and the benches in `benches/` |
+| ngspice | the sizing study, characterisation, the unit tests and the benches in `benches/` |
 | `signoff` | the project's sign-off: `signoff run signoff/shoreflop.toml` |
 | the ihp-sg13g2 kit under `PDK_ROOT` | devices, rules, the sg13g2_io LEF |
 
@@ -63,7 +74,12 @@ OPEN` means that everything that failed is on the pending list
 (`signoff/pending`), which CI prints last.
 
 The plan names the crates gds21 and lef21; both are served in version
-3.0.0-pre.2 and are used as they are. lef21 parses only files, so the template
+3.0.0-pre.2 and are used as they are. Liberty is read and written with
+liberty-db 0.17.5 (MIT). char builds each library as a tree of Liberty
+groups; liberty-db parses that tree, which checks every attribute against
+the Liberty reference, writes the file with its own formatter and reads it
+back. liberty-io 0.0.4 was tried first: it parses Liberty but has no writer
+for its group tree (and is AGPL-3.0), so it does not serve. lef21 parses only files, so the template
 reader writes the kit's IO LEF, with its missing `END LIBRARY` line added, to
 a temporary file before parsing it.
 
@@ -71,13 +87,14 @@ a temporary file before parsing it.
 
 | Path | Contents |
 |---|---|
-| `src/` | the shoreflop crate: cell table, circuits, floorplan, router, GDS and LEF writers, the ngspice runner, the sizing study and the SOA picker |
+| `src/` | the shoreflop crate: cell table, circuits, floorplan, router, GDS and LEF writers, the ngspice runner, the sizing study, the SOA picker, characterisation, Liberty and the datasheet |
 | `benches/` | ngspice decks of the specification's swing and SOA rows, run by signoff on the extracted cells |
 | `scripts/devices.py` | kit PCells wrapped in pin-access cells, into `build/devices/` |
 | `cells/NAME/` | generated and committed views: `.sym`, `.cdl`, `.v`, `.lef` |
+| `lib/` | generated and committed Liberty at typ, slow and fast |
 | `signoff/` | sign-off configuration, the specification's locked limits, the pending list |
 | `tests/cases/`, `tests/faults/` | our test inputs and the planted faults |
-| `doc/` | the slice template, the sizing study and its run reports, the budget, the review table |
+| `doc/` | the slice template, the sizing study and its run reports, characterisation, the datasheet, the budget, the review table |
 
 GDS, extracted netlists and logs stay under `build/` and are never committed.
 

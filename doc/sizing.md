@@ -31,10 +31,11 @@ rise only to a threshold below a line that another driver holds high, and
 Qb's emitter-base junction would sit 0.72 V in reverse. That figure came from
 `signoff sim signoff/shoreflop.toml soa_shbtri_nx1 --corner slow` on an
 intermediate layout that lacked the gate (slow devices, 1.32 V,
-−40 °C). The gate also makes the disabled output carry bu, about 95 fF in all,
-which the logic check's pull cannot move to within 10 % of VDD at slow; the
-own rows `shbtri_nx1_z_pull_high` and `_low` show that it follows a pull to
-either rail (see `signoff/pending`).
+−40 °C). The gate also makes the disabled output carry bu, about 92 fF in all (Y's
+capacitance in the typ Liberty). Before the cell had Liberty, signoff's logic
+check pulled the disabled output for too short a time to move it to within
+10 % of VDD at slow. With the Liberty its settling time follows the tables,
+and the logic check passes at every corner.
 
 ## Emitter ballast
 

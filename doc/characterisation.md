@@ -1,0 +1,122 @@
+# Characterisation
+
+`shoreflop char --corner typ|slow|fast` characterises the stage cells on the
+netlists that `signoff extract` writes (`build/extracted/NAME.spice`), because
+signoff's arcs check compares Liberty with those very netlists. One ngspice
+process runs a corner. A generated control script loads each cell's circuit
+once and runs all of its transients, its DC states and, for the three-state
+cell, the Z-state benches, with one thread. `make lib` runs the three corners
+side by side, each in its own folder under `build/char/`, and writes
+`build/lib/shoreflop_CORNER_VOLTS_TEMP.lib`. `make views` copies them into
+`lib/`, which signoff reads and `[[rebuilt]]` compares with a fresh build.
+
+The Liberty is assembled as a group tree, then parsed by liberty-db, which
+checks each attribute against the Liberty reference, formats the file and
+reads it back.
+
+## Grid and thresholds
+
+| Item | Value |
+|---|---|
+| Input slew index | 0.05, 0.15, 0.4 ns (20 % to 80 %) |
+| Load index | 0.1, 0.25, 0.5 and 1.0 times the rated load (nx1: 0.5 pF) |
+| Delay | 50 % of the input to 50 % of Y |
+| Slew | 20 % to 80 % of the swing, derate 1 |
+| Input waveform | a straight ramp whose 20-80 % time is the index slew, as signoff drives |
+| max_capacitance | the rated load |
+
+These are the kit's thresholds. The input ramp is the default of signoff's
+arcs check.
+
+## Benches
+
+One transient at one load carries every index slew for both edges of A, each
+edge starting from settled levels (6 ns apart, 10 ns at slow). The
+three-state cell's transient goes on with the TE_B arcs:
+
+- three_state_disable: TE_B rises while a 1 kΩ switch pulls Y to the other
+  rail. The delay runs from TE_B's 50 % point to Y moving 10 % of VDD from
+  its driven level, and the transition spans 20 % to 80 % of the way from
+  that level to the pulled rail. The pull starts 0.5 ns before the edge, so
+  the driven level droops with it (by a fifth at slow).
+- three_state_enable: after the pull has taken Y to the other rail and let
+  go, TE_B falls, and Y's delay and slew are measured as for A.
+
+Each cell runs four such transients, one per load. Energy is the supply's
+charge over an edge's window times VDD, less the standing current at the end
+of the window over its length. Liberty's rise_power is that energy less the
+load's C·VDD² and fall_power the energy as it is, so that one rise and one
+fall together are the supply energy less the load's share, as signoff
+compares them.
+
+Pin capacitance is charge over swing at the lightest load and the quickest
+slew, the larger over the edges of that pin. Y of shbtri_nx1 in Z is forced
+up and down through 1 Ω by a ramp with TE_B high, and its capacitance is the
+charge over the swing that Y made. A second figure, the mean over the swing
+of Y's small-signal capacitance from AC runs at seven bias points, must lie
+within 10 % of it, or char fails.
+
+signoff does not simulate the disable arcs or the energy of the TE_B edges
+again, so char holds each beside a second figure. At the rated load, once
+the stage is off, the disable edge is the pull's RC decay, whose 20-80 % time
+is ln 4 · 1 kΩ · (load + Y's capacitance in Z); both disable transitions must
+lie within 5 % of it. The enable edges move the same load through the same
+stage as A's edges, so one enable rise and fall must take within 25 % of the
+energy of one A rise and fall (0.15 ns, rated load).
+
+Leakage is the power of every source in a DC operating point, for every input
+state. In Z, Y is forced to each rail in turn, and Liberty takes the larger.
+signoff does not compare Z-state leakage.
+
+## Checks of every run
+
+A transient that ngspice aborts still leaves well-formed numbers, and
+ngspice goes on with the next command of the script. So char:
+
+- fails the session when the log has an error, an abort, a too-small
+  timestep or a singular matrix, or when ngspice exits non-zero;
+- compares each transient's printed time-point count with the rows that
+  wrdata wrote, and its last time with the stop time;
+- requires Y to stand within 2 % of its rail before every edge (the rail it
+  leaves, for an enable edge);
+- rejects any delay or slew that is not positive;
+- fails when a cell passes its ceiling of time points at a corner (12,000
+  for shbinv_nx1 and 40,000 for shbtri_nx1).
+
+`tests/cases/char/inconsistent_ic/` holds a stand-in netlist whose operating
+point and initial condition disagree, so that its transient aborts at the
+first time point. The unit test `inconsistent_initial_condition_fails_char`
+runs char's whole session on it and must see it fail.
+
+## Time step
+
+The benches let ngspice step up to 100 ps between edges, with reltol 1e-4 and
+chgtol 1e-16. With the default tolerances and a 20 ps step, six edges of
+shbinv_nx1 came out 0.3 to 1.7 ps away from a 1 ps-step run (a trial on the
+extracted netlist, typ, 0.5 pF). Every `char --corner typ` repeats one edge
+(A rising at 0.15 ns into the rated load) at a 1 ps step and fails if the two
+delays differ by more than 0.5 ps.
+
+## Datasheet
+
+`make datasheet` runs char again with `--datasheet`, which adds two benches
+per cell and corner, and writes `doc/datasheet.md`:
+
+- A toggles at 100 MHz into the rated load for four cycles. The last two give
+  VOH, VOL, the average and peak supply current, the charge per cycle of the
+  supply nets and of Y, and the time for Y to reach 90 % of the swing.
+  The average current must lie within 10 % of C·VDD·f plus leakage, where C
+  is the supply energy of one rise and one fall from char's tables (0.15 ns,
+  rated load) over VDD².
+- A PRBS7 pattern (x⁷ + x⁶ + 1) on A at six bit periods from one to four
+  times that 90 % time. The spread is the peak-to-peak delay of each
+  polarity, the worse of the two. The maximum rate interpolates, on log
+  rate, between the shortest period that holds 2 ps with every longer one
+  holding it too and its failing neighbour.
+
+The current limit takes the charge per cycle of the power-path nets (VDD,
+VSS, Y, and for bu and bd the rising and falling charge of Y, which bounds
+them) on fast devices at 1.32 V, at alternating data, against half the
+process specification's current densities for the wiring that the route
+report gives each net. Contacts inside the access cells are not in the route
+report, so they are not rated.
