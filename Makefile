@@ -107,7 +107,8 @@ sheet-%:
 
 datasheet: extracted
 	$(MAKE) --no-print-directory -j3 $(foreach c,$(CORNERS),sheet-$(c))
-	$(BIN) datasheet --figures build/lib --routes build/gds --out doc/datasheet.md
+	$(BIN) datasheet --figures build/lib --routes build/gds --out doc/datasheet.md \
+	  --run "\`make datasheet\` on the tree of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes')"
 
 # OWN CHECKS
 # The access cells alone and abutted in pairs, and the router test cell, each

@@ -634,6 +634,7 @@ pub struct Results {
     pub z_capacitance: Option<(f64, f64)>, // rise, fall
     pub z_capacitance_ac: Option<f64>,
     pub static_y: Vec<(State, f64)>,
+    pub seconds: f64, // wall time, from the wave files' times
 }
 
 pub fn key_name(key: &Key) -> String {
@@ -970,6 +971,7 @@ pub fn plan(corner_name: &str, cell_names: &[String], extracted: &Path) -> Resul
 
 pub fn run(plan: &Plan, runs: &Path) -> Result<Outcome> {
     let started = Instant::now();
+    let clock = std::time::SystemTime::now();
     let corner = &plan.corner;
     let mut files = vec![];
     for cell in &plan.cells {
@@ -983,7 +985,22 @@ pub fn run(plan: &Plan, runs: &Path) -> Result<Outcome> {
     }
     let name = format!("char_{}", corner.name);
     let session = spice::session(runs, &name, &control_script(plan), &files)?;
-    let results = gather(plan, &session.dir, &session.log).with_context(|| format!("ngspice session {name} (log {})", session.path.display()))?;
+    let mut results = gather(plan, &session.dir, &session.log).with_context(|| format!("ngspice session {name} (log {})", session.path.display()))?;
+    let mut previous = clock;
+    for cell in &plan.cells {
+        let mut end = previous;
+        for entry in std::fs::read_dir(&session.dir)? {
+            let entry = entry?;
+            let file = entry.file_name().to_string_lossy().into_owned();
+            if file.starts_with(&format!("{}_", cell.name)) && file.ends_with(".txt") {
+                end = end.max(entry.metadata()?.modified()?);
+            }
+        }
+        if let Some(found) = results.get_mut(cell.name) {
+            found.seconds = end.duration_since(previous).map(|d| d.as_secs_f64()).unwrap_or(0.0);
+        }
+        previous = end;
+    }
     let reference = if plan.reference {
         let found = reference(&session.dir, &session.log, corner.vdd)?;
         compare_reference(found.0, found.1)?;
@@ -1005,8 +1022,8 @@ pub fn command(corner_name: &str, cell_names: &[String], extracted: &Path, lef_d
     for cell in &plan.cells {
         let results = &outcome.results[cell.name];
         println!(
-            "char {} {}: {} transients, {} time points (ceiling {})",
-            corner_name, cell.name, results.transients, results.points, cell.ceiling
+            "char {} {}: {} transients, {} time points (ceiling {}), {:.1} s",
+            corner_name, cell.name, results.transients, results.points, cell.ceiling, results.seconds
         );
     }
     if let Some((ours, fine, points)) = outcome.reference {
@@ -1074,6 +1091,7 @@ fn summary(plan: &Plan, outcome: &Outcome, sheets: &BTreeMap<&'static str, serde
                 "rated_load_f": cell.rated_load,
                 "transients": results.transients,
                 "points": results.points,
+                "seconds": results.seconds,
                 "ceiling": cell.ceiling,
                 "edges": edges,
                 "capacitance_f": capacitance,

@@ -382,7 +382,7 @@ fn number(value: &Value, path: &[&str]) -> Result<f64> {
     found.as_f64().ok_or_else(|| anyhow!("{} is not a number", path.join("/")))
 }
 
-pub fn table(corners: &[Value], wiring_reports: &BTreeMap<String, String>) -> Result<String> {
+pub fn table(corners: &[Value], wiring_reports: &BTreeMap<String, String>, run: &str) -> Result<String> {
     let fast = corners
         .iter()
         .find(|c| c.get("corner").and_then(Value::as_str) == Some("fast"))
@@ -392,17 +392,26 @@ pub fn table(corners: &[Value], wiring_reports: &BTreeMap<String, String>) -> Re
     writeln!(out, "# Datasheet\n").unwrap();
     writeln!(
         out,
-        "Figures of the extracted cells at the rated load (0.5 pF for nx1), with a {:.2} ns input slew, from `make datasheet`. \
-Delays are from the Liberty tables that `shoreflop char` wrote in the same run. The supply current is that of A toggling at 100 MHz. \
-The maximum rate is the highest bit rate at which a PRBS7 pattern on A moves the delay of Y by at most {:.0} ps peak to peak for each polarity, \
-or the bit rate at which alternating data draws the rating of the least-rated power-path net, whichever is lower. \
-The rating is half the process specification's current densities for the drawn wiring (route report), and the current is that of the fast corner at 1.32 V.\n",
+        "Figures of the extracted cells at the rated load (0.5 pF for nx1), with a {:.2} ns input slew, from {run}. \
+Delays are from the Liberty tables that `shoreflop char` wrote in the same run, and the mismatch is tPLH minus tPHL. \
+The supply current is that of A toggling at 100 MHz.\n",
         SLEW * 1e9,
+    )
+    .unwrap();
+    writeln!(
+        out,
+        "The maximum rate is the lower of two. The PRBS7 rate is the highest bit rate at which a PRBS7 pattern on A moves the delay of Y \
+by at most {:.0} ps peak to peak for each polarity. The current limit is the bit rate at which alternating data, on fast devices at 1.32 V, \
+draws the rating of the least-rated power-path net (VDD, VSS, Y, bu, bd) at half the process specification's current densities for the \
+wiring that the route report gives it. Each net is rated by its narrowest routed line or fewest via cuts carrying the whole of the net's \
+current, which is conservative for VDD and VSS with their several connections, and the contacts inside the device access cells are not \
+rated. The 90 % rate, at which Y just reaches 90 % of the swing, stands beside them for reference. A setup, hold or recovery time of a \
+registered cell will pass only with its clock-to-pad delay within 5 ps of its value for data that settled 1 ns earlier.\n",
         SPREAD_LIMIT * 1e12
     )
     .unwrap();
-    writeln!(out, "| Cell | Corner | VOH (V) | VOL (V) | I avg (uA) | I peak (mA) | tPLH (ps) | tPHL (ps) | Mismatch (ps) | C in (fF) | Max rate (Mb/s) | Set by | 90 % rate (Mb/s) |").unwrap();
-    writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|---|---|").unwrap();
+    writeln!(out, "| Cell | Corner | VOH (V) | VOL (V) | I avg (uA) | I peak (mA) | tPLH (ps) | tPHL (ps) | Mismatch (ps) | C A (fF) | C TE_B (fF) | C Y in Z (fF) | PRBS7 rate (Mb/s) | Current limit (Mb/s) | Max rate (Mb/s) | Set by | 90 % rate (Mb/s) |").unwrap();
+    writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|").unwrap();
     for corner in corners {
         let corner_name = corner.get("corner").and_then(Value::as_str).ok_or_else(|| anyhow!("figures without a corner"))?;
         let cells = corner.get("cells").and_then(Value::as_object).ok_or_else(|| anyhow!("figures of {corner_name} have no cells"))?;
@@ -411,7 +420,26 @@ The rating is half the process specification's current densities for the drawn w
             let load = char::LOAD_SHARES.len() - 1;
             let rise = number(figures, &["edges", &format!("A/rise/s1/l{load}"), "delay_s"])?;
             let fall = number(figures, &["edges", &format!("A/fall/s1/l{load}"), "delay_s"])?;
-            let c_in = (number(figures, &["capacitance_f", "A/rise"])? + number(figures, &["capacitance_f", "A/fall"])?) / 2.0;
+            let pin = |name: &str| -> Result<String> {
+                match figures.get("capacitance_f").and_then(|c| c.get(format!("{name}/rise"))) {
+                    None => Ok("-".into()),
+                    Some(_) => Ok(format!(
+                        "{:.1}",
+                        (number(figures, &["capacitance_f", &format!("{name}/rise")])? + number(figures, &["capacitance_f", &format!("{name}/fall")])?) / 2.0 * 1e15
+                    )),
+                }
+            };
+            let z = match figures.get("z_capacitance_f").and_then(Value::as_array) {
+                Some(pair) if pair.len() == 2 => {
+                    let values: Vec<f64> = pair.iter().filter_map(Value::as_f64).collect();
+                    if values.len() != 2 {
+                        bail!("{cell_name}: Y's capacitance in Z is garbled");
+                    }
+                    format!("{:.1}", (values[0] + values[1]) / 2.0 * 1e15)
+                }
+                Some(_) => bail!("{cell_name}: Y's capacitance in Z is garbled"),
+                None => "-".into(),
+            };
 
             // spread limit
             let mut grid = vec![];
@@ -444,11 +472,11 @@ The rating is half the process specification's current densities for the drawn w
                     bail!("{cell_name}: {net} would pass its rating at the current limit's own rate");
                 }
             }
-            let (rate, set_by) = if by_current < by_spread { (by_current, format!("current in {branch}")) } else { (by_spread, "PRBS7 spread".to_string()) };
+            let (rate, set_by) = if by_current < by_spread { (by_current, format!("current in {branch}")) } else { (by_spread, "PRBS7".to_string()) };
             let settle_rate = 1.0 / number(sheet, &["settle_s"])?;
             writeln!(
                 out,
-                "| {cell_name} | {corner_name} | {:.4} | {:.4} | {:.1} | {:.2} | {:.1} | {:.1} | {:+.1} | {:.1} | {:.0} | {set_by} | {:.0} |",
+                "| {cell_name} | {corner_name} | {:.4} | {:.4} | {:.1} | {:.2} | {:.1} | {:.1} | {:+.1} | {} | {} | {z} | {:.0} | {:.0} | {:.0} | {set_by} | {:.0} |",
                 number(sheet, &["voh_v"])?,
                 number(sheet, &["vol_v"])?,
                 number(sheet, &["average_a"])? * 1e6,
@@ -456,7 +484,10 @@ The rating is half the process specification's current densities for the drawn w
                 rise * 1e12,
                 fall * 1e12,
                 mismatch(rise, fall) * 1e12,
-                c_in * 1e15,
+                pin("A")?,
+                pin("TE_B")?,
+                by_spread / 1e6,
+                by_current / 1e6,
                 rate / 1e6,
                 settle_rate / 1e6
             )
@@ -565,8 +596,8 @@ mod tests {
 
     #[test]
     fn missing_figures_fail_the_table() {
-        assert!(message(table(&[json!({"corner": "typ", "cells": {}})], &BTreeMap::new())).contains("fast corner"));
+        assert!(message(table(&[json!({"corner": "typ", "cells": {}})], &BTreeMap::new(), "a test")).contains("fast corner"));
         let corners = [json!({"corner": "fast", "cells": {"shbinv_nx1": {}}})];
-        assert!(message(table(&corners, &BTreeMap::new())).contains("no datasheet figures"));
+        assert!(message(table(&corners, &BTreeMap::new(), "a test")).contains("no datasheet figures"));
     }
 }

@@ -34,7 +34,7 @@ usage:
   shoreflop size [--tristate] [--n-width NM] [--out DIR] [--workers N] [--rounds N] [--extracted NETLIST]
   shoreflop soa --emitters N [--three-state] [--log FILE]
   shoreflop char --corner typ|slow|fast [--cells A,B] [--out DIR] [--extracted DIR] [--views DIR] [--datasheet]
-  shoreflop datasheet [--figures DIR] [--routes DIR] [--out FILE]
+  shoreflop datasheet [--figures DIR] [--routes DIR] [--out FILE] [--run TEXT]
   shoreflop cells";
 
 struct Arguments {
@@ -235,7 +235,7 @@ fn char_command(args: &Arguments) -> Result<()> {
 
 // doc/datasheet.md from char's figures of every corner and the route reports
 fn datasheet_command(args: &Arguments) -> Result<()> {
-    args.only(&["figures", "routes", "out"])?;
+    args.only(&["figures", "routes", "out", "run"])?;
     let figures = Path::new(args.value("figures").unwrap_or("build/lib"));
     let routes = Path::new(args.value("routes").unwrap_or("build/gds"));
     let mut corners = vec![];
@@ -249,7 +249,8 @@ fn datasheet_command(args: &Arguments) -> Result<()> {
         let path = routes.join(format!("{name}.route.txt"));
         reports.insert(name.to_string(), std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?);
     }
-    let text = datasheet::table(&corners, &reports)?;
+    let run = args.value("run").unwrap_or("`make datasheet`");
+    let text = datasheet::table(&corners, &reports, run)?;
     let out = args.value("out").unwrap_or("doc/datasheet.md");
     std::fs::write(out, text).with_context(|| format!("cannot write {out}"))
 }
