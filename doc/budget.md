@@ -5,9 +5,9 @@ development machine (8 cores, 23 GiB) and what one ngspice transient costs on
 an extracted slice, so that the characterisation budget of 25 transients per
 cell and corner can be checked against real figures.
 
-## CI steps
+## CI steps before characterisation
 
-Figures from `.ci/run` on a clean clone of commit 297903c beside the
+The whole run with characterisation is further down. Figures from `.ci/run` on a clean clone of commit 297903c beside the
 project, with an empty HOME, held to two cores of the development machine by
 `taskset -c 0,1`, so that they stand for the two-core machine that the
 60-minute line must also hold on. Each step is timed by `scripts/timed`; the
@@ -80,3 +80,89 @@ the waveform is flat) or stay below 25 transients per cell. At the sized
 layout's 15 to 24 s a transient, 25 transients cost six to ten minutes per
 cell and corner, so characterisation must cut time points per edge
 hard, not only the number of transients.
+
+## Characterisation
+
+`shoreflop char` runs one ngspice session a corner on the extracted
+netlists (`doc/characterisation.md`). Each cell's figures below come from
+`shoreflop char --corner C` on the tree of commit dbe2923, each corner held to
+a core of its own by `taskset` while nothing else ran on those cores. A
+cell's wall time is read from the times of its wave files, so the DC states
+that follow a cell's transients fall to the next cell.
+
+| Cell | Corner | Transients | Time points | Ceiling | Wall time |
+|---|---|---|---|---|---|
+| shbinv_nx1 | typ | 4 | 4,200 | 12,000 | 17.3 s |
+| shbtri_nx1 | typ | 5 | 18,285 | 40,000 | 72.3 s |
+| shbinv_nx1 | slow | 4 | 5,015 | 12,000 | 19.0 s |
+| shbtri_nx1 | slow | 5 | 21,499 | 40,000 | 79.6 s |
+| shbinv_nx1 | fast | 4 | 4,290 | 12,000 | 16.6 s |
+| shbtri_nx1 | fast | 5 | 18,612 | 40,000 | 68.6 s |
+
+A whole corner took 102 s at typ (with the 1 ps comparison, 4,014 points
+and about 12 s), 100 s at slow and 86 s at fast. Both cells cost about 4 ms a
+time point. shbtri_nx1 carries 24 edges a load against shbinv_nx1's six, and
+a Z-state transient besides.
+
+The corners run side by side, so `make lib` costs the slowest corner on a
+machine with three free cores. In the two-core CI run below the step took
+192 s.
+
+## The whole CI run with characterisation
+
+Figures from `.ci/run` on a clean clone of commit 88860a1 beside the project,
+with an empty HOME, held to two cores of the development machine by
+`taskset -c 0,1`. Three datasheet runs of ours were held to the other six
+cores at the same time. The device export took three times its earlier
+figure and the cargo build in the unit-test step now includes liberty-db;
+neither was looked into further.
+
+| Step | What it runs | Wall time, 2 cores |
+|---|---|---|
+| unit tests | cargo build and test (among them char's whole session on the aborting stand-in), Python tests | 188.6 s |
+| device export | `scripts/devices.py` in KLayout | 85.3 s |
+| access cell drc | kit DRC of every access cell alone and of every abutted pair, one thread each | 91.9 s |
+| router cell drc | routing and kit DRC of the router test cell, feature check | 15.1 s |
+| gen, route, abstract | shbinv_nx1 and shbtri_nx1 from source to LEF | 1.1 s |
+| characterisation | `signoff extract`, then `shoreflop char` at typ, slow and fast side by side | 192.4 s |
+| signoff run | `signoff run signoff/shoreflop.toml`: logic 90 s, arcs 190 s, spec 207 s and the four faults 538 s among its checks | 745.8 s |
+| whole run | | 1320 s |
+
+## Twelve cells
+
+The twelve cells of the plan, extrapolated from the measured 4 ms a time
+point for the 167 MOS fingers of an nx1 stage, about 1 ms for a bare
+flip-flop's 30 or so, and twice and four times the stage's cost at nx2 and
+nx4. Tables cost about 5,000 points a cell with one input and twice that
+with two. A constraint search costs about 300 points a cycle, with a row
+sweep of eight offsets and six refining steps, every search of a cell
+advancing in the same transients (about 5,000 points a search).
+
+| Cell | Searches | Points a corner | Cost a point | Time a corner |
+|---|---|---|---|---|
+| shbinv_nx1 (measured) | 0 | 4,200 to 5,000 | 4 ms | 17 to 19 s |
+| shbtri_nx1 (measured) | 0 | 18,300 to 21,500 | 4 ms | 69 to 80 s |
+| shbnand2, shbnor2 | 0 | 10,000 each | 4.5 ms | 45 s each |
+| shdfr, shdfs | 6 | 35,000 each | 1 ms | 35 s each |
+| shdfre | 10 | 55,000 | 1 ms | 55 s |
+| shsdfr | 14 | 75,000 | 1.2 ms | 90 s |
+| shodfr_bt (nx2) | 6 | 35,000 | 6 ms | 210 s |
+| shodfrse_bt (nx2) | 20 | 105,000 | 6.5 ms | 680 s |
+| shodfr_bt_nx4 | 6 | 35,000 | 12 ms | 420 s |
+| shodfrse_bt_tri_nx4 | 20 | 125,000 | 12.5 ms | 1,560 s |
+| all twelve | | | | about 3,300 s |
+
+At about 55 minutes of one core a corner, three corners take about 165
+core-minutes, or 83 minutes on two cores, against 60 minutes for the whole
+of CI, of which the rest took 19 minutes here. It does not fit. What
+gives, in this order:
+
+- The constraints of the two scan output cells are those of their shared
+  flip-flop. Searching them once, on shodfrse_bt, and checking each at one
+  point on shodfrse_bt_tri_nx4 saves about 1,400 s a corner.
+- The fast corner is needed for the bank's cells only (the plan's second
+  configuration), not for all twelve, which saves most of a corner.
+- With both, char costs about 2 × 1,900 s plus the bank's fast corner, about
+  34 minutes on two cores, which still leaves under half an hour for the
+  rest. The refining step of the searches would then go from 2 ps to 4 ps,
+  or CI would need a machine of four cores.
