@@ -31,12 +31,13 @@ DRC_THREADS ?= 1
 DRC := $(PYTHON_EXE) $(KLAYOUT_PATH)/tech/drc/run_drc.py --no_density --density_thr=$(DRC_THREADS)
 DRC_COUNT := $(PYTHON_EXE) scripts/drc_count.py
 ROUTER_CELL := tests/cases/router_cell
+ROUTER_CASES := tests/fixtures/router-cases
 RSIL_CELL := tests/cases/rsil_cell
 
 gen_options_shbinv_nx1 := --stage inv --drive nx1
 gen_options_shbtri_nx1 := --stage inv --tristate --drive nx1
 
-.PHONY: budget all devices cells views gds extracted lib datasheet check-devices check-router-cell sizing sizing-extracted test ci signoff pending clean
+.PHONY: budget all devices cells views gds extracted lib datasheet check-devices check-router-cell check-router-cases sizing sizing-extracted test ci signoff pending clean
 .DELETE_ON_ERROR:
 
 all: cells lib
@@ -126,6 +127,12 @@ check-router-cell: build/devices/devices.json $(BIN)
 	$(DRC_COUNT) build/drc/router_cell || { tail -n 20 build/drc_router_cell.log; exit 1; }
 	$(PYTHON_EXE) scripts/router_cell_features.py build/gds/router_cell.gds
 
+# Each drawn case is routed in a folder of its own and counted the same way. A case in
+# MISSES may fail as a listed miss; a crash or an unread report never passes.
+check-router-cases: build/devices/devices.json $(BIN)
+	$(PYTHON_EXE) tests/router_cases.py --cases $(ROUTER_CASES) --bin $(BIN) --devices build/devices \
+	  --out build/gds --work build/router-cases --runs build/drc --drc "$(DRC)" --count "$(DRC_COUNT)"
+
 # COST OF ONE TRANSIENT
 # One edge of the extracted shbinv_nx1 at typ and slow, for doc/budget.md
 
@@ -169,6 +176,7 @@ ci:
 	$(TIMED) "device export" $(MAKE) --no-print-directory devices
 	$(TIMED) "access cell drc" $(MAKE) --no-print-directory check-devices
 	$(TIMED) "router cell drc" $(MAKE) --no-print-directory check-router-cell
+	$(TIMED) "router cases drc" $(MAKE) --no-print-directory check-router-cases
 	$(TIMED) "gen, route, abstract" $(MAKE) --no-print-directory cells
 	$(TIMED) "characterisation" $(MAKE) --no-print-directory lib
 	$(TIMED) "signoff run" $(MAKE) --no-print-directory signoff

@@ -254,7 +254,7 @@ pub fn prepare(sym: &Sym, table: &DeviceTable) -> Result<Slice> {
             .get(name)
             .ok_or_else(|| anyhow!("net {name} of the routing order has no terminal"))?;
         listed.insert(name.clone());
-        nets.push(NetSpec { name: name.clone(), terminals: terms.clone() });
+        nets.push(NetSpec { name: name.clone(), terminals: terms.clone(), power: None });
     }
     if let Some(missing) = terminals.keys().find(|n| !listed.contains(*n)) {
         bail!("net {missing} is missing from the routing order");

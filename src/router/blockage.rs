@@ -1,8 +1,7 @@
 use crate::geom::Rect;
 
 use super::rules::{
-    self, footprint_index, footprint_rect, gap_squared, joins, layer_index, Footprint,
-    FOOTPRINT_KINDS,
+    self, footprint_index, gap_squared, joins, layer_index, Class, Footprint, FOOTPRINT_KINDS,
 };
 use super::{Grid, ShapeLayer};
 
@@ -88,6 +87,7 @@ impl ShapeIndex {
 }
 
 // BLOCKAGE TABLES
+// One set of tables a net class, since a power net's footprints are larger
 
 pub struct Blockage {
     ni: i32,
@@ -96,9 +96,10 @@ pub struct Blockage {
 }
 
 impl Blockage {
-    pub fn build(grid: &Grid, window: &Rect, fixed: &[FixedShape]) -> Blockage {
+    pub fn build(grid: &Grid, window: &Rect, fixed: &[FixedShape], classes: &[Class]) -> Blockage {
         let plane = (grid.ni * grid.nj) as usize;
-        let mut tables = vec![Vec::new(); rules::SHAPE_LAYERS.len() * FOOTPRINT_KINDS];
+        let kinds = rules::SHAPE_LAYERS.len() * FOOTPRINT_KINDS;
+        let mut tables = vec![Vec::new(); classes.len() * kinds];
 
         // shapes beyond the grid land in its border buckets
         let span = Rect::new(grid.x(0), grid.y(0), grid.x(grid.ni - 1), grid.y(grid.nj - 1));
@@ -106,35 +107,52 @@ impl Blockage {
         for layer in rules::SHAPE_LAYERS {
             let shapes: Vec<&FixedShape> = fixed.iter().filter(|s| s.layer == layer).collect();
             let index = ShapeIndex::new(bounds, &shapes);
-            let reach = reach(layer);
 
-            for &footprint in rules::footprints(layer) {
-                let mut table = Vec::with_capacity(plane);
-                for j in 0..grid.nj {
-                    for i in 0..grid.ni {
-                        let beyond = (footprint == Footprint::WireX && i + 1 >= grid.ni)
-                            || (footprint == Footprint::WireY && j + 1 >= grid.nj);
-                        if beyond {
-                            table.push(Access::Closed);
-                            continue;
+            for (number, &class) in classes.iter().enumerate() {
+                let demand = class.space(layer);
+                let reach = reach(layer).max(demand);
+                for &footprint in rules::footprints(layer) {
+                    let mut table = Vec::with_capacity(plane);
+                    for j in 0..grid.nj {
+                        for i in 0..grid.ni {
+                            let beyond = (footprint == Footprint::WireX && i + 1 >= grid.ni)
+                                || (footprint == Footprint::WireY && j + 1 >= grid.nj);
+                            if beyond {
+                                table.push(Access::Closed);
+                                continue;
+                            }
+                            let rect = class.rect(grid, layer, footprint, i, j);
+                            let nearby = index.near(&rect, reach);
+                            let candidates = nearby.iter().map(|&k| shapes[k as usize]);
+                            table.push(judge(layer, &rect, window, candidates, demand));
                         }
-                        let rect = footprint_rect(grid, layer, footprint, i, j);
-                        let nearby = index.near(&rect, reach);
-                        let candidates = nearby.iter().map(|&k| shapes[k as usize]);
-                        table.push(judge(layer, &rect, window, candidates));
                     }
+                    let slot = number * kinds
+                        + layer_index(layer) * FOOTPRINT_KINDS
+                        + footprint_index(footprint);
+                    tables[slot] = table;
                 }
-                tables[layer_index(layer) * FOOTPRINT_KINDS + footprint_index(footprint)] = table;
             }
         }
         Blockage { ni: grid.ni, nj: grid.nj, tables }
     }
 
-    pub fn access(&self, layer: ShapeLayer, footprint: Footprint, i: i32, j: i32) -> Access {
+    pub fn access(
+        &self,
+        class: usize,
+        layer: ShapeLayer,
+        footprint: Footprint,
+        i: i32,
+        j: i32,
+    ) -> Access {
         if i < 0 || j < 0 || i >= self.ni || j >= self.nj {
             return Access::Closed;
         }
-        let table = &self.tables[layer_index(layer) * FOOTPRINT_KINDS + footprint_index(footprint)];
+        let slot = (class * rules::SHAPE_LAYERS.len() + layer_index(layer)) * FOOTPRINT_KINDS
+            + footprint_index(footprint);
+        let Some(table) = self.tables.get(slot) else {
+            return Access::Closed;
+        };
         table.get((j * self.ni + i) as usize).copied().unwrap_or(Access::Closed)
     }
 }
@@ -146,12 +164,15 @@ fn reach(layer: ShapeLayer) -> i64 {
     }
 }
 
-// One net to merge with, space to the rest whatever their net
+// One net to merge with, space to the rest whatever their net. A shape of that net near
+// the footprint but apart from it is harmless only when the footprint adds no metal
+// within the space of it: the rest of the footprint lies inside the shapes it merges with.
 pub fn judge<'a>(
     layer: ShapeLayer,
     rect: &Rect,
     window: &Rect,
     shapes: impl Iterator<Item = &'a FixedShape>,
+    demand: i64,
 ) -> Access {
     if !window.contains(rect) {
         return Access::Closed;
@@ -159,6 +180,8 @@ pub fn judge<'a>(
 
     let is_cut = rules::metal_of(layer).is_none();
     let mut merged: Option<NetId> = None;
+    let mut joined: Vec<Rect> = Vec::new();
+    let mut near: Vec<(Option<NetId>, Rect, i64)> = Vec::new();
     for shape in shapes {
         if joins(rect, &shape.rect) {
             let Some(net) = shape.net else {
@@ -171,14 +194,59 @@ pub fn judge<'a>(
                 return Access::Closed;
             }
             merged = Some(net);
+            joined.push(shape.rect);
         } else {
-            let space = rules::space_to(layer, &shape.rect);
+            let space = rules::space_to(layer, &shape.rect).max(demand);
             if gap_squared(rect, &shape.rect) < space * space {
-                return Access::Closed;
+                if shape.net.is_none() || is_cut {
+                    return Access::Closed;
+                }
+                near.push((shape.net, shape.rect, space));
             }
         }
     }
-    merged.map(Access::Net).unwrap_or(Access::Open)
+
+    let Some(net) = merged else {
+        return if near.is_empty() { Access::Open } else { Access::Closed };
+    };
+    if near.iter().any(|&(owner, ..)| owner != Some(net)) {
+        return Access::Closed;
+    }
+    if !near.is_empty() {
+        let added = uncovered(rect, &joined);
+        let apart = near.iter().all(|&(_, other, space)| {
+            added.iter().all(|part| gap_squared(part, &other) >= space * space)
+        });
+        if !apart {
+            return Access::Closed;
+        }
+    }
+    Access::Net(net)
+}
+
+// Parts of a rectangle that no other rectangle covers
+pub fn uncovered(rect: &Rect, others: &[Rect]) -> Vec<Rect> {
+    let mut xs = vec![rect.x0, rect.x1];
+    let mut ys = vec![rect.y0, rect.y1];
+    for other in others {
+        xs.extend([other.x0, other.x1].into_iter().filter(|&x| x > rect.x0 && x < rect.x1));
+        ys.extend([other.y0, other.y1].into_iter().filter(|&y| y > rect.y0 && y < rect.y1));
+    }
+    xs.sort_unstable();
+    xs.dedup();
+    ys.sort_unstable();
+    ys.dedup();
+
+    let mut parts = Vec::new();
+    for row in ys.windows(2) {
+        for column in xs.windows(2) {
+            let cell = Rect::new(column[0], row[0], column[1], row[1]);
+            if !others.iter().any(|other| other.contains(&cell)) {
+                parts.push(cell);
+            }
+        }
+    }
+    parts
 }
 
 #[cfg(test)]
@@ -202,7 +270,8 @@ mod tests {
 
     fn node_access(shapes: &[FixedShape], footprint: Footprint, i: i32, j: i32) -> Access {
         let layer = shapes[0].layer;
-        Blockage::build(&grid(), &window(), shapes).access(layer, footprint, i, j)
+        Blockage::build(&grid(), &window(), shapes, &[Class::Plain])
+            .access(0, layer, footprint, i, j)
     }
 
     #[test]
@@ -264,6 +333,20 @@ mod tests {
     }
 
     #[test]
+    fn footprint_adding_no_metal_near_a_shape_of_its_net_stays_open() {
+        // node (2, 2) on Metal2 spans x 860..1060 inside a pad of A; another shape of A
+        // stands 150 to its right
+        let pad = fixed(ShapeLayer::Metal2, Rect::new(810, 690, 1110, 990), Some(A));
+        let beside = |net| fixed(ShapeLayer::Metal2, Rect::new(1210, 740, 1410, 940), Some(net));
+        assert_eq!(node_access(&[pad.clone(), beside(A)], Footprint::Node, 2, 2), Access::Net(A));
+        assert_eq!(node_access(&[pad.clone(), beside(B)], Footprint::Node, 2, 2), Access::Closed);
+
+        // a wire to the left adds metal only far from it, one upwards within 158 of it
+        assert_eq!(node_access(&[pad.clone(), beside(A)], Footprint::WireX, 1, 2), Access::Net(A));
+        assert_eq!(node_access(&[pad, beside(A)], Footprint::WireY, 2, 2), Access::Closed);
+    }
+
+    #[test]
     fn fixed_via_keeps_router_vias_at_the_via_space() {
         // a Via1 cut at (2, 2) spans x 865..1055
         let at = |x0| vec![fixed(ShapeLayer::Via1, Rect::new(x0, 745, x0 + 190, 935), Some(B))];
@@ -280,11 +363,13 @@ mod tests {
     fn window_edge_closes_footprints_that_leave_it() {
         // node (0, 0) on Metal3 spans -100..100
         let shapes = vec![fixed(ShapeLayer::Metal3, Rect::new(3000, 3000, 3200, 3200), None)];
-        let build = |x0| Blockage::build(&grid(), &Rect::new(x0, -1000, 5000, 5000), &shapes);
-        assert_eq!(build(-100).access(ShapeLayer::Metal3, Footprint::Node, 0, 0), Access::Open);
-        assert_eq!(build(-99).access(ShapeLayer::Metal3, Footprint::Node, 0, 0), Access::Closed);
+        let build = |x0| {
+            Blockage::build(&grid(), &Rect::new(x0, -1000, 5000, 5000), &shapes, &[Class::Plain])
+        };
+        assert_eq!(build(-100).access(0, ShapeLayer::Metal3, Footprint::Node, 0, 0), Access::Open);
+        assert_eq!(build(-99).access(0, ShapeLayer::Metal3, Footprint::Node, 0, 0), Access::Closed);
         assert_eq!(
-            build(-100).access(ShapeLayer::Metal3, Footprint::LandingX, 0, 0),
+            build(-100).access(0, ShapeLayer::Metal3, Footprint::LandingX, 0, 0),
             Access::Closed
         );
     }
@@ -292,10 +377,10 @@ mod tests {
     #[test]
     fn wires_off_the_last_node_are_closed() {
         let shapes = vec![fixed(ShapeLayer::Metal2, Rect::new(9000, 9000, 9200, 9200), None)];
-        let blockage = Blockage::build(&grid(), &window(), &shapes);
-        assert_eq!(blockage.access(ShapeLayer::Metal2, Footprint::WireX, 6, 3), Access::Open);
-        assert_eq!(blockage.access(ShapeLayer::Metal2, Footprint::WireX, 7, 3), Access::Closed);
-        assert_eq!(blockage.access(ShapeLayer::Metal2, Footprint::WireY, 3, 7), Access::Closed);
-        assert_eq!(blockage.access(ShapeLayer::Metal2, Footprint::Node, 8, 3), Access::Closed);
+        let blockage = Blockage::build(&grid(), &window(), &shapes, &[Class::Plain]);
+        assert_eq!(blockage.access(0, ShapeLayer::Metal2, Footprint::WireX, 6, 3), Access::Open);
+        assert_eq!(blockage.access(0, ShapeLayer::Metal2, Footprint::WireX, 7, 3), Access::Closed);
+        assert_eq!(blockage.access(0, ShapeLayer::Metal2, Footprint::WireY, 3, 7), Access::Closed);
+        assert_eq!(blockage.access(0, ShapeLayer::Metal2, Footprint::Node, 8, 3), Access::Closed);
     }
 }

@@ -1,9 +1,7 @@
 use crate::geom::Rect;
 
 use super::blockage::{Access, Blockage, FixedShape, NetId};
-use super::rules::{
-    self, covered_nodes, footprint_rect, shape_layer, ConflictTable, Contact, Footprint,
-};
+use super::rules::{self, covered_nodes, shape_layer, Class, ConflictTable, Contact, Footprint};
 use super::{Grid, Layer, ShapeLayer};
 
 pub const LAYERS: [Layer; 3] = [Layer::M1, Layer::M2, Layer::M3];
@@ -84,6 +82,9 @@ pub struct Board {
     cut: Vec<Option<NetId>>,
     // nodes just above or below a terminal, kept for its net until that net is routed
     access: Vec<Option<NetId>>,
+    // plain first, then each power class in use
+    classes: Vec<Class>,
+    class_of: Vec<usize>,
 }
 
 // Access node of the terminals of more than one net
@@ -96,20 +97,58 @@ pub struct Crowding {
 }
 
 impl Board {
-    pub fn new(grid: Grid, window: &Rect, fixed: &[FixedShape]) -> Board {
+    // Nets past the end of the class list are plain
+    pub fn new(grid: Grid, window: &Rect, fixed: &[FixedShape], net_classes: &[Class]) -> Board {
         let nodes = LAYERS.len() * (grid.ni * grid.nj) as usize;
         let cuts = VIA_LAYERS.len() * (grid.ni * grid.nj) as usize;
+        let mut classes = vec![Class::Plain];
+        for &class in net_classes {
+            if !classes.contains(&class) {
+                classes.push(class);
+            }
+        }
+        let class_of = net_classes
+            .iter()
+            .map(|class| classes.iter().position(|known| known == class).unwrap_or(0))
+            .collect();
         Board {
             grid,
-            table: ConflictTable::derive(&grid),
-            blockage: Blockage::build(&grid, window, fixed),
+            table: ConflictTable::derive(&grid, &classes),
+            blockage: Blockage::build(&grid, window, fixed, &classes),
             owner: vec![None; nodes],
             landing: vec![None; nodes],
             wire_x: vec![None; nodes],
             wire_y: vec![None; nodes],
             cut: vec![None; cuts],
             access: vec![None; nodes],
+            classes,
+            class_of,
         }
+    }
+
+    // CLASSES
+
+    pub fn class_number(&self, net: NetId) -> usize {
+        self.class_of.get(net as usize).copied().unwrap_or(0)
+    }
+
+    pub fn class(&self, net: NetId) -> Class {
+        self.classes[self.class_number(net)]
+    }
+
+    pub fn is_power(&self, net: NetId) -> bool {
+        self.class(net) != Class::Plain
+    }
+
+    pub fn rect(
+        &self,
+        net: NetId,
+        layer: ShapeLayer,
+        footprint: Footprint,
+        i: i32,
+        j: i32,
+    ) -> Rect {
+        self.class(net).rect(&self.grid, layer, footprint, i, j)
     }
 
     // PLACES
@@ -247,30 +286,38 @@ impl Board {
         net: NetId,
     ) -> Crowding {
         let shape = shape_layer(layer);
-        let mut kept: Vec<(i32, i32)> = self
-            .table
-            .entries(shape, footprint)
-            .iter()
-            .filter(|c| matches!(c.other, Footprint::LandingX | Footprint::LandingY))
-            .map(|c| (c.di, c.dj))
-            .filter(|&(di, dj)| {
-                let (other_i, other_j) = (i + di, j + dj);
-                (di, dj) != (0, 0)
-                    && self.in_grid(other_i, other_j)
-                    && self.kept_from(self.index(layer, other_i, other_j), net)
-            })
-            .collect();
+        let own = self.class_number(net);
+        let mut kept: Vec<(usize, i32, i32)> = Vec::new();
+        for other in 0..self.classes.len() {
+            kept.extend(
+                self.table
+                    .entries(own, other, shape, footprint)
+                    .iter()
+                    .filter(|c| matches!(c.other, Footprint::LandingX | Footprint::LandingY))
+                    .map(|c| (other, c.di, c.dj))
+                    .filter(|&(other, di, dj)| {
+                        let (other_i, other_j) = (i + di, j + dj);
+                        if (di, dj) == (0, 0) || !self.in_grid(other_i, other_j) {
+                            return false;
+                        }
+                        let index = self.index(layer, other_i, other_j);
+                        let holder = self.access[index].unwrap_or(SHARED);
+                        self.kept_from(index, net) && self.class_number(holder) == other
+                    }),
+            );
+        }
         kept.sort_unstable();
         kept.dedup();
 
         let mut crowding = Crowding::default();
-        for (di, dj) in kept {
+        for (other, di, dj) in kept {
             let (other_i, other_j) = (i + di, j + dj);
             let holder = self.access[self.index(layer, other_i, other_j)].unwrap_or(SHARED);
             let open: Vec<Axis> = [Axis::X, Axis::Y]
                 .into_iter()
                 .filter(|&axis| {
-                    let fixed = self.blockage.access(shape, axis.landing(), other_i, other_j);
+                    let fixed =
+                        self.blockage.access(other, shape, axis.landing(), other_i, other_j);
                     let allowed = if holder == SHARED {
                         fixed != Access::Closed
                     } else {
@@ -282,7 +329,9 @@ impl Board {
             let lost = open
                 .iter()
                 .filter(|axis| {
-                    self.table.contact(shape, footprint, axis.landing(), di, dj).is_some()
+                    self.table
+                        .contact(own, other, shape, footprint, axis.landing(), di, dj)
+                        .is_some()
                 })
                 .count();
             crowding.ruled_out += lost;
@@ -319,7 +368,8 @@ impl Board {
     // CLASHES
 
     // Strict also counts the net's own footprints that come near without a wire between,
-    // since those leave a notch.
+    // since those leave a notch, and a net's own cuts of two vias that touch. Power nets
+    // leave their own metal to the outline check in finish.
     pub fn clash(
         &self,
         layer: ShapeLayer,
@@ -329,19 +379,42 @@ impl Board {
         net: NetId,
         strict: bool,
     ) -> bool {
-        for conflict in self.table.entries(layer, footprint) {
-            let (other_i, other_j) = (i + conflict.di, j + conflict.dj);
-            let Some(holder) = self.holder(layer, conflict.other, other_i, other_j) else {
-                continue;
-            };
-            if holder != net {
-                return true;
-            }
-            if strict
-                && conflict.contact == Contact::Near
-                && !self.bridged(layer, footprint, (i, j), conflict.other, (other_i, other_j), net)
-            {
-                return true;
+        let own = self.class_number(net);
+        let is_metal = rules::metal_of(layer).is_some();
+        for other in 0..self.classes.len() {
+            for conflict in self.table.entries(own, other, layer, footprint) {
+                let (other_i, other_j) = (i + conflict.di, j + conflict.dj);
+                let Some(holder) = self.holder(layer, conflict.other, other_i, other_j) else {
+                    continue;
+                };
+                if self.class_number(holder) != other {
+                    continue;
+                }
+                if holder != net {
+                    return true;
+                }
+                if !strict {
+                    continue;
+                }
+                if !is_metal {
+                    if conflict.contact == Contact::Near || (conflict.di, conflict.dj) != (0, 0) {
+                        return true;
+                    }
+                    continue;
+                }
+                if own == 0
+                    && conflict.contact == Contact::Near
+                    && !self.bridged(
+                        layer,
+                        footprint,
+                        (i, j),
+                        conflict.other,
+                        (other_i, other_j),
+                        net,
+                    )
+                {
+                    return true;
+                }
             }
         }
         false
@@ -385,13 +458,16 @@ impl Board {
     pub fn can_enter(&self, net: NetId, layer: Layer, i: i32, j: i32) -> bool {
         let shape = shape_layer(layer);
         self.in_grid(i, j)
-            && self.blockage.access(shape, Footprint::Node, i, j).allows(net)
+            && self
+                .blockage
+                .access(self.class_number(net), shape, Footprint::Node, i, j)
+                .allows(net)
             && !self.clash(shape, Footprint::Node, i, j, net, false)
     }
 
     pub fn can_wire(&self, net: NetId, layer: Layer, axis: Axis, i: i32, j: i32) -> bool {
         let shape = shape_layer(layer);
-        self.blockage.access(shape, axis.wire(), i, j).allows(net)
+        self.blockage.access(self.class_number(net), shape, axis.wire(), i, j).allows(net)
             && !self.clash(shape, axis.wire(), i, j, net, false)
     }
 
@@ -405,7 +481,7 @@ impl Board {
         strict: bool,
     ) -> bool {
         let shape = shape_layer(layer);
-        self.blockage.access(shape, axis.landing(), i, j).allows(net)
+        self.blockage.access(self.class_number(net), shape, axis.landing(), i, j).allows(net)
             && !self.clash(shape, axis.landing(), i, j, net, strict)
     }
 
@@ -413,7 +489,10 @@ impl Board {
     pub fn can_cut(&self, net: NetId, via: usize, i: i32, j: i32) -> bool {
         let shape = VIA_LAYERS[via];
         if !self.in_grid(i, j)
-            || !self.blockage.access(shape, Footprint::Cut, i, j).allows(net)
+            || !self
+                .blockage
+                .access(self.class_number(net), shape, Footprint::Cut, i, j)
+                .allows(net)
             || self.clash(shape, Footprint::Cut, i, j, net, false)
         {
             return false;
@@ -534,7 +613,8 @@ impl Board {
         let (ni, nj) = (self.grid.ni, self.grid.nj);
         for layer in LAYERS {
             let shape = shape_layer(layer);
-            let half = rules::drawn(layer).wire / 2;
+            let class = self.class(net);
+            let half = class.wire(layer) / 2;
 
             for j in 0..nj {
                 let mut i = 0;
@@ -575,19 +655,19 @@ impl Board {
                         continue;
                     }
                     if let Some(axis) = self.landing[index] {
-                        shapes
-                            .push((shape, footprint_rect(&self.grid, shape, axis.landing(), i, j)));
+                        shapes.push((shape, class.rect(&self.grid, shape, axis.landing(), i, j)));
                     }
                 }
             }
         }
 
+        let class = self.class(net);
         for (via, &shape) in VIA_LAYERS.iter().enumerate() {
             for j in 0..nj {
                 for i in 0..ni {
                     if self.cut(via, i, j) == Some(net) {
-                        shapes
-                            .push((shape, footprint_rect(&self.grid, shape, Footprint::Cut, i, j)));
+                        let (x, y) = (self.grid.x(i), self.grid.y(j));
+                        shapes.extend(class.cuts(shape, x, y).into_iter().map(|cut| (shape, cut)));
                     }
                 }
             }

@@ -2,7 +2,8 @@ use crate::geom::Rect;
 
 use super::blockage::NetId;
 use super::board::{layer_number, preferred, Axis, Board, Spot, LAYERS};
-use super::rules::{self, footprint_rect, joins, shape_layer, Footprint};
+use super::outline;
+use super::rules::{self, gap_squared, joins, shape_layer, Footprint};
 use super::Layer;
 
 // LANDINGS
@@ -69,7 +70,7 @@ fn routed_rects(board: &Board, net: NetId, layer: Layer) -> Vec<(Rect, [(i32, i3
         for i in 0..board.grid.ni {
             for footprint in rules::METAL_FOOTPRINTS {
                 if board.holder(shape, footprint, i, j) == Some(net) {
-                    let rect = footprint_rect(&board.grid, shape, footprint, i, j);
+                    let rect = board.rect(net, shape, footprint, i, j);
                     found.push((rect, rules::covered_nodes(footprint, i, j)));
                 }
             }
@@ -187,7 +188,7 @@ fn best_extension(
                 continue;
             }
 
-            let wire = footprint_rect(&board.grid, shape, axis.wire(), anchor.0, anchor.1);
+            let wire = board.rect(net, shape, axis.wire(), anchor.0, anchor.1);
             let mut grown = piece.rects.clone();
             grown.push(wire);
             let gain = union_area(&grown) - piece.area;
@@ -198,6 +199,70 @@ fn best_extension(
         }
     }
     best.map(|(_, axis, anchor, far)| (axis, anchor, far))
+}
+
+// POWER OUTLINE
+// A power net's wide shapes can meet each other at nodes that no wire joins, so its own
+// metal is checked as drawn, with its fixed shapes nearby, rather than footprint by footprint.
+// Faults the fixed shapes have without the routed ones are left out.
+
+pub fn outline(board: &Board, net: NetId, fixed: &[Vec<Rect>]) -> Result<(), Vec<Spot>> {
+    let mut spots = Vec::new();
+    let mut faulty = false;
+    for layer in LAYERS {
+        let faults = outline_faults(board, net, layer, &fixed[layer_number(layer)]);
+        let routed = routed_rects(board, net, layer);
+        for fault in faults {
+            faulty = true;
+            let region = fault.bounds().grow(1);
+            for (rect, nodes) in &routed {
+                if gap_squared(rect, &region) > 0 {
+                    continue;
+                }
+                for &(i, j) in nodes {
+                    let vias = board.vias_at(layer, i, j);
+                    if vias.is_empty() {
+                        spots.push(Spot::Node(board.index(layer, i, j)));
+                    }
+                    for via in vias {
+                        spots.push(Spot::Cut(board.cut_index(via, i, j)));
+                    }
+                }
+            }
+        }
+    }
+    spots.sort();
+    spots.dedup();
+    if faulty {
+        Err(spots)
+    } else {
+        Ok(())
+    }
+}
+
+pub fn outline_faults(
+    board: &Board,
+    net: NetId,
+    layer: Layer,
+    fixed: &[Rect],
+) -> Vec<outline::Violation> {
+    let routed: Vec<Rect> =
+        routed_rects(board, net, layer).into_iter().map(|(rect, _)| rect).collect();
+    if routed.is_empty() {
+        return Vec::new();
+    }
+    let shape = shape_layer(layer);
+    let width = rules::metal(layer).width.value;
+    let space = board.class(net).space(shape);
+    let nearby: Vec<Rect> = fixed
+        .iter()
+        .filter(|f| routed.iter().any(|r| gap_squared(r, f) < 4 * space * space))
+        .copied()
+        .collect();
+
+    let before = outline::violations(&nearby, width, space);
+    let all: Vec<Rect> = routed.iter().chain(&nearby).copied().collect();
+    outline::violations(&all, width, space).into_iter().filter(|v| !before.contains(v)).collect()
 }
 
 // MERGING

@@ -1,5 +1,8 @@
+use crate::geom::Rect;
+
 use super::blockage::NetId;
-use super::board::{Axis, Board, LAYERS};
+use super::board::{layer_number, Axis, Board, LAYERS};
+use super::finish;
 use super::Layer;
 
 // Deepest meander tried, in pitches
@@ -74,8 +77,8 @@ impl Meander {
     }
 }
 
-// Drawn only where the net keeps the table
-pub fn try_meander(board: &mut Board, net: NetId, meander: &Meander) -> bool {
+// Drawn only where the net keeps the table; fixed holds the net's fixed shapes a layer
+pub fn try_meander(board: &mut Board, net: NetId, meander: &Meander, fixed: &[Vec<Rect>]) -> bool {
     let layer = meander.layer;
     let [a, b] = meander.ends();
     let nodes = meander.new_nodes();
@@ -109,7 +112,9 @@ pub fn try_meander(board: &mut Board, net: NetId, meander: &Meander) -> bool {
     let (i0, j0) = all.clone().fold((i32::MAX, i32::MAX), |m, &(i, j)| (m.0.min(i), m.1.min(j)));
     let (i1, j1) = all.fold((i32::MIN, i32::MIN), |m, &(i, j)| (m.0.max(i), m.1.max(j)));
     let range = (i0 - reach, j0 - reach, i1 + reach, j1 + reach);
-    if board.clashes_of(net, range).is_empty() {
+    let outline_clean = !board.is_power(net)
+        || finish::outline_faults(board, net, layer, &fixed[layer_number(layer)]).is_empty();
+    if board.clashes_of(net, range).is_empty() && outline_clean {
         return true;
     }
 
@@ -156,7 +161,12 @@ fn candidates(board: &Board, net: NetId) -> Vec<Meander> {
 // GROUPS
 
 // Shortest net first, smallest spread left
-pub fn match_group(board: &mut Board, nets: &[NetId], tolerance: i64) -> Result<i64, i64> {
+pub fn match_group(
+    board: &mut Board,
+    nets: &[NetId],
+    tolerance: i64,
+    fixed: &[Vec<Vec<Rect>>],
+) -> Result<i64, i64> {
     loop {
         let lengths: Vec<i64> = nets.iter().map(|&net| board.length(net)).collect();
         let now = spread(&lengths);
@@ -178,8 +188,9 @@ pub fn match_group(board: &mut Board, nets: &[NetId], tolerance: i64) -> Result<
             .collect();
         options.sort_by_key(|&(after, order, _)| (after, order));
 
+        let own = &fixed[net as usize];
         let drawn =
-            options.iter().find(|(_, _, meander)| try_meander(board, net, meander)).is_some();
+            options.iter().find(|(_, _, meander)| try_meander(board, net, meander, own)).is_some();
         if !drawn {
             return Err(now);
         }

@@ -5,13 +5,17 @@ use crate::geom::Rect;
 
 use blockage::{FixedShape, NetId};
 use board::{Board, LAYERS};
+use rules::Class;
+pub use rules::Power;
 
 mod blockage;
 mod board;
+mod bridge;
 #[cfg(test)]
 mod check;
 mod finish;
 mod matching;
+mod outline;
 pub mod rules;
 mod search;
 #[cfg(test)]
@@ -77,6 +81,7 @@ pub struct Fixed {
 pub struct NetSpec {
     pub name: String,
     pub terminals: Vec<Vec<Node>>,
+    pub power: Option<Power>,
 }
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -153,7 +158,7 @@ pub fn route(problem: &Problem) -> Result<Routed, RouteError> {
     let ids: BTreeMap<&str, NetId> =
         names.iter().enumerate().map(|(k, &name)| (name, k as NetId)).collect();
 
-    let fixed: Vec<FixedShape> = problem
+    let mut fixed: Vec<FixedShape> = problem
         .fixed
         .iter()
         .map(|shape| FixedShape {
@@ -162,11 +167,45 @@ pub fn route(problem: &Problem) -> Result<Routed, RouteError> {
             net: shape.net.as_deref().map(|name| ids[name]),
         })
         .collect();
-    let mut board = Board::new(problem.grid, &problem.window, &fixed);
+
+    // BRIDGES
+    let bridges = bridge::bridges(&fixed, problem.nets.len()).map_err(RouteError::BadInput)?;
+    fixed.extend(bridges.iter().cloned());
+
+    let classes: Vec<Class> =
+        problem.nets.iter().map(|net| net.power.map_or(Class::Plain, Class::Power)).collect();
+    let mut board = Board::new(problem.grid, &problem.window, &fixed, &classes);
+    let own_fixed: Vec<Vec<Vec<Rect>>> = (0..problem.nets.len())
+        .map(|k| {
+            LAYERS
+                .iter()
+                .map(|&layer| {
+                    fixed
+                        .iter()
+                        .filter(|shape| {
+                            shape.net == Some(k as NetId)
+                                && shape.layer == rules::shape_layer(layer)
+                        })
+                        .map(|shape| shape.rect)
+                        .collect()
+                })
+                .collect()
+        })
+        .collect();
+    let terminals: Vec<Vec<Vec<Node>>> = problem
+        .nets
+        .iter()
+        .enumerate()
+        .map(|(k, net)| bridge::join_terminals(&problem.grid, k as NetId, &net.terminals, &fixed))
+        .collect();
 
     // ACCESS NODES
-    for (k, net) in problem.nets.iter().enumerate() {
-        let small = net.terminals.iter().filter(|nodes| nodes.len() <= KEPT_TERMINAL);
+    // A net whose fixed metal joins all its terminals needs no route and keeps no node
+    for (k, net_terminals) in terminals.iter().enumerate() {
+        if net_terminals.len() < 2 {
+            continue;
+        }
+        let small = net_terminals.iter().filter(|nodes| nodes.len() <= KEPT_TERMINAL);
         for node in small.flatten() {
             let number = board::layer_number(node.layer);
             let below = number.checked_sub(1).map(|v| LAYERS[v]);
@@ -183,24 +222,14 @@ pub fn route(problem: &Problem) -> Result<Routed, RouteError> {
     // ROUTING
     for (k, net) in problem.nets.iter().enumerate() {
         let id = k as NetId;
-        let terminals: Vec<Vec<usize>> = net
-            .terminals
+        if terminals[k].len() < 2 {
+            continue;
+        }
+        let indices: Vec<Vec<usize>> = terminals[k]
             .iter()
             .map(|nodes| nodes.iter().map(|node| board.index(node.layer, node.i, node.j)).collect())
             .collect();
-        let own_fixed: Vec<Vec<Rect>> = LAYERS
-            .iter()
-            .map(|&layer| {
-                fixed
-                    .iter()
-                    .filter(|shape| {
-                        shape.net == Some(id) && shape.layer == rules::shape_layer(layer)
-                    })
-                    .map(|shape| shape.rect)
-                    .collect()
-            })
-            .collect();
-        if !search::route_net(&mut board, id, &terminals, &own_fixed) {
+        if !search::route_net(&mut board, id, &indices, &own_fixed[k]) {
             return Err(RouteError::Unroutable { net: net.name.clone() });
         }
         board.release(id);
@@ -210,7 +239,7 @@ pub fn route(problem: &Problem) -> Result<Routed, RouteError> {
     let mut spreads = BTreeMap::new();
     for group in &problem.groups {
         let nets: Vec<NetId> = group.nets.iter().map(|name| ids[name.as_str()]).collect();
-        match matching::match_group(&mut board, &nets, group.tolerance) {
+        match matching::match_group(&mut board, &nets, group.tolerance, &own_fixed) {
             Ok(spread) => spreads.insert(group.name.clone(), spread),
             Err(spread) => {
                 return Err(RouteError::Unmatched { group: group.name.clone(), spread });
@@ -223,6 +252,13 @@ pub fn route(problem: &Problem) -> Result<Routed, RouteError> {
     for (k, net) in problem.nets.iter().enumerate() {
         for (layer, rect) in board.shapes_of(k as NetId) {
             routed.shapes.push(Shape { layer, rect, net: net.name.clone() });
+        }
+        for bridge in bridges.iter().filter(|shape| shape.net == Some(k as NetId)) {
+            routed.shapes.push(Shape {
+                layer: bridge.layer,
+                rect: bridge.rect,
+                net: net.name.clone(),
+            });
         }
         routed.lengths.insert(net.name.clone(), board.length(k as NetId));
     }
@@ -269,6 +305,15 @@ fn validate(problem: &Problem) -> Result<(), RouteError> {
         }
         if net.terminals.is_empty() {
             return bad(format!("net {name} has no terminals"));
+        }
+        if let Some(power) = &net.power {
+            rules::check_power(power).or_else(|why| bad(format!("power net {name}: {why}")))?;
+            let step = rules::MANUFACTURING_GRID;
+            if [grid.x0, grid.y0, grid.px, grid.py].iter().any(|v| v % step != 0) {
+                return bad(format!(
+                    "power net {name}: the grid {grid:?} puts tracks off the {step} nm grid"
+                ));
+            }
         }
 
         for (k, terminal) in net.terminals.iter().enumerate() {

@@ -178,8 +178,186 @@ pub fn drawn(layer: Layer) -> Drawn {
     Drawn { wire, landing }
 }
 
-pub fn cut_size(layer: ShapeLayer) -> i64 {
-    via(layer).map(|(rules, _, _)| rules.size.value).unwrap_or(0)
+// NET CLASSES
+// A power net draws its wires at its own width and each of its vias as an array of cuts;
+// every other net is plain and keeps the drawn sizes above.
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub struct Power {
+    pub width: i64,
+    pub cuts: usize,
+}
+
+// Larger arrays would need the wider V1.b1 and V2.b1 space in one direction
+pub const MAX_CUTS: usize = 9;
+
+pub const MANUFACTURING_GRID: i64 = 5;
+
+// A wire centred on its track keeps both edges on the manufacturing grid
+pub const POWER_WIDTH_STEP: i64 = 2 * MANUFACTURING_GRID;
+
+// The same width is drawn on all three metals, so it must meet the widest minimum
+pub fn power_width_minimum() -> i64 {
+    [METAL1, METAL2, METAL3].iter().map(|rules| rules.width.value).max().unwrap_or(0)
+}
+
+pub fn check_power(power: &Power) -> Result<(), String> {
+    let minimum = power_width_minimum();
+    if power.width < minimum {
+        return Err(format!(
+            "width {} nm is below the {minimum} nm minimum of the routed metals",
+            power.width
+        ));
+    }
+    if power.width % POWER_WIDTH_STEP != 0 {
+        return Err(format!(
+            "width {} nm is not a multiple of {POWER_WIDTH_STEP} nm, so a wire centred on its track would have an edge off the {MANUFACTURING_GRID} nm grid",
+            power.width
+        ));
+    }
+    if power.cuts == 0 || power.cuts > MAX_CUTS {
+        return Err(format!("{} cuts a via is outside 1 to {MAX_CUTS}", power.cuts));
+    }
+    Ok(())
+}
+
+// Columns and rows of a cut array, filled row by row from the bottom left
+pub fn array_shape(cuts: usize) -> (usize, usize) {
+    let columns = (1..=cuts.max(1)).find(|c| c * c >= cuts).unwrap_or(1);
+    let rows = cuts.max(1).div_ceil(columns);
+    (columns, rows)
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Class {
+    Plain,
+    Power(Power),
+}
+
+impl Class {
+    pub fn wire(self, layer: Layer) -> i64 {
+        let plain = drawn(layer).wire;
+        match self {
+            Class::Plain => plain,
+            Class::Power(power) => power.width.max(plain),
+        }
+    }
+
+    fn cut_count(self) -> usize {
+        match self {
+            Class::Plain => 1,
+            Class::Power(power) => power.cuts,
+        }
+    }
+
+    // Bounding box of one via's cuts, x and y
+    pub fn cut_extent(self, rules: &ViaRules) -> (i64, i64) {
+        let (columns, rows) = array_shape(self.cut_count());
+        let span =
+            |count: usize| count as i64 * rules.size.value + (count as i64 - 1) * rules.space.value;
+        (span(columns), span(rows))
+    }
+
+    // Cuts of one via centred on (x, y)
+    pub fn cuts(self, layer: ShapeLayer, x: i64, y: i64) -> Vec<Rect> {
+        let Some((rules, _, _)) = via(layer) else {
+            return Vec::new();
+        };
+        let (width, height) = self.cut_extent(rules);
+        let (columns, _) = array_shape(self.cut_count());
+        let (size, pitch) = (rules.size.value, rules.size.value + rules.space.value);
+        let (left, bottom) = (x - width / 2, y - height / 2);
+        (0..self.cut_count())
+            .map(|k| {
+                let (column, row) = ((k % columns) as i64, (k / columns) as i64);
+                let (x0, y0) = (left + column * pitch, bottom + row * pitch);
+                Rect::new(x0, y0, x0 + size, y0 + size)
+            })
+            .collect()
+    }
+
+    // Landing size along x and y. A power landing holds its arrays with the endcap
+    // enclosure on every side, so it serves either orientation.
+    fn landing(self, layer: Layer, footprint: Footprint) -> (i64, i64) {
+        let size = drawn(layer);
+        match (self, footprint) {
+            (Class::Plain, Footprint::LandingY) => (size.wire, size.landing),
+            (Class::Plain, _) => (size.landing, size.wire),
+            (Class::Power(_), _) => {
+                let wire = self.wire(layer);
+                let (mut width, mut height) = (wire, wire);
+                let below = via_below(layer).map(|v| (v, v.above));
+                let above = via_above(layer).map(|v| (v, v.below));
+                for (rules, enclosure) in below.into_iter().chain(above) {
+                    let margin = enclosure.side.value.max(enclosure.endcap.value);
+                    let (x, y) = self.cut_extent(rules);
+                    width = width.max(x + 2 * margin);
+                    height = height.max(y + 2 * margin);
+                }
+                (width, height)
+            }
+        }
+    }
+
+    // Largest footprint side on a layer
+    fn extent(self, layer: ShapeLayer) -> i64 {
+        match metal_of(layer) {
+            Some(metal) => {
+                let (width, height) = self.landing(metal, Footprint::LandingX);
+                width.max(height)
+            }
+            None => {
+                let (width, height) =
+                    via(layer).map_or((0, 0), |(rules, _, _)| self.cut_extent(rules));
+                width.max(height)
+            }
+        }
+    }
+
+    // Space that the class's shapes keep to anything. Power shapes wider than the wide
+    // limit keep the wide space whatever the run beside them.
+    pub fn space(self, layer: ShapeLayer) -> i64 {
+        match metal_of(layer) {
+            Some(metal_layer) => {
+                let rules = metal(metal_layer);
+                if self.wire(metal_layer) > rules.wide.width_over {
+                    rules.wide.space
+                } else {
+                    rules.space.value
+                }
+            }
+            None => routed_space(layer),
+        }
+    }
+
+    pub fn rect(
+        self,
+        grid: &Grid,
+        layer: ShapeLayer,
+        footprint: Footprint,
+        i: i32,
+        j: i32,
+    ) -> Rect {
+        let (x, y) = (grid.x(i), grid.y(j));
+        if footprint == Footprint::Cut {
+            let (width, height) = via(layer).map_or((0, 0), |(rules, _, _)| self.cut_extent(rules));
+            return Rect::centred(x, y, width, height);
+        }
+
+        let metal = metal_of(layer).expect("metal footprint on a via layer");
+        let wire = self.wire(metal);
+        let half = wire / 2;
+        match footprint {
+            Footprint::Node => Rect::centred(x, y, wire, wire),
+            Footprint::LandingX | Footprint::LandingY => {
+                let (width, height) = self.landing(metal, footprint);
+                Rect::centred(x, y, width, height)
+            }
+            Footprint::WireX => Rect::new(x - half, y - half, grid.x(i + 1) + half, y + half),
+            Footprint::WireY => Rect::new(x - half, y - half, x + half, grid.y(j + 1) + half),
+            Footprint::Cut => unreachable!(),
+        }
+    }
 }
 
 // FOOTPRINTS
@@ -237,31 +415,6 @@ pub fn footprint_index(footprint: Footprint) -> usize {
     }
 }
 
-pub fn footprint_rect(
-    grid: &Grid,
-    layer: ShapeLayer,
-    footprint: Footprint,
-    i: i32,
-    j: i32,
-) -> Rect {
-    let (x, y) = (grid.x(i), grid.y(j));
-    if footprint == Footprint::Cut {
-        let size = cut_size(layer);
-        return Rect::centred(x, y, size, size);
-    }
-
-    let size = drawn(metal_of(layer).expect("metal footprint on a via layer"));
-    let half = size.wire / 2;
-    match footprint {
-        Footprint::Node => Rect::centred(x, y, size.wire, size.wire),
-        Footprint::LandingX => Rect::centred(x, y, size.landing, size.wire),
-        Footprint::LandingY => Rect::centred(x, y, size.wire, size.landing),
-        Footprint::WireX => Rect::new(x - half, y - half, grid.x(i + 1) + half, y + half),
-        Footprint::WireY => Rect::new(x - half, y - half, x + half, grid.y(j + 1) + half),
-        Footprint::Cut => unreachable!(),
-    }
-}
-
 // Nodes under a footprint
 pub fn covered_nodes(footprint: Footprint, i: i32, j: i32) -> [(i32, i32); 2] {
     match footprint {
@@ -285,7 +438,8 @@ pub fn gap_squared(a: &Rect, b: &Rect) -> i64 {
 }
 
 // CONFLICT TABLE
-// Routed shapes are never wide lines, so the plain space applies between them.
+// Plain routed shapes are never wide lines, so the plain space applies between them;
+// next to a wide power shape the wide space applies.
 
 // Merged, or closer than the space
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -302,54 +456,84 @@ pub struct Conflict {
     pub contact: Contact,
 }
 
+// Entries for each pair of classes, own class first
 #[derive(Clone, Debug)]
 pub struct ConflictTable {
+    classes: usize,
     entries: Vec<Vec<Conflict>>,
 }
 
 impl ConflictTable {
-    pub fn derive(grid: &Grid) -> ConflictTable {
-        let mut entries = vec![Vec::new(); SHAPE_LAYERS.len() * FOOTPRINT_KINDS];
-        for layer in SHAPE_LAYERS {
-            let space = routed_space(layer);
-            let (reach_i, reach_j) = reach(grid, layer);
-            for &own in footprints(layer) {
-                let here = footprint_rect(grid, layer, own, 0, 0);
-                let list =
-                    &mut entries[layer_index(layer) * FOOTPRINT_KINDS + footprint_index(own)];
-                for &other in footprints(layer) {
-                    for di in -reach_i..=reach_i {
-                        for dj in -reach_j..=reach_j {
-                            let there = footprint_rect(grid, layer, other, di, dj);
-                            let contact = if joins(&here, &there) {
-                                Contact::Joined
-                            } else if gap_squared(&here, &there) < space * space {
-                                Contact::Near
-                            } else {
-                                continue;
-                            };
-                            list.push(Conflict { other, di, dj, contact });
+    pub fn derive(grid: &Grid, classes: &[Class]) -> ConflictTable {
+        let count = classes.len();
+        let mut table = ConflictTable {
+            classes: count,
+            entries: vec![Vec::new(); count * count * SHAPE_LAYERS.len() * FOOTPRINT_KINDS],
+        };
+        for (a, &own_class) in classes.iter().enumerate() {
+            for (b, &other_class) in classes.iter().enumerate() {
+                for layer in SHAPE_LAYERS {
+                    let space = own_class.space(layer).max(other_class.space(layer));
+                    let (reach_i, reach_j) = reach(grid, layer, own_class, other_class);
+                    for &own in footprints(layer) {
+                        let here = own_class.rect(grid, layer, own, 0, 0);
+                        let slot = table.slot(a, b, layer, own);
+                        for &other in footprints(layer) {
+                            for di in -reach_i..=reach_i {
+                                for dj in -reach_j..=reach_j {
+                                    let there = other_class.rect(grid, layer, other, di, dj);
+                                    let contact = if joins(&here, &there) {
+                                        Contact::Joined
+                                    } else if gap_squared(&here, &there) < space * space {
+                                        Contact::Near
+                                    } else {
+                                        continue;
+                                    };
+                                    table.entries[slot].push(Conflict { other, di, dj, contact });
+                                }
+                            }
                         }
                     }
                 }
             }
         }
-        ConflictTable { entries }
+        table
     }
 
-    pub fn entries(&self, layer: ShapeLayer, own: Footprint) -> &[Conflict] {
-        &self.entries[layer_index(layer) * FOOTPRINT_KINDS + footprint_index(own)]
+    fn slot(
+        &self,
+        own_class: usize,
+        other_class: usize,
+        layer: ShapeLayer,
+        own: Footprint,
+    ) -> usize {
+        ((own_class * self.classes + other_class) * SHAPE_LAYERS.len() + layer_index(layer))
+            * FOOTPRINT_KINDS
+            + footprint_index(own)
     }
 
+    pub fn entries(
+        &self,
+        own_class: usize,
+        other_class: usize,
+        layer: ShapeLayer,
+        own: Footprint,
+    ) -> &[Conflict] {
+        &self.entries[self.slot(own_class, other_class, layer, own)]
+    }
+
+    #[allow(clippy::too_many_arguments)]
     pub fn contact(
         &self,
+        own_class: usize,
+        other_class: usize,
         layer: ShapeLayer,
         own: Footprint,
         other: Footprint,
         di: i32,
         dj: i32,
     ) -> Option<Contact> {
-        self.entries(layer, own)
+        self.entries(own_class, other_class, layer, own)
             .iter()
             .find(|c| c.other == other && c.di == di && c.dj == dj)
             .map(|c| c.contact)
@@ -364,11 +548,9 @@ pub fn routed_space(layer: ShapeLayer) -> i64 {
 }
 
 // Offsets worth checking
-fn reach(grid: &Grid, layer: ShapeLayer) -> (i32, i32) {
-    let (extent, space) = match metal_of(layer) {
-        Some(metal_layer) => (drawn(metal_layer).landing, routed_space(layer)),
-        None => (cut_size(layer), routed_space(layer)),
-    };
+fn reach(grid: &Grid, layer: ShapeLayer, own: Class, other: Class) -> (i32, i32) {
+    let extent = own.extent(layer).max(other.extent(layer));
+    let space = own.space(layer).max(other.space(layer));
     let along_i = (grid.px + extent + space) / grid.px + 1;
     let along_j = (grid.py + extent + space) / grid.py + 1;
     (along_i as i32, along_j as i32)
@@ -442,7 +624,9 @@ mod tests {
         // 480 - 290 leaves 190; a pitch of 500 leaves exactly 210
         let layer = ShapeLayer::Metal2;
         let near = |px| {
-            ConflictTable::derive(&grid(px, 420)).contact(
+            ConflictTable::derive(&grid(px, 420), &[Class::Plain]).contact(
+                0,
+                0,
                 layer,
                 Footprint::LandingX,
                 Footprint::LandingX,
@@ -460,7 +644,9 @@ mod tests {
         // 420 - 145 - 100 leaves 175; a pitch of 455 leaves exactly 210
         for layer in [ShapeLayer::Metal2, ShapeLayer::Metal3] {
             let near = |py, other| {
-                ConflictTable::derive(&grid(480, py)).contact(
+                ConflictTable::derive(&grid(480, py), &[Class::Plain]).contact(
+                    0,
+                    0,
                     layer,
                     Footprint::LandingY,
                     other,
@@ -480,7 +666,9 @@ mod tests {
     fn metal1_x_landings_may_sit_on_x_neighbours() {
         // 190 left between them against a space of 180; a pitch of 469 leaves 179
         let near = |px| {
-            ConflictTable::derive(&grid(px, 420)).contact(
+            ConflictTable::derive(&grid(px, 420), &[Class::Plain]).contact(
+                0,
+                0,
                 ShapeLayer::Metal1,
                 Footprint::LandingX,
                 Footprint::LandingX,
@@ -492,15 +680,15 @@ mod tests {
         assert_eq!(near(470), None);
         assert_eq!(near(469), Some(Contact::Near));
 
-        let table = ConflictTable::derive(&product());
+        let table = ConflictTable::derive(&product(), &[Class::Plain]);
         let y_landing =
-            table.contact(ShapeLayer::Metal1, Footprint::LandingY, Footprint::Node, 0, 1);
+            table.contact(0, 0, ShapeLayer::Metal1, Footprint::LandingY, Footprint::Node, 0, 1);
         assert_eq!(y_landing, Some(Contact::Near));
     }
 
     #[test]
     fn wires_and_nodes_on_neighbouring_tracks_keep_the_space() {
-        let table = ConflictTable::derive(&product());
+        let table = ConflictTable::derive(&product(), &[Class::Plain]);
         for layer in [ShapeLayer::Metal1, ShapeLayer::Metal2, ShapeLayer::Metal3] {
             for (own, other, di, dj) in [
                 (Footprint::Node, Footprint::Node, 1, 0),
@@ -514,7 +702,7 @@ mod tests {
                 (Footprint::LandingY, Footprint::LandingX, 1, 1),
             ] {
                 assert_eq!(
-                    table.contact(layer, own, other, di, dj),
+                    table.contact(0, 0, layer, own, other, di, dj),
                     None,
                     "{layer:?} {own:?} {other:?} {di} {dj}"
                 );
@@ -526,7 +714,9 @@ mod tests {
     fn metal2_neighbour_tracks_fail_one_nm_closer() {
         // nodes on y-neighbours leave 220 at 420; 410 leaves exactly 210 and 409 does not
         let near = |py| {
-            ConflictTable::derive(&grid(480, py)).contact(
+            ConflictTable::derive(&grid(480, py), &[Class::Plain]).contact(
+                0,
+                0,
                 ShapeLayer::Metal2,
                 Footprint::Node,
                 Footprint::Node,
@@ -542,7 +732,9 @@ mod tests {
     fn via_cuts_on_neighbour_nodes_keep_their_space() {
         // 420 - 190 leaves 230; 410 leaves exactly 220 and 409 does not
         let near = |py| {
-            ConflictTable::derive(&grid(480, py)).contact(
+            ConflictTable::derive(&grid(480, py), &[Class::Plain]).contact(
+                0,
+                0,
                 ShapeLayer::Via1,
                 Footprint::Cut,
                 Footprint::Cut,
@@ -558,11 +750,11 @@ mod tests {
     #[test]
     fn conflict_table_is_symmetric() {
         for g in [product(), grid(469, 409)] {
-            let table = ConflictTable::derive(&g);
+            let table = ConflictTable::derive(&g, &[Class::Plain]);
             for layer in SHAPE_LAYERS {
                 for &own in footprints(layer) {
-                    for c in table.entries(layer, own) {
-                        let back = table.contact(layer, c.other, own, -c.di, -c.dj);
+                    for c in table.entries(0, 0, layer, own) {
+                        let back = table.contact(0, 0, layer, c.other, own, -c.di, -c.dj);
                         assert_eq!(back, Some(c.contact));
                     }
                 }
@@ -573,11 +765,11 @@ mod tests {
     #[test]
     fn conflict_table_reaches_far_enough() {
         let g = product();
-        let table = ConflictTable::derive(&g);
+        let table = ConflictTable::derive(&g, &[Class::Plain]);
         for layer in SHAPE_LAYERS {
-            let (reach_i, reach_j) = reach(&g, layer);
+            let (reach_i, reach_j) = reach(&g, layer, Class::Plain, Class::Plain);
             for &own in footprints(layer) {
-                for c in table.entries(layer, own) {
+                for c in table.entries(0, 0, layer, own) {
                     assert!(c.di.abs() < reach_i && c.dj.abs() < reach_j);
                 }
             }

@@ -250,5 +250,8 @@ fn attempt(
     if !spots.is_empty() {
         return Err(Failure::Broken(spots));
     }
+    if board.is_power(net) {
+        finish::outline(board, net, fixed).map_err(Failure::Broken)?;
+    }
     Ok(())
 }

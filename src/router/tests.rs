@@ -64,7 +64,7 @@ fn wall(problem: &mut Problem, rect: Rect) {
 }
 
 fn add_net(problem: &mut Problem, name: &str, terminals: Vec<Vec<Node>>) {
-    problem.nets.push(NetSpec { name: name.to_string(), terminals });
+    problem.nets.push(NetSpec { name: name.to_string(), terminals, power: None });
 }
 
 fn assert_clean(problem: &Problem, routed: &Routed) {
@@ -147,7 +147,7 @@ fn walled_in_terminal_is_unroutable_by_name() {
 
 fn empty_board() -> Board {
     let g = grid(10, 10);
-    Board::new(g, &open_window(&g), &[])
+    Board::new(g, &open_window(&g), &[], &[])
 }
 
 fn land(board: &mut Board, net: u32, layer: Layer, (i, j): (i32, i32), axis: Axis) {
@@ -308,6 +308,102 @@ fn node_under_a_pad_is_kept_for_the_pads_net() {
         s.net == "early" && s.layer == ShapeLayer::Metal2 && s.rect.contains_point(g.x(6), g.y(4))
     });
     assert!(!over);
+}
+
+// SAME-NET NEIGHBOURS
+
+fn pad(problem: &mut Problem, net: &str, layer: Layer, (i, j): (i32, i32)) -> Vec<Node> {
+    let size = if layer == Layer::M1 { 310 } else { 390 };
+    let g = problem.grid;
+    let rect = Rect::centred(g.x(i), g.y(j), size, size);
+    problem.fixed.push(Fixed { layer: shape_layer(layer), rect, net: Some(net.to_string()) });
+    vec![node(layer, i, j)]
+}
+
+fn fixture_faults(problem: &Problem) -> Vec<String> {
+    check::check_items(&check::items(problem, &Routed::default()))
+}
+
+#[test]
+fn same_net_pads_on_diagonal_metal3_neighbours_route_clean() {
+    // 390 pads at (5, 5) and (6, 6) stand 90 and 30 apart, within the space of each other
+    let mut problem = empty(grid(14, 12));
+    let a = pad(&mut problem, "p", Layer::M3, (5, 5));
+    let b = pad(&mut problem, "p", Layer::M3, (6, 6));
+    add_net(&mut problem, "p", vec![a, b]);
+    assert!(fixture_faults(&problem).iter().any(|e| e.starts_with("M3.b:")));
+
+    let routed = route(&problem).unwrap();
+    assert_clean(&problem, &routed);
+    let bridges: Vec<&Shape> = routed.shapes.iter().filter(|s| s.net == "p").collect();
+    assert_eq!(bridges.len(), 1);
+    assert_eq!(bridges[0].layer, ShapeLayer::Metal3);
+
+    // a third terminal is reached from either pad
+    let far = bar(&mut problem, "p", Layer::M3, (10, 2), X, 3);
+    problem.nets[0].terminals.push(far);
+    let routed = route(&problem).unwrap();
+    assert_clean(&problem, &routed);
+    assert!(routed.lengths["p"] > 0);
+
+    // and the other way round, on the anti-diagonal, with a net routed past them first
+    let mut problem = empty(grid(14, 12));
+    let a = pad(&mut problem, "p", Layer::M3, (5, 6));
+    let b = pad(&mut problem, "p", Layer::M3, (6, 5));
+    let far = bar(&mut problem, "p", Layer::M3, (1, 1), X, 3);
+    let q0 = bar(&mut problem, "q", Layer::M3, (1, 9), X, 3);
+    let q1 = bar(&mut problem, "q", Layer::M3, (10, 2), X, 3);
+    add_net(&mut problem, "q", vec![q0, q1]);
+    add_net(&mut problem, "p", vec![a, b, far]);
+    let routed = route(&problem).unwrap();
+    assert_clean(&problem, &routed);
+}
+
+#[test]
+fn fixed_pad_beside_own_fixed_wire_one_node_away_is_joined() {
+    // a Metal1 pad 310 square at (6, 5) under the end of the net's wire on row 6,
+    // 160 apart, and a third terminal
+    let mut problem = empty(grid(14, 12));
+    let under = pad(&mut problem, "n", Layer::M1, (6, 5));
+    let wire = bar(&mut problem, "n", Layer::M1, (3, 6), X, 4);
+    let far = bar(&mut problem, "n", Layer::M1, (9, 1), X, 3);
+    add_net(&mut problem, "n", vec![wire, under, far]);
+    let faults = fixture_faults(&problem);
+    assert!(
+        faults.iter().any(|e| e.starts_with("M1.b:") && e.contains("160.0 apart")),
+        "{faults:?}"
+    );
+
+    let routed = route(&problem).unwrap();
+    assert_clean(&problem, &routed);
+    let g = problem.grid;
+    let gap = Rect::new(g.x(6) - 100, g.y(5) + 155, g.x(6) + 100, g.y(6) - 105);
+    let filled = routed
+        .shapes
+        .iter()
+        .any(|s| s.net == "n" && s.layer == ShapeLayer::Metal1 && s.rect.contains(&gap));
+    assert!(filled);
+
+    // with no third terminal the fixed metal alone joins the net
+    problem.nets[0].terminals.pop();
+    let routed = route(&problem).unwrap();
+    assert_clean(&problem, &routed);
+    assert_eq!(routed.lengths["n"], 0);
+}
+
+#[test]
+fn same_net_gap_that_cannot_be_bridged_is_refused() {
+    // pads 100 apart on a run of 100 would leave a neck below the Metal2 width
+    let mut problem = empty(grid(14, 12));
+    let g = problem.grid;
+    let (x, y) = (g.x(5), g.y(5));
+    let a = Rect::new(x - 250, y - 100, x + 50, y + 200);
+    let b = Rect::new(x - 50, y + 300, x + 250, y + 600);
+    for rect in [a, b] {
+        problem.fixed.push(Fixed { layer: ShapeLayer::Metal2, rect, net: Some("n".into()) });
+    }
+    add_net(&mut problem, "n", vec![vec![node(Layer::M2, 5, 5)], vec![node(Layer::M2, 5, 6)]]);
+    refused(&problem, "cannot be bridged");
 }
 
 // MINIMUM AREA
