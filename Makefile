@@ -32,12 +32,13 @@ DRC := $(PYTHON_EXE) $(KLAYOUT_PATH)/tech/drc/run_drc.py --no_density --density_
 DRC_COUNT := $(PYTHON_EXE) scripts/drc_count.py
 ROUTER_CELL := tests/cases/router_cell
 ROUTER_CASES := tests/fixtures/router-cases
+POWER_CELL := tests/cases/power_cell
 RSIL_CELL := tests/cases/rsil_cell
 
 gen_options_shbinv_nx1 := --stage inv --drive nx1
 gen_options_shbtri_nx1 := --stage inv --tristate --drive nx1
 
-.PHONY: budget all devices cells views gds extracted lib datasheet check-devices check-router-cell check-router-cases sizing sizing-extracted test ci signoff pending clean
+.PHONY: budget all devices cells views gds extracted lib datasheet check-devices check-router-cell check-router-cases check-power-cell sizing sizing-extracted test ci signoff pending clean
 .DELETE_ON_ERROR:
 
 all: cells lib
@@ -133,6 +134,17 @@ check-router-cases: build/devices/devices.json $(BIN)
 	$(PYTHON_EXE) tests/router_cases.py --cases $(ROUTER_CASES) --bin $(BIN) --devices build/devices \
 	  --out build/gds --work build/router-cases --runs build/drc --drc "$(DRC)" --count "$(DRC_COUNT)"
 
+# The power test cell routes pw 480 nm wide with two cuts a via, and its route report
+# must give that width on each metal and that count on each via layer.
+check-power-cell: build/devices/devices.json $(BIN)
+	rm -rf build/gds/power_cell.gds build/gds/power_cell.route.txt build/drc/power_cell
+	$(BIN) route $(POWER_CELL) --out build/gds --devices build/devices
+	$(DRC) --path=build/gds/power_cell.gds --topcell=power_cell --run_dir=build/drc/power_cell > build/drc_power_cell.log 2>&1 || true
+	$(DRC_COUNT) build/drc/power_cell || { tail -n 20 build/drc_power_cell.log; exit 1; }
+	for row in "Metal1 0.48 -" "Via1 - 2" "Metal2 0.48 -" "Via2 - 2" "Metal3 0.48 -"; do \
+	  grep -qx "pw $$row" build/gds/power_cell.route.txt || { echo "power_cell: the route report lacks 'pw $$row'"; exit 1; }; \
+	done
+
 # COST OF ONE TRANSIENT
 # One edge of the extracted shbinv_nx1 at typ and slow, for doc/budget.md
 
@@ -176,7 +188,7 @@ ci:
 	$(TIMED) "device export" $(MAKE) --no-print-directory devices
 	$(TIMED) "access cell drc" $(MAKE) --no-print-directory check-devices
 	$(TIMED) "router cell drc" $(MAKE) --no-print-directory check-router-cell
-	$(TIMED) "router cases drc" $(MAKE) --no-print-directory check-router-cases
+	$(TIMED) "router cases drc" $(MAKE) --no-print-directory check-router-cases check-power-cell
 	$(TIMED) "gen, route, abstract" $(MAKE) --no-print-directory cells
 	$(TIMED) "characterisation" $(MAKE) --no-print-directory lib
 	$(TIMED) "signoff run" $(MAKE) --no-print-directory signoff

@@ -9,7 +9,7 @@ use crate::circuit::Direction;
 use crate::devices::DeviceTable;
 use crate::geom::{Layer, Rect};
 use crate::router::{self, rules, Fixed, Grid, MatchGroup, NetSpec, Node, Problem, Routed, ShapeLayer};
-use crate::sym::{Edge, Sym};
+use crate::sym::{Edge, PowerLine, Sym, SymFile};
 use crate::template::{RAIL_WIDTH, SIDE_KEEPOUT, STRAP_WIDTH};
 use crate::wiring;
 
@@ -86,7 +86,7 @@ fn routing_layer(name: &str, what: &str) -> Result<(Layer, router::Layer)> {
 
 // PLACE AND DRAW THE FIXED PARTS
 
-pub fn prepare(sym: &Sym, table: &DeviceTable) -> Result<Slice> {
+pub fn prepare(sym: &Sym, power: &[PowerLine], table: &DeviceTable) -> Result<Slice> {
     let [px, py, x0, y0] = sym.grid;
     let grid = Grid {
         x0,
@@ -259,6 +259,13 @@ pub fn prepare(sym: &Sym, table: &DeviceTable) -> Result<Slice> {
     if let Some(missing) = terminals.keys().find(|n| !listed.contains(*n)) {
         bail!("net {missing} is missing from the routing order");
     }
+    for line in power {
+        let net = nets
+            .iter_mut()
+            .find(|net| net.name == line.net)
+            .ok_or_else(|| anyhow!("power line of {}, which the routing order lacks", line.net))?;
+        net.power = Some(line.power);
+    }
     let fixed = drawn
         .iter()
         .filter_map(|d| router_layer(d.layer).map(|layer| Fixed { layer, rect: d.rect, net: d.net.clone() }))
@@ -376,8 +383,8 @@ pub fn write_gds(slice: &Slice, routed: &Routed, devices: &GdsLibrary) -> Result
 }
 
 pub fn route_cell(sym_path: &Path, table: &DeviceTable, devices_gds: &Path, out_dir: &Path) -> Result<()> {
-    let sym = Sym::load(sym_path)?;
-    let slice = prepare(&sym, table)?;
+    let SymFile { sym, power } = SymFile::load(sym_path)?;
+    let slice = prepare(&sym, &power, table)?;
     let routed = router::route(&slice.problem).map_err(|e| anyhow!("{}: {e}", sym.cell))?;
     let devices = GdsLibrary::load(devices_gds)
         .map_err(|e| anyhow!("cannot read {}: {e:?}", devices_gds.display()))?;
@@ -432,7 +439,7 @@ mod tests {
 
     #[test]
     fn gds_reads_back_with_the_same_shapes_and_labels() {
-        let slice = prepare(&sym(), &table()).unwrap();
+        let slice = prepare(&sym(), &[], &table()).unwrap();
         let routed = router::route(&slice.problem).unwrap();
         let written = write_gds(&slice, &routed, &devices()).unwrap();
         let path = std::env::temp_dir().join(format!("shoreflop-readback-{}.gds", std::process::id()));
@@ -461,7 +468,7 @@ mod tests {
 
     #[test]
     fn report_reads_back_with_the_routed_wiring() {
-        let slice = prepare(&sym(), &table()).unwrap();
+        let slice = prepare(&sym(), &[], &table()).unwrap();
         let routed = router::route(&slice.problem).unwrap();
         let read = wiring::read(&report(&slice, &routed)).unwrap();
         assert_eq!(read.lengths["n"], routed.lengths["n"] as f64 / 1000.0);
@@ -470,16 +477,34 @@ mod tests {
     }
 
     #[test]
+    fn report_gives_the_width_and_cuts_of_a_power_net() {
+        let power = [PowerLine { net: "n".into(), power: router::Power { width: 480, cuts: 2 } }];
+        let slice = prepare(&sym(), &power, &table()).unwrap();
+        let routed = router::route(&slice.problem).unwrap();
+        let read = wiring::read(&report(&slice, &routed)).unwrap();
+        let rows = &read.nets["n"];
+        assert!(rows.iter().any(|row| row.layer.is_metal()));
+        for row in rows {
+            let expected =
+                if row.layer.is_metal() { wiring::Least::Width(480) } else { wiring::Least::Cuts(2) };
+            assert_eq!(row.least, expected, "{:?}", row.layer);
+        }
+
+        let stranger = [PowerLine { net: "m".into(), power: router::Power { width: 480, cuts: 2 } }];
+        assert!(prepare(&sym(), &stranger, &table()).is_err());
+    }
+
+    #[test]
     fn a_net_left_out_of_the_order_fails() {
         let mut s = sym();
         s.order.clear();
-        assert!(prepare(&s, &table()).is_err());
+        assert!(prepare(&s, &[], &table()).is_err());
     }
 
     #[test]
     fn an_unknown_variant_fails() {
         let mut s = sym();
         s.devices[0].variant = "nmos_w1_l130_ng1".into();
-        assert!(prepare(&s, &table()).is_err());
+        assert!(prepare(&s, &[], &table()).is_err());
     }
 }

@@ -141,7 +141,7 @@ fn variants(args: &Arguments) -> Result<()> {
     all.insert(circuit::TIE_N);
     all.insert(circuit::TIE_P);
     for extra in args.values("also") {
-        let sym = sym::Sym::load(Path::new(extra))?;
+        let sym = sym::SymFile::load(Path::new(extra))?.sym;
         for placement in &sym.devices {
             all.insert(circuit::Variant::from_name(&placement.variant)?);
         }

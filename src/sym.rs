@@ -3,6 +3,7 @@ use std::fmt::Write as _;
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::circuit::Direction;
+use crate::router::{rules, Power};
 
 // SYMBOLIC LAYOUT
 // One line an item. Columns and rows are routing-grid indices; a device's
@@ -257,11 +258,67 @@ impl Sym {
         }
         Ok(sym)
     }
+}
 
-    pub fn load(path: &std::path::Path) -> Result<Sym> {
+// POWER LINES
+// power NET WIDTH_NM CUTS routes the net's wires at that width on Metal1 to Metal3 and
+// draws each of its vias as an array of that many cuts. gen writes no power line, so Sym
+// leaves them out and SymFile carries them beside it.
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct PowerLine {
+    pub net: String,
+    pub power: Power,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct SymFile {
+    pub sym: Sym,
+    pub power: Vec<PowerLine>,
+}
+
+impl SymFile {
+    #[cfg_attr(not(test), allow(dead_code))]
+    pub fn write(&self) -> String {
+        let mut out = self.sym.write();
+        for line in &self.power {
+            writeln!(out, "power {} {} {}", line.net, line.power.width, line.power.cuts).unwrap();
+        }
+        out
+    }
+
+    // Power lines are taken out and left blank, so that the rest keeps its line numbers
+    pub fn parse(text: &str) -> Result<SymFile> {
+        let mut rest = String::new();
+        let mut power: Vec<PowerLine> = vec![];
+        for (k, line) in text.lines().enumerate() {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            if words.first() != Some(&"power") {
+                writeln!(rest, "{line}").unwrap();
+                continue;
+            }
+            let number = k + 1;
+            let [_, net, width, cuts] = words[..] else {
+                bail!("line {number}: a power line is 'power NET WIDTH_NM CUTS', not '{}'", line.trim());
+            };
+            let width =
+                width.parse::<i64>().map_err(|_| anyhow!("line {number}: width {width} is not a number of nm"))?;
+            let cuts = cuts.parse::<usize>().map_err(|_| anyhow!("line {number}: {cuts} is not a cut count"))?;
+            let line = PowerLine { net: net.to_string(), power: Power { width, cuts } };
+            rules::check_power(&line.power).map_err(|why| anyhow!("line {number}: power net {net}: {why}"))?;
+            if power.iter().any(|other| other.net == line.net) {
+                bail!("line {number}: net {net} has a second power line");
+            }
+            power.push(line);
+            rest.push('\n');
+        }
+        Ok(SymFile { sym: Sym::parse(&rest)?, power })
+    }
+
+    pub fn load(path: &std::path::Path) -> Result<SymFile> {
         let text = std::fs::read_to_string(path)
             .with_context(|| format!("cannot read {}", path.display()))?;
-        Sym::parse(&text).with_context(|| format!("in {}", path.display()))
+        SymFile::parse(&text).with_context(|| format!("in {}", path.display()))
     }
 }
 
@@ -301,6 +358,61 @@ mod tests {
     fn round_trip() {
         let sym = sample();
         assert_eq!(Sym::parse(&sym.write()).unwrap(), sym);
+    }
+
+    fn with_power() -> SymFile {
+        let power = vec![PowerLine { net: "bu".into(), power: Power { width: 480, cuts: 2 } }];
+        SymFile { sym: sample(), power }
+    }
+
+    #[test]
+    fn power_lines_round_trip_and_keep_line_numbers() {
+        let file = with_power();
+        let text = file.write();
+        assert!(text.ends_with("power bu 480 2\n"));
+        assert_eq!(SymFile::parse(&text).unwrap(), file);
+
+        let early = text.replacen("cell x\n", "cell x\npower bd 600 4\n", 1);
+        let parsed = SymFile::parse(&early).unwrap();
+        assert_eq!(parsed.power[0], PowerLine { net: "bd".into(), power: Power { width: 600, cuts: 4 } });
+        let broken = early.replace("slice 80000 22680", "slice 80000 deep");
+        let message = format!("{:#}", SymFile::parse(&broken).unwrap_err());
+        assert!(message.contains("line 4:"), "{message}");
+
+        // the generator's reader takes no power line
+        assert!(Sym::parse(&text).is_err());
+        assert_eq!(SymFile::parse(&sample().write()).unwrap().power, vec![]);
+    }
+
+    #[test]
+    fn garbled_power_lines_fail() {
+        let text = with_power().write();
+        let garbled = |from: &str, to: &str| {
+            let changed = text.replace(from, to);
+            assert_ne!(changed, text);
+            format!("{:#}", SymFile::parse(&changed).unwrap_err())
+        };
+        assert!(garbled("power bu 480 2", "power bu 480").contains("power NET WIDTH_NM CUTS"));
+        assert!(garbled("power bu 480 2", "power bu 480 2 2").contains("power NET WIDTH_NM CUTS"));
+        assert!(garbled("power bu 480 2", "power bu 0.48 2").contains("not a number of nm"));
+        assert!(garbled("power bu 480 2", "power bu 480 two").contains("not a cut count"));
+        assert!(garbled("power bu 480 2", "power bu 480 -1").contains("not a cut count"));
+        assert!(garbled("power bu 480 2", "power bu 480 0").contains("outside 1 to 9"));
+        assert!(garbled("power bu 480 2", "power bu 480 10").contains("outside 1 to 9"));
+        assert!(garbled("power bu 480 2", "power bu 485 2").contains("not a multiple of 10 nm"));
+        let twice = garbled("power bu 480 2", "power bu 480 2\npower bu 600 2");
+        assert!(twice.contains("second power line"));
+    }
+
+    #[test]
+    fn power_width_below_the_minimum_fails() {
+        // 200 nm is the Metal2 and Metal3 minimum, the largest of the three metals
+        let text = with_power().write();
+        let narrow = text.replace("power bu 480", "power bu 190");
+        let message = format!("{:#}", SymFile::parse(&narrow).unwrap_err());
+        assert!(message.contains("below the 200 nm minimum"), "{message}");
+        let at_minimum = SymFile::parse(&text.replace("power bu 480", "power bu 200")).unwrap();
+        assert_eq!(at_minimum.power[0].power.width, 200);
     }
 
     #[test]

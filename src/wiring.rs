@@ -63,8 +63,9 @@ pub fn rows(shapes: &[Shape]) -> BTreeMap<String, Vec<Row>> {
     out
 }
 
-// Cuts no farther apart than the cut space make one array. The router's cuts stand a
-// node pitch apart, farther than that on the slice grid, so each of its vias is one cut.
+// Cuts no farther apart than the cut space make one array. A power net's vias are arrays
+// at the cut space; a plain net's cuts stand a node pitch apart, farther than that on the
+// slice grid, so each of its vias is one cut.
 fn fewest_cuts(cuts: &[Rect], space: i64) -> usize {
     let mut array = vec![usize::MAX; cuts.len()];
     let mut sizes = vec![];

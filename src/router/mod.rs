@@ -81,7 +81,7 @@ pub struct Fixed {
 pub struct NetSpec {
     pub name: String,
     pub terminals: Vec<Vec<Node>>,
-    pub power: Option<Power>,
+    pub power: Option<Power>, // drawn wide, with cut arrays
 }
 
 #[derive(Clone, Debug, PartialEq, Eq)]

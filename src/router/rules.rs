@@ -211,7 +211,8 @@ pub fn check_power(power: &Power) -> Result<(), String> {
     }
     if power.width % POWER_WIDTH_STEP != 0 {
         return Err(format!(
-            "width {} nm is not a multiple of {POWER_WIDTH_STEP} nm, so a wire centred on its track would have an edge off the {MANUFACTURING_GRID} nm grid",
+            "width {} nm is not a multiple of {POWER_WIDTH_STEP} nm, which a wire centred on \
+             its track needs to keep its edges on the {MANUFACTURING_GRID} nm grid",
             power.width
         ));
     }
@@ -617,6 +618,107 @@ mod tests {
         assert_eq!(gap_squared(&a, &Rect::new(130, 140, 200, 200)), 2500);
     }
 
+    // NET CLASSES
+
+    #[test]
+    fn cut_arrays_fill_rows_from_the_bottom() {
+        let shapes: Vec<(usize, usize)> = (1..=MAX_CUTS).map(array_shape).collect();
+        assert_eq!(
+            shapes,
+            [(1, 1), (2, 1), (2, 2), (2, 2), (3, 2), (3, 2), (3, 3), (3, 3), (3, 3)]
+        );
+    }
+
+    #[test]
+    fn power_width_is_drawn_but_never_below_the_plain_wire() {
+        let power = |width| Class::Power(Power { width, cuts: 1 });
+        assert_eq!(power(200).wire(Layer::M1), 210);
+        assert_eq!(power(200).wire(Layer::M2), 200);
+        for layer in [Layer::M1, Layer::M2, Layer::M3] {
+            assert_eq!(power(480).wire(layer), 480);
+            assert_eq!(Class::Plain.wire(layer), drawn(layer).wire);
+        }
+
+        // the wide space once the width passes the wide limit of the layer
+        assert_eq!(power(300).space(ShapeLayer::Metal1), 180);
+        assert_eq!(power(310).space(ShapeLayer::Metal1), 220);
+        assert_eq!(power(390).space(ShapeLayer::Metal2), 210);
+        assert_eq!(power(400).space(ShapeLayer::Metal3), 240);
+        assert_eq!(Class::Plain.space(ShapeLayer::Metal2), 210);
+        assert_eq!(power(480).space(ShapeLayer::Via1), 220);
+    }
+
+    #[test]
+    fn plain_class_keeps_the_drawn_footprints() {
+        let g = product();
+        let at = |layer, footprint| {
+            let r = Class::Plain.rect(&g, layer, footprint, 0, 0);
+            (r.width(), r.height())
+        };
+        assert_eq!(at(ShapeLayer::Metal1, Footprint::Node), (210, 210));
+        assert_eq!(at(ShapeLayer::Metal1, Footprint::LandingX), (290, 210));
+        assert_eq!(at(ShapeLayer::Metal2, Footprint::LandingY), (200, 290));
+        assert_eq!(at(ShapeLayer::Metal3, Footprint::WireX), (680, 200));
+        assert_eq!(at(ShapeLayer::Via2, Footprint::Cut), (190, 190));
+        assert_eq!(Class::Plain.cuts(ShapeLayer::Via1, 0, 0), vec![Rect::centred(0, 0, 190, 190)]);
+    }
+
+    #[test]
+    fn power_arrays_keep_the_cut_space_inside_their_enclosures() {
+        let g = product();
+        for cuts in 1..=MAX_CUTS {
+            let class = Class::Power(Power { width: 480, cuts });
+            for layer in [ShapeLayer::Via1, ShapeLayer::Via2] {
+                let (rules, below, above) = via(layer).unwrap();
+                let drawn = class.cuts(layer, g.x(3), g.y(3));
+                assert_eq!(drawn.len(), cuts);
+                let bounds = class.rect(&g, layer, Footprint::Cut, 3, 3);
+                for (k, cut) in drawn.iter().enumerate() {
+                    assert_eq!((cut.width(), cut.height()), (rules.size.value, rules.size.value));
+                    assert!(bounds.contains(cut));
+                    for other in &drawn[k + 1..] {
+                        assert!(gap_squared(cut, other) >= rules.space.value * rules.space.value);
+                    }
+                }
+                let edges = [bounds.x0, bounds.y0, bounds.x1, bounds.y1];
+                assert!(edges.iter().all(|edge| edge % MANUFACTURING_GRID == 0), "{bounds:?}");
+
+                for (metal, enclosure) in [(below, rules.below), (above, rules.above)] {
+                    let margin = enclosure.side.value.max(enclosure.endcap.value);
+                    for footprint in [Footprint::LandingX, Footprint::LandingY] {
+                        let landing = class.rect(&g, shape_layer(metal), footprint, 3, 3);
+                        assert!(landing.contains(&bounds.grow(margin)), "{cuts} {landing:?}");
+                        assert!(landing.width().min(landing.height()) >= 480);
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn wide_power_wire_rules_out_the_next_track_but_not_the_one_after() {
+        let wide = Class::Power(Power { width: 480, cuts: 2 });
+        let table = ConflictTable::derive(&product(), &[Class::Plain, wide]);
+        for (layer, own, (di, dj)) in [
+            (ShapeLayer::Metal3, Footprint::WireX, (0, 1)),
+            (ShapeLayer::Metal1, Footprint::WireX, (0, 1)),
+            (ShapeLayer::Metal2, Footprint::WireY, (1, 0)),
+        ] {
+            let near = |k: i32| table.contact(1, 0, layer, own, Footprint::Node, k * di, k * dj);
+            assert_eq!(near(1), Some(Contact::Near), "{layer:?}");
+            assert_eq!(near(2), None, "{layer:?}");
+            let back = table.contact(0, 1, layer, Footprint::Node, own, -di, -dj);
+            assert_eq!(back, Some(Contact::Near), "{layer:?}");
+        }
+        // plain footprints among themselves as before
+        let plain = ConflictTable::derive(&product(), &[Class::Plain]);
+        for layer in SHAPE_LAYERS {
+            for &own in footprints(layer) {
+                assert_eq!(table.entries(0, 0, layer, own), plain.entries(0, 0, layer, own));
+            }
+        }
+    }
+
     // CONFLICT TABLE
 
     #[test]
@@ -749,13 +851,16 @@ mod tests {
 
     #[test]
     fn conflict_table_is_symmetric() {
+        let classes = [Class::Plain, Class::Power(Power { width: 480, cuts: 3 })];
         for g in [product(), grid(469, 409)] {
-            let table = ConflictTable::derive(&g, &[Class::Plain]);
-            for layer in SHAPE_LAYERS {
-                for &own in footprints(layer) {
-                    for c in table.entries(0, 0, layer, own) {
-                        let back = table.contact(0, 0, layer, c.other, own, -c.di, -c.dj);
-                        assert_eq!(back, Some(c.contact));
+            let table = ConflictTable::derive(&g, &classes);
+            for (a, b) in [(0, 0), (0, 1), (1, 0), (1, 1)] {
+                for layer in SHAPE_LAYERS {
+                    for &own in footprints(layer) {
+                        for c in table.entries(a, b, layer, own) {
+                            let back = table.contact(b, a, layer, c.other, own, -c.di, -c.dj);
+                            assert_eq!(back, Some(c.contact));
+                        }
                     }
                 }
             }
@@ -765,12 +870,15 @@ mod tests {
     #[test]
     fn conflict_table_reaches_far_enough() {
         let g = product();
-        let table = ConflictTable::derive(&g, &[Class::Plain]);
-        for layer in SHAPE_LAYERS {
-            let (reach_i, reach_j) = reach(&g, layer, Class::Plain, Class::Plain);
-            for &own in footprints(layer) {
-                for c in table.entries(0, 0, layer, own) {
-                    assert!(c.di.abs() < reach_i && c.dj.abs() < reach_j);
+        let classes = [Class::Plain, Class::Power(Power { width: 480, cuts: 3 })];
+        let table = ConflictTable::derive(&g, &classes);
+        for (a, b) in [(0, 0), (0, 1), (1, 0), (1, 1)] {
+            for layer in SHAPE_LAYERS {
+                let (reach_i, reach_j) = reach(&g, layer, classes[a], classes[b]);
+                for &own in footprints(layer) {
+                    for c in table.entries(a, b, layer, own) {
+                        assert!(c.di.abs() < reach_i && c.dj.abs() < reach_j);
+                    }
                 }
             }
         }

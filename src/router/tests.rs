@@ -463,6 +463,135 @@ fn one_node_jog_on_y_landings_is_stretched_to_area() {
     assert!(routed_area(&routed, "j", ShapeLayer::Metal2) >= rules::METAL2.area.value);
 }
 
+// POWER NETS
+
+const WIDE: Power = Power { width: 480, cuts: 2 };
+
+fn shapes_of<'a>(routed: &'a Routed, net: &str, layer: ShapeLayer) -> Vec<&'a Shape> {
+    routed.shapes.iter().filter(|s| s.net == net && s.layer == layer).collect()
+}
+
+// A Metal1 bar low on the left and a Metal3 bar high on the right, so that the route
+// takes both vias
+fn climb(power: Option<Power>) -> Problem {
+    let mut problem = empty(grid(24, 16));
+    let low = bar(&mut problem, "p", Layer::M1, (3, 3), X, 3);
+    let high = bar(&mut problem, "p", Layer::M3, (16, 11), X, 3);
+    add_net(&mut problem, "p", vec![low, high]);
+    problem.nets[0].power = power;
+    problem
+}
+
+#[test]
+fn power_net_draws_its_width_and_cut_arrays() {
+    let problem = climb(Some(WIDE));
+    let routed = route(&problem).unwrap();
+    assert_clean(&problem, &routed);
+
+    for layer in [ShapeLayer::Metal1, ShapeLayer::Metal2, ShapeLayer::Metal3] {
+        let metal = shapes_of(&routed, "p", layer);
+        assert!(!metal.is_empty(), "{layer:?}");
+        let narrowest = metal.iter().map(|s| s.rect.width().min(s.rect.height())).min();
+        assert_eq!(narrowest, Some(480), "{layer:?}");
+        for shape in metal {
+            let centre_x = (shape.rect.x0 + shape.rect.x1) / 2 - problem.grid.x0;
+            let centre_y = (shape.rect.y0 + shape.rect.y1) / 2 - problem.grid.y0;
+            let on_track =
+                |centre: i64, pitch: i64, size: i64| size % 2 == 0 && centre % pitch == 0;
+            assert!(
+                on_track(centre_x, 480, shape.rect.width())
+                    || on_track(centre_y, 420, shape.rect.height()),
+                "{shape:?}"
+            );
+        }
+    }
+
+    // two cuts a via, 220 apart in a row
+    for layer in [ShapeLayer::Via1, ShapeLayer::Via2] {
+        let mut cuts: Vec<Rect> = shapes_of(&routed, "p", layer).iter().map(|s| s.rect).collect();
+        assert!(!cuts.is_empty() && cuts.len() % 2 == 0, "{layer:?} {cuts:?}");
+        cuts.sort_by_key(|r| (r.y0, r.x0));
+        for pair in cuts.chunks(2) {
+            assert_eq!((pair[0].width(), pair[0].height()), (190, 190));
+            assert_eq!(pair[1], pair[0].shift(410, 0));
+        }
+    }
+
+    let rows = crate::wiring::rows(&routed.shapes);
+    let drawn: Vec<String> = rows["p"].iter().map(|row| row.to_string()).collect();
+    assert_eq!(
+        drawn,
+        ["Metal1 0.48 -", "Via1 - 2", "Metal2 0.48 -", "Via2 - 2", "Metal3 0.48 -"],
+        "{drawn:?}"
+    );
+}
+
+#[test]
+fn plain_net_routes_the_same_without_a_power_line() {
+    let plain = route(&climb(None)).unwrap();
+    let rows = crate::wiring::rows(&plain.shapes);
+    let drawn: Vec<String> = rows["p"].iter().map(|row| row.to_string()).collect();
+    assert_eq!(drawn, ["Metal1 0.21 -", "Via1 - 1", "Metal2 0.20 -", "Via2 - 1", "Metal3 0.20 -"]);
+
+    // a power net elsewhere leaves a plain net far from it as it was
+    let mut both = climb(None);
+    let q0 = bar(&mut both, "q", Layer::M3, (2, 14), X, 2);
+    let q1 = bar(&mut both, "q", Layer::M3, (8, 14), X, 2);
+    add_net(&mut both, "q", vec![q0, q1]);
+    both.nets[1].power = Some(WIDE);
+    let routed = route(&both).unwrap();
+    assert_clean(&both, &routed);
+    let p: Vec<&Shape> = routed.shapes.iter().filter(|s| s.net == "p").collect();
+    assert_eq!(p, plain.shapes.iter().collect::<Vec<_>>());
+}
+
+#[test]
+fn wide_power_wire_keeps_the_next_track_free_of_other_nets() {
+    // q climbs from Metal2 bars on rows 4 to 6 and runs along row 4 on Metal3; then p wants
+    // row 3 right beside it
+    let mut problem = empty(grid(20, 12));
+    let q0 = bar(&mut problem, "q", Layer::M2, (5, 4), Y, 3);
+    let q1 = bar(&mut problem, "q", Layer::M2, (12, 4), Y, 3);
+    let p0 = bar(&mut problem, "p", Layer::M3, (1, 3), X, 2);
+    let p1 = bar(&mut problem, "p", Layer::M3, (16, 3), X, 2);
+    add_net(&mut problem, "q", vec![q0, q1]);
+    add_net(&mut problem, "p", vec![p0, p1]);
+
+    let closest = |routed: &Routed| {
+        let p = shapes_of(routed, "p", ShapeLayer::Metal3);
+        let q = shapes_of(routed, "q", ShapeLayer::Metal3);
+        let gaps = p.iter().flat_map(|a| q.iter().map(|b| rules::gap_squared(&a.rect, &b.rect)));
+        (gaps.min().unwrap() as f64).sqrt()
+    };
+
+    let plain = route(&problem).unwrap();
+    assert_clean(&problem, &plain);
+    assert_eq!(plain.lengths["p"], 14 * 480);
+    assert_eq!(closest(&plain), 220.0);
+
+    problem.nets[1].power = Some(WIDE);
+    let routed = route(&problem).unwrap();
+    assert_clean(&problem, &routed);
+    assert_eq!(crate::wiring::rows(&routed.shapes)["q"], crate::wiring::rows(&plain.shapes)["q"]);
+    assert!(routed.lengths["p"] > 14 * 480);
+    assert!(closest(&routed) >= 240.0, "{}", closest(&routed));
+}
+
+#[test]
+fn garbled_power_is_refused() {
+    for (power, why) in [
+        (Power { width: 190, cuts: 2 }, "below the 200 nm minimum"),
+        (Power { width: 485, cuts: 2 }, "not a multiple of 10 nm"),
+        (Power { width: 480, cuts: 0 }, "outside 1 to 9"),
+    ] {
+        refused(&climb(Some(power)), why);
+    }
+    let mut off_grid = climb(Some(WIDE));
+    off_grid.grid.x0 = 2;
+    off_grid.window = open_window(&off_grid.grid);
+    refused(&off_grid, "off the 5 nm grid");
+}
+
 // MATCHED GROUPS
 
 // p runs two pitches and q one, on a grid 500 wide, in a window two rows high
