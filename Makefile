@@ -113,8 +113,9 @@ datasheet: extracted
 	  --run "\`make datasheet\` on the tree of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes')"
 
 # OWN CHECKS
-# The access cells alone and abutted in pairs, and the router test cell, each
-# through the kit's DRC deck; signoff judges the library cells themselves.
+# The access cells alone and abutted in pairs, the router and power test cells
+# and the drawn router cases, each through the kit's DRC deck; signoff judges the
+# library cells themselves.
 
 check-devices: build/devices/devices.json
 	$(DRC) --path=build/devices/devices.gds --topcell=sf_check_alone --run_dir=build/drc/alone > build/drc_alone.log 2>&1 || true

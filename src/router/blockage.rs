@@ -225,7 +225,7 @@ pub fn judge<'a>(
 }
 
 // Parts of a rectangle that no other rectangle covers
-pub fn uncovered(rect: &Rect, others: &[Rect]) -> Vec<Rect> {
+fn uncovered(rect: &Rect, others: &[Rect]) -> Vec<Rect> {
     let mut xs = vec![rect.x0, rect.x1];
     let mut ys = vec![rect.y0, rect.y1];
     for other in others {

@@ -206,7 +206,7 @@ fn best_extension(
 // metal is checked as drawn, with its fixed shapes nearby, rather than footprint by footprint.
 // Faults the fixed shapes have without the routed ones are left out.
 
-pub fn outline(board: &Board, net: NetId, fixed: &[Vec<Rect>]) -> Result<(), Vec<Spot>> {
+pub fn power_outline(board: &Board, net: NetId, fixed: &[Vec<Rect>]) -> Result<(), Vec<Spot>> {
     let mut spots = Vec::new();
     let mut faulty = false;
     for layer in LAYERS {

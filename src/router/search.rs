@@ -251,7 +251,7 @@ fn attempt(
         return Err(Failure::Broken(spots));
     }
     if board.is_power(net) {
-        finish::outline(board, net, fixed).map_err(Failure::Broken)?;
+        finish::power_outline(board, net, fixed).map_err(Failure::Broken)?;
     }
     Ok(())
 }
