@@ -286,6 +286,17 @@ Other points
      - Unit test ``tristate_gates_p1_n1_and_n2_apart`` checks the gate nets;
        ``soa_shbtri_nx1`` prints Qa's reverse V_EB in Z with the output
        forced to each rail.
+   * - Two of forty random routing problems drawn at review failed, both
+       with two terminals of one net on neighbouring nodes: one left a
+       0.16 µm Metal1 notch between a pad and its own wire (M1.b), the other
+       could not route Metal3 pads on diagonal neighbours.
+     - The router bridges fixed shapes of one net that stand closer than the
+       space, with an outline check that refuses a bridge leaving a neck or
+       notch, and treats terminals already joined by fixed metal as one.
+     - ``make check-router-cases`` routes both (``tests/fixtures/router-cases/``)
+       and runs the kit's DRC, zero errors each; router unit tests for
+       diagonal same-net pads and a pad beside its own wire. The other 38
+       of that draw were not rerun here.
    * - The device table named only Metal1 terminals.
      - Access cells bring the npn13G2 emitter (Metal2) and the MOS gates to
        Metal2 access bars, and list every metal shape as an obstruction.

@@ -40,6 +40,10 @@ Other targets: `make cells` (all views of the listed cells into
 `build/views` and `build/gds`), `make views` (copies a fresh build over the
 committed views in `cells/`, for a change that is meant to move them),
 `make devices`, `make check-devices`, `make check-router-cell`,
+`make check-router-cases` (the two drawn routing problems in
+`tests/fixtures/router-cases/`, routed and through the kit's DRC),
+`make check-power-cell` (a net routed with a `power NET WIDTH_NM CUTS` line:
+wider lines and via arrays),
 `make budget` (the cost of one transient on the extracted stage, recorded in
 `doc/budget.md`), `make sizing` (the sizing study of both stage cells, a few
 minutes of ngspice, into `doc/sizing/`), `make sizing-extracted` (the same

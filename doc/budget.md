@@ -128,6 +128,10 @@ neither was looked into further.
 | signoff run | `signoff run signoff/shoreflop.toml`: logic 90 s, arcs 190 s, spec 207 s and the four faults 538 s among its checks | 745.8 s |
 | whole run | | 1320 s |
 
+A later step, "router cases drc" (the two drawn routing problems and the
+power test cell through the kit's DRC), was added after this run. It took 29
+and 31 s in two runs on the development machine, not held to two cores.
+
 ## Twelve cells
 
 The twelve cells of the plan, extrapolated from the measured 4 ms a time
