@@ -2,7 +2,7 @@ use crate::geom::Rect;
 
 use super::blockage::{FixedShape, NetId};
 use super::board::LAYERS;
-use super::finish::{union_area, Groups};
+use super::finish::{covered, Groups};
 use super::outline;
 use super::rules::{self, gap_squared, joins, metal, shape_layer, MANUFACTURING_GRID};
 use super::{Grid, Node, ShapeLayer};
@@ -107,22 +107,6 @@ fn gap_between(a: &Rect, b: &Rect) -> Rect {
     let widen = |low: i64, high: i64| if low == high { (low - 1, high + 1) } else { (low, high) };
     let ((x0, x1), (y0, y1)) = (widen(x0, x1), widen(y0, y1));
     Rect::new(x0, y0, x1, y1)
-}
-
-fn covered(target: &Rect, rects: &[Rect]) -> bool {
-    let clipped: Vec<Rect> = rects
-        .iter()
-        .filter(|r| r.x0 < target.x1 && target.x0 < r.x1 && r.y0 < target.y1 && target.y0 < r.y1)
-        .map(|r| {
-            Rect::new(
-                r.x0.max(target.x0),
-                r.y0.max(target.y0),
-                r.x1.min(target.x1),
-                r.y1.min(target.y1),
-            )
-        })
-        .collect();
-    union_area(&clipped) == target.area()
 }
 
 // Shapes facing each other are bridged across their common run, through both of them;

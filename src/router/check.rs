@@ -1,6 +1,6 @@
 use crate::geom::Rect;
 
-use super::finish::{union_area, Groups};
+use super::finish::{covered, union_area, Groups};
 use super::rules::{self, gap_squared, joins, metal_of, MetalRules};
 use super::{Problem, Routed, ShapeLayer};
 
@@ -150,12 +150,7 @@ fn check_raster(
     net: &str,
     errors: &mut Vec<String>,
 ) {
-    let mut xs: Vec<i64> = rects.iter().flat_map(|r| [r.x0, r.x1]).collect();
-    let mut ys: Vec<i64> = rects.iter().flat_map(|r| [r.y0, r.y1]).collect();
-    xs.sort_unstable();
-    xs.dedup();
-    ys.sort_unstable();
-    ys.dedup();
+    let (xs, ys) = super::outline::coordinates(rects);
     let (columns, rows) = (xs.len() - 1, ys.len() - 1);
 
     let mut filled = vec![false; columns * rows];
@@ -210,22 +205,6 @@ fn check_raster(
 }
 
 // VIAS
-
-fn covered(target: &Rect, rects: &[Rect]) -> bool {
-    let clipped: Vec<Rect> = rects
-        .iter()
-        .filter(|r| r.overlaps(target))
-        .map(|r| {
-            Rect::new(
-                r.x0.max(target.x0),
-                r.y0.max(target.y0),
-                r.x1.min(target.x1),
-                r.y1.min(target.y1),
-            )
-        })
-        .collect();
-    union_area(&clipped) == target.area()
-}
 
 fn check_vias(layer: ShapeLayer, cuts: &[&Item], all: &[Item], errors: &mut Vec<String>) {
     let (rules, below, above) = rules::via(layer).expect("a via layer");

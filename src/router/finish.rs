@@ -293,6 +293,16 @@ impl Groups {
 
 // AREA
 
+// whether the rectangles cover the target whole
+pub fn covered(target: &Rect, rects: &[Rect]) -> bool {
+    let clipped: Vec<Rect> = rects
+        .iter()
+        .filter(|r| r.x0 < target.x1 && target.x0 < r.x1 && r.y0 < target.y1 && target.y0 < r.y1)
+        .map(|r| Rect::new(r.x0.max(target.x0), r.y0.max(target.y0), r.x1.min(target.x1), r.y1.min(target.y1)))
+        .collect();
+    union_area(&clipped) == target.area()
+}
+
 pub fn union_area(rects: &[Rect]) -> i64 {
     let mut xs: Vec<i64> = rects.iter().flat_map(|r| [r.x0, r.x1]).collect();
     xs.sort_unstable();

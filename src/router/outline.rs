@@ -14,13 +14,19 @@ pub struct Edge {
     pub metal_before: bool,
 }
 
-pub fn edges(rects: &[Rect]) -> Vec<Edge> {
+// every distinct x and y of the rectangles' sides, sorted
+pub fn coordinates(rects: &[Rect]) -> (Vec<i64>, Vec<i64>) {
     let mut xs: Vec<i64> = rects.iter().flat_map(|r| [r.x0, r.x1]).collect();
     let mut ys: Vec<i64> = rects.iter().flat_map(|r| [r.y0, r.y1]).collect();
     xs.sort_unstable();
     xs.dedup();
     ys.sort_unstable();
     ys.dedup();
+    (xs, ys)
+}
+
+pub fn edges(rects: &[Rect]) -> Vec<Edge> {
+    let (xs, ys) = coordinates(rects);
     if xs.len() < 2 || ys.len() < 2 {
         return Vec::new();
     }
