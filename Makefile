@@ -18,7 +18,9 @@ export CARGO_TARGET_DIR := $(CURDIR)/build/target
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-CELLS := shbinv_nx1 shbtri_nx1
+CELLS := shbinv_nx1 shbtri_nx1 shdfr
+# signoff/shoreflop.toml and char take these; shdfr has no Liberty yet
+CHARACTERISED := shbinv_nx1 shbtri_nx1
 CORNERS := typ slow fast
 TYP_LIB := lib/shoreflop_typ_1p20V_25C.lib
 BIN := build/target/release/shoreflop
@@ -37,6 +39,7 @@ RSIL_CELL := tests/cases/rsil_cell
 
 gen_options_shbinv_nx1 := --stage inv --drive nx1
 gen_options_shbtri_nx1 := --stage inv --tristate --drive nx1
+gen_options_shdfr := --ff dfr --stage none
 
 .PHONY: budget all devices cells views gds extracted lib datasheet check-devices check-router-cell check-router-cases check-power-cell sizing sizing-extracted test ci signoff pending clean
 .DELETE_ON_ERROR:
@@ -91,7 +94,7 @@ views: cells
 # delays come from the committed typ Liberty.
 
 extracted: cells
-	$(SIGNOFF) extract signoff/shoreflop.toml $(CELLS)
+	$(SIGNOFF) extract signoff/shoreflop.toml $(CHARACTERISED)
 
 char-%:
 	$(BIN) char --corner $* --out build/lib

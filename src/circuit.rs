@@ -412,23 +412,27 @@ pub fn bare_flip_flop(name: &str, flip_flop: FlipFlop) -> Result<Circuit> {
     let (wp, wn) = (FF_P, FF_N);
     let mut devices = vec![];
 
-    // clock buffer and reset
-    devices.extend(inverter("C1", "clkn", "CLK", wp, wn));
-    devices.extend(inverter("C2", "clkp", "clkn", wp, wn));
-    devices.extend(inverter("Ri", "r", "RESET_B", wp, wn));
+    // Listed in placement order, left to right: the clock buffer sits between
+    // the master and the slave, whose four transmission gates it drives.
 
     // master, open while CLK is low
-    devices.extend(transmission_gate("TG1", "m1", "D", "clkn", "clkp", wp, wn));
     devices.extend(nand2("M2", "m2", "m1", "RESET_B", wp, wn));
+    devices.extend(inverter("Ri", "r", "RESET_B", wp, wn));
     devices.extend(inverter("F1", "f1", "m2", wp, wn));
     devices.extend(transmission_gate("TGF1", "m1", "f1", "clkp", "clkn", wp, wn));
+    devices.extend(transmission_gate("TG1", "m1", "D", "clkn", "clkp", wp, wn));
+
+    // clock buffer
+    devices.extend(inverter("C1", "clkn", "CLK", wp, wn));
+    devices.extend(inverter("C2", "clkp", "clkn", wp, wn));
 
     // slave, open while CLK is high
     devices.extend(transmission_gate("TG2", "s1", "m2", "clkp", "clkn", wp, wn));
+    devices.extend(transmission_gate("TGF2", "s1", "f2", "clkn", "clkp", wp, wn));
     devices.extend(nor2("S2", "s2", "s1", "r", wp, wn));
     devices.extend(nor2("F2", "f2", "s2", "VSS", wp, wn));
-    devices.extend(transmission_gate("TGF2", "s1", "f2", "clkn", "clkp", wp, wn));
 
+    // output
     devices.extend(inverter("O1", "Q", "s1", FF_OUT_P, FF_OUT_N));
 
     let port = |name: &str, direction| Port { name: name.into(), direction };

@@ -1,6 +1,6 @@
 use std::collections::BTreeSet;
 
-use anyhow::{bail, Result};
+use anyhow::{anyhow, bail, Result};
 
 use crate::circuit::{self, Circuit, Device, Direction, Kind};
 use crate::devices::DeviceTable;
@@ -67,6 +67,74 @@ fn place_row(band: &Band, table: &DeviceTable, start: i32, row: i32, out: &mut V
     Ok(col - CELL_GAP)
 }
 
+fn place_at(device: &Device, col: i32, row: i32, out: &mut Vec<Placement>) {
+    out.push(Placement {
+        device: device.name.clone(),
+        variant: device.variant.name(),
+        col,
+        row,
+        nets: device.nets.clone(),
+    });
+}
+
+// A cell with no stage stacks the k-th NMOS of the circuit under the k-th
+// PMOS, centre on centre, so that a gate's input and output run straight
+// across the HBT band. A PMOS that overflowed into the HBT band sits above its
+// partner. Centres are kept doubled to stay in whole columns. Returns the
+// column spans taken in the HBT band.
+fn place_paired(
+    n_band: &Band,
+    q_band: &Band,
+    p_band: &Band,
+    table: &DeviceTable,
+    (lo, hi): (i32, i32),
+    [n_row, q_row, p_row]: [i32; 3],
+    out: &mut Vec<Placement>,
+) -> Result<Vec<(i32, i32)>> {
+    // P band
+    let mut p_centres = vec![];
+    let mut col = lo + (hi - lo - band_width(p_band, table)?) / 2;
+    for d in &p_band.devices {
+        let cols = table.get(&d.variant)?.cols;
+        place_at(d, col, p_row, out);
+        p_centres.push(2 * col + cols);
+        col += cols + CELL_GAP;
+    }
+
+    // N band
+    let mut n_centres = vec![];
+    let mut next = lo;
+    for (k, d) in n_band.devices.iter().enumerate() {
+        let cols = table.get(&d.variant)?.cols;
+        let col = p_centres.get(k).map_or(next, |centre| (centre - cols) / 2).max(next);
+        if col + cols > hi {
+            bail!("the N band needs {} columns beyond the slice once paired", col + cols - hi);
+        }
+        place_at(d, col, n_row, out);
+        n_centres.push(2 * col + cols);
+        next = col + cols + CELL_GAP;
+    }
+
+    // HBT band
+    let mut taken = vec![];
+    let mut next = lo;
+    for (k, d) in q_band.devices.iter().enumerate() {
+        let cols = table.get(&d.variant)?.cols;
+        let partner = match d.variant.kind {
+            Kind::Pmos => n_centres.get(p_band.devices.len() + k),
+            _ => None,
+        };
+        let col = partner.map_or(next, |centre| (centre - cols) / 2).max(next).min(hi - cols);
+        if col < next {
+            bail!("the HBT band has no room for {}", d.name);
+        }
+        place_at(d, col, q_row, out);
+        taken.push((col, col + cols));
+        next = col + cols + CELL_GAP;
+    }
+    Ok(taken)
+}
+
 // Decoupling fills the HBT band on both sides of the pair, alternating NMOS and
 // PMOS capacitors; each is added to the circuit so that the CDL lists it.
 fn fill_decaps(
@@ -124,6 +192,7 @@ pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable
     let mut n_band = Band { devices: logic.iter().filter(|d| d.variant.kind == Kind::Nmos).collect() };
     let mut q_band = Band { devices: logic.iter().filter(|d| matches!(d.variant.kind, Kind::Npn | Kind::Rsil)).collect() };
     let mut p_band = Band { devices: logic.iter().filter(|d| d.variant.kind == Kind::Pmos).collect() };
+    let has_stage = !q_band.devices.is_empty();
 
     // OVERFLOW
     // A band too wide for the slice hands its last devices (the front end and
@@ -169,18 +238,25 @@ pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable
     let start = lo + (hi - lo - widest) / 2;
 
     let mut placements = vec![];
-    place_row(&n_band, table, start + (widest - widths[0]) / 2, n_row, &mut placements)?;
-    let q_start = start + (widest - widths[1]) / 2;
-    let q_end = place_row(&q_band, table, q_start, q_row, &mut placements)?;
-    place_row(&p_band, table, start + (widest - widths[2]) / 2, p_row, &mut placements)?;
-    fill_decaps(
-        circuit,
-        table,
-        &[(lo, q_start - CELL_GAP), (q_end + CELL_GAP, hi)],
-        q_row,
-        q_space,
-        &mut placements,
-    )?;
+    let spans = if has_stage {
+        place_row(&n_band, table, start + (widest - widths[0]) / 2, n_row, &mut placements)?;
+        let q_start = start + (widest - widths[1]) / 2;
+        let q_end = place_row(&q_band, table, q_start, q_row, &mut placements)?;
+        place_row(&p_band, table, start + (widest - widths[2]) / 2, p_row, &mut placements)?;
+        vec![(lo, q_start - CELL_GAP), (q_end + CELL_GAP, hi)]
+    } else {
+        let taken = place_paired(&n_band, &q_band, &p_band, table, (lo, hi), [n_row, q_row, p_row], &mut placements)
+            .map_err(|error| anyhow!("{}: {error}", circuit.name))?;
+        let mut spans = vec![];
+        let mut from = lo;
+        for (left, right) in taken {
+            spans.push((from, left - CELL_GAP));
+            from = right + CELL_GAP;
+        }
+        spans.push((from, hi));
+        spans
+    };
+    fill_decaps(circuit, table, &spans, q_row, q_space, &mut placements)?;
 
     // RAILS
     let stack_lo = ((SIDE_KEEPOUT + 250 - GRID_X0 + GRID_X - 1) / GRID_X) as i32;
@@ -225,8 +301,9 @@ pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable
     let supplies = ["VSS", "VDD"];
     let mut order: Vec<String> = vec![];
     let mut seen = BTreeSet::new();
+    let nets = circuit.nets();
     for name in ["bu", "bd", "Y"] {
-        if seen.insert(name.to_string()) {
+        if nets.contains(name) && seen.insert(name.to_string()) {
             order.push(name.to_string());
         }
     }
@@ -239,6 +316,16 @@ pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable
     }
     order.extend(supplies.iter().map(|s| s.to_string()));
 
+    // the HBT bases match; a cell with no stage has none
+    let mut groups = vec![];
+    if nets.contains("bu") && nets.contains("bd") {
+        groups.push(Group {
+            name: "base".into(),
+            tolerance: MATCH_TOLERANCE,
+            nets: vec!["bu".into(), "bd".into()],
+        });
+    }
+
     Ok(Sym {
         cell: circuit.name.clone(),
         width: template.width,
@@ -250,10 +337,6 @@ pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable
         pads: vec![],
         wires: vec![],
         order,
-        groups: vec![Group {
-            name: "base".into(),
-            tolerance: MATCH_TOLERANCE,
-            nets: vec!["bu".into(), "bd".into()],
-        }],
+        groups,
     })
 }
