@@ -69,6 +69,14 @@ return to. The circuit lists the stage devices before the input buffer and
 the clamp chain, so when a band is too wide it is the front end that moves
 into the HBT band (in shbtri_nx1 the three PMOS of the clamp chain do).
 
+A cell with no stage (the bare flip-flop shdfr) has no HBT. There the k-th
+NMOS of the circuit sits under the k-th PMOS, centre on centre, so that each
+gate's input and output cross the HBT band in a straight line. The circuit
+lists its devices left to right: the master with the reset inverter, the
+clock buffer, the slave, the output inverter. Fifteen PMOS cells are two
+columns too wide for the slice, so the output inverter's PMOS moves into
+the HBT band, above its NMOS.
+
 ## Ties and wells
 
 Every device is placed as a pin-access cell built by `scripts/devices.py`
@@ -83,7 +91,7 @@ cell passes the kit's DRC alone and beside any other cell on any side
 ## Decoupling
 
 The free width of the HBT band (six capacitors in shbinv_nx1, four in
-shbtri_nx1) is filled with MOS capacitors between VDD and
+shbtri_nx1, ten in shdfr) is filled with MOS capacitors between VDD and
 VSS, alternating an NMOS (W = 4 µm, L = 2 µm, two fingers, gate on VDD) and
 a PMOS of the same size (gate on VSS). They are devices of the circuit, so
 the CDL lists them and LVS matches them. Their capacitance has not been
