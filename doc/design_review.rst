@@ -254,6 +254,19 @@ Later findings of the second round
        ``doc/budget.md`` records them with the two-core CI run and the
        extrapolation to twelve cells. *Not built*: the searches advancing
        together (``unbuilt:cell:shdfr``).
+   * - 20
+     - Matching the CLK wire is worth almost nothing, while set and reset
+       gating moves clock-to-Q by 78 to 114 ps in the kit's own cells, so
+       mixed types would not launch together.
+     - Partly built. shdfr's slave carries both the reset gate (S2) and the
+       set gate (F2, its set input tied to VSS), behind a two-inverter clock
+       buffer and an output inverter that later cells are to share.
+     - The unit tests ``flip_flop_topology``,
+       ``flip_flop_verilog_is_a_register_with_reset`` and
+       ``flip_flop_captures_holds_and_resets_in_ngspice`` in
+       ``src/circuit.rs``; signoff's lvs and logic on shdfr. *Not built*:
+       the cross-type bench (``unbuilt:cell:shodfr_bt`` and the later
+       registered cells).
 
 Other points
 ------------
