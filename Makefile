@@ -19,8 +19,8 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
 CELLS := shbinv_nx1 shbtri_nx1 shdfr
-# signoff/shoreflop.toml and char take these; shdfr has no Liberty yet
-CHARACTERISED := shbinv_nx1 shbtri_nx1
+# signoff/shoreflop.toml and char take these
+CHARACTERISED := shbinv_nx1 shbtri_nx1 shdfr
 CORNERS := typ slow fast
 TYP_LIB := lib/shoreflop_typ_1p20V_25C.lib
 BIN := build/target/release/shoreflop

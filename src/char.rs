@@ -7,7 +7,8 @@ use anyhow::{anyhow, bail, Context, Result};
 
 use crate::corner::{self, Corner};
 use crate::datasheet;
-use crate::library::{self, Stage};
+use crate::flop;
+use crate::library::{self, FlipFlop, Stage};
 use crate::liberty;
 use crate::spice;
 
@@ -65,20 +66,21 @@ fn gap(corner: &Corner) -> f64 {
 
 // CELLS
 
-pub const CELLS: [&str; 2] = ["shbinv_nx1", "shbtri_nx1"];
+pub const CELLS: [&str; 3] = ["shbinv_nx1", "shbtri_nx1", "shdfr"];
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub enum Form {
     Inverter,
     ThreeState,
+    FlipFlop,
 }
 
 #[derive(Clone, Copy, Debug)]
 pub struct Cell {
     pub name: &'static str,
     pub form: Form,
-    pub rated_load: f64, // F
-    pub ceiling: u64,    // time points per corner
+    pub rated_load: f64, // F, max_capacitance
+    ceilings: [u64; 3],  // time points at typ, slow and fast
 }
 
 impl Cell {
@@ -90,13 +92,35 @@ impl Cell {
         match self.form {
             Form::Inverter => vec!["A"],
             Form::ThreeState => vec!["A", "TE_B"],
+            Form::FlipFlop => vec!["D", "CLK", "RESET_B"],
         }
+    }
+
+    pub fn output(&self) -> &'static str {
+        match self.form {
+            Form::FlipFlop => "Q",
+            _ => "Y",
+        }
+    }
+
+    // the output's wave column
+    pub fn out(&self) -> String {
+        format!("v({})", self.output().to_lowercase())
     }
 
     pub fn ports(&self) -> &'static str {
         match self.form {
             Form::Inverter => "a y vdd vss",
             Form::ThreeState => "a te_b y vdd vss",
+            Form::FlipFlop => "d clk reset_b q vdd vss",
+        }
+    }
+
+    pub fn ceiling(&self, corner: &str) -> u64 {
+        match corner {
+            "slow" => self.ceilings[1],
+            "fast" => self.ceilings[2],
+            _ => self.ceilings[0],
         }
     }
 }
@@ -110,24 +134,31 @@ pub fn cell(name: &str) -> Result<Cell> {
     let form = match (options.flip_flop, options.stage, options.tristate) {
         (None, Stage::Inv, false) => Form::Inverter,
         (None, Stage::Inv, true) => Form::ThreeState,
+        (Some(FlipFlop::Dfr), Stage::None, false) => Form::FlipFlop,
         _ => bail!("char has no benches for {name} yet"),
     };
-    let drive = options.drive.ok_or_else(|| anyhow!("{name} has no drive"))?;
-    let ceiling = match form {
-        Form::Inverter => 12_000,
-        Form::ThreeState => 40_000,
+    let rated_load = match form {
+        Form::FlipFlop => flop::MAX_LOAD,
+        _ => options.drive.ok_or_else(|| anyhow!("{name} has no drive"))?.rated_load_pf() * 1e-12,
     };
-    Ok(Cell { name: row.name, form, rated_load: drive.rated_load_pf() * 1e-12, ceiling })
+    let ceilings = match form {
+        Form::Inverter => [12_000; 3],
+        Form::ThreeState => [40_000; 3],
+        Form::FlipFlop => flop::CEILINGS,
+    };
+    Ok(Cell { name: row.name, form, rated_load, ceilings })
 }
 
 // SCHEDULE
 // Every edge of one transient, each starting from settled levels.
 
-#[derive(Clone, Copy, Debug, PartialEq)]
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Kind {
     Combinational,
     Enable,
     Disable,
+    Clock, // CLK to Q, rising_edge
+    Clear, // RESET_B to Q
 }
 
 #[derive(Clone, Copy, Debug)]
@@ -175,6 +206,9 @@ pub struct Schedule {
 }
 
 pub fn schedule(cell: &Cell, corner: &Corner) -> Schedule {
+    if cell.form == Form::FlipFlop {
+        return flop::schedule(corner);
+    }
     let gap = gap(corner);
     let quick = SLEWS_NS[0] * 1e-9;
     let mut events = vec![];
@@ -275,7 +309,7 @@ pub fn cell_deck(cell: &Cell, corner: &Corner, netlist: &Path, schedule: &Schedu
         writeln!(deck, "v{} {} 0 {}", pin.to_lowercase(), pin.to_lowercase(), pwl(schedule, pin, vdd)).unwrap();
     }
     writeln!(deck, "x1 {} {}", cell.ports(), cell.name).unwrap();
-    writeln!(deck, "cl y 0 {{cload}}").unwrap();
+    writeln!(deck, "cl {} 0 {{cload}}", cell.output().to_lowercase()).unwrap();
     if cell.form == Form::ThreeState {
         let (control, target) = pull_sources(schedule, vdd);
         writeln!(deck, "vpullon pullon 0 {control}").unwrap();
@@ -289,6 +323,9 @@ pub fn cell_deck(cell: &Cell, corner: &Corner, netlist: &Path, schedule: &Schedu
 
 // DC states, and Y forced in Z, for leakage and the three-state capacitance
 pub fn aux_deck(cell: &Cell, corner: &Corner, netlist: &Path) -> String {
+    if cell.form == Form::FlipFlop {
+        return flop::aux_deck(cell, corner, netlist);
+    }
     let vdd = corner.vdd;
     let mut deck = String::new();
     writeln!(deck, "* shoreflop char: {} at {}, states and Y in Z", cell.name, corner.label()).unwrap();
@@ -406,13 +443,18 @@ pub fn control_script(plan: &Plan) -> String {
             writeln!(out, "reset").unwrap();
             let inputs: Vec<String> = cell.inputs().iter().map(|pin| format!("i(v{})", pin.to_lowercase())).collect();
             let inputs_v: Vec<String> = cell.inputs().iter().map(|pin| format!("v({})", pin.to_lowercase())).collect();
-            let vectors = format!("{} v(y) i(vvdd) {}", inputs_v.join(" "), inputs.join(" "));
+            let vectors = format!("{} {} i(vvdd) {}", inputs_v.join(" "), cell.out(), inputs.join(" "));
             transient(&mut out, &tag, schedule.stop, step, &vectors);
         }
         writeln!(out, "remcirc").unwrap();
 
         // states
         writeln!(out, "source {}_aux.cir", cell.name).unwrap();
+        if cell.form == Form::FlipFlop {
+            flop::state_script(&mut out, cell, vdd);
+            writeln!(out, "remcirc").unwrap();
+            continue;
+        }
         for (k, state) in states(cell).iter().enumerate() {
             for (pin, high) in &state.inputs {
                 writeln!(out, "alter v{} dc = {}", pin.to_lowercase(), if *high { vdd } else { 0.0 }).unwrap();
@@ -634,7 +676,8 @@ pub struct Results {
     pub z_capacitance: Option<(f64, f64)>, // rise, fall
     pub z_capacitance_ac: Option<f64>,
     pub static_y: Vec<(State, f64)>,
-    pub seconds: f64, // wall time, from the wave files' times
+    pub constraints: BTreeMap<String, f64>, // flip-flop table entries, by flop::entry_name
+    pub seconds: f64,                       // wall time, from the wave files' times
 }
 
 pub fn key_name(key: &Key) -> String {
@@ -642,6 +685,8 @@ pub fn key_name(key: &Key) -> String {
         Kind::Combinational => "A",
         Kind::Enable => "TE_B_enable",
         Kind::Disable => "TE_B_disable",
+        Kind::Clock => "CLK",
+        Kind::Clear => "RESET_B_clear",
     };
     format!("{kind}/{}/s{}/l{}", if key.1 { "rise" } else { "fall" }, key.2, key.3)
 }
@@ -655,6 +700,8 @@ pub fn edge<'a>(results: &'a Results, key: &Key) -> Result<&'a Edge> {
 pub fn measure(cell: &Cell, corner: &Corner, schedule: &Schedule, waves: &Waves, load: usize, results: &mut Results) -> Result<()> {
     let vdd = corner.vdd;
     let levels = levels(cell, schedule);
+    let out = cell.out();
+    let output = cell.output();
     let stop = *waves.time.last().unwrap();
     if (stop - schedule.stop).abs() > 1e-12 + 1e-6 * schedule.stop {
         bail!("the transient ended at {stop:e} s, short of {:e} s", schedule.stop);
@@ -669,32 +716,34 @@ pub fn measure(cell: &Cell, corner: &Corner, schedule: &Schedule, waves: &Waves,
             Some(Arc { kind: Kind::Disable, .. }) => event.at - PULL_LEAD - 0.1e-9,
             _ => start,
         };
-        let y_settled = waves.value_at("v(y)", settled_at)?;
-        let y_before = waves.value_at("v(y)", start)?;
+        let y_settled = waves.value_at(&out, settled_at)?;
+        let y_before = waves.value_at(&out, start)?;
 
-        // settled: a driven output at !A, an output about to be enabled at the other rail
+        // settled: a driven output at !A, an output about to be enabled at the
+        // other rail, Q at the rail that its arc leaves
         let expected = match event.arc {
-            Some(Arc { kind: Kind::Enable, output_rising, .. }) => Some(!output_rising),
+            Some(Arc { kind: Kind::Enable | Kind::Clock | Kind::Clear, output_rising, .. }) => Some(!output_rising),
+            _ if cell.form == Form::FlipFlop => None,
             _ if driving => Some(!before["A"]),
             _ => None,
         };
         if let Some(high) = expected {
             let rail = if high { vdd } else { 0.0 };
             if (y_settled - rail).abs() > SETTLED_SHARE * vdd {
-                bail!("Y stood at {y_settled:.4} V, not settled at {rail} V, before edge {index} ({} at {:.3} ns)", event.pin, event.at * 1e9);
+                bail!("{output} stood at {y_settled:.4} V, not settled at {rail} V, before edge {index} ({} at {:.3} ns)", event.pin, event.at * 1e9);
             }
         }
 
         let Some(arc) = event.arc else { continue };
         let key: Key = (arc.kind, arc.output_rising, arc.slew, load);
         let found = match arc.kind {
-            Kind::Combinational | Kind::Enable => {
+            Kind::Combinational | Kind::Enable | Kind::Clock | Kind::Clear => {
                 let rising = arc.output_rising;
                 let at = |share: f64| -> Result<f64> {
                     let level = vdd * share;
                     waves
-                        .crossing("v(y)", level, rising, start, end)?
-                        .ok_or_else(|| anyhow!("Y never crossed {level:.3} V after edge {index} ({} at {:.3} ns)", event.pin, event.at * 1e9))
+                        .crossing(&out, level, rising, start, end)?
+                        .ok_or_else(|| anyhow!("{output} never crossed {level:.3} V after edge {index} ({} at {:.3} ns)", event.pin, event.at * 1e9))
                 };
                 let middle = at(MIDDLE)?;
                 let (first, last) = if rising { (at(LOWER)?, at(UPPER)?) } else { (at(UPPER)?, at(LOWER)?) };
@@ -729,9 +778,14 @@ pub fn measure(cell: &Cell, corner: &Corner, schedule: &Schedule, waves: &Waves,
         results.edges.insert(key_name(&key), found);
     }
 
-    // input pin charge at the lightest load and quickest slew
+    // input pin charge at the lightest load and quickest slew: the slew-0 arcs'
+    // edges, and every quick edge of a flip-flop
     if load == 0 {
-        for event in schedule.events.iter().filter(|e| e.arc.map(|a| a.slew == 0).unwrap_or(false)) {
+        let quick = |e: &&Event| match cell.form {
+            Form::FlipFlop => (e.slew - SLEWS_NS[0] * 1e-9).abs() < 1e-15,
+            _ => e.arc.map(|a| a.slew == 0).unwrap_or(false),
+        };
+        for event in schedule.events.iter().filter(quick) {
             let index = schedule.events.iter().position(|e| std::ptr::eq(e, event)).unwrap();
             let end = schedule.events.get(index + 1).map(|next| next.start()).unwrap_or(schedule.stop);
             let charge = -waves.integral(&format!("i(v{})", event.pin.to_lowercase()), event.start(), end)?;
@@ -866,6 +920,11 @@ pub fn gather(plan: &Plan, dir: &Path, log: &str) -> Result<BTreeMap<&'static st
             results.transients += 1;
             measure(cell, corner, &schedule, &waves, k, &mut results).with_context(|| format!("{tag} at {}", corner.name))?;
         }
+        if cell.form == Form::FlipFlop {
+            flop::leakage(cell, corner, &measures, &mut results)?;
+            all.insert(cell.name, results);
+            continue;
+        }
         for (k, state) in states(cell).into_iter().enumerate() {
             let name = format!("leak_{}_s{k}", cell.name);
             let watts = *measures.get(&name).ok_or_else(|| anyhow!("ngspice printed no {name}"))?;
@@ -893,15 +952,14 @@ pub fn gather(plan: &Plan, dir: &Path, log: &str) -> Result<BTreeMap<&'static st
             results.z_capacitance_ac = Some(ac);
             second_figures(cell, &results).with_context(|| format!("{} at {}", cell.name, corner.name))?;
         }
-        within_ceiling(cell, corner.name, results.points)?;
         all.insert(cell.name, results);
     }
     Ok(all)
 }
 
 pub fn within_ceiling(cell: &Cell, corner: &str, points: u64) -> Result<()> {
-    if points > cell.ceiling {
-        bail!("{} at {corner}: {points} time points, past the ceiling of {}", cell.name, cell.ceiling);
+    if points > cell.ceiling(corner) {
+        bail!("{} at {corner}: {points} time points, past the ceiling of {}", cell.name, cell.ceiling(corner));
     }
     Ok(())
 }
@@ -966,7 +1024,8 @@ pub fn plan(corner_name: &str, cell_names: &[String], extracted: &Path) -> Resul
     if cells.is_empty() {
         bail!("no cells to characterise");
     }
-    Ok(Plan { reference: corner.name == "typ", corner, cells, netlists })
+    let reference = corner.name == "typ" && cells.iter().any(|cell| cell.form != Form::FlipFlop);
+    Ok(Plan { reference, corner, cells, netlists })
 }
 
 pub fn run(plan: &Plan, runs: &Path) -> Result<Outcome> {
@@ -980,7 +1039,7 @@ pub fn run(plan: &Plan, runs: &Path) -> Result<Outcome> {
         files.push((format!("{}_aux.cir", cell.name), aux_deck(cell, corner, netlist)));
     }
     if plan.reference {
-        let cell = &plan.cells[0];
+        let cell = plan.cells.iter().find(|cell| cell.form != Form::FlipFlop).ok_or_else(|| anyhow!("the 1 ps comparison needs a stage cell"))?;
         files.push(("reference.cir".into(), reference_deck(cell, corner, &plan.netlists[cell.name])));
     }
     let name = format!("char_{}", corner.name);
@@ -1000,6 +1059,17 @@ pub fn run(plan: &Plan, runs: &Path) -> Result<Outcome> {
             found.seconds = end.duration_since(previous).map(|d| d.as_secs_f64()).unwrap_or(0.0);
         }
         previous = end;
+    }
+
+    // the flip-flop's searches, in sessions of their own
+    for cell in plan.cells.iter().filter(|cell| cell.form == Form::FlipFlop) {
+        let started = Instant::now();
+        let found = results.get_mut(cell.name).ok_or_else(|| anyhow!("no results for {}", cell.name))?;
+        flop::search(cell, corner, &plan.netlists[cell.name], runs, found).with_context(|| format!("{} searches at {}", cell.name, corner.name))?;
+        found.seconds += started.elapsed().as_secs_f64();
+    }
+    for cell in &plan.cells {
+        within_ceiling(cell, corner.name, results[cell.name].points)?;
     }
     let reference = if plan.reference {
         let found = reference(&session.dir, &session.log, corner.vdd)?;
@@ -1023,7 +1093,12 @@ pub fn command(corner_name: &str, cell_names: &[String], extracted: &Path, lef_d
         let results = &outcome.results[cell.name];
         println!(
             "char {} {}: {} transients, {} time points (ceiling {}), {:.1} s",
-            corner_name, cell.name, results.transients, results.points, cell.ceiling, results.seconds
+            corner_name,
+            cell.name,
+            results.transients,
+            results.points,
+            cell.ceiling(corner_name),
+            results.seconds
         );
     }
     if let Some((ours, fine, points)) = outcome.reference {
@@ -1040,6 +1115,10 @@ pub fn command(corner_name: &str, cell_names: &[String], extracted: &Path, lef_d
     let mut sheets = BTreeMap::new();
     if sheet {
         for cell in &plan.cells {
+            if cell.form == Form::FlipFlop {
+                println!("char {corner_name} {}: the datasheet has no benches for a flip-flop", cell.name);
+                continue;
+            }
             let found = datasheet::run(cell, &plan.corner, &plan.netlists[cell.name], runs)?;
             check_hand_current(cell, &plan.corner, &outcome.results[cell.name], &found.clock)?;
             println!("char {corner_name} {}: datasheet benches, {} time points", cell.name, found.points);
@@ -1092,7 +1171,8 @@ fn summary(plan: &Plan, outcome: &Outcome, sheets: &BTreeMap<&'static str, serde
                 "transients": results.transients,
                 "points": results.points,
                 "seconds": results.seconds,
-                "ceiling": cell.ceiling,
+                "ceiling": cell.ceiling(plan.corner.name),
+                "constraints_s": results.constraints,
                 "edges": edges,
                 "capacitance_f": capacitance,
                 "leakage_w": leakage,
@@ -1157,7 +1237,8 @@ mod tests {
     #[test]
     fn cells_without_a_row_or_a_bench_fail() {
         assert!(message(cell("nocell")).contains("no row in the cell table"));
-        assert!(message(cell("shdfr")).contains("no benches"));
+        assert!(message(cell("shodfr_bt")).contains("no benches"));
+        assert_eq!(cell("shdfr").unwrap().rated_load, 0.05e-12);
         assert_eq!(inverter().rated_load, 0.5e-12);
     }
 
@@ -1318,8 +1399,8 @@ mod tests {
     #[test]
     fn time_points_past_the_ceiling_fail() {
         let cell = inverter();
-        within_ceiling(&cell, "typ", cell.ceiling).unwrap();
-        assert!(message(within_ceiling(&cell, "typ", cell.ceiling + 1)).contains("past the ceiling"));
+        within_ceiling(&cell, "typ", cell.ceiling("typ")).unwrap();
+        assert!(message(within_ceiling(&cell, "typ", cell.ceiling("typ") + 1)).contains("past the ceiling"));
     }
 
     #[test]

@@ -6,6 +6,7 @@ use anyhow::{anyhow, bail, Context, Result};
 use liberty_db::{DefaultCtx, Library};
 
 use crate::char::{self, Cell, Form, Key, Kind, Plan, Results, LOAD_SHARES, SLEWS_NS};
+use crate::flop::{self, Check, CONSTRAINT_SLEWS};
 
 // UNITS
 // ns, pF, V, pJ for internal energy, pW for leakage
@@ -107,6 +108,13 @@ fn slew_index() -> Vec<String> {
     vec![row(&SLEWS_NS)]
 }
 
+fn constraint_index() -> Vec<String> {
+    vec![row(&CONSTRAINT_SLEWS.map(|k| SLEWS_NS[k]))]
+}
+
+const CONSTRAINT_TEMPLATE: &str = "constraint_2x2";
+const WIDTH_TEMPLATE: &str = "width_2";
+
 fn header(plan: &Plan) -> Group {
     let corner = &plan.corner;
     let name = char::library_name(corner);
@@ -161,6 +169,18 @@ fn header(plan: &Plan) -> Group {
             .complex("index_2", load_index(cell));
         library.groups.push(power);
     }
+    if plan.cells.iter().any(|cell| cell.form == Form::FlipFlop) {
+        let mut table = Group::new("lu_table_template", CONSTRAINT_TEMPLATE);
+        table
+            .simple("variable_1", "constrained_pin_transition")
+            .simple("variable_2", "related_pin_transition")
+            .complex("index_1", constraint_index())
+            .complex("index_2", constraint_index());
+        library.groups.push(table);
+        let mut width = Group::new("lu_table_template", WIDTH_TEMPLATE);
+        width.simple("variable_1", "related_pin_transition").complex("index_1", constraint_index());
+        library.groups.push(width);
+    }
     library
 }
 
@@ -182,14 +202,21 @@ fn table(kind: &str, template: &str, cell: &Cell, value: impl Fn(usize, usize) -
 
 fn timing(cell: &Cell, results: &Results, related: &str, kind: Kind) -> Result<Group> {
     let (sense, type_) = match kind {
-        Kind::Combinational => ("negative_unate", "combinational"),
-        Kind::Enable => ("negative_unate", "three_state_enable"),
-        Kind::Disable => ("positive_unate", "three_state_disable"),
+        Kind::Combinational => (Some("negative_unate"), "combinational"),
+        Kind::Enable => (Some("negative_unate"), "three_state_enable"),
+        Kind::Disable => (Some("positive_unate"), "three_state_disable"),
+        Kind::Clock => (None, "rising_edge"),
+        Kind::Clear => (Some("positive_unate"), "clear"),
     };
     let mut group = Group::new("timing", "");
-    group.quoted("related_pin", related).simple("timing_sense", sense).simple("timing_type", type_);
+    group.quoted("related_pin", related);
+    if let Some(sense) = sense {
+        group.simple("timing_sense", sense);
+    }
+    group.simple("timing_type", type_);
     let template = template_name("delay", cell);
-    for rising in [true, false] {
+    let edges: &[bool] = if kind == Kind::Clear { &[false] } else { &[true, false] };
+    for &rising in edges {
         let edge = if rising { "rise" } else { "fall" };
         let figure = |slew, load| -> Result<&char::Edge> { char::edge(results, &(kind, rising, slew, load)) };
         group.groups.push(table(&format!("cell_{edge}"), &template, cell, |s, l| Ok(figure(s, l)?.delay * NS))?);
@@ -224,7 +251,117 @@ fn pin_capacitance(group: &mut Group, rise: f64, fall: f64) {
         .simple("fall_capacitance", number(fall * PF));
 }
 
+// one constraint table over the constrained pin's slew (rows) and the
+// related pin's (columns), or over the pulsed pin's slew alone
+fn constraint_table(kind: &str, results: &Results, check: Check, rising: bool) -> Result<Group> {
+    let mut values = vec![];
+    let mut group = if check.pulse() {
+        let mut group = Group::new(kind, WIDTH_TEMPLATE);
+        group.complex("index_1", constraint_index());
+        let mut entries = vec![];
+        for k in CONSTRAINT_SLEWS {
+            entries.push(flop::constraint(results, check, rising, k, k)? * NS);
+        }
+        values.push(row(&entries));
+        group
+    } else {
+        let mut group = Group::new(kind, CONSTRAINT_TEMPLATE);
+        group.complex("index_1", constraint_index()).complex("index_2", constraint_index());
+        for constrained in CONSTRAINT_SLEWS {
+            let mut entries = vec![];
+            for related in CONSTRAINT_SLEWS {
+                entries.push(flop::constraint(results, check, rising, constrained, related)? * NS);
+            }
+            values.push(row(&entries));
+        }
+        group
+    };
+    group.complex("values", values);
+    Ok(group)
+}
+
+fn constraint_timing(related: &str, type_: &str, results: &Results, check: Check, edges: &[bool]) -> Result<Group> {
+    let mut group = Group::new("timing", "");
+    group.quoted("related_pin", related).simple("timing_type", type_);
+    for &rising in edges {
+        let kind = if rising { "rise_constraint" } else { "fall_constraint" };
+        group.groups.push(constraint_table(kind, results, check, rising)?);
+    }
+    Ok(group)
+}
+
+fn input_pin(pin: &str, results: &Results) -> Result<Group> {
+    let rise = *results.capacitance.get(&(pin.to_string(), true)).ok_or_else(|| anyhow!("no rising capacitance of {pin}"))?;
+    let fall = *results.capacitance.get(&(pin.to_string(), false)).ok_or_else(|| anyhow!("no falling capacitance of {pin}"))?;
+    let mut input = Group::new("pin", pin);
+    input
+        .simple("direction", "input")
+        .simple("related_power_pin", "VDD")
+        .simple("related_ground_pin", "VSS")
+        .simple("max_transition", number(SLEWS_NS[2]));
+    pin_capacitance(&mut input, rise, fall);
+    Ok(input)
+}
+
+fn power_pins(group: &mut Group) {
+    for pg in [("VDD", "primary_power"), ("VSS", "primary_ground")] {
+        let mut pin = Group::new("pg_pin", pg.0);
+        pin.simple("pg_type", pg.1).simple("voltage_name", pg.0);
+        group.groups.push(pin);
+    }
+}
+
+fn flip_flop_group(cell: &Cell, results: &Results, area: f64, vdd: f64) -> Result<Group> {
+    let mut group = Group::new("cell", cell.name);
+    group.simple("area", number(area));
+    let mean = results.leakage.iter().map(|(_, watts)| watts).sum::<f64>() / results.leakage.len() as f64;
+    group.simple("cell_leakage_power", number(mean * PW));
+    power_pins(&mut group);
+    for (state, watts) in &results.leakage {
+        let mut leakage = Group::new("leakage_power", "");
+        leakage.quoted("when", &state.when()).simple("value", number(watts * PW)).simple("related_pg_pin", "VDD");
+        group.groups.push(leakage);
+    }
+    let mut ff = Group::new("ff", "\"IQ\", \"IQN\"");
+    ff.quoted("next_state", "D").quoted("clocked_on", "CLK").quoted("clear", "!RESET_B");
+    group.groups.push(ff);
+
+    let mut d = input_pin("D", results)?;
+    d.groups.push(constraint_timing("CLK", "setup_rising", results, Check::Setup, &[true, false])?);
+    d.groups.push(constraint_timing("CLK", "hold_rising", results, Check::Hold, &[true, false])?);
+    group.groups.push(d);
+
+    let mut clock = input_pin("CLK", results)?;
+    clock.simple("clock", "true");
+    clock.groups.push(constraint_timing("CLK", "min_pulse_width", results, Check::ClockHigh, &[true])?);
+    let low = constraint_timing("CLK", "min_pulse_width", results, Check::ClockLow, &[false])?;
+    clock.groups.last_mut().unwrap().groups.extend(low.groups);
+    group.groups.push(clock);
+
+    let mut reset = input_pin("RESET_B", results)?;
+    reset.groups.push(constraint_timing("CLK", "recovery_rising", results, Check::Recovery, &[true])?);
+    reset.groups.push(constraint_timing("CLK", "removal_rising", results, Check::Removal, &[true])?);
+    reset.groups.push(constraint_timing("RESET_B", "min_pulse_width", results, Check::ResetLow, &[false])?);
+    group.groups.push(reset);
+
+    let mut output = Group::new("pin", "Q");
+    output
+        .simple("direction", "output")
+        .quoted("function", "IQ")
+        .simple("related_power_pin", "VDD")
+        .simple("related_ground_pin", "VSS")
+        .simple("max_capacitance", number(cell.rated_load * PF));
+    output.groups.push(timing(cell, results, "CLK", Kind::Clock)?);
+    output.groups.push(timing(cell, results, "RESET_B", Kind::Clear)?);
+    output.groups.push(internal_power(cell, results, "CLK", Kind::Clock, vdd)?);
+    group.groups.push(output);
+    Ok(group)
+}
+
 fn cell_group(cell: &Cell, results: &Results, area: f64, vdd: f64) -> Result<Group> {
+    if cell.form == Form::FlipFlop {
+        return flip_flop_group(cell, results, area, vdd);
+    }
     let mut group = Group::new("cell", cell.name);
     group.simple("area", number(area));
 
@@ -334,6 +471,9 @@ pub const SPECIFY_SLEW_NS: f64 = 0.15;
 
 pub fn specify(library: &Library<DefaultCtx>, cell_name: &str) -> Result<String> {
     let cell = library.cell.iter().find(|c| c.name == cell_name).ok_or_else(|| anyhow!("the library has no cell {cell_name}"))?;
+    if cell.pin.iter().any(|p| p.name.to_string() == "Q") {
+        return flip_flop_specify(cell, cell_name);
+    }
     let output = cell.pin.iter().find(|p| p.name.to_string() == "Y").ok_or_else(|| anyhow!("{cell_name} has no pin Y"))?;
     let load = output.max_capacitance.ok_or_else(|| anyhow!("{cell_name}/Y has no max_capacitance"))?;
     let mut arcs: BTreeMap<(String, String), (f64, f64)> = BTreeMap::new();
@@ -360,6 +500,80 @@ pub fn specify(library: &Library<DefaultCtx>, cell_name: &str) -> Result<String>
         let words: Vec<String> = six.iter().map(|v| delay(*v)).collect();
         writeln!(out, "\t\t(TE_B => Y) = ({});", words.join(", ")).unwrap();
     }
+    writeln!(out, "\tendspecify").unwrap();
+    Ok(out)
+}
+
+// A flip-flop's limits come from their tables at the quick slew on both pins.
+pub const SPECIFY_CONSTRAINT_SLEW_NS: f64 = 0.05;
+
+fn table_value(found: &liberty_db::timing::items::TimingTableLookUp<DefaultCtx>, first: f64, second: Option<f64>) -> Result<f64> {
+    let row = found.index_1.iter().position(|v| (v - first).abs() < 1e-9).ok_or_else(|| anyhow!("slew {first} is not in the index"))?;
+    let index = match second {
+        None => row,
+        Some(second) => {
+            let column = found.index_2.iter().position(|v| (v - second).abs() < 1e-9).ok_or_else(|| anyhow!("{second} is not in the second index"))?;
+            row * found.index_2.len() + column
+        }
+    };
+    found.values.get(index).copied().ok_or_else(|| anyhow!("the table has too few values"))
+}
+
+fn timing_group<'a>(pin: &'a liberty_db::Pin<DefaultCtx>, related: &str, kind: &str, cell_name: &str) -> Result<&'a liberty_db::Timing<DefaultCtx>> {
+    pin.timing
+        .iter()
+        .find(|t| t.related_pin.to_string() == related && t.timing_type.map(|k| k.to_string()).as_deref() == Some(kind))
+        .ok_or_else(|| anyhow!("{cell_name}/{} has no {kind} timing from {related}", pin.name))
+}
+
+fn need_table<'a>(
+    table: &'a Option<liberty_db::timing::items::TimingTableLookUp<DefaultCtx>>,
+    what: &str,
+    cell_name: &str,
+) -> Result<&'a liberty_db::timing::items::TimingTableLookUp<DefaultCtx>> {
+    table.as_ref().ok_or_else(|| anyhow!("{cell_name}: no {what}"))
+}
+
+fn flip_flop_specify(cell: &liberty_db::Cell<DefaultCtx>, cell_name: &str) -> Result<String> {
+    let pin = |name: &str| cell.pin.iter().find(|p| p.name.to_string() == name).ok_or_else(|| anyhow!("{cell_name} has no pin {name}"));
+    let output = pin("Q")?;
+    let load = output.max_capacitance.ok_or_else(|| anyhow!("{cell_name}/Q has no max_capacitance"))?;
+    let group = |pin, related, kind| timing_group(pin, related, kind, cell_name);
+    let need = |table, what| need_table(table, what, cell_name);
+    let quick = SPECIFY_CONSTRAINT_SLEW_NS;
+
+    let clock = group(output, "CLK", "rising_edge")?;
+    let rise = table_value(need(&clock.cell_rise, "cell_rise from CLK")?, SPECIFY_SLEW_NS, Some(load))?;
+    let fall = table_value(need(&clock.cell_fall, "cell_fall from CLK")?, SPECIFY_SLEW_NS, Some(load))?;
+    let clear = group(output, "RESET_B", "clear")?;
+    let cleared = table_value(need(&clear.cell_fall, "cell_fall from RESET_B")?, SPECIFY_SLEW_NS, Some(load))?;
+
+    let data = pin("D")?;
+    let limit = |pin, related, kind, rising: bool| -> Result<f64> {
+        let found = group(pin, related, kind)?;
+        let table = if rising { &found.rise_constraint } else { &found.fall_constraint };
+        let two = table.as_ref().map(|t| !t.index_2.is_empty()).unwrap_or(false);
+        table_value(need(table, kind)?, quick, two.then_some(quick))
+    };
+    let (setup_rise, setup_fall) = (limit(data, "CLK", "setup_rising", true)?, limit(data, "CLK", "setup_rising", false)?);
+    let (hold_rise, hold_fall) = (limit(data, "CLK", "hold_rising", true)?, limit(data, "CLK", "hold_rising", false)?);
+    let reset = pin("RESET_B")?;
+    let recovery = limit(reset, "CLK", "recovery_rising", true)?;
+    let removal = limit(reset, "CLK", "removal_rising", true)?;
+    let reset_low = limit(reset, "RESET_B", "min_pulse_width", false)?;
+    let clock_pin = pin("CLK")?;
+    let (high, low) = (limit(clock_pin, "CLK", "min_pulse_width", true)?, limit(clock_pin, "CLK", "min_pulse_width", false)?);
+
+    let mut out = String::new();
+    writeln!(out, "\tspecify").unwrap();
+    writeln!(out, "\t\t(posedge CLK => (Q +: D)) = ({}, {});", delay(rise), delay(fall)).unwrap();
+    writeln!(out, "\t\t(negedge RESET_B => (Q +: 1'b0)) = {};", delay(cleared)).unwrap();
+    writeln!(out, "\t\t$setuphold (posedge CLK, posedge D, {}, {});", delay(setup_rise), delay(hold_rise)).unwrap();
+    writeln!(out, "\t\t$setuphold (posedge CLK, negedge D, {}, {});", delay(setup_fall), delay(hold_fall)).unwrap();
+    writeln!(out, "\t\t$recrem (posedge RESET_B, posedge CLK, {}, {});", delay(recovery), delay(removal)).unwrap();
+    writeln!(out, "\t\t$width (posedge CLK, {});", delay(high)).unwrap();
+    writeln!(out, "\t\t$width (negedge CLK, {});", delay(low)).unwrap();
+    writeln!(out, "\t\t$width (negedge RESET_B, {});", delay(reset_low)).unwrap();
     writeln!(out, "\tendspecify").unwrap();
     Ok(out)
 }

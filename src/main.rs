@@ -4,6 +4,7 @@ mod circuit;
 mod corner;
 mod datasheet;
 mod devices;
+mod flop;
 mod gen;
 mod geom;
 mod layout;
@@ -120,9 +121,7 @@ fn gen(args: &Arguments) -> Result<()> {
     std::fs::create_dir_all(&out).with_context(|| format!("cannot create {}", out.display()))?;
     std::fs::write(out.join(format!("{name}.sym")), sym.write())?;
     std::fs::write(out.join(format!("{name}.cdl")), circuit.cdl())?;
-    // The Liberty has no sequential arcs yet, so a flip-flop's model goes without a specify block.
     let specify = match args.value("liberty") {
-        Some(_) if options.flip_flop.is_some() => None,
         Some(path) => Some(liberty::specify(&liberty::read(Path::new(path))?, &name)?),
         None => None,
     };
