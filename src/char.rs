@@ -775,7 +775,11 @@ pub fn measure(cell: &Cell, corner: &Corner, schedule: &Schedule, waves: &Waves,
         let energy = vdd * (charge - standing * (end - start));
         let mut found = found;
         found.energy = energy;
-        results.edges.insert(key_name(&key), found);
+        // a clear runs with CLK low and high, and the slower one counts
+        let slower = results.edges.get(&key_name(&key)).map(|other| other.delay > found.delay).unwrap_or(false);
+        if !slower {
+            results.edges.insert(key_name(&key), found);
+        }
     }
 
     // input pin charge at the lightest load and quickest slew: the slew-0 arcs'

@@ -62,7 +62,8 @@ fn prep(corner: &Corner) -> f64 {
 
 // DELAY SCHEDULE
 // For each slew: CLK captures 1 and then 0 (the two Q edges), captures 1
-// again at the quick slew, and RESET_B clears it.
+// again at the quick slew, and RESET_B clears it; then once more with CLK
+// high, where the clear takes the master's path, and the slower counts.
 
 pub fn schedule(corner: &Corner) -> Schedule {
     let gap = gap(corner);
@@ -87,6 +88,10 @@ pub fn schedule(corner: &Corner) -> Schedule {
         push("CLK", false, quick, None);
         push("RESET_B", false, slew, Some(Arc { kind: Kind::Clear, output_rising: false, slew: k }));
         push("RESET_B", true, slew, None);
+        push("CLK", true, quick, None);
+        push("RESET_B", false, slew, Some(Arc { kind: Kind::Clear, output_rising: false, slew: k }));
+        push("RESET_B", true, slew, None);
+        push("CLK", false, quick, None);
     }
     Schedule { events, pulls: vec![], stop: at }
 }
@@ -712,7 +717,8 @@ mod tests {
         let found = schedule(&corner::TYP);
         for k in 0..SLEWS_NS.len() {
             for (kind, rising) in [(Kind::Clock, true), (Kind::Clock, false), (Kind::Clear, false)] {
-                assert_eq!(found.events.iter().filter(|e| e.arc.map(|a| a.kind == kind && a.output_rising == rising && a.slew == k).unwrap_or(false)).count(), 1);
+                let count = found.events.iter().filter(|e| e.arc.map(|a| a.kind == kind && a.output_rising == rising && a.slew == k).unwrap_or(false)).count();
+                assert_eq!(count, if kind == Kind::Clear { 2 } else { 1 });
             }
         }
     }
