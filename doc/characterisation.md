@@ -1,6 +1,7 @@
 # Characterisation
 
-`shoreflop char --corner typ|slow|fast` characterises the stage cells on the
+`shoreflop char --corner typ|slow|fast` characterises the stage cells and
+the flip-flop shdfr on the
 netlists that `signoff extract` writes (`build/extracted/NAME.spice`), because
 signoff's arcs check compares Liberty with those very netlists. One ngspice
 process runs a corner. A generated control script loads each cell's circuit
@@ -27,6 +28,11 @@ reads it back.
 
 These are the kit's thresholds. The input ramp is the default of signoff's
 arcs check.
+
+Q of shdfr drives core-side logic, so its load index is 0.005, 0.0125, 0.025
+and 0.05 pF, and its max_capacitance is 0.05 pF. CLK, D and RESET_B take the
+same slew index as A. The constraint and pulse-width tables take the first
+and last index slews, 0.05 and 0.4 ns, on each axis.
 
 ## Benches
 
@@ -65,8 +71,49 @@ stage as A's edges, so one enable rise and fall must take within 25 % of the
 energy of one A rise and fall (0.15 ns, rated load).
 
 Leakage is the power of every source in a DC operating point, for every input
-state. In Z, Y is forced to each rail in turn, and Liberty takes the larger.
+state. For shdfr the operating point holds two copies of the cell, one set
+towards Q low and one towards Q high, and Liberty takes the mean of the two;
+char fails when a copy does not keep its value (RESET_B low clears both). In Z, Y is forced to each rail in turn, and Liberty takes the larger.
 signoff does not compare Z-state leakage.
+
+## Flip-flop
+
+shdfr's delay transients, one per load, carry for every slew a CLK edge
+that takes Q up, one that takes it down, and a RESET_B fall that clears Q
+from 1, each 3 ns after the edge before (5 ns at slow) and checked for
+settled levels like the stage cells' edges. Pin capacitance is charge over
+swing of every 0.05 ns edge of a pin at the lightest load, the larger over
+the edges of that pin; internal power is that of the CLK edges which switch
+Q.
+
+Setup and hold of D (both edges), recovery and removal of RESET_B, and the
+shortest CLK high, CLK low and RESET_B low pulses are searched at the
+lightest load. Each cycle of a search transient starts with CLK and D low and
+RESET_B high, sets Q with quick edges (a RESET_B pulse, or a capture of 1),
+runs the race and returns to that start. The gap is that of signoff: from the
+first edge's 50 % point to the second's.
+
+- Setup, hold and recovery pass when Q takes the right value and its delay
+  from CLK lies within 5 ps of the delay when the moving edge is 1 ns clear
+  of CLK.
+- Removal passes when Q holds 0 with no excursion over 10 % of the swing.
+- A pulse passes when Q takes the right value no more than 5 ps later than
+  after a 2 ns pulse. A pulse is searched with each value at stake (D high
+  and low for CLK, CLK low and high for RESET_B), and Liberty takes the
+  larger.
+
+The first transient carries, for every search, a reference cycle and a row
+of gaps 200 ps apart (400 ps at slow, 150 ps at fast). Each further
+transient carries the midpoint of every open bracket, until each bracket
+is 2 ps wide; the table takes its passing end. A row that does not hold a
+failing gap followed by a passing one fails char. These transients run in
+ngspice sessions of their own after the corner's session. The master latch
+settles slowly, so the 5 ps push-out lies far beyond the point where the
+value is lost: setup is near 0.4 ns at typ against a clock-to-Q of 0.5 ns.
+
+The Verilog specify block of shdfr takes CLK to Q and RESET_B to Q at
+0.15 ns and 0.05 pF, and setup, hold, recovery, removal and the pulse
+widths at 0.05 ns on both pins.
 
 ## Checks of every run
 
@@ -81,7 +128,8 @@ ngspice goes on with the next command of the script. So char:
   leaves, for an enable edge);
 - rejects any delay or slew that is not positive;
 - fails when a cell passes its ceiling of time points at a corner (12,000
-  for shbinv_nx1 and 40,000 for shbtri_nx1).
+  for shbinv_nx1, 40,000 for shbtri_nx1, and 450,000 for shdfr at each corner, whose searches take about
+  330,000 and seven minutes of one core).
 
 `tests/cases/char/inconsistent_ic/` holds a stand-in netlist whose operating
 point and initial condition disagree, so that its transient aborts at the
