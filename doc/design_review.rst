@@ -201,8 +201,13 @@ stands. Parts that are not built carry the rule in their pending row.
      - Not built. Setup, hold and recovery are to pass only with
        clock-to-pad within 5 ps of its early-data value, and the datasheet
        states it.
-     - *not built*: unit tests of the push-out at 4.9 and 5.1 ps come with
-       the first flip-flop (``unbuilt:cell:shdfr``).
+     - ``push_out_within_five_picoseconds_passes`` (4.9 ps passes, 5.1 ps
+       fails), ``a_wrong_value_fails_whatever_its_delay`` and
+       ``a_glitch_over_a_tenth_of_the_swing_fails`` (removal: 9 % passes,
+       11 % fails) in ``src/flop.rs``; shdfr's setup, hold, recovery and
+       removal tables come from these tests and pass signoff's arcs check
+       at every corner. *Not built*: the datasheet's statement of both
+       definitions for the registered cells (``unbuilt:cell:shdfr``).
 
 Later findings of the second round
 ----------------------------------
@@ -246,14 +251,16 @@ Later findings of the second round
    * - 18
      - A scan cell with set and reset needs about twenty constraint
        searches, far over a budget of 25 transients at five each.
-     - Partly built. The budget counts time points per cell and corner,
-       with long steps between edges checked against a 1 ps run; the stage
-       cells' arcs share transients. Constraint searches come with the
-       flip-flops.
+     - Built for shdfr. The budget counts time points per cell and corner,
+       with long steps between edges checked against a 1 ps run. shdfr's
+       36 searches (setup, hold, recovery, removal, pulse widths) share one
+       row-sweep transient and then seven or eight refining transients,
+       each carrying the next step of every open search.
      - char prints each cell's time points and transients per corner;
-       ``doc/budget.md`` records them with the two-core CI run and the
-       extrapolation to twelve cells. *Not built*: the searches advancing
-       together (``unbuilt:cell:shdfr``).
+       ``every_table_entry_has_a_search`` and
+       ``every_cycle_returns_to_its_start`` in ``src/flop.rs``;
+       ``doc/budget.md`` records the cost with the two-core CI run and the
+       extrapolation to twelve cells.
    * - 20
      - Matching the CLK wire is worth almost nothing, while set and reset
        gating moves clock-to-Q by 78 to 114 ps in the kit's own cells, so
