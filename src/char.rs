@@ -295,16 +295,23 @@ fn pull_sources(schedule: &Schedule, vdd: f64) -> (String, String) {
 
 // DECKS
 
+// title, models, options, the netlist and the supplies
+pub fn deck_head(title: &str, corner: &Corner, netlist: &Path) -> String {
+    let mut deck = String::new();
+    writeln!(deck, "* {title}").unwrap();
+    deck.push_str(&corner.header());
+    writeln!(deck, "{OPTIONS}").unwrap();
+    writeln!(deck, ".include {}", netlist.display()).unwrap();
+    writeln!(deck, "vvdd vdd 0 {}", corner.vdd).unwrap();
+    writeln!(deck, "vvss vss 0 0").unwrap();
+    deck
+}
+
 pub fn cell_deck(cell: &Cell, corner: &Corner, netlist: &Path, schedule: &Schedule) -> String {
     let vdd = corner.vdd;
     let mut deck = String::new();
-    writeln!(deck, "* shoreflop char: {} at {}", cell.name, corner.label()).unwrap();
-    deck.push_str(&corner.header());
-    writeln!(deck, "{OPTIONS}").unwrap();
+    deck.push_str(&deck_head(&format!("shoreflop char: {} at {}", cell.name, corner.label()), corner, netlist));
     writeln!(deck, ".param cload={:e}", cell.rated_load).unwrap();
-    writeln!(deck, ".include {}", netlist.display()).unwrap();
-    writeln!(deck, "vvdd vdd 0 {vdd}").unwrap();
-    writeln!(deck, "vvss vss 0 0").unwrap();
     for pin in cell.inputs() {
         writeln!(deck, "v{} {} 0 {}", pin.to_lowercase(), pin.to_lowercase(), pwl(schedule, pin, vdd)).unwrap();
     }
@@ -328,12 +335,7 @@ pub fn aux_deck(cell: &Cell, corner: &Corner, netlist: &Path) -> String {
     }
     let vdd = corner.vdd;
     let mut deck = String::new();
-    writeln!(deck, "* shoreflop char: {} at {}, states and Y in Z", cell.name, corner.label()).unwrap();
-    deck.push_str(&corner.header());
-    writeln!(deck, "{OPTIONS}").unwrap();
-    writeln!(deck, ".include {}", netlist.display()).unwrap();
-    writeln!(deck, "vvdd vdd 0 {vdd}").unwrap();
-    writeln!(deck, "vvss vss 0 0").unwrap();
+    deck.push_str(&deck_head(&format!("shoreflop char: {} at {}, states and Y in Z", cell.name, corner.label()), corner, netlist));
     for pin in cell.inputs() {
         writeln!(deck, "v{} {} 0 dc 0", pin.to_lowercase(), pin.to_lowercase()).unwrap();
     }

@@ -89,14 +89,8 @@ pub fn prbs_stop(period: f64) -> f64 {
 }
 
 fn deck(cell: &Cell, corner: &Corner, netlist: &Path, input: &str) -> String {
-    let vdd = corner.vdd;
     let mut deck = String::new();
-    writeln!(deck, "* shoreflop datasheet: {} at {}", cell.name, corner.label()).unwrap();
-    deck.push_str(&corner.header());
-    writeln!(deck, "{}", char::OPTIONS).unwrap();
-    writeln!(deck, ".include {}", netlist.display()).unwrap();
-    writeln!(deck, "vvdd vdd 0 {vdd}").unwrap();
-    writeln!(deck, "vvss vss 0 0").unwrap();
+    deck.push_str(&char::deck_head(&format!("shoreflop datasheet: {} at {}", cell.name, corner.label()), corner, netlist));
     writeln!(deck, "va a 0 {input}").unwrap();
     if cell.form == Form::ThreeState {
         writeln!(deck, "vte_b te_b 0 0").unwrap();

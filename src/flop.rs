@@ -485,12 +485,7 @@ fn run_cycles(cell: &Cell, corner: &Corner, netlist: &Path, runs: &Path, tag: &s
     let stop = start;
 
     let mut deck = String::new();
-    writeln!(deck, "* shoreflop char: {} searches at {}", cell.name, corner.label()).unwrap();
-    deck.push_str(&corner.header());
-    writeln!(deck, "{OPTIONS}").unwrap();
-    writeln!(deck, ".include {}", netlist.display()).unwrap();
-    writeln!(deck, "vvdd vdd 0 {vdd}").unwrap();
-    writeln!(deck, "vvss vss 0 0").unwrap();
+    deck.push_str(&char::deck_head(&format!("shoreflop char: {} searches at {}", cell.name, corner.label()), corner, netlist));
     for pin in cell.inputs() {
         writeln!(deck, "v{} {} 0 {}", pin.to_lowercase(), pin.to_lowercase(), pwl(&edges, pin, false, vdd)?).unwrap();
     }

@@ -132,41 +132,63 @@ A later step, "router cases drc" (the two drawn routing problems and the
 power test cell through the kit's DRC), was added after this run. It took 29
 and 31 s in two runs on the development machine, not held to two cores.
 
+## The bare flip-flop
+
+shdfr's characterisation came from `shoreflop char` on the tree of commit
+a4a5238, the three corners side by side on the development machine (eight
+cores). Its 36 searches (setup and hold of both D edges, recovery and
+removal, each on a 2 × 2 table, and three pulse widths on 1 × 2 tables) share
+one row-sweep transient and seven or eight refining ones.
+
+| Corner | Transients | Time points | Ceiling | shdfr | Whole corner |
+|---|---|---|---|---|---|
+| typ | 12 | 325,691 | 450,000 | 357.9 s | 469.3 s |
+| slow | 13 | 344,172 | 450,000 | 345.8 s | 452.0 s |
+| fast | 12 | 340,145 | 450,000 | 366.0 s | 468.8 s |
+
+That is about 1.1 ms a time point for shdfr's 40 devices, and about 9,000
+points a search, nearly twice the 5,000 that the extrapolation below
+assumed at first.
+
 ## Twelve cells
 
-The twelve cells of the plan, extrapolated from the measured 4 ms a time
-point for the 167 MOS fingers of an nx1 stage, about 1 ms for a bare
-flip-flop's 30 or so, and twice and four times the stage's cost at nx2 and
-nx4. Tables cost about 5,000 points a cell with one input and twice that
-with two. A constraint search costs about 300 points a cycle, with a row
-sweep of eight offsets and six refining steps, every search of a cell
-advancing in the same transients (about 5,000 points a search).
+The twelve cells of the plan, extrapolated from the measured costs: 4 ms a
+time point for the 167 MOS fingers of an nx1 stage, 1.1 ms for the bare
+flip-flop, and about 6 and 12 ms at nx2 and nx4. Tables cost about 5,000
+points a cell with one input and twice that with two. A search costs about
+9,000 points, as in shdfr, and a cell's searches advance together.
 
 | Cell | Searches | Points a corner | Cost a point | Time a corner |
 |---|---|---|---|---|
 | shbinv_nx1 (measured) | 0 | 4,200 to 5,000 | 4 ms | 17 to 19 s |
 | shbtri_nx1 (measured) | 0 | 18,300 to 21,500 | 4 ms | 69 to 80 s |
 | shbnand2, shbnor2 | 0 | 10,000 each | 4.5 ms | 45 s each |
-| shdfr, shdfs | 6 | 35,000 each | 1 ms | 35 s each |
-| shdfre | 10 | 55,000 | 1 ms | 55 s |
-| shsdfr | 14 | 75,000 | 1.2 ms | 90 s |
-| shodfr_bt (nx2) | 6 | 35,000 | 6 ms | 210 s |
-| shodfrse_bt (nx2) | 20 | 105,000 | 6.5 ms | 680 s |
-| shodfr_bt_nx4 | 6 | 35,000 | 12 ms | 420 s |
-| shodfrse_bt_tri_nx4 | 20 | 125,000 | 12.5 ms | 1,560 s |
-| all twelve | | | | about 3,300 s |
+| shdfr (measured) | 36 | 326,000 to 344,000 | 1.1 ms | 346 to 366 s |
+| shdfs | 36 | 330,000 | 1.1 ms | 360 s |
+| shdfre | 44 | 400,000 | 1.1 ms | 440 s |
+| shsdfr | 52 | 470,000 | 1.2 ms | 560 s |
+| shodfr_bt (nx2) | 36 | 330,000 | 6 ms | 1,980 s |
+| shodfrse_bt (nx2) | 60 | 540,000 | 6.5 ms | 3,500 s |
+| shodfr_bt_nx4 | 36 | 330,000 | 12 ms | 3,960 s |
+| shodfrse_bt_tri_nx4 | 60 | 560,000 | 12.5 ms | 7,000 s |
+| all twelve | | | | about 18,300 s |
 
-At about 55 minutes of one core a corner, three corners take about 165
-core-minutes, or 83 minutes on two cores, against 60 minutes for the whole
-of CI, of which the rest took 19 minutes here. It does not fit. What
-gives, in this order:
+Run as shdfr's are, the twelve cells take about five hours of one core a
+corner, far beyond the 60 minutes of CI on two cores. The searches of the
+registered output cells are the cost, because they run on the large stage.
+What gives, in this order:
 
-- The constraints of the two scan output cells are those of their shared
-  flip-flop. Searching them once, on shodfrse_bt, and checking each at one
-  point on shodfrse_bt_tri_nx4 saves about 1,400 s a corner.
+- A registered output cell's constraints are those of its flip-flop, with
+  the stage behind the slave. The searches run once per flip-flop type on
+  the bare flip-flop (1.1 ms a point), and each output cell checks its
+  constraints at one point for the 5 ps push-out of clock-to-pad. That
+  leaves about 2,200 s a corner for the bare flip-flops and about 1,500 s
+  for the output cells' tables and checks.
+- Constraint tables shrink from 2 × 2 to one point where signoff's check
+  allows it, and the row sweep's spacing widens, about halving the searches.
 - The fast corner is needed for the bank's cells only (the plan's second
-  configuration), not for all twelve, which saves most of a corner.
-- With both, char costs about 2 × 1,900 s plus the bank's fast corner, about
-  34 minutes on two cores, which still leaves under half an hour for the
-  rest. The refining step of the searches would then go from 2 ps to 4 ps,
-  or CI would need a machine of four cores.
+  configuration), not for all twelve.
+- With all three, characterisation still costs about 2 × 2,800 s plus the
+  bank's fast corner, about 50 minutes on two cores. CI would then need a
+  machine of four cores, or characterise only the cells whose extracted
+  netlist changed and compare the rest with the committed Liberty.
