@@ -132,6 +132,29 @@ A later step, "router cases drc" (the two drawn routing problems and the
 power test cell through the kit's DRC), was added after this run. It took 29
 and 31 s in two runs on the development machine, not held to two cores.
 
+## The whole CI run with shdfr
+
+Figures from `.ci/run` on a clean clone of commit 94e57c1, with an empty
+HOME, held to two cores by `taskset -c 0,1`, while another clean-clone run
+of ours was held to the other six cores. shdfr's characterisation more than
+quadruples the characterisation step, and its constraint checks double
+signoff's arcs check.
+
+| Step | Wall time, 2 cores |
+|---|---|
+| unit tests | 208.7 s |
+| device export | 105.7 s |
+| access cell drc | 100.6 s |
+| router cell drc | 11.6 s |
+| router cases drc | 34.8 s |
+| gen, route, abstract | 1.3 s |
+| characterisation (three cells, three corners; shdfr 568 to 615 s a corner) | 833.7 s |
+| signoff run (logic 117 s, spec 255 s, arcs 297 s and the faults 625 s among its checks) | 923.7 s |
+| whole run | 2220 s |
+
+That is 37 of the 60 minutes before shodfr_bt, the last cell of the central
+set, joins. The sections below give shdfr's cost and that of the rest.
+
 ## The bare flip-flop
 
 shdfr's characterisation came from `shoreflop char` on the tree of commit
