@@ -103,16 +103,19 @@ lib: extracted
 	$(MAKE) --no-print-directory -j3 $(foreach c,$(CORNERS),char-$(c))
 
 # DATASHEET
-# The Liberty runs again with the clock and PRBS7 benches of every cell; the
-# PRBS grid takes a quarter of an hour, so make ci leaves it out and the table
-# is committed.
+# char runs again on the stage cells with the clock and PRBS7 benches, into
+# its own folder so that build/lib keeps the whole library; the flip-flop has
+# no datasheet benches yet. The PRBS grid takes a quarter of an hour, so
+# make ci leaves it out and the table is committed.
+
+DATASHEET_CELLS := shbinv_nx1,shbtri_nx1
 
 sheet-%:
-	$(BIN) char --corner $* --out build/lib --datasheet
+	$(BIN) char --corner $* --cells $(DATASHEET_CELLS) --out build/datasheet --datasheet
 
 datasheet: extracted
 	$(MAKE) --no-print-directory -j3 $(foreach c,$(CORNERS),sheet-$(c))
-	$(BIN) datasheet --figures build/lib --routes build/gds --out doc/datasheet.md \
+	$(BIN) datasheet --figures build/datasheet --routes build/gds --out doc/datasheet.md \
 	  --run "\`make datasheet\` on the tree of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes')"
 
 # OWN CHECKS

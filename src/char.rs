@@ -704,10 +704,7 @@ pub fn measure(cell: &Cell, corner: &Corner, schedule: &Schedule, waves: &Waves,
     let levels = levels(cell, schedule);
     let out = cell.out();
     let output = cell.output();
-    let stop = *waves.time.last().unwrap();
-    if (stop - schedule.stop).abs() > 1e-12 + 1e-6 * schedule.stop {
-        bail!("the transient ended at {stop:e} s, short of {:e} s", schedule.stop);
-    }
+    reached(waves, schedule.stop)?;
     for (index, event) in schedule.events.iter().enumerate() {
         let start = event.start();
         let end = schedule.events.get(index + 1).map(|next| next.start()).unwrap_or(schedule.stop);
@@ -900,6 +897,15 @@ pub fn point_lines(log: &str) -> Result<BTreeMap<String, u64>> {
     Ok(found)
 }
 
+// An aborted transient leaves well-formed rows that stop early
+pub fn reached(waves: &Waves, stop: f64) -> Result<()> {
+    let end = *waves.time.last().unwrap();
+    if (end - stop).abs() > 1e-12 + 1e-6 * stop {
+        bail!("the transient ended at {end:e} s, short of {stop:e} s");
+    }
+    Ok(())
+}
+
 pub fn read_waves(dir: &Path, tag: &str, counts: &BTreeMap<String, u64>) -> Result<Waves> {
     let path = dir.join(format!("{tag}.txt"));
     let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
@@ -1089,6 +1095,9 @@ pub fn run(plan: &Plan, runs: &Path) -> Result<Outcome> {
 
 pub fn command(corner_name: &str, cell_names: &[String], extracted: &Path, lef_dir: &Path, out: &Path, sheet: bool) -> Result<()> {
     let plan = plan(corner_name, cell_names, extracted)?;
+    if let Some(cell) = plan.cells.iter().find(|cell| sheet && cell.form == Form::FlipFlop) {
+        bail!("the datasheet has no benches for a flip-flop yet, so --datasheet refuses {}", cell.name);
+    }
     let mut areas = BTreeMap::new();
     for cell in &plan.cells {
         areas.insert(cell.name, liberty::area(&lef_dir.join(cell.name).join(format!("{}.lef", cell.name)))?);
@@ -1121,10 +1130,6 @@ pub fn command(corner_name: &str, cell_names: &[String], extracted: &Path, lef_d
     let mut sheets = BTreeMap::new();
     if sheet {
         for cell in &plan.cells {
-            if cell.form == Form::FlipFlop {
-                println!("char {corner_name} {}: the datasheet has no benches for a flip-flop", cell.name);
-                continue;
-            }
             let found = datasheet::run(cell, &plan.corner, &plan.netlists[cell.name], runs)?;
             check_hand_current(cell, &plan.corner, &outcome.results[cell.name], &found.clock)?;
             println!("char {corner_name} {}: datasheet benches, {} time points", cell.name, found.points);

@@ -116,10 +116,7 @@ fn script(label: &str, runs: &[(String, f64)]) -> String {
 
 fn read(dir: &Path, tag: &str, counts: &BTreeMap<String, u64>, stop: f64) -> Result<Waves> {
     let waves = char::read_waves(dir, tag, counts)?;
-    let end = *waves.time.last().unwrap();
-    if (end - stop).abs() > 1e-12 + 1e-6 * stop {
-        bail!("{tag}: the transient ended at {end:e} s, short of {stop:e} s");
-    }
+    char::reached(&waves, stop).with_context(|| tag.to_string())?;
     Ok(waves)
 }
 

@@ -502,10 +502,7 @@ fn run_cycles(cell: &Cell, corner: &Corner, netlist: &Path, runs: &Path, tag: &s
     let session = spice::session(runs, &name, &script, &[("search.cir".into(), deck)])?;
     let counts = char::point_lines(&session.log)?;
     let waves = char::read_waves(&session.dir, tag, &counts).with_context(|| format!("log {}", session.path.display()))?;
-    let last = *waves.time.last().unwrap();
-    if (last - stop).abs() > 1e-12 + 1e-6 * stop {
-        bail!("{tag}: the transient ended at {last:e} s, short of {stop:e} s (log {})", session.path.display());
-    }
+    char::reached(&waves, stop).with_context(|| format!("{tag} (log {})", session.path.display()))?;
     results.points += waves.time.len() as u64;
     results.transients += 1;
 

@@ -237,7 +237,7 @@ fn char_command(args: &Arguments) -> Result<()> {
 // doc/datasheet.md from char's figures of every corner and the route reports
 fn datasheet_command(args: &Arguments) -> Result<()> {
     args.only(&["figures", "routes", "out", "run"])?;
-    let figures = Path::new(args.value("figures").unwrap_or("build/lib"));
+    let figures = Path::new(args.value("figures").unwrap_or("build/datasheet"));
     let routes = Path::new(args.value("routes").unwrap_or("build/gds"));
     let mut corners = vec![];
     for corner in ["typ", "slow", "fast"] {
@@ -246,9 +246,17 @@ fn datasheet_command(args: &Arguments) -> Result<()> {
         corners.push(serde_json::from_str(&text).with_context(|| format!("{} is not JSON", path.display()))?);
     }
     let mut reports = std::collections::BTreeMap::new();
-    for name in char::CELLS {
+    let typ: &serde_json::Value = &corners[0];
+    let names: Vec<String> = typ
+        .get("cells")
+        .and_then(|cells| cells.as_object())
+        .ok_or_else(|| anyhow!("the typ figures name no cells"))?
+        .keys()
+        .cloned()
+        .collect();
+    for name in names {
         let path = routes.join(format!("{name}.route.txt"));
-        reports.insert(name.to_string(), std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?);
+        reports.insert(name.clone(), std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?);
     }
     let run = args.value("run").unwrap_or("`make datasheet`");
     let text = datasheet::table(&corners, &reports, run)?;

@@ -109,7 +109,8 @@ is 2 ps wide; the table takes its passing end. A row that does not hold a
 failing gap followed by a passing one fails char. These transients run in
 ngspice sessions of their own after the corner's session. The master latch
 settles slowly, so the 5 ps push-out lies far beyond the point where the
-value is lost: setup is near 0.4 ns at typ against a clock-to-Q of 0.5 ns.
+value is lost: setup is near 0.4 ns at typ against a clock-to-Q of 0.5 ns
+(the committed typ Liberty, from char on the tree of commit a4a5238).
 
 The Verilog specify block of shdfr takes CLK to Q and RESET_B to Q at
 0.15 ns and 0.05 pF, and setup, hold, recovery, removal and the pulse
@@ -140,15 +141,18 @@ runs char's whole session on it and must see it fail.
 
 The benches let ngspice step up to 100 ps between edges, with reltol 1e-4 and
 chgtol 1e-16. With the default tolerances and a 20 ps step, six edges of
-shbinv_nx1 came out 0.3 to 1.7 ps away from a 1 ps-step run (a trial on the
-extracted netlist, typ, 0.5 pF). Every `char --corner typ` repeats one edge
+shbinv_nx1 came out 0.3 to 1.7 ps away from a 1 ps-step run (a one-off
+ngspice trial on the extracted netlist of commit 85c2b52, typ, 0.5 pF, whose
+deck was not kept). Every `char --corner typ` repeats one edge
 (A rising at 0.15 ns into the rated load) at a 1 ps step and fails if the two
 delays differ by more than 0.5 ps.
 
 ## Datasheet
 
-`make datasheet` runs char again with `--datasheet`, which adds two benches
-per cell and corner, and writes `doc/datasheet.md`:
+`make datasheet` runs char again on the two stage cells with `--datasheet`,
+into `build/datasheet`, which adds two benches per cell and corner, and
+writes `doc/datasheet.md`. The flip-flop has no datasheet benches yet, and
+`--datasheet` refuses it.
 
 - A toggles at 100 MHz into the rated load for four cycles. The last two give
   VOH, VOL, the average and peak supply current, the charge per cycle of the
@@ -156,7 +160,7 @@ per cell and corner, and writes `doc/datasheet.md`:
   The average current must lie within 10 % of C·VDD·f plus leakage, where C
   is the supply energy of one rise and one fall from char's tables (0.15 ns,
   rated load) over VDD².
-- A PRBS7 pattern (x⁷ + x⁶ + 1) on A at six bit periods from one to four
+- A PRBS7 pattern (x⁷ + x⁶ + 1) on A at seven bit periods from 0.7 to three
   times that 90 % time. The spread is the peak-to-peak delay of each
   polarity, the worse of the two. The maximum rate interpolates, on log
   rate, between the shortest period that holds 2 ps with every longer one
