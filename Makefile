@@ -18,7 +18,7 @@ export CARGO_TARGET_DIR := $(CURDIR)/build/target
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-CELLS := shbinv_nx1 shbtri_nx1 shdfr
+CELLS := shbinv_nx1 shbtri_nx1 shdfr shodfr_bt
 # signoff/shoreflop.toml and char take these
 CHARACTERISED := shbinv_nx1 shbtri_nx1 shdfr
 CORNERS := typ slow fast
@@ -40,6 +40,10 @@ RSIL_CELL := tests/cases/rsil_cell
 gen_options_shbinv_nx1 := --stage inv --drive nx1
 gen_options_shbtri_nx1 := --stage inv --tristate --drive nx1
 gen_options_shdfr := --ff dfr --stage none
+gen_options_shodfr_bt := --ff dfr --drive nx2
+# The Verilog of a characterised cell carries specify delays from the committed typ
+# Liberty; a cell before its first characterisation has none.
+$(foreach c,$(CHARACTERISED),$(eval gen_options_$(c) += --liberty $(TYP_LIB)))
 
 .PHONY: budget all devices cells views gds extracted lib datasheet check-devices check-router-cell check-router-cases check-power-cell sizing sizing-extracted test ci signoff pending clean
 .DELETE_ON_ERROR:
@@ -66,7 +70,7 @@ devices: build/devices/devices.json
 
 define CELL_RULES
 build/views/$(1)/$(1).sym: build/devices/devices.json $$(BIN) $(TYP_LIB)
-	$$(BIN) gen $$(gen_options_$(1)) --out build/views/$(1) --devices build/devices/devices.json --liberty $(TYP_LIB)
+	$$(BIN) gen $$(gen_options_$(1)) --out build/views/$(1) --devices build/devices/devices.json
 
 build/gds/$(1).gds: build/views/$(1)/$(1).sym
 	$$(BIN) route build/views/$(1) --out build/gds --devices build/devices

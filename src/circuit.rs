@@ -298,10 +298,34 @@ pub const SIZES_TRI_NX1: StageSizes = StageSizes {
     ballast_l: 10000,
 };
 
+// Nx = 2 for 1 pF, inside a slice that also holds the flip-flop: the widths are
+// the most that the bands leave beside the flip-flop (doc/template.md), and the
+// balance and the ballast come from the sizing study (doc/sizing.md). The
+// front stage is the flip-flop's output inverter, so that the slave sees the
+// same load in every registered cell.
+pub const SIZES_NX2: StageSizes = StageSizes {
+    p1: 38000,
+    pb: 38000,
+    n1: 2000,
+    n2: 17000,
+    n3: 2000,
+    na: 17000,
+    d1p: 2000,
+    d1n: 2000,
+    d2p: 8000,
+    d2n: 8000,
+    front_p: FF_OUT_P,
+    front_n: FF_OUT_N,
+    drive_p: 12000,
+    drive_n: 6000,
+    ballast_l: 4000,
+};
+
 pub fn sizes_for(drive: Drive, tristate: bool) -> Result<StageSizes> {
     match (drive, tristate) {
         (Drive::Nx1, false) => Ok(SIZES_NX1),
         (Drive::Nx1, true) => Ok(SIZES_TRI_NX1),
+        (Drive::Nx2, false) => Ok(SIZES_NX2),
         (other, _) => bail!("drive {other:?} of the stage is not sized yet"),
     }
 }
@@ -333,31 +357,63 @@ pub fn build(name: &str, options: &Options) -> Result<Circuit> {
 }
 
 pub fn build_sized(name: &str, options: &Options, sizes: &StageSizes) -> Result<Circuit> {
-    if let Some(flip_flop) = options.flip_flop {
-        bail!("flip-flop {flip_flop:?} is not built yet");
-    }
     if options.stage != Stage::Inv {
         bail!("stage {:?} is not built yet", options.stage);
     }
     let drive = options.drive.unwrap_or(Drive::Nx1);
-    if drive != Drive::Nx1 {
-        bail!("drive {drive:?} of the stage is not built yet");
+    match (drive, options.flip_flop, options.tristate) {
+        (Drive::Nx1, None, _) | (Drive::Nx2, Some(FlipFlop::Dfr), false) => {}
+        (drive, flip_flop, tristate) => {
+            bail!("the stage of drive {drive:?} with flip-flop {flip_flop:?} and three-state {tristate} is not built yet")
+        }
     }
     let nx = drive.emitters();
     let s = sizes;
+    // a registered cell's output is its pad pin
+    let y = if options.flip_flop.is_some() { "PAD" } else { "Y" };
 
     let (ga, gn) = if options.tristate { ("ga", "gn") } else { ("ai", "ai") };
     let mut devices = vec![
         pmos("P1", s.p1, fingers(s.p1), "bu", ga, "VDD"),
-        nmos("N1", s.n1, fingers(s.n1), "bu", ga, "Y"),
+        nmos("N1", s.n1, fingers(s.n1), "bu", ga, y),
         npn("Qb", nx, "VDD", "bu", "eb"),
-        ballast("Rb", s.ballast_l, "eb", "Y"),
-        npn("Qa", nx, "Y", "bd", "VSS"),
-        nmos("N2", s.n2, fingers(s.n2), "Y", gn, "bd"),
+        ballast("Rb", s.ballast_l, "eb", y),
+        npn("Qa", nx, y, "bd", "VSS"),
+        nmos("N2", s.n2, fingers(s.n2), y, gn, "bd"),
         nmos("N3", s.n3, fingers(s.n3), "bd", "bu", "VSS"),
-        pmos("Pb", s.pb, fingers(s.pb), "bu", if options.tristate { "ckp" } else { "ck" }, "Y"),
+        pmos("Pb", s.pb, fingers(s.pb), "bu", if options.tristate { "ckp" } else { "ck" }, y),
         nmos("Na", s.na, fingers(s.na), "bd", "ck", "VSS"),
     ];
+    if let Some(flip_flop) = options.flip_flop {
+        // The flip-flop comes first and the stage's front end follows, so that
+        // the floorplan keeps the flip-flop in its bands (src/gen.rs). B1 takes
+        // the slave's node s1, the stored value inverted, as O1 does in shdfr.
+        let mut registered = flip_flop_core(flip_flop)?;
+        registered.extend(inverter("B1", "a1", "s1", s.front_p, s.front_n));
+        registered.extend(inverter("B2", "ai", "a1", s.drive_p, s.drive_n));
+        registered.extend(inverter("D1", "d1", ga, s.d1p, s.d1n));
+        registered.extend(inverter("D2", "ck", "d1", s.d2p, s.d2n));
+        let (last, stage): (Vec<Device>, Vec<Device>) = devices.into_iter().partition(|d| d.name == "P1" || d.name == "Pb");
+        registered.extend(stage);
+        registered.extend(last);
+        let port = |name: &str, direction| Port { name: name.into(), direction };
+        let ports = vec![
+            port("D", Direction::Input),
+            port("CLK", Direction::Input),
+            port("RESET_B", Direction::Input),
+            port("PAD", Direction::Output),
+            port("VDD", Direction::Supply),
+            port("VSS", Direction::Supply),
+        ];
+        return Ok(Circuit {
+            name: name.into(),
+            ports,
+            devices: registered,
+            tristate: false,
+            drive: Some(drive),
+            flip_flop: Some(flip_flop),
+        });
+    }
     if options.tristate {
         devices.extend(nor2("Fa", "x1", "A", "TE_B", 2 * s.front_p, s.front_n));
         devices.extend(inverter("Fg", "ga", "x1", s.drive_p, s.drive_n));
@@ -400,12 +456,32 @@ pub fn build_sized(name: &str, options: &Options, sizes: &StageSizes) -> Result<
 // first NOR take the reset; the slave's second NOR is the set gate, tied off
 // here. Every registered cell shares the clock buffer, the slave and O1.
 
-pub const FF_N: u32 = 500;
-pub const FF_P: u32 = 800;
-pub const FF_OUT_N: u32 = 1000;
-pub const FF_OUT_P: u32 = 1600;
+pub const FF_N: u32 = 1000;
+pub const FF_P: u32 = 1600;
+pub const FF_OUT_N: u32 = 2000;
+pub const FF_OUT_P: u32 = 3200;
 
 pub fn bare_flip_flop(name: &str, flip_flop: FlipFlop) -> Result<Circuit> {
+    let mut devices = flip_flop_core(flip_flop)?;
+
+    // output
+    devices.extend(inverter("O1", "Q", "s1", FF_OUT_P, FF_OUT_N));
+
+    let port = |name: &str, direction| Port { name: name.into(), direction };
+    let ports = vec![
+        port("D", Direction::Input),
+        port("CLK", Direction::Input),
+        port("RESET_B", Direction::Input),
+        port("Q", Direction::Output),
+        port("VDD", Direction::Supply),
+        port("VSS", Direction::Supply),
+    ];
+    Ok(Circuit { name: name.into(), ports, devices, tristate: false, drive: None, flip_flop: Some(flip_flop) })
+}
+
+// The master, the clock buffer and the slave, ending on s1, the stored value
+// inverted; every registered cell takes its output from s1.
+pub fn flip_flop_core(flip_flop: FlipFlop) -> Result<Vec<Device>> {
     if flip_flop != FlipFlop::Dfr {
         bail!("flip-flop {flip_flop:?} is not built yet");
     }
@@ -431,20 +507,7 @@ pub fn bare_flip_flop(name: &str, flip_flop: FlipFlop) -> Result<Circuit> {
     devices.extend(transmission_gate("TGF2", "s1", "f2", "clkn", "clkp", wp, wn));
     devices.extend(nor2("S2", "s2", "s1", "r", wp, wn));
     devices.extend(nor2("F2", "f2", "s2", "VSS", wp, wn));
-
-    // output
-    devices.extend(inverter("O1", "Q", "s1", FF_OUT_P, FF_OUT_N));
-
-    let port = |name: &str, direction| Port { name: name.into(), direction };
-    let ports = vec![
-        port("D", Direction::Input),
-        port("CLK", Direction::Input),
-        port("RESET_B", Direction::Input),
-        port("Q", Direction::Output),
-        port("VDD", Direction::Supply),
-        port("VSS", Direction::Supply),
-    ];
-    Ok(Circuit { name: name.into(), ports, devices, tristate: false, drive: None, flip_flop: Some(flip_flop) })
+    Ok(devices)
 }
 
 // The textbook's first BiCMOS inverter (Fig. 10.23 of Digital Electronics,
@@ -845,8 +908,41 @@ mod tests {
 
     #[test]
     fn registered_cells_are_refused_until_built() {
-        let options = options_from(Some("dfr"), None, false, None).unwrap();
-        assert!(build("shodfr_bt", &options).is_err());
+        for (flip_flop, drive) in [("sdfrse", "nx2"), ("dfr", "nx4"), ("dfr", "nx1")] {
+            let options = options_from(Some(flip_flop), None, false, Some(drive)).unwrap();
+            assert!(build("shodfrse_bt", &options).is_err(), "{flip_flop} {drive}");
+        }
+    }
+
+    #[test]
+    fn registered_stage_takes_the_slave_and_drives_pad() {
+        let options = options_from(Some("dfr"), None, false, Some("nx2")).unwrap();
+        let c = build("shodfr_bt", &options).unwrap();
+        c.check().unwrap();
+        let find = |name: &str| c.devices.iter().find(|d| d.name == name).unwrap_or_else(|| panic!("{name}"));
+        let names: Vec<&str> = c.ports.iter().map(|p| p.name.as_str()).collect();
+        assert_eq!(names, ["D", "CLK", "RESET_B", "PAD", "VDD", "VSS"]);
+
+        // the slave's s1 feeds the stage through two inverters, so PAD is the stored value
+        assert_eq!(find("B1p").net("G"), Some("s1"));
+        assert_eq!(find("B2n").net("G"), Some("a1"));
+        assert_eq!(find("P1").net("G"), Some("ai"));
+        assert!(c.devices.iter().all(|d| d.name != "O1p"));
+        for (device, terminal) in [("Qa", "C"), ("Rb", "MINUS"), ("N2", "D"), ("Pb", "S"), ("N1", "S")] {
+            assert_eq!(find(device).net(terminal), Some("PAD"), "{device}");
+        }
+        assert!(!c.nets().contains("Y"));
+        assert_eq!(find("Qb").variant.nx, 2);
+        assert_eq!(find("Qa").variant.nx, 2);
+
+        // the slave sees the same output inverter as in shdfr
+        let bare = bare_flip_flop("shdfr", FlipFlop::Dfr).unwrap();
+        let o1 = bare.devices.iter().find(|d| d.name == "O1p").unwrap();
+        assert_eq!(find("B1p").variant, o1.variant);
+
+        // P1 and Pb come last, for the floorplan
+        let last: Vec<&str> = c.devices[c.devices.len() - 2..].iter().map(|d| d.name.as_str()).collect();
+        assert_eq!(last, ["P1", "Pb"]);
     }
 
     #[test]

@@ -30,6 +30,8 @@ fn last_column(template: &Template) -> i32 {
 
 struct Band<'a> {
     devices: Vec<&'a Device>,
+    // free columns between two cells
+    gap: i32,
 }
 
 fn band_width(band: &Band, table: &DeviceTable) -> Result<i32> {
@@ -37,7 +39,7 @@ fn band_width(band: &Band, table: &DeviceTable) -> Result<i32> {
     for (k, d) in band.devices.iter().enumerate() {
         width += table.get(&d.variant)?.cols;
         if k > 0 {
-            width += CELL_GAP;
+            width += band.gap;
         }
     }
     Ok(width)
@@ -62,9 +64,9 @@ fn place_row(band: &Band, table: &DeviceTable, start: i32, row: i32, out: &mut V
             row,
             nets: d.nets.clone(),
         });
-        col += cell.cols + CELL_GAP;
+        col += cell.cols + band.gap;
     }
-    Ok(col - CELL_GAP)
+    Ok(col - band.gap)
 }
 
 fn place_at(device: &Device, col: i32, row: i32, out: &mut Vec<Placement>) {
@@ -189,20 +191,36 @@ fn terminal_columns(placements: &[Placement], table: &DeviceTable, circuit: &Cir
 
 pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable) -> Result<Sym> {
     let logic: Vec<Device> = circuit.devices.clone();
-    let mut n_band = Band { devices: logic.iter().filter(|d| d.variant.kind == Kind::Nmos).collect() };
-    let mut q_band = Band { devices: logic.iter().filter(|d| matches!(d.variant.kind, Kind::Npn | Kind::Rsil)).collect() };
-    let mut p_band = Band { devices: logic.iter().filter(|d| d.variant.kind == Kind::Pmos).collect() };
+    // A registered cell with a stage holds the flip-flop and the stage in the
+    // same three bands, which leaves no column for a gap: its cells abut, as
+    // the access cells' pair checks allow.
+    let registered = circuit.flip_flop.is_some() && circuit.drive.is_some();
+    let gap = if registered { 0 } else { CELL_GAP };
+    let kind = |kinds: &[Kind]| Band { devices: logic.iter().filter(|d| kinds.contains(&d.variant.kind)).collect(), gap };
+    let mut n_band = kind(&[Kind::Nmos]);
+    let mut q_band = kind(&[Kind::Npn, Kind::Rsil]);
+    let mut p_band = kind(&[Kind::Pmos]);
     let has_stage = !q_band.devices.is_empty();
 
     // OVERFLOW
     // A band too wide for the slice hands its last devices (the front end and
     // the clamp chain, which the circuit lists after the stage) to the HBT
-    // band, where they take the place of decoupling.
+    // band, where they take the place of decoupling. A registered cell lists
+    // the stage's P1 and Pb last, so they move first and sit beside Qb, in
+    // circuit order.
     let (lo, hi) = (first_column(), last_column(template));
+    let mut moved = vec![];
     for band in [&mut p_band, &mut n_band] {
         while band_width(band, table)? > hi - lo && band.devices.len() > 1 {
-            q_band.devices.push(band.devices.pop().unwrap());
+            moved.push(band.devices.pop().unwrap());
         }
+    }
+    if registered {
+        moved.reverse();
+        moved.extend(q_band.devices.drain(..));
+        q_band.devices = moved;
+    } else {
+        q_band.devices.extend(moved);
     }
 
     // ROWS
@@ -302,7 +320,7 @@ pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable
     let mut order: Vec<String> = vec![];
     let mut seen = BTreeSet::new();
     let nets = circuit.nets();
-    for name in ["bu", "bd", "Y"] {
+    for name in ["bu", "bd", "Y", "PAD"] {
         if nets.contains(name) && seen.insert(name.to_string()) {
             order.push(name.to_string());
         }
