@@ -100,7 +100,7 @@ fn place_paired(
         let cols = table.get(&d.variant)?.cols;
         place_at(d, col, p_row, out);
         p_centres.push(2 * col + cols);
-        col += cols + CELL_GAP;
+        col += cols + p_band.gap;
     }
 
     // N band
@@ -114,7 +114,7 @@ fn place_paired(
         }
         place_at(d, col, n_row, out);
         n_centres.push(2 * col + cols);
-        next = col + cols + CELL_GAP;
+        next = col + cols + n_band.gap;
     }
 
     // HBT band
@@ -132,7 +132,7 @@ fn place_paired(
         }
         place_at(d, col, q_row, out);
         taken.push((col, col + cols));
-        next = col + cols + CELL_GAP;
+        next = col + cols + q_band.gap;
     }
     Ok(taken)
 }
@@ -192,10 +192,12 @@ fn terminal_columns(placements: &[Placement], table: &DeviceTable, circuit: &Cir
 pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable) -> Result<Sym> {
     let logic: Vec<Device> = circuit.devices.clone();
     // A registered cell with a stage holds the flip-flop and the stage in the
-    // same three bands, which leaves no column for a gap: its cells abut, as
-    // the access cells' pair checks allow.
+    // same three bands.
     let registered = circuit.flip_flop.is_some() && circuit.drive.is_some();
-    let gap = if registered { 0 } else { CELL_GAP };
+    // Flip-flop cells abut their neighbours, as the access cells' pair checks
+    // allow, so that the fifteen PMOS of shdfr fit the P band. One free column
+    // would leave two NWells closer than NW.b allows.
+    let gap = if circuit.flip_flop.is_some() { 0 } else { CELL_GAP };
     let kind = |kinds: &[Kind]| Band { devices: logic.iter().filter(|d| kinds.contains(&d.variant.kind)).collect(), gap };
     let mut n_band = kind(&[Kind::Nmos]);
     let mut q_band = kind(&[Kind::Npn, Kind::Rsil]);
@@ -254,13 +256,21 @@ pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable
         bail!("{}: a band needs {widest} columns and the slice has {}", circuit.name, hi - lo);
     }
     let start = lo + (hi - lo - widest) / 2;
+    // A registered cell keeps its flip-flop at the same columns whatever the
+    // stage's sizes: the N and P bands start at the left edge, and the HBT band
+    // ends at the right one.
+    let band_starts = if registered {
+        [lo, hi - widths[1], lo]
+    } else {
+        [0, 1, 2].map(|k| start + (widest - widths[k]) / 2)
+    };
 
     let mut placements = vec![];
     let spans = if has_stage {
-        place_row(&n_band, table, start + (widest - widths[0]) / 2, n_row, &mut placements)?;
-        let q_start = start + (widest - widths[1]) / 2;
+        place_row(&n_band, table, band_starts[0], n_row, &mut placements)?;
+        let q_start = band_starts[1];
         let q_end = place_row(&q_band, table, q_start, q_row, &mut placements)?;
-        place_row(&p_band, table, start + (widest - widths[2]) / 2, p_row, &mut placements)?;
+        place_row(&p_band, table, band_starts[2], p_row, &mut placements)?;
         vec![(lo, q_start - CELL_GAP), (q_end + CELL_GAP, hi)]
     } else {
         let taken = place_paired(&n_band, &q_band, &p_band, table, (lo, hi), [n_row, q_row, p_row], &mut placements)
@@ -320,6 +330,17 @@ pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable
     let mut order: Vec<String> = vec![];
     let mut seen = BTreeSet::new();
     let nets = circuit.nets();
+    // a registered cell routes its flip-flop first, so that the stage never
+    // moves the flip-flop's wires
+    if let (true, Some(flip_flop)) = (registered, circuit.flip_flop) {
+        for device in circuit::flip_flop_core(flip_flop)? {
+            for (_, net) in &device.nets {
+                if !supplies.contains(&net.as_str()) && seen.insert(net.clone()) {
+                    order.push(net.clone());
+                }
+            }
+        }
+    }
     for name in ["bu", "bd", "Y", "PAD"] {
         if nets.contains(name) && seen.insert(name.to_string()) {
             order.push(name.to_string());

@@ -10,6 +10,7 @@ mod geom;
 mod layout;
 mod liberty;
 mod library;
+mod registered;
 mod router;
 mod sizing;
 mod soa;
@@ -33,6 +34,7 @@ usage:
   shoreflop route CELL_DIR [--out DIR] [--devices DIR]
   shoreflop abstract CELL_DIR [--gds FILE] [--out DIR]
   shoreflop size [--tristate] [--n-width NM] [--out DIR] [--workers N] [--rounds N] [--extracted NETLIST]
+  shoreflop size --registered [--out DIR] [--workers N] [--devices DIR]
   shoreflop soa --emitters N [--three-state] [--log FILE]
   shoreflop char --corner typ|slow|fast [--cells A,B] [--out DIR] [--extracted DIR] [--views DIR] [--datasheet]
   shoreflop datasheet [--figures DIR] [--routes DIR] [--out FILE] [--run TEXT]
@@ -187,13 +189,21 @@ fn abstract_command(args: &Arguments) -> Result<()> {
 }
 
 fn size(args: &Arguments) -> Result<()> {
-    args.only(&["tristate", "n-width", "out", "workers", "rounds", "extracted"])?;
+    args.only(&["tristate", "n-width", "out", "workers", "rounds", "extracted", "registered", "devices"])?;
     let number = |name: &str, default: usize| -> Result<usize> {
         match args.value(name) {
             Some(text) => text.parse().map_err(|_| anyhow!("--{name} needs a whole number, not {text}")),
             None => Ok(default),
         }
     };
+    if args.flag("registered") {
+        let out = args.value("out").map(PathBuf::from).unwrap_or_else(|| Path::new("build/sizing").join(registered::CELL));
+        let devices = Path::new(args.value("devices").unwrap_or("build/devices"));
+        let report = registered::run(&out, &registered::grid(), number("workers", 4)?.max(1), devices)?;
+        std::fs::write(out.join("report.md"), &report)?;
+        print!("{report}");
+        return Ok(());
+    }
     let tristate = args.flag("tristate");
     let options = study::StudyOptions {
         out: args.value("out").map(PathBuf::from).unwrap_or_else(|| Path::new("build/sizing").join(sizing::stage_cell(tristate))),
