@@ -4,7 +4,8 @@ use anyhow::{anyhow, bail, Result};
 
 use crate::circuit::{self, Circuit, Device, Direction, Kind};
 use crate::devices::DeviceTable;
-use crate::sym::{Edge, Group, Pin, Placement, Rail, Sym};
+use crate::router::rules::Power;
+use crate::sym::{Edge, Group, Pin, Placement, PowerLine, Rail, Sym};
 use crate::template::{Template, GRID_X, GRID_X0, GRID_Y, GRID_Y0, SIDE_KEEPOUT, VDD_RAIL_ROW, VSS_RAIL_ROW};
 
 // FLOORPLAN
@@ -378,4 +379,22 @@ pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable
         order,
         groups,
     })
+}
+
+// POWER PATHS
+// The output's vias carry two cuts: at the datasheet's maximum rate on fast
+// devices at 1.32 V, the output's shared wiring carries more than one Via2 cut
+// is rated for (make check-current, doc/template.md).
+
+pub const OUTPUT_CUTS: usize = 2;
+
+pub fn power_lines(circuit: &Circuit) -> Vec<PowerLine> {
+    let mut lines = vec![];
+    for port in circuit.ports.iter().filter(|p| p.direction == Direction::Output) {
+        if circuit.drive.is_some() {
+            let power = Power { width: crate::router::rules::power_width_minimum(), cuts: OUTPUT_CUTS };
+            lines.push(PowerLine { net: port.name.clone(), power });
+        }
+    }
+    lines
 }

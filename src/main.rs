@@ -34,7 +34,7 @@ usage:
   shoreflop route CELL_DIR [--out DIR] [--devices DIR]
   shoreflop abstract CELL_DIR [--gds FILE] [--out DIR]
   shoreflop size [--tristate] [--n-width NM] [--out DIR] [--workers N] [--rounds N] [--extracted NETLIST]
-  shoreflop size --registered [--out DIR] [--workers N] [--devices DIR]
+  shoreflop size --registered [--out DIR] [--workers N]
   shoreflop soa --emitters N [--three-state] [--log FILE]
   shoreflop char --corner typ|slow|fast [--cells A,B] [--out DIR] [--extracted DIR] [--views DIR] [--datasheet]
   shoreflop datasheet [--figures DIR] [--routes DIR] [--out FILE] [--run TEXT]
@@ -121,7 +121,8 @@ fn gen(args: &Arguments) -> Result<()> {
     circuit.check()?;
 
     std::fs::create_dir_all(&out).with_context(|| format!("cannot create {}", out.display()))?;
-    std::fs::write(out.join(format!("{name}.sym")), sym.write())?;
+    let power = gen::power_lines(&circuit);
+    std::fs::write(out.join(format!("{name}.sym")), sym::SymFile { sym, power }.write())?;
     std::fs::write(out.join(format!("{name}.cdl")), circuit.cdl())?;
     let specify = match args.value("liberty") {
         Some(path) => Some(liberty::specify(&liberty::read(Path::new(path))?, &name)?),
@@ -189,7 +190,7 @@ fn abstract_command(args: &Arguments) -> Result<()> {
 }
 
 fn size(args: &Arguments) -> Result<()> {
-    args.only(&["tristate", "n-width", "out", "workers", "rounds", "extracted", "registered", "devices"])?;
+    args.only(&["tristate", "n-width", "out", "workers", "rounds", "extracted", "registered"])?;
     let number = |name: &str, default: usize| -> Result<usize> {
         match args.value(name) {
             Some(text) => text.parse().map_err(|_| anyhow!("--{name} needs a whole number, not {text}")),
@@ -198,8 +199,7 @@ fn size(args: &Arguments) -> Result<()> {
     };
     if args.flag("registered") {
         let out = args.value("out").map(PathBuf::from).unwrap_or_else(|| Path::new("build/sizing").join(registered::CELL));
-        let devices = Path::new(args.value("devices").unwrap_or("build/devices"));
-        let report = registered::run(&out, &registered::grid(), number("workers", 4)?.max(1), devices)?;
+        let report = registered::run(&out, &registered::grid(), number("workers", 4)?.max(1))?;
         std::fs::write(out.join("report.md"), &report)?;
         print!("{report}");
         return Ok(());

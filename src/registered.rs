@@ -6,8 +6,9 @@ use anyhow::{anyhow, bail, Context, Result};
 
 use crate::circuit::{self, StageSizes};
 use crate::corner::{self, Corner};
-use crate::devices::DeviceTable;
+use crate::devices::{self, DeviceTable};
 use crate::library::{Drive, FlipFlop, Options, Stage};
+use crate::sym::SymFile;
 use crate::study::IC_TARGET;
 use crate::{gen, layout, sizing, spice, template};
 
@@ -94,7 +95,8 @@ pub fn extracted(dir: &Path, sizes: &StageSizes, table: &DeviceTable, devices_gd
     let views = dir.join("cells").join(CELL);
     std::fs::create_dir_all(&views).with_context(|| format!("cannot create {}", views.display()))?;
     let sym_path = views.join(format!("{CELL}.sym"));
-    std::fs::write(&sym_path, sym.write())?;
+    let power = gen::power_lines(&circuit);
+    std::fs::write(&sym_path, SymFile { sym, power }.write())?;
     std::fs::write(views.join(format!("{CELL}.cdl")), circuit.cdl())?;
     layout::route_cell(&sym_path, table, devices_gds, &dir.join("build/gds"))?;
 
@@ -214,10 +216,36 @@ pub fn pick(outcomes: &[Outcome]) -> Option<&Outcome> {
 
 // THE STUDY
 
-pub fn run(out: &Path, candidates: &[Candidate], workers: usize, devices_dir: &Path) -> Result<String> {
+// The candidates' own access cells, built by scripts/devices.py as make devices does
+fn device_cells(out: &Path, candidates: &[Candidate], base: &StageSizes) -> Result<PathBuf> {
+    let mut all = std::collections::BTreeSet::new();
+    for candidate in candidates {
+        all.extend(circuit::build_sized(CELL, &options(), &candidate.sizes(base))?.variants());
+    }
+    all.extend([circuit::DECAP_N, circuit::DECAP_P, circuit::TIE_N, circuit::TIE_P]);
+    let dir = out.join("devices");
+    std::fs::create_dir_all(&dir)?;
+    let list: Vec<_> = all.into_iter().collect();
+    std::fs::write(dir.join("variants.json"), devices::variants_json(&list))?;
+    let status = Command::new("klayout")
+        .args(["-zz", "-r", "scripts/devices.py", "-rd"])
+        .arg(format!("variants={}", dir.join("variants.json").display()))
+        .arg("-rd")
+        .arg(format!("out={}", dir.display()))
+        .stdout(std::process::Stdio::null())
+        .status()
+        .context("cannot run klayout for the access cells")?;
+    if !status.success() || !dir.join("devices.json").exists() {
+        bail!("scripts/devices.py failed for the candidates' access cells ({status})");
+    }
+    Ok(dir)
+}
+
+pub fn run(out: &Path, candidates: &[Candidate], workers: usize) -> Result<String> {
     std::fs::create_dir_all(out).with_context(|| format!("cannot create {}", out.display()))?;
-    let table = DeviceTable::load(&devices_dir.join("devices.json"))?;
     let base = circuit::sizes_for(Drive::Nx2, false)?;
+    let devices_dir = device_cells(out, candidates, &base)?;
+    let table = DeviceTable::load(&devices_dir.join("devices.json"))?;
     let timing = [corner::TYP, corner::SLOW, Corner { temp: 125.0, ..corner::FAST }, corner::FAST, corner::SLOW_COLD];
     let stress = corner::soa_points();
 

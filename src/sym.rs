@@ -278,7 +278,6 @@ pub struct SymFile {
 }
 
 impl SymFile {
-    #[cfg_attr(not(test), allow(dead_code))]
     pub fn write(&self) -> String {
         let mut out = self.sym.write();
         for line in &self.power {
