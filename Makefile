@@ -45,7 +45,7 @@ gen_options_shodfr_bt := --ff dfr --drive nx2
 # Liberty; a cell before its first characterisation has none.
 $(foreach c,$(CHARACTERISED),$(eval gen_options_$(c) += --liberty $(TYP_LIB)))
 
-.PHONY: budget all devices cells views gds extracted lib datasheet check-devices check-router-cell check-router-cases check-power-cell sizing sizing-extracted test ci signoff pending clean
+.PHONY: budget all devices cells views gds extracted lib datasheet check-devices check-router-cell check-router-cases check-power-cell check-current sizing sizing-extracted test ci signoff pending clean
 .DELETE_ON_ERROR:
 
 all: cells lib
@@ -156,6 +156,22 @@ check-power-cell: build/devices/devices.json $(BIN)
 	  grep -qx "pw $$row" build/gds/power_cell.route.txt || { echo "power_cell: the route report lacks 'pw $$row'"; exit 1; }; \
 	done
 
+# POWER-PATH CURRENT
+# Each stage cell's SOA bench runs at the fast corner on a copy of the extracted
+# cell with a 0 V meter at each terminal of the stage. Every branch of bu, bd,
+# eb, the output and the stage's supply connections is held to the least
+# element of its net in the route report, at the fast maximum rate that the
+# committed doc/datasheet.md gives the cell.
+
+CURRENT_CELLS := shbinv_nx1 shbtri_nx1
+
+current-%:
+	$(BIN) current $* --rate-from doc/datasheet.md --out build/current
+
+check-current: $(BIN) $(foreach c,$(CURRENT_CELLS),build/gds/$(c).gds)
+	$(SIGNOFF) extract signoff/shoreflop.toml $(CURRENT_CELLS)
+	$(MAKE) --no-print-directory -k -j2 $(foreach c,$(CURRENT_CELLS),current-$(c))
+
 # COST OF ONE TRANSIENT
 # One edge of the extracted shbinv_nx1 at typ and slow, for doc/budget.md
 
@@ -203,6 +219,7 @@ ci:
 	$(TIMED) "gen, route, abstract" $(MAKE) --no-print-directory cells
 	$(TIMED) "characterisation" $(MAKE) --no-print-directory lib
 	$(TIMED) "signoff run" $(MAKE) --no-print-directory signoff
+	$(TIMED) "power-path current" $(MAKE) --no-print-directory check-current
 
 clean:
 	rm -rf build/devices build/gds build/views build/drc build/signoff build/extracted build/char build/lib

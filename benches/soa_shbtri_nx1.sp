@@ -13,7 +13,7 @@ VS close 0 pwl(0 0 22n 0 22.01n 1)
 SF y force close 0 forcing
 .model forcing sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
-.save v(y) v(vdd) v(x1.bu) v(x1.eb) v(x1.bd) @q.x1.xqqa.qnpn13g2[ic] @q.x1.xqqb.qnpn13g2[ic]
+.save v(y) v(vdd) i(vdd) @cl[i] v(x1.bu) v(x1.eb) v(x1.bd) @q.x1.xqqa.qnpn13g2[ic] @q.x1.xqqb.qnpn13g2[ic]
 .tran 5p 44n
 
 * PEAK COLLECTOR CURRENT
@@ -45,4 +45,14 @@ SF y force close 0 forcing
 .meas tran vce_qb_rise max par('v(vdd)-v(x1.eb)') from=11n to=21n
 .meas tran vce_qb_zlow max par('v(vdd)-v(x1.eb)') from=21n to=33n
 .meas tran vce_qb_zhigh max par('v(vdd)-v(x1.eb)') from=33n to=44n
+
+* CHARGE
+* Into the load and through the supply source in each edge's window, signed
+* as ngspice signs the currents. shoreflop current runs this bench on a copy
+* of the cell with a 0 V meter at each terminal of the stage, and measures
+* each meter in these two windows.
+.meas tran q_load_fall integ @cl[i] from=1n to=11n
+.meas tran q_load_rise integ @cl[i] from=11n to=21n
+.meas tran q_supply_fall integ i(vdd) from=1n to=11n
+.meas tran q_supply_rise integ i(vdd) from=11n to=21n
 .end

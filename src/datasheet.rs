@@ -282,12 +282,17 @@ pub fn current_limit(branches: &[(String, f64, f64)]) -> Result<(f64, String, f6
         if !(*charge > 0.0 && *rating > 0.0) {
             bail!("branch {name}: charge {charge:e} C a cycle and rating {rating:e} A must both be positive");
         }
-        let rate = 2.0 * rating / charge;
+        let rate = rate_at_rating(*charge, *rating);
         if best.as_ref().map(|(least, _, _)| rate < *least).unwrap_or(true) {
             best = Some((rate, name.clone(), *rating));
         }
     }
     best.ok_or_else(|| anyhow!("no branch to rate"))
+}
+
+// the bit rate at which a branch's charge a cycle draws its rating
+pub fn rate_at_rating(charge: f64, rating: f64) -> f64 {
+    2.0 * rating / charge
 }
 
 // a branch's average current at a bit rate, against its rating

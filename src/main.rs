@@ -2,6 +2,7 @@ mod abstraction;
 mod char;
 mod circuit;
 mod corner;
+mod current;
 mod datasheet;
 mod devices;
 mod flop;
@@ -36,6 +37,8 @@ usage:
   shoreflop soa --emitters N [--three-state] [--log FILE]
   shoreflop char --corner typ|slow|fast [--cells A,B] [--out DIR] [--extracted DIR] [--views DIR] [--datasheet]
   shoreflop datasheet [--figures DIR] [--routes DIR] [--out FILE] [--run TEXT]
+  shoreflop current CELL --rate MBPS|--rate-from DATASHEET [--netlist FILE] [--bench FILE] [--routes FILE]
+                    [--out DIR] [--log FILE]
   shoreflop cells";
 
 struct Arguments {
@@ -264,6 +267,29 @@ fn datasheet_command(args: &Arguments) -> Result<()> {
     std::fs::write(out, text).with_context(|| format!("cannot write {out}"))
 }
 
+// the power-path check: the SOA bench on a metered copy of the extracted cell
+fn current_command(args: &Arguments) -> Result<()> {
+    args.only(&["rate", "rate-from", "netlist", "bench", "routes", "out", "log"])?;
+    let cell = args.positional.first().ok_or_else(|| anyhow!("current needs a cell"))?;
+    let rate = match (args.value("rate"), args.value("rate-from")) {
+        (Some(text), None) => current::rate_from(text)?,
+        (None, Some(path)) => {
+            let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {path}"))?;
+            current::datasheet_rate(&text, cell).with_context(|| path.to_string())?
+        }
+        _ => bail!("current needs either --rate MBPS or --rate-from DATASHEET"),
+    };
+    let given = |name: &str, default: PathBuf| args.value(name).map(PathBuf::from).unwrap_or(default);
+    let paths = current::Paths {
+        netlist: given("netlist", Path::new("build/extracted").join(format!("{cell}.spice"))),
+        bench: given("bench", Path::new("benches").join(format!("soa_{cell}.sp"))),
+        routes: given("routes", Path::new("build/gds").join(format!("{cell}.route.txt"))),
+        out: given("out", PathBuf::from("build/current")),
+        log: args.value("log").map(PathBuf::from),
+    };
+    current::command(cell, &paths, rate)
+}
+
 fn main() -> ExitCode {
     let words: Vec<String> = std::env::args().skip(1).collect();
     let Some(command) = words.first() else {
@@ -279,6 +305,7 @@ fn main() -> ExitCode {
         "cells" => cells(),
         "char" => char_command(&args),
         "datasheet" => datasheet_command(&args),
+        "current" => current_command(&args),
         "soa" => args
             .only(&["emitters", "log", "three-state"])
             .and_then(|()| soa::command(args.value("emitters"), args.value("log"), args.flag("three-state"))),
