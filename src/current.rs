@@ -639,7 +639,7 @@ pub fn judge(cell: &str, circuit: &Circuit, log: &str, report: &str, rate: f64) 
     writeln!(
         text,
         "\nThe first branch to reach its rating is {first}, at {:.0} Mb/s. The cell's VDD pin gives {:.4} pC a cycle, the front end's share included. \
-The contacts inside the device access cells are not in the route report and are not rated here.",
+The contacts and cuts inside the device access cells are not in the route report and are not rated here.",
         limit / 1e6,
         supply * 1e12
     )

@@ -96,3 +96,83 @@ VSS, alternating an NMOS (W = 4 µm, L = 2 µm, two fingers, gate on VDD) and
 a PMOS of the same size (gate on VSS). They are devices of the circuit, so
 the CDL lists them and LVS matches them. Their capacitance has not been
 measured yet.
+
+## Power path
+
+The output stage's load current runs through bu, bd, eb, the output net (Y,
+or PAD in a registered cell) and the stage's own connections to VDD and VSS.
+`make check-current` holds every branch of these nets to the wiring that the
+router drew for it.
+
+### Widths and cuts
+
+The router draws the power-path nets like any other net, at minimum width
+with one cut a via. The route report (`build/gds/CELL.route.txt`) gives each
+net's narrowest line and fewest cuts, and `src/wiring.rs` rates the least of
+them at half the process specification's current densities. Both stage cells
+have the same power-path wiring:
+
+| Net | Metal1 (µm) | Via1 (cuts) | Metal2 (µm) | Via2 (cuts) | Metal3 (µm) | Rating (mA) | Set by |
+|---|---|---|---|---|---|---|---|
+| bu, bd, Y, eb | - | - | 0.20 | 1 | 0.20 | 0.20 | one Via2 cut |
+| VDD, VSS | 0.21 | 1 | 0.20 | 1 | 0.20 | 0.18 | Metal1 at 0.21 µm |
+
+Metal1 at 0.21 µm has the rating of Metal1 at its minimum width, so wiring of
+minimum width with single cuts would allow the same rates as the routed
+wiring.
+
+### How we measure and rate the current
+
+- ngspice gives the kit's MOS devices (OSDI PSP) only their DC terminal
+  currents, without the charge currents, and the HBT's own base current misses
+  part of its charge. `shoreflop current` therefore runs the SOA bench of the
+  cell on a copy of the extracted netlist with a 0 V meter at each stage
+  device's connection to a power-path net. One meter takes all fingers of a
+  device on that net, source and body together where both are on a supply.
+  The output pin has a meter too, which must agree with the bench's own load
+  measure within 1 %.
+- The charge of a branch is integrated over the bench's fall and rise
+  windows, both directions alike. Alternating data has one rise and one fall
+  every two bits, so a branch's average current at a bit rate R is its charge
+  a cycle times R/2.
+- The route report does not say where a net's least element lies, so every
+  branch of a net is held to that element. The net's shared wiring is charged,
+  in each window, with the greater of the charge entering the net at its
+  terminals and the charge leaving it, which bounds the current in any piece
+  of it.
+- For VDD and VSS only the stage's own terminals count. The rails, the straps
+  and the front end's connections are outside this check.
+- The contacts and cuts inside the device access cells are not in the route
+  report and are not rated. Neither are the Z-state windows of shbtri_nx1.
+
+### The current they carry
+
+Figures of `make check-current` on the tree of commit 0c762a1, on fast
+devices at 1.32 V and -40 °C, at the fast maximum rate of `doc/datasheet.md`
+(268 Mb/s for shbinv_nx1, 259 Mb/s for shbtri_nx1). The largest branch is the
+device connection that carries the most. The whole net is the shared wiring,
+and for the supplies the stage's terminals together.
+
+| Cell | Net | Largest branch | Its current (mA) | Whole net (mA) | Rating (mA) | Whole net at its rating (Mb/s) | Verdict |
+|---|---|---|---|---|---|---|---|
+| shbinv_nx1 | bu | P1 | 0.110 | 0.119 | 0.20 | 451 | within |
+| shbinv_nx1 | bd | N2 | 0.125 | 0.127 | 0.20 | 421 | within |
+| shbinv_nx1 | Y | the pin | 0.186 | 0.220 | 0.20 | 243 | past |
+| shbinv_nx1 | eb | Rb | 0.021 | 0.021 | 0.20 | 2601 | within |
+| shbinv_nx1 | VDD | P1 | 0.111 | 0.129 | 0.18 | 373 | within |
+| shbinv_nx1 | VSS | Na | 0.108 | 0.132 | 0.18 | 364 | within |
+| shbtri_nx1 | bu | P1 | 0.098 | 0.102 | 0.20 | 506 | within |
+| shbtri_nx1 | bd | N2 | 0.113 | 0.118 | 0.20 | 441 | within |
+| shbtri_nx1 | Y | the pin | 0.179 | 0.208 | 0.20 | 250 | past |
+| shbtri_nx1 | eb | Rb | 0.023 | 0.023 | 0.20 | 2275 | within |
+| shbtri_nx1 | VDD | P1 | 0.100 | 0.118 | 0.18 | 395 | within |
+| shbtri_nx1 | VSS | Na | 0.106 | 0.122 | 0.18 | 382 | within |
+
+Every device branch is within its rating, but the shared wiring of Y is past
+the rating of its single Via2 cut in both cells, so `make check-current`
+fails. The output carries the load's charge on both edges, plus what bu sheds
+into it on the fall. The datasheet's current limit counts the output's charge
+once a cycle and is set by the whole cell's VDD current, so it does not see
+this. Two cuts a via on Y would clear it. A route report that says which
+pieces of a net carry which terminals could show whether any piece of Y
+reaches the bound. We keep the check as it is until one of them is done.
