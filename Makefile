@@ -21,6 +21,8 @@ export OMP_NUM_THREADS := 1
 CELLS := shbinv_nx1 shbtri_nx1 shdfr shodfr_bt
 # signoff/shoreflop.toml and char take these
 CHARACTERISED := shbinv_nx1 shbtri_nx1 shdfr
+# the cells with a flip-flop, whose CLK lengths make check-clock-length compares
+REGISTERED := shdfr shodfr_bt
 CORNERS := typ slow fast
 TYP_LIB := lib/shoreflop_typ_1p20V_25C.lib
 BIN := build/target/release/shoreflop
@@ -45,7 +47,7 @@ gen_options_shodfr_bt := --ff dfr --drive nx2
 # Liberty; a cell before its first characterisation has none.
 $(foreach c,$(CHARACTERISED),$(eval gen_options_$(c) += --liberty $(TYP_LIB)))
 
-.PHONY: budget all devices cells views gds extracted lib datasheet check-devices check-router-cell check-router-cases check-power-cell sizing sizing-extracted test ci signoff pending clean
+.PHONY: budget all devices cells views gds extracted lib datasheet check-devices check-router-cell check-router-cases check-power-cell check-clock-length sizing sizing-extracted test ci signoff pending clean
 .DELETE_ON_ERROR:
 
 all: cells lib
@@ -156,6 +158,11 @@ check-power-cell: build/devices/devices.json $(BIN)
 	  grep -qx "pw $$row" build/gds/power_cell.route.txt || { echo "power_cell: the route report lacks 'pw $$row'"; exit 1; }; \
 	done
 
+# Every registered cell routes CLK to the library's target length (src/gen.rs); their
+# route reports must agree within twice its tolerance, 0.5 um.
+check-clock-length: $(foreach c,$(REGISTERED),build/gds/$(c).gds)
+	$(BIN) clock-length $(foreach c,$(REGISTERED),build/gds/$(c).route.txt)
+
 # COST OF ONE TRANSIENT
 # One edge of the extracted shbinv_nx1 at typ and slow, for doc/budget.md
 
@@ -201,6 +208,7 @@ ci:
 	$(TIMED) "router cell drc" $(MAKE) --no-print-directory check-router-cell
 	$(TIMED) "router cases drc" $(MAKE) --no-print-directory check-router-cases check-power-cell
 	$(TIMED) "gen, route, abstract" $(MAKE) --no-print-directory cells
+	$(TIMED) "clock length" $(MAKE) --no-print-directory check-clock-length
 	$(TIMED) "characterisation" $(MAKE) --no-print-directory lib
 	$(TIMED) "signoff run" $(MAKE) --no-print-directory signoff
 

@@ -4,7 +4,7 @@ use anyhow::{anyhow, bail, Result};
 
 use crate::circuit::{self, Circuit, Device, Direction, Kind};
 use crate::devices::DeviceTable;
-use crate::sym::{Edge, Group, Pin, Placement, Rail, Sym};
+use crate::sym::{Edge, Group, Length, Pin, Placement, Rail, Sym};
 use crate::template::{Template, GRID_X, GRID_X0, GRID_Y, GRID_Y0, SIDE_KEEPOUT, VDD_RAIL_ROW, VSS_RAIL_ROW};
 
 // FLOORPLAN
@@ -18,6 +18,11 @@ pub const EDGE_ROWS: i32 = 2;
 pub const RAIL_ROWS: i32 = 5;
 pub const STACK_PITCH: i32 = 6;
 pub const MATCH_TOLERANCE: i64 = 500;
+// Every registered cell routes CLK to this length. It was set 7.7 um above the longest
+// natural CLK route of the registered cells then (32.28 um, in shodfr_bt), so that the
+// registered cells still to come can reach it too.
+pub const CLOCK_LENGTH: i64 = 40_000;
+pub const CLOCK_TOLERANCE: i64 = 250;
 
 fn first_column() -> i32 {
     // outlines start on a column edge at least the keep-out in from the side
@@ -344,6 +349,12 @@ pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable
         });
     }
 
+    // CLOCK LENGTH
+    let mut lengths = vec![];
+    if circuit.flip_flop.is_some() {
+        lengths.push(Length { net: "CLK".into(), target: CLOCK_LENGTH, tolerance: CLOCK_TOLERANCE });
+    }
+
     Ok(Sym {
         cell: circuit.name.clone(),
         width: template.width,
@@ -356,5 +367,6 @@ pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable
         wires: vec![],
         order,
         groups,
+        lengths,
     })
 }

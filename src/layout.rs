@@ -8,7 +8,7 @@ use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructR
 use crate::circuit::Direction;
 use crate::devices::DeviceTable;
 use crate::geom::{Layer, Rect};
-use crate::router::{self, rules, Fixed, Grid, MatchGroup, NetSpec, Node, Problem, Routed, ShapeLayer};
+use crate::router::{self, rules, Fixed, Grid, MatchGroup, NetSpec, Node, Problem, Routed, ShapeLayer, TargetLength};
 use crate::sym::{Edge, PowerLine, Sym, SymFile};
 use crate::template::{RAIL_WIDTH, SIDE_KEEPOUT, STRAP_WIDTH};
 use crate::wiring;
@@ -275,7 +275,12 @@ pub fn prepare(sym: &Sym, power: &[PowerLine], table: &DeviceTable) -> Result<Sl
         .iter()
         .map(|g| MatchGroup { name: g.name.clone(), nets: g.nets.clone(), tolerance: g.tolerance })
         .collect();
-    let problem = Problem { grid, window, fixed, nets, groups };
+    let targets = sym
+        .lengths
+        .iter()
+        .map(|l| TargetLength { net: l.net.clone(), target: l.target, tolerance: l.tolerance })
+        .collect();
+    let problem = Problem { grid, window, fixed, nets, groups, targets };
 
     // the device shapes are drawn by their instances
     drawn.drain(..device_shapes);
@@ -299,6 +304,12 @@ pub fn report(slice: &Slice, routed: &Routed) -> String {
     for group in &slice.sym.groups {
         let spread = routed.spreads.get(&group.name).copied().unwrap_or(0);
         writeln!(out, "{} {:.2} {:.2}", group.name, spread as f64 / 1000.0, group.tolerance as f64 / 1000.0).unwrap();
+    }
+    writeln!(out, "{}", wiring::TARGET_HEADER).unwrap();
+    let um = |nm: i64| nm as f64 / 1000.0;
+    for wanted in &slice.sym.lengths {
+        let length = routed.lengths.get(&wanted.net).copied().unwrap_or(0);
+        writeln!(out, "{} {:.2} {:.2} {:.2}", wanted.net, um(length), um(wanted.target), um(wanted.tolerance)).unwrap();
     }
     out
 }
@@ -402,6 +413,7 @@ pub fn route_cell(sym_path: &Path, table: &DeviceTable, devices_gds: &Path, out_
 mod tests {
     use super::*;
     use crate::devices::{AccessCell, GridSpec, ShapeSpec};
+    use crate::sym::Length;
 
     // one access cell: a Metal2 bar over nodes (1,1) and (2,1)
     fn table() -> DeviceTable {
@@ -492,6 +504,35 @@ mod tests {
 
         let stranger = [PowerLine { net: "m".into(), power: router::Power { width: 480, cuts: 2 } }];
         assert!(prepare(&sym(), &stranger, &table()).is_err());
+    }
+
+    #[test]
+    fn report_gives_the_target_beside_the_length() {
+        let slice = prepare(&sym(), &[], &table()).unwrap();
+        let plain = router::route(&slice.problem).unwrap();
+        let natural = plain.lengths["n"];
+        let text = report(&slice, &plain);
+        assert!(text.ends_with(&format!("{}\n", wiring::TARGET_HEADER)), "{text}");
+
+        let mut targeted = sym();
+        let target = natural + 3_000;
+        targeted.lengths.push(Length { net: "n".into(), target, tolerance: 250 });
+        let slice = prepare(&targeted, &[], &table()).unwrap();
+        let routed = router::route(&slice.problem).unwrap();
+        let length = routed.lengths["n"];
+        assert!((length - target).abs() <= 250, "{natural} {length}");
+        let text = report(&slice, &routed);
+        let row = format!("n {:.2} {:.2} 0.25\n", length as f64 / 1000.0, target as f64 / 1000.0);
+        assert!(text.ends_with(&format!("{}\n{row}", wiring::TARGET_HEADER)), "{text}");
+        let read = wiring::read(&text).unwrap();
+        assert_eq!(read.targets["n"].length, read.lengths["n"]);
+        assert_eq!(read.targets["n"].target, target as f64 / 1000.0);
+
+        let mut past = targeted.clone();
+        past.lengths[0].target = natural - 1_000;
+        let slice = prepare(&past, &[], &table()).unwrap();
+        let failure = router::route(&slice.problem).unwrap_err();
+        assert!(matches!(failure, router::RouteError::OffTarget { length, .. } if length == natural));
     }
 
     #[test]

@@ -1,6 +1,7 @@
 mod abstraction;
 mod char;
 mod circuit;
+mod clock;
 mod corner;
 mod datasheet;
 mod devices;
@@ -36,6 +37,7 @@ usage:
   shoreflop soa --emitters N [--three-state] [--log FILE]
   shoreflop char --corner typ|slow|fast [--cells A,B] [--out DIR] [--extracted DIR] [--views DIR] [--datasheet]
   shoreflop datasheet [--figures DIR] [--routes DIR] [--out FILE] [--run TEXT]
+  shoreflop clock-length ROUTE_REPORT ROUTE_REPORT ...
   shoreflop cells";
 
 struct Arguments {
@@ -279,6 +281,10 @@ fn main() -> ExitCode {
         "cells" => cells(),
         "char" => char_command(&args),
         "datasheet" => datasheet_command(&args),
+        "clock-length" => args.only(&[]).and_then(|()| {
+            let paths: Vec<&str> = args.positional.iter().map(String::as_str).collect();
+            clock::command(&paths)
+        }),
         "soa" => args
             .only(&["emitters", "log", "three-state"])
             .and_then(|()| soa::command(args.value("emitters"), args.value("log"), args.flag("three-state"))),

@@ -65,6 +65,15 @@ pub struct Group {
     pub nets: Vec<String>,
 }
 
+// length NET TARGET_NM TOLERANCE_NM meanders the net until its routed length lies within
+// the tolerance of the target
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Length {
+    pub net: String,
+    pub target: i64,
+    pub tolerance: i64,
+}
+
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Sym {
     pub cell: String,
@@ -78,6 +87,7 @@ pub struct Sym {
     pub wires: Vec<Wire>,
     pub order: Vec<String>,
     pub groups: Vec<Group>,
+    pub lengths: Vec<Length>,
 }
 
 fn direction_word(direction: Direction) -> &'static str {
@@ -121,6 +131,9 @@ impl Sym {
         for g in &self.groups {
             writeln!(out, "group {} {} {}", g.name, g.tolerance, g.nets.join(" ")).unwrap();
         }
+        for l in &self.lengths {
+            writeln!(out, "length {} {} {}", l.net, l.target, l.tolerance).unwrap();
+        }
         out
     }
 
@@ -137,6 +150,7 @@ impl Sym {
             wires: vec![],
             order: vec![],
             groups: vec![],
+            lengths: vec![],
         };
         for (k, line) in text.lines().enumerate() {
             let number = k + 1;
@@ -247,6 +261,20 @@ impl Sym {
                         nets: words[3..].iter().map(|w| w.to_string()).collect(),
                     });
                 }
+                "length" => {
+                    let [_, net, target, tolerance] = words[..] else {
+                        bail!("line {number}: a length line is 'length NET TARGET_NM TOLERANCE_NM', not '{line}'");
+                    };
+                    let target = int(target)?;
+                    let tolerance = int(tolerance)?;
+                    if target <= 0 || tolerance < 0 || tolerance >= target {
+                        bail!("line {number}: net {net} cannot be held to {target} nm within {tolerance} nm");
+                    }
+                    if sym.lengths.iter().any(|other| other.net == net) {
+                        bail!("line {number}: net {net} has a second length line");
+                    }
+                    sym.lengths.push(Length { net: net.into(), target, tolerance });
+                }
                 other => bail!("line {number}: unknown item {other}"),
             }
         }
@@ -351,6 +379,7 @@ mod tests {
             wires: vec![Wire { net: "s1".into(), layer: "Metal3".into(), from: (4, 5), to: (4, 9) }],
             order: vec!["bu".into(), "A".into()],
             groups: vec![Group { name: "base".into(), tolerance: 500, nets: vec!["bu".into(), "bd".into()] }],
+            lengths: vec![Length { net: "A".into(), target: 36_000, tolerance: 250 }],
         }
     }
 
@@ -423,5 +452,27 @@ mod tests {
         assert!(Sym::parse(&format!("{text}wire 1 2\n")).is_err());
         assert!(Sym::parse("").is_err());
         assert!(Sym::parse(&text.replace("wire s1 Metal3 4 5 4 9", "wire s1 Metal3 4 5 5 9")).is_err());
+    }
+
+    #[test]
+    fn garbled_length_lines_fail() {
+        let text = sample().write();
+        assert!(text.ends_with("length A 36000 250\n"));
+        let garbled = |to: &str| {
+            let changed = text.replace("length A 36000 250", to);
+            assert_ne!(changed, text);
+            format!("{:#}", Sym::parse(&changed).unwrap_err())
+        };
+        assert!(garbled("length A 36000").contains("length NET TARGET_NM TOLERANCE_NM"));
+        assert!(garbled("length A 36000 250 250").contains("length NET TARGET_NM TOLERANCE_NM"));
+        assert!(garbled("length 36000 250").contains("length NET TARGET_NM TOLERANCE_NM"));
+        assert!(garbled("length A 36.0 250").contains("36.0 is not a number"));
+        assert!(garbled("length A 36000 0.25").contains("0.25 is not a number"));
+        assert!(garbled("length A 0 250").contains("cannot be held"));
+        assert!(garbled("length A 36000 -1").contains("cannot be held"));
+        assert!(garbled("length A 250 250").contains("cannot be held"));
+        assert!(garbled("length A 36000 250\nlength A 30000 250").contains("second length line"));
+        let message = garbled("length A 36000");
+        assert!(message.contains("line 12:"), "{message}");
     }
 }

@@ -10,6 +10,7 @@ use crate::router::{rules, Shape, ShapeLayer};
 // ROWS
 
 pub const HEADER: &str = "net layer least_width_um least_cuts";
+pub const TARGET_HEADER: &str = "net length_um target_um tolerance_um";
 
 const ROUTING_LAYERS: [Layer; 5] = [Layer::Metal1, Layer::Via1, Layer::Metal2, Layer::Via2, Layer::Metal3];
 
@@ -98,31 +99,45 @@ enum Section {
     Lengths,
     Wiring,
     Groups,
+    Targets,
 }
 
-const SECTIONS: [(Section, &str); 3] = [
+const SECTIONS: [(Section, &str); 4] = [
     (Section::Lengths, "net length_um"),
     (Section::Wiring, HEADER),
     (Section::Groups, "group spread_um tolerance_um"),
+    (Section::Targets, TARGET_HEADER),
 ];
+
+// A net routed to a target length, um
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Target {
+    pub length: f64,
+    pub target: f64,
+    pub tolerance: f64,
+}
 
 #[cfg_attr(not(test), allow(dead_code))]
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct Wiring {
+    pub cell: String,
     pub lengths: BTreeMap<String, f64>, // um
     pub nets: BTreeMap<String, Vec<Row>>,
     pub groups: BTreeMap<String, (f64, f64)>, // spread and tolerance, um
+    pub targets: BTreeMap<String, Target>,
 }
 
 #[cfg_attr(not(test), allow(dead_code))]
 pub fn read(text: &str) -> Result<Wiring> {
     let mut lines = text.lines().enumerate();
     let first = lines.next().map(|(_, line)| line).unwrap_or("");
-    if !(first.starts_with("# Route report of ") && first.ends_with(" written by shoreflop route")) {
-        bail!("the first line {first:?} is not the heading of a shoreflop route report");
-    }
+    let cell = first
+        .strip_prefix("# Route report of ")
+        .and_then(|rest| rest.strip_suffix(" written by shoreflop route"))
+        .filter(|cell| !cell.is_empty() && !cell.contains(char::is_whitespace))
+        .ok_or_else(|| anyhow!("the first line {first:?} is not the heading of a shoreflop route report"))?;
 
-    let mut wiring = Wiring::default();
+    let mut wiring = Wiring { cell: cell.to_string(), ..Wiring::default() };
     let mut found = 0;
     for (k, line) in lines {
         if let Some(at) = SECTIONS.iter().position(|(_, header)| *header == line) {
@@ -159,6 +174,24 @@ pub fn read(text: &str) -> Result<Wiring> {
             bail!("net {net} is {length} um long but has no wiring row on a metal");
         }
     }
+    for (net, target) in &wiring.targets {
+        match wiring.lengths.get(net) {
+            None => bail!("net {net} has a target row but no length"),
+            Some(length) if *length != target.length => {
+                bail!("net {net} is {length} um long, but its target row gives {} um", target.length)
+            }
+            Some(_) => {}
+        }
+        let nm = |um: f64| (um * 1000.0).round() as i64;
+        if (nm(target.length) - nm(target.target)).abs() > nm(target.tolerance) {
+            bail!(
+                "net {net} is {} um long, not within {} um of its {} um target",
+                target.length,
+                target.tolerance,
+                target.target
+            );
+        }
+    }
     Ok(wiring)
 }
 
@@ -168,6 +201,7 @@ fn entry(wiring: &mut Wiring, section: Section, line: &str) -> Result<()> {
         Section::Lengths => 2,
         Section::Wiring => 4,
         Section::Groups => 3,
+        Section::Targets => 4,
     };
     if fields.len() != expected {
         bail!("has {} fields, not {expected}", fields.len());
@@ -185,6 +219,13 @@ fn entry(wiring: &mut Wiring, section: Section, line: &str) -> Result<()> {
             let spread = (number(fields[1])?, number(fields[2])?);
             if wiring.groups.insert(name, spread).is_some() {
                 bail!("repeats a group");
+            }
+        }
+        Section::Targets => {
+            let target =
+                Target { length: number(fields[1])?, target: number(fields[2])?, tolerance: number(fields[3])? };
+            if wiring.targets.insert(name, target).is_some() {
+                bail!("repeats a net");
             }
         }
         Section::Wiring => {
@@ -344,6 +385,32 @@ mod tests {
         assert!(message(read(&old)).contains(HEADER));
         let without_groups = CLEAN.split("group spread_um").next().unwrap();
         assert!(message(read(without_groups)).contains("no section"));
+        let without_targets = CLEAN.split(TARGET_HEADER).next().unwrap();
+        assert!(message(read(without_targets)).contains(&format!("no section {TARGET_HEADER:?}")));
+    }
+
+    #[test]
+    fn target_row_reads_beside_the_length() {
+        let wiring = read(CLEAN).unwrap();
+        assert_eq!(wiring.cell, "shbinv_nx1");
+        assert!(wiring.targets.is_empty());
+
+        let targeted = read(&format!("{CLEAN}Y 48.18 48.00 0.25\n")).unwrap();
+        assert_eq!(targeted.targets["Y"], Target { length: 48.18, target: 48.0, tolerance: 0.25 });
+        assert!(read(&format!("{CLEAN}Y 48.18 47.93 0.25\n")).is_ok());
+        assert!(read(&format!("{CLEAN}Y 48.18 48.43 0.25\n")).is_ok());
+    }
+
+    #[test]
+    fn target_row_off_its_target_or_its_length_fails() {
+        let off = |row: &str| message(read(&format!("{CLEAN}{row}\n")));
+        assert!(off("Y 48.18 47.92 0.25").contains("not within 0.25 um of its 47.92 um target"));
+        assert!(off("Y 48.18 48.44 0.25").contains("not within"));
+        assert!(off("Y 48.20 48.00 0.25").contains("its target row gives 48.2 um"));
+        assert!(off("CLK 36.00 36.00 0.25").contains("net CLK has a target row but no length"));
+        assert!(off("Y 48.18 48.00").contains("3 fields, not 4"));
+        assert!(off("Y 48.18 48.00 0,25").contains("0,25 is not a length"));
+        assert!(off("Y 48.18 48.00 0.25\nY 48.18 48.00 0.25").contains("repeats a net"));
     }
 
     #[test]

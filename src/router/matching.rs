@@ -117,16 +117,22 @@ pub fn try_meander(board: &mut Board, net: NetId, meander: &Meander, fixed: &[Ve
     if board.clashes_of(net, range).is_empty() && outline_clean {
         return true;
     }
+    take_back(board, net, meander);
+    false
+}
 
-    for &(axis, (i, j)) in &wires {
+// Restores the wire that a drawn meander replaced
+fn take_back(board: &mut Board, net: NetId, meander: &Meander) {
+    let layer = meander.layer;
+    for (axis, (i, j)) in meander.new_wires() {
         board.set_wire(layer, axis, i, j, None);
     }
-    for &(i, j) in &nodes {
+    for (i, j) in meander.new_nodes() {
         let index = board.index(layer, i, j);
         board.claim(index, None);
     }
+    let [a, _] = meander.ends();
     board.set_wire(layer, meander.axis, a.0, a.1, Some(net));
-    false
 }
 
 // Wires without landings, both sides, every depth
@@ -197,6 +203,88 @@ pub fn match_group(
     }
 }
 
+// TARGET LENGTHS
+
+// Whether whole meanders, any number of pitches deep along either axis, can add a length
+// that ends within the tolerance of the shortfall. It assumes room for every meander.
+pub fn reachable(short: i64, tolerance: i64, steps: [i64; 2]) -> bool {
+    if short.abs() <= tolerance {
+        return true;
+    }
+    if short < 0 || steps.iter().any(|&step| step <= 0) {
+        return false;
+    }
+    let [first, second] = steps;
+    (0..=(short + tolerance) / first).any(|count| {
+        let rest = short - count * first;
+        let fewest = ((rest - tolerance).max(0) + second - 1) / second;
+        fewest * second <= rest + tolerance
+    })
+}
+
+// Meanders tried for one net before its target length is given up
+const ATTEMPTS: usize = 2000;
+
+// Longest meander first that still leaves a reachable shortfall; a meander after which
+// the rest cannot be drawn is taken back and the next one tried. Err gives the length
+// reached when the net is too long or no set of meanders fits.
+pub fn reach_length(
+    board: &mut Board,
+    net: NetId,
+    target: i64,
+    tolerance: i64,
+    fixed: &[Vec<Vec<Rect>>],
+) -> Result<i64, i64> {
+    let steps = [2 * board.pitch(Axis::X), 2 * board.pitch(Axis::Y)];
+    let mut left = ATTEMPTS;
+    let own = &fixed[net as usize];
+    if lengthen(board, net, (target, tolerance), steps, own, &mut left) {
+        Ok(board.length(net))
+    } else {
+        Err(board.length(net))
+    }
+}
+
+fn lengthen(
+    board: &mut Board,
+    net: NetId,
+    (target, tolerance): (i64, i64),
+    steps: [i64; 2],
+    own: &[Vec<Rect>],
+    left: &mut usize,
+) -> bool {
+    let short = target - board.length(net);
+    if short.abs() <= tolerance {
+        return true;
+    }
+    if short < 0 {
+        return false;
+    }
+
+    let mut options: Vec<(i64, usize, Meander)> = candidates(board, net)
+        .into_iter()
+        .enumerate()
+        .map(|(order, meander)| (short - meander.added(board), order, meander))
+        .filter(|&(rest, ..)| reachable(rest, tolerance, steps))
+        .collect();
+    options.sort_by_key(|&(rest, order, _)| (rest.abs(), order));
+
+    for (_, _, meander) in &options {
+        if *left == 0 {
+            return false;
+        }
+        *left -= 1;
+        if !try_meander(board, net, meander, own) {
+            continue;
+        }
+        if lengthen(board, net, (target, tolerance), steps, own, left) {
+            return true;
+        }
+        take_back(board, net, meander);
+    }
+    false
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -218,6 +306,26 @@ mod tests {
         assert!(!within(&[1000, 1501], 500));
         assert!(!within(&[1501, 1000], 500));
         assert!(!within(&[1000, 1500], 499));
+    }
+
+    #[test]
+    fn shortfall_is_reachable_in_whole_meanders_only() {
+        let steps = [960, 840];
+        assert!(reachable(0, 250, steps));
+        assert!(reachable(250, 250, steps));
+        assert!(reachable(-250, 250, steps));
+        assert!(!reachable(-251, 250, steps));
+        assert!(!reachable(251, 250, steps));
+        assert!(reachable(590, 250, steps));
+        assert!(reachable(1210, 250, steps));
+        // 1.3 um lies between one meander of 0.96 um and two of 0.84 um
+        assert!(!reachable(1300, 250, steps));
+        assert!(reachable(1300, 400, steps));
+        // 4.92 um is the longest sum that 0.96 and 0.84 um meanders cannot make
+        for short in 4_900..7_000 {
+            assert!(reachable(short, 250, steps), "{short}");
+        }
+        assert!(!reachable(1000, 250, [0, 840]));
     }
 
     #[test]

@@ -91,6 +91,14 @@ pub struct MatchGroup {
     pub tolerance: i64,
 }
 
+// The net is meandered until its length lies within the tolerance of the target
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct TargetLength {
+    pub net: String,
+    pub target: i64,
+    pub tolerance: i64,
+}
+
 #[derive(Clone, Debug)]
 pub struct Problem {
     pub grid: Grid,
@@ -100,6 +108,7 @@ pub struct Problem {
     // routed in this order
     pub nets: Vec<NetSpec>,
     pub groups: Vec<MatchGroup>,
+    pub targets: Vec<TargetLength>,
 }
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -122,6 +131,7 @@ pub struct Routed {
 pub enum RouteError {
     Unroutable { net: String },
     Unmatched { group: String, spread: i64 },
+    OffTarget { net: String, length: i64, target: i64, tolerance: i64 },
     BadInput(String),
 }
 
@@ -131,6 +141,9 @@ impl fmt::Display for RouteError {
             RouteError::Unroutable { net } => write!(f, "net {net} cannot be routed"),
             RouteError::Unmatched { group, spread } => {
                 write!(f, "matched group {group} ends {spread} nm apart")
+            }
+            RouteError::OffTarget { net, length, target, tolerance } => {
+                write!(f, "net {net} ends {length} nm long, not within {tolerance} nm of its {target} nm target")
             }
             RouteError::BadInput(why) => write!(f, "bad routing input: {why}"),
         }
@@ -245,6 +258,21 @@ pub fn route(problem: &Problem) -> Result<Routed, RouteError> {
                 return Err(RouteError::Unmatched { group: group.name.clone(), spread });
             }
         };
+    }
+
+    // TARGET LENGTHS
+    for wanted in &problem.targets {
+        let net = ids[wanted.net.as_str()];
+        let reached =
+            matching::reach_length(&mut board, net, wanted.target, wanted.tolerance, &own_fixed);
+        if let Err(length) = reached {
+            return Err(RouteError::OffTarget {
+                net: wanted.net.clone(),
+                length,
+                target: wanted.target,
+                tolerance: wanted.tolerance,
+            });
+        }
     }
 
     // OUTPUT
@@ -369,6 +397,28 @@ fn validate(problem: &Problem) -> Result<(), RouteError> {
             if !seen.insert(name) {
                 return bad(format!("matched group {} names {name} twice", group.name));
             }
+        }
+    }
+
+    // A net in a matched group keeps its place in the group, so no target length may
+    // lengthen it after matching.
+    let mut targeted = BTreeSet::new();
+    for wanted in &problem.targets {
+        let name = wanted.net.as_str();
+        if !routed_names.contains(name) {
+            return bad(format!("a target length names {name}, which is not routed"));
+        }
+        if !targeted.insert(name) {
+            return bad(format!("net {name} has two target lengths"));
+        }
+        if wanted.target <= 0 || wanted.tolerance < 0 || wanted.tolerance >= wanted.target {
+            return bad(format!(
+                "net {name} cannot be held to {} nm within {} nm",
+                wanted.target, wanted.tolerance
+            ));
+        }
+        if let Some(group) = problem.groups.iter().find(|g| g.nets.iter().any(|n| n == name)) {
+            return bad(format!("net {name} has a target length and is in matched group {}", group.name));
         }
     }
     Ok(())

@@ -30,6 +30,7 @@ fn empty(grid: Grid) -> Problem {
         fixed: Vec::new(),
         nets: Vec::new(),
         groups: Vec::new(),
+        targets: Vec::new(),
     }
 }
 
@@ -666,6 +667,111 @@ fn meander_brings_the_shorter_net_within_tolerance() {
     assert_eq!(results[0], results[1]);
 }
 
+// TARGET LENGTHS
+
+// q runs two pitches between its bars in an open grid
+fn single(target: i64, tolerance: i64) -> Problem {
+    let mut problem = empty(grid(16, 12));
+    let q0 = bar(&mut problem, "q", Layer::M3, (0, 6), X, 3);
+    let q1 = bar(&mut problem, "q", Layer::M3, (4, 6), X, 3);
+    add_net(&mut problem, "q", vec![q0, q1]);
+    problem.targets.push(TargetLength { net: "q".into(), target, tolerance });
+    problem
+}
+
+fn off_target(problem: &Problem) -> i64 {
+    match route(problem) {
+        Err(RouteError::OffTarget { net, length, .. }) => {
+            assert_eq!(net, "q");
+            length
+        }
+        other => panic!("expected q off its target, got {other:?}"),
+    }
+}
+
+#[test]
+fn meanders_bring_a_net_within_tolerance_of_its_target() {
+    let mut natural = single(960, 0);
+    natural.targets.clear();
+    assert_eq!(route(&natural).unwrap().lengths["q"], 960);
+
+    // one meander across the row; one across the row and one across a leg of it; any
+    for target in [3_480, 2_760, 6_000, 9_500] {
+        let problem = single(target, 250);
+        let routed = route(&problem).unwrap();
+        assert_clean(&problem, &routed);
+        let length = routed.lengths["q"];
+        assert!((length - target).abs() <= 250, "{target}: {length}");
+    }
+}
+
+// q runs three pitches up a column
+fn column(short: i64) -> Problem {
+    let mut problem = empty(grid(16, 12));
+    let q0 = bar(&mut problem, "q", Layer::M2, (2, 0), Y, 2);
+    let q1 = bar(&mut problem, "q", Layer::M2, (2, 4), Y, 2);
+    add_net(&mut problem, "q", vec![q0, q1]);
+    problem.targets.push(TargetLength { net: "q".into(), target: 3 * 420 + short, tolerance: 250 });
+    problem
+}
+
+#[test]
+fn meander_that_leaves_no_room_for_the_rest_is_taken_back() {
+    // 2.4 um short: one meander of 0.96 um across the column, then 1.44 um in meanders
+    // of 0.84 um, which cannot all be drawn after the first place tried for the first
+    let problem = column(2_400);
+    let routed = route(&problem).unwrap();
+    assert_clean(&problem, &routed);
+    let length = routed.lengths["q"];
+    assert!((length - (3 * 420 + 2_400)).abs() <= 250, "{length}");
+}
+
+#[test]
+fn net_ending_at_the_edge_of_its_window_passes_and_one_nm_past_fails() {
+    assert_eq!(route(&single(710, 250)).unwrap().lengths["q"], 960);
+    assert_eq!(route(&single(1_210, 250)).unwrap().lengths["q"], 960);
+    assert_eq!(off_target(&single(709, 250)), 960);
+}
+
+#[test]
+fn shortfall_that_no_meander_can_make_fails() {
+    // 1.3 um lies between one meander of 0.96 um and two of 0.84 um
+    assert_eq!(off_target(&single(960 + 1_300, 250)), 960);
+    let message = route(&single(960 + 1_300, 250)).unwrap_err().to_string();
+    assert_eq!(message, "net q ends 960 nm long, not within 250 nm of its 2260 nm target");
+
+    // 3.04 um short needs three meanders of 0.96 um, across columns, and q has no wire
+    // along a column to start them from
+    assert_eq!(off_target(&single(4_000, 250)), 960);
+}
+
+#[test]
+fn target_length_without_room_to_meander_fails() {
+    let mut problem = single(6_000, 250);
+    let g = problem.grid;
+    problem.window = Rect::new(g.x(0) - 100, g.y(6) - 100, g.x(15) + 100, g.y(6) + 100);
+    assert_eq!(off_target(&problem), 960);
+}
+
+#[test]
+fn garbled_target_length_is_refused() {
+    let mut stranger = single(4_000, 250);
+    stranger.targets[0].net = "z".into();
+    refused(&stranger, "names z, which is not routed");
+
+    let mut twice = single(4_000, 250);
+    twice.targets.push(twice.targets[0].clone());
+    refused(&twice, "two target lengths");
+
+    for (target, tolerance) in [(0, 0), (4_000, -1), (250, 250)] {
+        refused(&single(target, tolerance), "cannot be held");
+    }
+
+    let mut grouped = uneven(["p", "q"]);
+    grouped.targets.push(TargetLength { net: "q".into(), target: 4_000, tolerance: 250 });
+    refused(&grouped, "in matched group base");
+}
+
 // DETERMINISM
 
 #[test]
@@ -1047,3 +1153,4 @@ fn mixed_pins_route_clean_or_name_what_failed() {
     }
     assert!(routed_clean >= 10, "only {routed_clean} of 12 routed");
 }
+

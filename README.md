@@ -25,7 +25,8 @@ typ, slow and fast into `build/lib/`):
     make
 
 Run the tests (unit tests, the access-cell and router-cell DRC runs, the
-cells from source, their characterisation and the whole sign-off):
+cells from source, the comparison of their CLK lengths, their
+characterisation and the whole sign-off):
 
     make ci
 
@@ -43,7 +44,9 @@ committed views in `cells/`, for a change that is meant to move them),
 `make check-router-cases` (the two drawn routing problems in
 `tests/fixtures/router-cases/`, routed and through the kit's DRC),
 `make check-power-cell` (a net routed with a `power NET WIDTH_NM CUTS` line:
-wider lines and via arrays),
+wider lines and via arrays), `make check-clock-length` (the CLK lengths in
+the route reports of the registered cells, which may differ by 0.5 µm at
+most),
 `make budget` (the cost of one transient on the extracted stage, recorded in
 `doc/budget.md`), `make sizing` (the sizing study of both stage cells, a few
 minutes of ngspice, into `doc/sizing/`), `make sizing-extracted` (the same
@@ -57,8 +60,9 @@ The generator's commands are `gen`, `route`, `abstract`, `variants` and
 `soa`, which the SOA benches run after ngspice to pick the worst collector
 current, reverse emitter-base voltage and collector-emitter voltage of Qa and
 Qb over every edge (and, with `--three-state`, over the Z state), `char`,
-which writes Liberty at one corner (`doc/characterisation.md`), and
-`datasheet`, which builds `doc/datasheet.md` from char's figures. `gen
+which writes Liberty at one corner (`doc/characterisation.md`),
+`datasheet`, which builds `doc/datasheet.md` from char's figures, and
+`clock-length`, which compares the CLK lengths of route reports. `gen
 --liberty` writes the Verilog `specify` delays from the committed typ
 Liberty, at 0.15 ns input slew and the rated load.
 
