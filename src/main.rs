@@ -1,6 +1,7 @@
 mod abstraction;
 mod char;
 mod circuit;
+mod clock;
 mod corner;
 mod current;
 mod datasheet;
@@ -41,6 +42,7 @@ usage:
   shoreflop datasheet [--figures DIR] [--routes DIR] [--out FILE] [--run TEXT]
   shoreflop current CELL --rate MBPS|--rate-from DATASHEET [--netlist FILE] [--bench FILE] [--routes FILE]
                     [--out DIR] [--log FILE]
+  shoreflop clock-length ROUTE_REPORT ROUTE_REPORT ...
   shoreflop cells";
 
 struct Arguments {
@@ -316,6 +318,10 @@ fn main() -> ExitCode {
         "char" => char_command(&args),
         "datasheet" => datasheet_command(&args),
         "current" => current_command(&args),
+        "clock-length" => args.only(&[]).and_then(|()| {
+            let paths: Vec<&str> = args.positional.iter().map(String::as_str).collect();
+            clock::command(&paths)
+        }),
         "soa" => args
             .only(&["emitters", "log", "three-state"])
             .and_then(|()| soa::command(args.value("emitters"), args.value("log"), args.flag("three-state"))),

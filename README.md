@@ -25,8 +25,8 @@ typ, slow and fast into `build/lib/`):
     make
 
 Run the tests (unit tests, the access-cell and router-cell DRC runs, the
-cells from source, their characterisation, the whole sign-off and the
-power-path current check):
+cells from source, the comparison of their CLK lengths, their
+characterisation, the whole sign-off and the power-path current check):
 
     make ci
 
@@ -46,6 +46,9 @@ committed views in `cells/`, for a change that is meant to move them),
 `make check-power-cell` (a net routed with a `power NET WIDTH_NM CUTS` line:
 wider lines and via arrays), `make check-current` (the power-path current
 check of both stage cells, about a minute of ngspice; `doc/template.md`),
+`make check-clock-length` (the CLK lengths in
+the route reports of the registered cells, which may differ by 0.5 µm at
+most),
 `make budget` (the cost of one transient on the extracted stage, recorded in
 `doc/budget.md`), `make sizing` (the sizing study of both stage cells, a few
 minutes of ngspice, into `doc/sizing/`), `make sizing-extracted` (the same
@@ -61,6 +64,7 @@ current, reverse emitter-base voltage and collector-emitter voltage of Qa and
 Qb over every edge (and, with `--three-state`, over the Z state), `char`,
 which writes Liberty at one corner (`doc/characterisation.md`),
 `datasheet`, which builds `doc/datasheet.md` from char's figures, and
+`clock-length`, which compares the CLK lengths of route reports,
 `current`, which runs a stage cell's SOA bench on a metered copy of its
 extracted netlist and holds each power-path branch to its routed wiring. `gen
 --liberty` writes the Verilog `specify` delays from the committed typ
