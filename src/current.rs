@@ -566,26 +566,34 @@ pub fn table(branches: &[Branch], rate: f64) -> String {
 
 pub fn datasheet_rate(text: &str, cell: &str) -> Result<f64> {
     let cells = |line: &str| -> Vec<String> { line.trim().trim_matches('|').split('|').map(|c| c.trim().to_string()).collect() };
-    let header = text
-        .lines()
-        .find(|l| l.starts_with("| Cell | Corner |"))
-        .ok_or_else(|| anyhow!("the datasheet has no table of cells and corners"))?;
-    let columns = cells(header);
-    let column = |name: &str| columns.iter().position(|c| c == name).ok_or_else(|| anyhow!("the datasheet has no column {name:?}"));
-    let (at_cell, at_corner, at_rate) = (column("Cell")?, column("Corner")?, column("Max rate (Mb/s)")?);
+    let lines: Vec<&str> = text.lines().collect();
+    let headers: Vec<usize> = (0..lines.len()).filter(|&k| lines[k].starts_with("| Cell | Corner |")).collect();
+    if headers.is_empty() {
+        bail!("the datasheet has no table of cells and corners");
+    }
 
+    // each table with its own columns; a table ends at the first line that is not a row
     let mut found = None;
-    for line in text.lines().filter(|l| l.starts_with('|')) {
-        let row = cells(line);
-        if row.get(at_cell).map(String::as_str) != Some(cell) || row.get(at_corner).map(String::as_str) != Some(FAST.name) {
-            continue;
-        }
-        if row.len() != columns.len() {
-            bail!("the datasheet row of {cell} at {} has {} columns, not {}", FAST.name, row.len(), columns.len());
-        }
-        let rate: f64 = row[at_rate].parse().map_err(|_| anyhow!("the datasheet's maximum rate of {cell} is {:?}", row[at_rate]))?;
-        if !(rate.is_finite() && rate > 0.0) || found.replace(rate).is_some() {
-            bail!("the datasheet gives {cell} at {} a maximum rate that is not one positive number", FAST.name);
+    for &at in &headers {
+        let columns = cells(lines[at]);
+        let column = |name: &str| columns.iter().position(|c| c == name);
+        let (at_cell, at_corner) = match (column("Cell"), column("Corner")) {
+            (Some(at_cell), Some(at_corner)) => (at_cell, at_corner),
+            _ => bail!("the datasheet's table header {:?} is garbled", lines[at]),
+        };
+        for line in lines[at + 1..].iter().take_while(|l| l.starts_with('|')) {
+            let row = cells(line);
+            if row.get(at_cell).map(String::as_str) != Some(cell) || row.get(at_corner).map(String::as_str) != Some(FAST.name) {
+                continue;
+            }
+            let at_rate = column("Max rate (Mb/s)").ok_or_else(|| anyhow!("the datasheet's table of {cell} has no column \"Max rate (Mb/s)\""))?;
+            if row.len() != columns.len() {
+                bail!("the datasheet row of {cell} at {} has {} columns, not {}", FAST.name, row.len(), columns.len());
+            }
+            let rate: f64 = row[at_rate].parse().map_err(|_| anyhow!("the datasheet's maximum rate of {cell} is {:?}", row[at_rate]))?;
+            if !(rate.is_finite() && rate > 0.0) || found.replace(rate).is_some() {
+                bail!("the datasheet gives {cell} at {} a maximum rate that is not one positive number", FAST.name);
+            }
         }
     }
     found.map(|rate| rate * 1e6).ok_or_else(|| anyhow!("the datasheet has no row of {cell} at {}", FAST.name))
@@ -964,6 +972,16 @@ mod tests {
         let twice = format!("{SHEET}| shbinv_nx1 | fast | 1.3201 | 270 | PRBS7 |\n");
         assert!(message(datasheet_rate(&twice, "shbinv_nx1")).contains("not one positive number"));
         assert!(datasheet_rate("# Datasheet\n", "shbinv_nx1").is_err());
+
+        // a second table with its own columns, and a row past a table's end
+        let registered = "| Cell | Corner | Max rate (Mb/s) | Set by |\n|---|---|---|---|\n| shodfr_bt | fast | 201 | current in PAD |\n";
+        let both = format!("{SHEET}\n{registered}");
+        assert_eq!(datasheet_rate(&both, "shodfr_bt").unwrap(), 201e6);
+        assert_eq!(datasheet_rate(&both, "shbinv_nx1").unwrap(), 268e6);
+        let short = format!("{SHEET}\n| Cell | Corner | Set by |\n|---|---|---|\n| shodfr_bt | fast | current in PAD |\n");
+        assert!(message(datasheet_rate(&short, "shodfr_bt")).contains("no column"));
+        let loose = format!("{SHEET}\n| Cell | Corner | Max rate (Mb/s) |\n|---|---|---|\n\n| shodfr_bt | fast | 201 |\n");
+        assert!(message(datasheet_rate(&loose, "shodfr_bt")).contains("no row of shodfr_bt"));
 
         // the committed datasheet, which make check-current reads
         let committed = include_str!("../doc/datasheet.md");

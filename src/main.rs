@@ -39,7 +39,7 @@ usage:
   shoreflop size --registered [--out DIR] [--workers N]
   shoreflop soa --emitters N [--three-state] [--log FILE]
   shoreflop char --corner typ|slow|fast [--cells A,B] [--out DIR] [--extracted DIR] [--views DIR] [--datasheet]
-  shoreflop datasheet [--figures DIR] [--routes DIR] [--out FILE] [--run TEXT]
+  shoreflop datasheet [--figures DIR] [--routes DIR] [--current DIR] [--out FILE] [--run TEXT]
   shoreflop current CELL --rate MBPS|--rate-from DATASHEET [--netlist FILE] [--bench FILE] [--routes FILE]
                     [--out DIR] [--log FILE]
   shoreflop clock-length ROUTE_REPORT ROUTE_REPORT ...
@@ -251,16 +251,16 @@ fn char_command(args: &Arguments) -> Result<()> {
 
 // doc/datasheet.md from char's figures of every corner and the route reports
 fn datasheet_command(args: &Arguments) -> Result<()> {
-    args.only(&["figures", "routes", "out", "run"])?;
+    args.only(&["figures", "routes", "current", "out", "run"])?;
     let figures = Path::new(args.value("figures").unwrap_or("build/datasheet"));
     let routes = Path::new(args.value("routes").unwrap_or("build/gds"));
+    let metered = Path::new(args.value("current").unwrap_or("build/current"));
     let mut corners = vec![];
     for corner in ["typ", "slow", "fast"] {
         let path = figures.join(format!("char_{corner}.json"));
         let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
         corners.push(serde_json::from_str(&text).with_context(|| format!("{} is not JSON", path.display()))?);
     }
-    let mut reports = std::collections::BTreeMap::new();
     let typ: &serde_json::Value = &corners[0];
     let names: Vec<String> = typ
         .get("cells")
@@ -269,12 +269,19 @@ fn datasheet_command(args: &Arguments) -> Result<()> {
         .keys()
         .cloned()
         .collect();
+
+    // current limits of the metered runs of make check-current
+    let mut limits = std::collections::BTreeMap::new();
     for name in names {
-        let path = routes.join(format!("{name}.route.txt"));
-        reports.insert(name.clone(), std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?);
+        let read = |path: PathBuf| std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()));
+        let log = read(metered.join(format!("current_{name}")).join(format!("current_{name}.log")))?;
+        let report = read(routes.join(format!("{name}.route.txt")))?;
+        let (branches, _) = current::judge(&name, &current::circuit_of(&name)?, &log, &report, 1.0)?;
+        let (branch, rate) = current::worst(&branches)?;
+        limits.insert(name, (rate, branch));
     }
     let run = args.value("run").unwrap_or("`make datasheet`");
-    let text = datasheet::table(&corners, &reports, run)?;
+    let text = datasheet::table(&corners, &limits, run)?;
     let out = args.value("out").unwrap_or("doc/datasheet.md");
     std::fs::write(out, text).with_context(|| format!("cannot write {out}"))
 }
