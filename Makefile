@@ -110,18 +110,23 @@ lib: extracted
 
 # DATASHEET
 # char runs again on the stage cells with the clock and PRBS7 benches, into
-# its own folder so that build/lib keeps the whole library; the flip-flop has
-# no datasheet benches yet. The PRBS grid takes a quarter of an hour, so
-# make ci leaves it out and the table is committed.
+# its own folder so that build/lib keeps the whole library; the flip-flops have
+# no clock or PRBS benches yet, and their rows come from the committed Liberty.
+# The metered SOA benches give every current limit. The PRBS grid takes a
+# quarter of an hour, so make ci leaves it out and the table is committed.
 
 DATASHEET_CELLS := shbinv_nx1,shbtri_nx1
 
 sheet-%:
 	$(BIN) char --corner $* --cells $(DATASHEET_CELLS) --out build/datasheet --datasheet
 
+meter-%:
+	$(BIN) current $* --rate 1 --out build/current > /dev/null
+
 datasheet: extracted
 	$(MAKE) --no-print-directory -j3 $(foreach c,$(CORNERS),sheet-$(c))
-	$(BIN) datasheet --figures build/datasheet --routes build/gds --out doc/datasheet.md \
+	$(MAKE) --no-print-directory -j3 $(foreach c,$(CURRENT_CELLS),meter-$(c))
+	$(BIN) datasheet --figures build/datasheet --routes build/gds --current build/current --out doc/datasheet.md \
 	  --run "\`make datasheet\` on the tree of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes')"
 
 # OWN CHECKS
@@ -170,14 +175,14 @@ check-clock-length: $(foreach c,$(REGISTERED),build/gds/$(c).gds)
 # element of its net in the route report, at the fast maximum rate that the
 # committed doc/datasheet.md gives the cell.
 
-CURRENT_CELLS := shbinv_nx1 shbtri_nx1
+CURRENT_CELLS := shbinv_nx1 shbtri_nx1 shodfr_bt
 
 current-%:
 	$(BIN) current $* --rate-from doc/datasheet.md --out build/current
 
 check-current: $(BIN) $(foreach c,$(CURRENT_CELLS),build/gds/$(c).gds)
 	$(SIGNOFF) extract signoff/shoreflop.toml $(CURRENT_CELLS)
-	$(MAKE) --no-print-directory -k -j2 $(foreach c,$(CURRENT_CELLS),current-$(c))
+	$(MAKE) --no-print-directory -k -j3 $(foreach c,$(CURRENT_CELLS),current-$(c))
 
 # COST OF ONE TRANSIENT
 # One edge of the extracted shbinv_nx1 at typ and slow, for doc/budget.md

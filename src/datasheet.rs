@@ -8,6 +8,7 @@ use serde_json::{json, Value};
 use crate::char::{self, Cell, Form, Waves, MIDDLE};
 use crate::corner::Corner;
 use crate::spice;
+use crate::{flop, liberty};
 
 // FIGURES
 // The clock bench toggles A at 100 MHz into the rated load; the PRBS7 bench
@@ -473,6 +474,70 @@ registered cell will pass only with its clock-to-pad delay within 5 ps of its va
     Ok(out)
 }
 
+// REGISTERED CELLS
+// From the committed Liberty of each corner; a cell with a stage also gets its
+// current limit, which is then its maximum rate.
+
+pub fn registered_table(libraries: &[(String, liberty::FlopFiguresOf)], limits: &BTreeMap<String, (f64, String)>) -> Result<String> {
+    let corners: Vec<&str> = libraries.iter().map(|(corner, _)| corner.as_str()).collect();
+    if corners != ["typ", "slow", "fast"] {
+        bail!("the registered cells need the Liberty of typ, slow and fast in that order, not {corners:?}");
+    }
+    let mut out = String::new();
+    writeln!(out, "\n## Registered cells\n").unwrap();
+    writeln!(
+        out,
+        "Figures of the committed Liberty at each corner. Clock-to-output is at {:.2} ns clock slew into the output's max_capacitance \
+(0.05 pF for Q, the rated 1 pF for PAD), and the mismatch is its rise minus its fall. The constraints and pulse widths are at {:.2} ns on both pins. \
+A setup, hold or recovery time passes only when the flip-flop captures the right value and clock-to-output stays within {:.0} ps of its value \
+for data that settled {:.0} ns earlier, so a latch that resolves late never counts. A removal time passes only when the output holds its \
+reset value with no glitch over {:.0} % of the swing. The maximum rate of a cell with a stage is its current limit, found as for the stage \
+cells; no PRBS7 or settling figure of the registered cells has been run yet.\n",
+        liberty::SPECIFY_SLEW_NS,
+        liberty::SPECIFY_CONSTRAINT_SLEW_NS,
+        flop::PUSH_OUT * 1e12,
+        flop::CLEARANCE * 1e9,
+        flop::GLITCH_SHARE * 100.0
+    )
+    .unwrap();
+    writeln!(out, "| Cell | Corner | Load (pF) | CLK to rise (ps) | CLK to fall (ps) | Mismatch (ps) | RESET_B to clear (ps) | Setup D rise (ps) | Setup D fall (ps) | Hold D rise (ps) | Hold D fall (ps) | Recovery (ps) | Removal (ps) | CLK high (ps) | CLK low (ps) | RESET_B low (ps) | Max rate (Mb/s) | Set by |").unwrap();
+    writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|").unwrap();
+    let cells: Vec<&String> = libraries[0].1.keys().collect();
+    if cells.is_empty() {
+        bail!("the Liberty holds no registered cell");
+    }
+    for cell in cells {
+        for (corner, figures) in libraries {
+            let f = figures.get(cell).ok_or_else(|| anyhow!("the {corner} Liberty has no registered cell {cell}"))?;
+            let ps = |ns: f64| format!("{:.1}", ns * 1e3);
+            let (rate, set_by) = match limits.get(cell) {
+                Some((rate, branch)) => (format!("{:.0}", (rate / 1e6).floor()), format!("current in {branch}")),
+                None => ("-".to_string(), "no stage".to_string()),
+            };
+            writeln!(
+                out,
+                "| {cell} | {corner} | {} | {} | {} | {:+.1} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {rate} | {set_by} |",
+                f.load_pf,
+                ps(f.clock_rise),
+                ps(f.clock_fall),
+                (f.clock_rise - f.clock_fall) * 1e3,
+                ps(f.clear),
+                ps(f.setup[0]),
+                ps(f.setup[1]),
+                ps(f.hold[0]),
+                ps(f.hold[1]),
+                ps(f.recovery),
+                ps(f.removal),
+                ps(f.clock_high),
+                ps(f.clock_low),
+                ps(f.reset_low)
+            )
+            .unwrap();
+        }
+    }
+    Ok(out)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -568,6 +633,46 @@ mod tests {
     fn mismatch_is_rise_minus_fall() {
         assert_eq!(mismatch(3.0, 1.0), 2.0);
         assert_eq!(mismatch(1.0, 3.0), -2.0);
+    }
+
+    fn flop(clock_rise: f64) -> liberty::FlopFigures {
+        liberty::FlopFigures {
+            load_pf: 1.0,
+            clock_rise,
+            clock_fall: 0.7,
+            clear: 0.6,
+            setup: [0.1, 0.12],
+            hold: [0.02, 0.03],
+            recovery: 0.09,
+            removal: 0.05,
+            clock_high: 0.2,
+            clock_low: 0.25,
+            reset_low: 0.3,
+        }
+    }
+
+    fn libraries(corners: &[&str], cells: &[&str]) -> Vec<(String, liberty::FlopFiguresOf)> {
+        corners.iter().map(|c| (c.to_string(), cells.iter().map(|n| (n.to_string(), flop(0.73))).collect())).collect()
+    }
+
+    #[test]
+    fn registered_rows_give_the_mismatch_and_the_current_limit() {
+        let limits = BTreeMap::from([("shodfr_bt".to_string(), (201.7e6, "PAD, the whole net".to_string()))]);
+        let text = registered_table(&libraries(&["typ", "slow", "fast"], &["shdfr", "shodfr_bt"]), &limits).unwrap();
+        assert!(text.contains("| shodfr_bt | fast | 1 | 730.0 | 700.0 | +30.0 | 600.0 | 100.0 | 120.0 | 20.0 | 30.0 | 90.0 | 50.0 | 200.0 | 250.0 | 300.0 | 201 | current in PAD, the whole net |"), "{text}");
+        assert!(text.contains("| shdfr | typ | 1 | 730.0 |") && text.contains("| - | no stage |"));
+        // the current reader finds the registered row
+        assert_eq!(crate::current::datasheet_rate(&text, "shodfr_bt").unwrap(), 201e6);
+    }
+
+    #[test]
+    fn registered_rows_need_every_corner_and_cell() {
+        let limits = BTreeMap::new();
+        assert!(message(registered_table(&libraries(&["typ", "fast"], &["shdfr"]), &limits)).contains("typ, slow and fast"));
+        assert!(message(registered_table(&libraries(&["typ", "slow", "fast"], &[]), &limits)).contains("no registered cell"));
+        let mut uneven = libraries(&["typ", "slow", "fast"], &["shdfr"]);
+        uneven[2].1.clear();
+        assert!(message(registered_table(&uneven, &limits)).contains("fast Liberty has no registered cell shdfr"));
     }
 
     #[test]

@@ -578,6 +578,73 @@ fn flip_flop_specify(cell: &liberty_db::Cell<DefaultCtx>, cell_name: &str) -> Re
     Ok(out)
 }
 
+// DATASHEET FIGURES
+// A registered cell's figures at the specify points: clock-to-output into the
+// rated load at 0.15 ns, the limits at the quick slew on both pins. ns.
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct FlopFigures {
+    pub load_pf: f64,
+    pub clock_rise: f64,
+    pub clock_fall: f64,
+    pub clear: f64,
+    pub setup: [f64; 2], // D rising, falling
+    pub hold: [f64; 2],
+    pub recovery: f64,
+    pub removal: f64,
+    pub clock_high: f64,
+    pub clock_low: f64,
+    pub reset_low: f64,
+}
+
+// every registered cell of a library, by name
+pub type FlopFiguresOf = BTreeMap<String, FlopFigures>;
+
+pub fn registered_figures(library: &Library<DefaultCtx>) -> Result<FlopFiguresOf> {
+    let mut out = BTreeMap::new();
+    for cell in library.cell.iter() {
+        let clocked = cell.pin.iter().any(|p| p.timing.iter().any(|t| t.timing_type.map(|k| k.to_string()).as_deref() == Some("rising_edge")));
+        if clocked {
+            out.insert(cell.name.to_string(), flop_figures(library, &cell.name)?);
+        }
+    }
+    Ok(out)
+}
+
+pub fn flop_figures(library: &Library<DefaultCtx>, cell_name: &str) -> Result<FlopFigures> {
+    let cell = library.cell.iter().find(|c| c.name == cell_name).ok_or_else(|| anyhow!("the library has no cell {cell_name}"))?;
+    let pin = |name: &str| cell.pin.iter().find(|p| p.name.to_string() == name).ok_or_else(|| anyhow!("{cell_name} has no pin {name}"));
+    let outputs: Vec<_> = cell.pin.iter().filter(|p| p.direction == Some(liberty_db::pin::Direction::Output)).collect();
+    let [output] = outputs.as_slice() else { bail!("{cell_name} has {} output pins, not one", outputs.len()) };
+    let load = output.max_capacitance.ok_or_else(|| anyhow!("{cell_name}/{} has no max_capacitance", output.name))?;
+    let group = |pin, related, kind| timing_group(pin, related, kind, cell_name);
+    let need = |table, what| need_table(table, what, cell_name);
+    let quick = SPECIFY_CONSTRAINT_SLEW_NS;
+
+    let clock = group(output, "CLK", "rising_edge")?;
+    let clear = group(output, "RESET_B", "clear")?;
+    let limit = |pin, related, kind, rising: bool| -> Result<f64> {
+        let found = group(pin, related, kind)?;
+        let table = if rising { &found.rise_constraint } else { &found.fall_constraint };
+        let two = table.as_ref().map(|t| !t.index_2.is_empty()).unwrap_or(false);
+        table_value(need(table, kind)?, quick, two.then_some(quick))
+    };
+    let (data, reset, clock_pin) = (pin("D")?, pin("RESET_B")?, pin("CLK")?);
+    Ok(FlopFigures {
+        load_pf: load,
+        clock_rise: table_value(need(&clock.cell_rise, "cell_rise from CLK")?, SPECIFY_SLEW_NS, Some(load))?,
+        clock_fall: table_value(need(&clock.cell_fall, "cell_fall from CLK")?, SPECIFY_SLEW_NS, Some(load))?,
+        clear: table_value(need(&clear.cell_fall, "cell_fall from RESET_B")?, SPECIFY_SLEW_NS, Some(load))?,
+        setup: [limit(data, "CLK", "setup_rising", true)?, limit(data, "CLK", "setup_rising", false)?],
+        hold: [limit(data, "CLK", "hold_rising", true)?, limit(data, "CLK", "hold_rising", false)?],
+        recovery: limit(reset, "CLK", "recovery_rising", true)?,
+        removal: limit(reset, "CLK", "removal_rising", true)?,
+        clock_high: limit(clock_pin, "CLK", "min_pulse_width", true)?,
+        clock_low: limit(clock_pin, "CLK", "min_pulse_width", false)?,
+        reset_low: limit(reset, "RESET_B", "min_pulse_width", false)?,
+    })
+}
+
 fn delay(ns: f64) -> String {
     format!("{ns:.3}")
 }
@@ -630,6 +697,22 @@ mod tests {
     }
   }
 }
+
+    #[test]
+    fn flop_figures_agree_with_the_specify_block() {
+        let library = Library::<DefaultCtx>::parse_lib(include_str!("../lib/shoreflop_typ_1p20V_25C.lib"), None).unwrap();
+        let f = flop_figures(&library, "shdfr").unwrap();
+        let text = specify(&library, "shdfr").unwrap();
+        assert!(text.contains(&format!("(posedge CLK => (Q +: D)) = ({}, {});", delay(f.clock_rise), delay(f.clock_fall))), "{text}");
+        assert!(text.contains(&format!("$setuphold (posedge CLK, negedge D, {}, {});", delay(f.setup[1]), delay(f.hold[1]))), "{text}");
+        assert!(text.contains(&format!("$recrem (posedge RESET_B, posedge CLK, {}, {});", delay(f.recovery), delay(f.removal))), "{text}");
+        assert!(f.clock_rise != f.clock_fall && f.setup[0] != f.setup[1]);
+
+        let all = registered_figures(&library).unwrap();
+        assert!(all.contains_key("shdfr") && !all.contains_key("shbinv_nx1"));
+        assert!(message(flop_figures(&library, "nokit")).contains("no cell nokit"));
+        assert!(flop_figures(&library, "shbinv_nx1").is_err());
+    }
 "#;
 
     fn parsed(text: &str) -> Library<DefaultCtx> {

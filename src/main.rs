@@ -280,8 +280,35 @@ fn datasheet_command(args: &Arguments) -> Result<()> {
         let (branch, rate) = current::worst(&branches)?;
         limits.insert(name, (rate, branch));
     }
+    // the registered cells, from the committed Liberty
+    let mut libraries = vec![];
+    for corner in ["typ", "slow", "fast"] {
+        let pattern = format!("shoreflop_{corner}_");
+        let mut found: Vec<PathBuf> = std::fs::read_dir("lib")
+            .context("cannot read lib/")?
+            .filter_map(|entry| entry.ok().map(|e| e.path()))
+            .filter(|path| path.file_name().and_then(|n| n.to_str()).is_some_and(|n| n.starts_with(&pattern) && n.ends_with(".lib")))
+            .collect();
+        found.sort();
+        let [path] = found.as_slice() else { bail!("lib/ holds {} Liberty files of {corner}, not one", found.len()) };
+        libraries.push((corner.to_string(), liberty::registered_figures(&liberty::read(path)?)?));
+    }
+    for name in libraries[0].1.keys() {
+        let circuit = current::circuit_of(name)?;
+        if circuit.drive.is_none() {
+            continue;
+        }
+        let read = |path: PathBuf| std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()));
+        let log = read(metered.join(format!("current_{name}")).join(format!("current_{name}.log")))?;
+        let report = read(routes.join(format!("{name}.route.txt")))?;
+        let (branches, _) = current::judge(name, &circuit, &log, &report, 1.0)?;
+        let (branch, rate) = current::worst(&branches)?;
+        limits.insert(name.clone(), (rate, branch));
+    }
+
     let run = args.value("run").unwrap_or("`make datasheet`");
-    let text = datasheet::table(&corners, &limits, run)?;
+    let mut text = datasheet::table(&corners, &limits, run)?;
+    text += &datasheet::registered_table(&libraries, &limits)?;
     let out = args.value("out").unwrap_or("doc/datasheet.md");
     std::fs::write(out, text).with_context(|| format!("cannot write {out}"))
 }
