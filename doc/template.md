@@ -80,9 +80,29 @@ A cell with no stage (the bare flip-flop shdfr) has no HBT. There the k-th
 NMOS of the circuit sits under the k-th PMOS, centre on centre, so that each
 gate's input and output cross the HBT band in a straight line. The circuit
 lists its devices left to right: the master with the reset inverter, the
-clock buffer, the slave, the output inverter. Fifteen PMOS cells are two
-columns too wide for the slice, so the output inverter's PMOS moves into
-the HBT band, above its NMOS.
+clock buffer, the slave, the output inverter. Decoupling fills the HBT band.
+
+A registered cell with a stage (shodfr_bt) holds the flip-flop and the Nx = 2
+stage in the same three bands:
+
+| Band | Contents, left to right |
+|---|---|
+| P | the flip-flop's fourteen PMOS, then the stage's front end and clamp chain (B1, B2, D1) |
+| HBT | D2's PMOS, P1, Pb, Qb, the ballast Rb, Qa, ending at the right edge |
+| N | the flip-flop's fourteen NMOS, then B1 to D2, N1, N2, N3, Na |
+
+The N and P bands start at the left edge and the flip-flop comes first, so
+the flip-flop's devices stand at the same columns whatever the stage's sizes,
+and the router lays the flip-flop's nets before the stage's. A change of the
+stage therefore leaves the flip-flop's wiring alone, which the sizing study of
+the registered stage needs (doc/sizing.md).
+
+Every cell with a flip-flop places its cells abutted, with no free column
+between them, as the access cells' pair checks allow: a single free column
+would leave two NWells closer than NW.b allows, and the bands have no room
+for two. The stage cells keep two free columns between cells. The bands of
+shodfr_bt are full to within a few columns, so its stage cannot grow
+without taking width from the flip-flop.
 
 ## Ties and wells
 
@@ -98,7 +118,7 @@ cell passes the kit's DRC alone and beside any other cell on any side
 ## Decoupling
 
 The free width of the HBT band (six capacitors in shbinv_nx1, four in
-shbtri_nx1, ten in shdfr) is filled with MOS capacitors between VDD and
+shbtri_nx1, ten in shdfr, none in shodfr_bt) is filled with MOS capacitors between VDD and
 VSS, alternating an NMOS (W = 4 µm, L = 2 µm, two fingers, gate on VDD) and
 a PMOS of the same size (gate on VSS). They are devices of the circuit, so
 the CDL lists them and LVS matches them. Their capacitance has not been
