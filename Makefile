@@ -47,7 +47,7 @@ gen_options_shodfr_bt := --ff dfr --drive nx2
 # Liberty; a cell before its first characterisation has none.
 $(foreach c,$(CHARACTERISED),$(eval gen_options_$(c) += --liberty $(TYP_LIB)))
 
-.PHONY: budget all devices cells views gds extracted lib datasheet check-devices check-router-cell check-router-cases check-power-cell check-current check-clock-length sizing sizing-extracted test ci signoff pending clean
+.PHONY: budget all devices cells views gds extracted lib datasheet check-devices check-router-cell check-router-cases check-power-cell check-current check-clock-length sizing sizing-registered sizing-extracted test ci signoff pending clean
 .DELETE_ON_ERROR:
 
 all: cells lib
@@ -201,6 +201,12 @@ sizing: $(BIN)
 	mkdir -p doc/sizing
 	cp build/sizing/shbinv_nx1/report.md doc/sizing/shbinv_nx1.md
 	cp build/sizing/shbtri_nx1/report.md doc/sizing/shbtri_nx1.md
+
+# The registered stage is balanced on its extracted layout: every candidate is
+# generated, routed and extracted in its own folder (about an hour on three cores).
+sizing-registered: $(BIN)
+	$(BIN) size --registered --workers 3 --out build/sizing/shodfr_bt > /dev/null
+	cp build/sizing/shodfr_bt/report.md doc/sizing/shodfr_bt.md
 
 sizing-extracted: cells
 	$(SIGNOFF) extract signoff/shoreflop.toml shbinv_nx1 shbtri_nx1

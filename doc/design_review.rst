@@ -79,8 +79,12 @@ Serious findings
        knobs move both corners almost alike, so the study centres them about
        zero instead; fast, slow_cold, fs and sf are reported beside them.
      - The balance and corner tables of ``doc/sizing/shbinv_nx1.md`` and
-       ``doc/sizing/shbtri_nx1.md``. *Not built*: ``timing_shodfr_bt``,
-       which carries the mismatch rows (pending ``shoreflop:spec:shodfr_bt_*``).
+       ``doc/sizing/shbtri_nx1.md``; for shodfr_bt, whose flip-flop and
+       wiring move the balance by tens of picoseconds, the study balances
+       the extracted cell (``shoreflop size --registered``,
+       ``doc/sizing/shodfr_bt.md``). *Not built*: ``timing_shodfr_bt``,
+       which carries the mismatch rows (pending
+       ``shoreflop:spec:shodfr_bt_mismatch_*``).
    * - 5
      - Commands wrote into the committed paths, so ``[[rebuilt]]`` compared
        each view with itself.
@@ -198,16 +202,18 @@ stands. Parts that are not built carry the rule in their pending row.
    * - 5
      - A setup found by bisection to the capture boundary lets the latch
        resolve late, so PAD launches late while timing shows zero slack.
-     - Not built. Setup, hold and recovery are to pass only with
-       clock-to-pad within 5 ps of its early-data value, and the datasheet
-       states it.
+     - Fixed. Setup, hold and recovery pass only with clock-to-output
+       within 5 ps of its early-data value, removal only without a glitch
+       over 10 % of the swing, for shdfr (output Q) and shodfr_bt (output
+       PAD), and the datasheet states both definitions beside the registered
+       cells' table.
      - ``push_out_within_five_picoseconds_passes`` (4.9 ps passes, 5.1 ps
        fails), ``a_wrong_value_fails_whatever_its_delay`` and
        ``a_glitch_over_a_tenth_of_the_swing_fails`` (removal: 9 % passes,
-       11 % fails) in ``src/flop.rs``; shdfr's setup, hold, recovery and
-       removal tables come from these tests and pass signoff's arcs check
-       at every corner. *Not built*: the datasheet's statement of both
-       definitions for the registered cells (``unbuilt:cell:shdfr``).
+       11 % fails) in ``src/flop.rs``; the constraint tables of shdfr and
+       shodfr_bt come from these tests and pass signoff's arcs check at
+       every corner; ``registered_rows_give_the_mismatch_and_the_current_limit``
+       in ``src/datasheet.rs``.
 
 Later findings of the second round
 ----------------------------------
@@ -237,17 +243,21 @@ Later findings of the second round
    * - 17
      - bu, bd and the Y branches carry most of the load's charge but were
        routed at minimum width with one cut.
-     - Partly built. The route report gives every net's narrowest line and
-       fewest cuts a layer, ``src/wiring.rs`` rates a net at half the
-       process specification's densities, and the datasheet's maximum rate
-       takes the current limit of the power-path nets on fast devices at
-       1.32 V.
-     - The unit tests of ``src/wiring.rs`` (each width boundary just inside
-       and just past, fewest cuts, via against wire in both orders) and
-       ``current_limit_picks_the_least_rated_branch_in_either_order`` and
-       ``a_branch_just_past_its_rating_fails`` in ``src/datasheet.rs``.
-       *Not built*: power-path routing and the single-cut bd fault at nx4
-       (``unbuilt:cell:shodfr_bt``).
+     - Fixed. ``shoreflop current`` runs the SOA bench on a copy of the
+       extracted cell with a 0 V meter at every stage terminal on bu, bd,
+       eb, the output and the supplies, and holds each branch, and each
+       net's shared wiring, to the least element that the route report
+       gives the net, at half the process specification's densities and the
+       datasheet's maximum rate on fast devices at 1.32 V. One Via2 cut on
+       the output was past its rating in both stage cells, so the output of
+       every stage cell is routed with two cuts a via; the datasheet's
+       maximum rate takes the same metered figures.
+     - ``make check-current`` in ``make ci`` (shbinv_nx1, shbtri_nx1 and
+       shodfr_bt); the unit tests of ``src/current.rs`` (a single-cut bd
+       carrying 0.66 mA fails, unequal branches in both orders, a branch
+       at 0.999 and 1.001 of its limit, garbled and missing inputs, C·V·f
+       by hand) and of ``src/wiring.rs``. *Not rated*: the contacts and
+       cuts inside the device access cells, and the Z-state windows.
    * - 18
      - A scan cell with set and reset needs about twenty constraint
        searches, far over a budget of 25 transients at five each.
@@ -265,15 +275,21 @@ Later findings of the second round
      - Matching the CLK wire is worth almost nothing, while set and reset
        gating moves clock-to-Q by 78 to 114 ps in the kit's own cells, so
        mixed types would not launch together.
-     - Partly built. shdfr's slave carries both the reset gate (S2) and the
-       set gate (F2, its set input tied to VSS), behind a two-inverter clock
-       buffer and an output inverter that later cells are to share.
-     - The unit tests ``flip_flop_topology``,
-       ``flip_flop_verilog_is_a_register_with_reset`` and
+     - Partly built. shdfr and shodfr_bt share the clock buffer, the slave
+       with both the reset gate (S2) and the set gate (F2, its set input
+       tied to VSS), and the output inverter (O1 in shdfr, B1 in shodfr_bt,
+       the same device). Every registered cell routes CLK to 40 µm within
+       0.25 µm. A registered cell with a stage keeps its flip-flop at fixed
+       columns and routes it first, so the stage cannot move its wiring.
+     - ``registered_stage_takes_the_slave_and_drives_pad``,
+       ``flip_flop_topology`` and
        ``flip_flop_captures_holds_and_resets_in_ngspice`` in
-       ``src/circuit.rs``; signoff's lvs and logic on shdfr. *Not built*:
-       the cross-type bench (``unbuilt:cell:shodfr_bt`` and the later
-       registered cells).
+       ``src/circuit.rs``; ``make check-clock-length`` and the unit tests
+       of ``src/clock.rs``; signoff's lvs and logic on both cells. *Not
+       built*: the cross-type bench, which needs a second registered cell
+       type with a stage (``unbuilt:cell:shodfrse_bt``). The flip-flop's
+       wiring still differs between shdfr and shodfr_bt, because the
+       placement of the bare flip-flop pairs its devices differently.
 
 Other points
 ------------

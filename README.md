@@ -45,17 +45,19 @@ committed views in `cells/`, for a change that is meant to move them),
 `tests/fixtures/router-cases/`, routed and through the kit's DRC),
 `make check-power-cell` (a net routed with a `power NET WIDTH_NM CUTS` line:
 wider lines and via arrays), `make check-current` (the power-path current
-check of both stage cells, about a minute of ngspice; `doc/template.md`),
-`make check-clock-length` (the CLK lengths in
-the route reports of the registered cells, which may differ by 0.5 µm at
-most),
+check of the cells with a stage, about a minute of ngspice each;
+`doc/template.md`), `make check-clock-length` (the CLK lengths in the route
+reports of the registered cells, which may differ by 0.5 µm at most),
 `make budget` (the cost of one transient on the extracted stage, recorded in
 `doc/budget.md`), `make sizing` (the sizing study of both stage cells, a few
-minutes of ngspice, into `doc/sizing/`), `make sizing-extracted` (the same
-corner sweep on the extracted layouts), `make lib` (`signoff extract` and the
+minutes of ngspice, into `doc/sizing/`), `make sizing-registered` (the
+balance of shodfr_bt on extracted candidates, about an hour),
+`make sizing-extracted` (the same corner sweep on the extracted layouts),
+`make lib` (`signoff extract` and the
 three corners of `shoreflop char` side by side) and `make datasheet` (char
-again with the clock and PRBS7 benches, about a quarter of an hour, into
-`doc/datasheet.md`). `make views` also copies `build/lib/*.lib` into `lib/`.
+again with the clock and PRBS7 benches and the metered SOA benches, about a
+quarter of an hour, into `doc/datasheet.md`, whose registered cells' table
+comes from the committed Liberty). `make views` also copies `build/lib/*.lib` into `lib/`.
 
 The generator's commands are `gen`, `route`, `abstract`, `variants` and
 `cells` for the layout, `size` for the sizing study (`doc/sizing.md`),
@@ -63,10 +65,11 @@ The generator's commands are `gen`, `route`, `abstract`, `variants` and
 current, reverse emitter-base voltage and collector-emitter voltage of Qa and
 Qb over every edge (and, with `--three-state`, over the Z state), `char`,
 which writes Liberty at one corner (`doc/characterisation.md`),
-`datasheet`, which builds `doc/datasheet.md` from char's figures, and
-`clock-length`, which compares the CLK lengths of route reports,
-`current`, which runs a stage cell's SOA bench on a metered copy of its
-extracted netlist and holds each power-path branch to its routed wiring. `gen
+`datasheet`, which builds `doc/datasheet.md` from char's figures,
+`clock-length`, which compares the CLK lengths of route reports, and
+`current`, which runs the SOA bench of a cell with a stage on a metered copy
+of its extracted netlist and holds each power-path branch to its routed
+wiring. `gen
 --liberty` writes the Verilog `specify` delays from the committed typ
 Liberty, at 0.15 ns input slew and the rated load.
 
