@@ -396,18 +396,9 @@ pub fn build_sized(name: &str, options: &Options, sizes: &StageSizes) -> Result<
         let (last, stage): (Vec<Device>, Vec<Device>) = devices.into_iter().partition(|d| d.name == "P1" || d.name == "Pb");
         registered.extend(stage);
         registered.extend(last);
-        let port = |name: &str, direction| Port { name: name.into(), direction };
-        let ports = vec![
-            port("D", Direction::Input),
-            port("CLK", Direction::Input),
-            port("RESET_B", Direction::Input),
-            port("PAD", Direction::Output),
-            port("VDD", Direction::Supply),
-            port("VSS", Direction::Supply),
-        ];
         return Ok(Circuit {
             name: name.into(),
-            ports,
+            ports: flip_flop_ports("PAD"),
             devices: registered,
             tristate: false,
             drive: Some(drive),
@@ -467,16 +458,19 @@ pub fn bare_flip_flop(name: &str, flip_flop: FlipFlop) -> Result<Circuit> {
     // output
     devices.extend(inverter("O1", "Q", "s1", FF_OUT_P, FF_OUT_N));
 
+    Ok(Circuit { name: name.into(), ports: flip_flop_ports("Q"), devices, tristate: false, drive: None, flip_flop: Some(flip_flop) })
+}
+
+fn flip_flop_ports(output: &str) -> Vec<Port> {
     let port = |name: &str, direction| Port { name: name.into(), direction };
-    let ports = vec![
+    vec![
         port("D", Direction::Input),
         port("CLK", Direction::Input),
         port("RESET_B", Direction::Input),
-        port("Q", Direction::Output),
+        port(output, Direction::Output),
         port("VDD", Direction::Supply),
         port("VSS", Direction::Supply),
-    ];
-    Ok(Circuit { name: name.into(), ports, devices, tristate: false, drive: None, flip_flop: Some(flip_flop) })
+    ]
 }
 
 // The master, the clock buffer and the slave, ending on s1, the stored value
