@@ -278,7 +278,7 @@ Later findings of the second round
      - Partly built. shdfr and shodfr_bt share the clock buffer, the slave
        with both the reset gate (S2) and the set gate (F2, its set input
        tied to VSS), and the output inverter (O1 in shdfr, B1 in shodfr_bt,
-       the same device). Every registered cell routes CLK to 40 µm within
+       the same device). Every registered cell routes CLK to 48 µm within
        0.25 µm. A registered cell with a stage keeps its flip-flop at fixed
        columns and routes it first, so the stage cannot move its wiring.
      - ``registered_stage_takes_the_slave_and_drives_pad``,

@@ -312,7 +312,7 @@ pub const SIZES_NX2: StageSizes = StageSizes {
     na: 17000,
     d1p: 2000,
     d1n: 2000,
-    d2p: 7500,
+    d2p: 7000,
     d2n: 8000,
     front_p: FF_OUT_P,
     front_n: FF_OUT_N,
@@ -449,7 +449,7 @@ pub fn build_sized(name: &str, options: &Options, sizes: &StageSizes) -> Result<
 
 pub const FF_N: u32 = 1000;
 pub const FF_P: u32 = 1600;
-pub const FF_OUT_N: u32 = 1500;
+pub const FF_OUT_N: u32 = 1600;
 pub const FF_OUT_P: u32 = 3200;
 
 pub fn bare_flip_flop(name: &str, flip_flop: FlipFlop) -> Result<Circuit> {

@@ -19,10 +19,11 @@ pub const EDGE_ROWS: i32 = 2;
 pub const RAIL_ROWS: i32 = 5;
 pub const STACK_PITCH: i32 = 6;
 pub const MATCH_TOLERANCE: i64 = 500;
-// Every registered cell routes CLK to this length. It was set 7.7 um above the longest
-// natural CLK route of the registered cells then (32.28 um, in shodfr_bt), so that the
-// registered cells still to come can reach it too.
-pub const CLOCK_LENGTH: i64 = 40_000;
+// Every registered cell routes CLK to this length, a few micrometres above the longest
+// natural CLK route of the registered cells (44.58 um, in shodfr_bt), so that a small
+// change of a stage's sizes, which moves that route, and the cells still to come can
+// reach it too.
+pub const CLOCK_LENGTH: i64 = 48_000;
 pub const CLOCK_TOLERANCE: i64 = 250;
 
 fn first_column() -> i32 {

@@ -188,6 +188,7 @@ pub struct Outcome {
     pub candidate: Candidate,
     pub corners: Vec<(Corner, Launch)>, // typ, slow, then the rest
     pub qb_per_emitter: f64,
+    pub failure: Option<String>,
 }
 
 impl Outcome {
@@ -203,7 +204,7 @@ impl Outcome {
 pub fn pick(outcomes: &[Outcome]) -> Option<&Outcome> {
     outcomes
         .iter()
-        .filter(|o| o.qb_per_emitter <= IC_TARGET)
+        .filter(|o| o.failure.is_none() && o.qb_per_emitter <= IC_TARGET)
         .min_by(|a, b| {
             let balance = a.worst_balance() - b.worst_balance();
             if balance.abs() > 1e-13 {
@@ -249,34 +250,54 @@ pub fn run(out: &Path, candidates: &[Candidate], workers: usize) -> Result<Strin
     let timing = [corner::TYP, corner::SLOW, Corner { temp: 125.0, ..corner::FAST }, corner::FAST, corner::SLOW_COLD];
     let stress = corner::soa_points();
 
-    let mut netlists = vec![];
+    // a candidate that cannot be laid out is reported as failed, like a failed run
+    let corners: Vec<Corner> = timing.iter().chain(&stress).copied().collect();
+    let mut laid_out = vec![];
+    let mut outcomes = vec![];
     for candidate in candidates {
         let dir = out.join(candidate.name());
-        netlists.push(extracted(&dir, &candidate.sizes(&base), &table, &devices_dir.join("devices.gds"))?);
+        match extracted(&dir, &candidate.sizes(&base), &table, &devices_dir.join("devices.gds")) {
+            Ok(netlist) => laid_out.push((*candidate, netlist)),
+            Err(error) => {
+                let first = format!("{error:#}").lines().next().unwrap_or_default().to_string();
+                outcomes.push(Outcome { candidate: *candidate, corners: vec![], qb_per_emitter: f64::NAN, failure: Some(format!("layout: {first}")) });
+            }
+        }
     }
     let mut decks = vec![];
-    for (candidate, netlist) in candidates.iter().zip(&netlists) {
-        for (k, c) in timing.iter().chain(&stress).enumerate() {
+    for (candidate, netlist) in &laid_out {
+        for (k, c) in corners.iter().enumerate() {
             decks.push((out.join(candidate.name()).join(format!("run{k:02}_{}_{}", c.name, c.temp)), deck(netlist, c)));
         }
     }
-    let runs = sizing::run_all(decks, workers)?;
-
-    let per = timing.len() + stress.len();
-    let emitters = Drive::Nx2.emitters() as f64;
-    let mut outcomes = vec![];
-    for (n, candidate) in candidates.iter().enumerate() {
-        let all: Vec<Launch> = timing
-            .iter()
-            .chain(&stress)
-            .zip(&runs[n * per..(n + 1) * per])
-            .map(|(c, run)| launch_from(run, c.vdd))
-            .collect::<Result<_>>()?;
-        let qb = all[timing.len()..].iter().map(|l| l.icb_peak).fold(0.0, f64::max) / emitters;
-        outcomes.push(Outcome { candidate: *candidate, corners: timing.iter().copied().zip(all).collect(), qb_per_emitter: qb });
+    let runs = sizing::run_each(decks, workers);
+    for (n, (candidate, _)) in laid_out.iter().enumerate() {
+        outcomes.push(outcome(*candidate, &corners, timing.len(), &runs[n * corners.len()..(n + 1) * corners.len()]));
     }
-    let chosen = pick(&outcomes).ok_or_else(|| anyhow!("no candidate keeps Qb under {:.1} mA per emitter", IC_TARGET * 1e3))?;
-    Ok(report(&outcomes, chosen, &timing))
+    outcomes.sort_by_key(|o| (o.candidate.front_n, o.candidate.d2p, o.candidate.ballast_l));
+    let chosen = pick(&outcomes).ok_or_else(|| anyhow!("no candidate ran every point and kept Qb under {:.1} mA per emitter", IC_TARGET * 1e3))?;
+    let count = |n: &std::sync::atomic::AtomicU64| n.load(std::sync::atomic::Ordering::SeqCst);
+    let mut text = report(&outcomes, chosen, &timing);
+    writeln!(text, "\nThe run took {} transients with {} time points in all.", count(&sizing::TRANSIENTS), count(&sizing::POINTS)).unwrap();
+    Ok(text)
+}
+
+// A candidate with a run that failed is reported with the first failure and
+// never picked.
+pub fn outcome(candidate: Candidate, corners: &[Corner], timing: usize, runs: &[Result<spice::Run>]) -> Outcome {
+    let mut launches = vec![];
+    for (c, run) in corners.iter().zip(runs) {
+        match run.as_ref().map_err(|e| anyhow!("{e:#}")).and_then(|run| launch_from(run, c.vdd)) {
+            Ok(launch) => launches.push(launch),
+            Err(error) => {
+                let first = format!("{error:#}").lines().next().unwrap_or_default().to_string();
+                return Outcome { candidate, corners: vec![], qb_per_emitter: f64::NAN, failure: Some(format!("{} {} °C: {first}", c.name, c.temp)) };
+            }
+        }
+    }
+    let emitters = Drive::Nx2.emitters() as f64;
+    let qb = launches[timing..].iter().map(|l| l.icb_peak).fold(0.0, f64::max) / emitters;
+    Outcome { candidate, corners: corners[..timing].iter().copied().zip(launches).collect(), qb_per_emitter: qb, failure: None }
 }
 
 fn report(outcomes: &[Outcome], chosen: &Outcome, timing: &[Corner]) -> String {
@@ -300,6 +321,11 @@ Every candidate was generated, routed and extracted by `signoff extract` in its 
     writeln!(out, "{rule}---|---|").unwrap();
     for o in outcomes {
         let mut row = format!("| {} | {} | {} |", o.candidate.front_n, o.candidate.d2p, o.candidate.ballast_l);
+        if let Some(failure) = &o.failure {
+            let reason = failure.replace('|', "/");
+            writeln!(out, "{row} run failed at {reason} |{}", " |".repeat(timing.len() + 1)).unwrap();
+            continue;
+        }
         for (_, l) in &o.corners {
             row += &format!(" {:+.1} |", l.mismatch() * 1e12);
         }
@@ -328,6 +354,7 @@ mod tests {
             candidate: Candidate { front_n, d2p: 7500, ballast_l: 4500 },
             corners: vec![(corner::TYP, launch(typ, typ_slower)), (corner::SLOW, launch(slow, 1e-9))],
             qb_per_emitter: qb,
+            failure: None,
         }
     }
 
@@ -346,6 +373,36 @@ mod tests {
         assert_eq!(pick(&[over.clone(), under.clone()]).unwrap().candidate.front_n, 2);
         assert_eq!(pick(&[under, over.clone()]).unwrap().candidate.front_n, 2);
         assert!(pick(&[over]).is_none());
+    }
+
+    #[test]
+    fn a_candidate_with_a_failed_run_is_never_picked() {
+        let mut failed = outcome(1, 0.0, 0.0, 700e-12, 2e-3);
+        failed.failure = Some("slow 125 °C: timestep too small".into());
+        let worse = outcome(2, 15e-12, 15e-12, 700e-12, 2e-3);
+        assert_eq!(pick(&[failed.clone(), worse.clone()]).unwrap().candidate.front_n, 2);
+        assert_eq!(pick(&[worse, failed.clone()]).unwrap().candidate.front_n, 2);
+        assert!(pick(&[failed]).is_none());
+
+        let run = |ok: bool| -> Result<spice::Run> {
+            if !ok {
+                bail!("ngspice run deck exited with exit status: 1\nmore");
+            }
+            let pairs = [("tplh", 7.3e-10), ("tphl", 7.2e-10), ("icb_peak", 3e-3), ("pad_high", 1.2), ("pad_low", 0.0)];
+            Ok(spice::Run {
+                name: "deck".into(),
+                dir: PathBuf::new(),
+                log: PathBuf::new(),
+                measures: pairs.iter().map(|(k, v)| (k.to_string(), *v)).collect(),
+                points: Some(1000),
+            })
+        };
+        let candidate = Candidate { front_n: 1600, d2p: 7000, ballast_l: 4500 };
+        let corners = [corner::TYP, corner::SLOW];
+        let judged = super::outcome(candidate, &corners, 1, &[run(true), run(false)]);
+        assert_eq!(judged.failure.as_deref(), Some("slow 125 °C: ngspice run deck exited with exit status: 1"));
+        let judged = super::outcome(candidate, &corners, 1, &[run(true), run(true)]);
+        assert!(judged.failure.is_none() && (judged.qb_per_emitter - 1.5e-3).abs() < 1e-12);
     }
 
     #[test]

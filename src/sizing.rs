@@ -370,6 +370,11 @@ pub static TRANSIENTS: std::sync::atomic::AtomicU64 = std::sync::atomic::AtomicU
 pub static POINTS: std::sync::atomic::AtomicU64 = std::sync::atomic::AtomicU64::new(0);
 
 pub fn run_all(decks: Vec<(PathBuf, String)>, workers: usize) -> Result<Vec<spice::Run>> {
+    run_each(decks, workers).into_iter().collect()
+}
+
+// every run's own verdict, for a study that judges candidates apart
+pub fn run_each(decks: Vec<(PathBuf, String)>, workers: usize) -> Vec<Result<spice::Run>> {
     let next = std::sync::atomic::AtomicUsize::new(0);
     let results: Vec<std::sync::Mutex<Option<Result<spice::Run>>>> =
         decks.iter().map(|_| std::sync::Mutex::new(None)).collect();

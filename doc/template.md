@@ -50,7 +50,7 @@ preferred directions are Metal1 and Metal3 horizontal, Metal2 vertical.
 Every other piece of metal on Metal1 to Metal5 is an obstruction in the LEF.
 
 Every registered cell routes CLK from its pin to the clock buffer C1 to the
-same length, 40 µm within 0.25 µm, so that the CLK wires of any two
+same length, 48 µm within 0.25 µm, so that the CLK wires of any two
 registered cells differ by 0.5 µm at most. The router adds meanders to the
 CLK route until it reaches that window and stops with an error when it
 cannot. The route report gives the target beside the length reached, and
