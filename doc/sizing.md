@@ -186,6 +186,39 @@ mismatch row; the rows that hold launch timing belong to shodfr_bt. The Qb
 peaks are the worst of the six stress points, on fast devices at −40 °C in
 both cells.
 
+## The registered stage at Nx = 2
+
+shodfr_bt drives its rated 1 pF from the same slice that holds the
+flip-flop, so the stage cannot simply double shbinv_nx1. The flip-flop's
+fourteen PMOS fill most of the P band, and P1 and Pb move into the HBT band
+beside Qb, Rb and Qa (doc/template.md). That leaves P1 = Pb = 38 µm and
+N2 = Na = 17 µm, against 31.68 and 16 µm in shbinv_nx1 at half the load, so
+the registered stage is slower than its drive suggests. The HBTs have two
+emitters, and the ballast is shorter than in the nx1 cells because the
+current limit is per emitter.
+
+The schematic does not predict this cell. On the tree of commit db33eb1 the
+extracted cell took 996 ps (rise) and 857 ps (fall) from CLK to PAD at typ,
+where the schematic gave 622 and 590 ps, and most of the difference sat in
+the flip-flop, whose 0.5/0.8 µm devices drove slice-long wires. Doubling the
+flip-flop's devices inside the same access cells brought the extracted cell
+to about 740 ps. The flip-flop itself launches PAD's rise later than its
+fall (s1 falls through TG2 and the NAND's series pull-down), by about 40 ps
+at typ, and the stage must make that up.
+
+The study therefore balances the extracted cell. `shoreflop size
+--registered` generates, routes and extracts each candidate in its own
+folder (with `signoff extract`), and times CLK to PAD into 1 pF at typ, slow,
+fast at 125 and −40 °C and slow at −40 °C, and Qb at the six stress points.
+The knobs are the NMOS of the output inverter that the slave drives (O1 in
+shdfr, B1 here, so both cells keep the same slave load), the pull-up of the
+clamp chain's second inverter and the ballast. The pick is the candidate
+with the smaller worst mismatch of typ and slow among those that keep Qb at
+or under 2.7 mA per emitter; a candidate whose layout or run fails is never
+picked. The report is `doc/sizing/shodfr_bt.md`.
+
+RESULT_PARAGRAPH
+
 ## Runs
 
 | Report | Command |
@@ -194,6 +227,7 @@ both cells.
 | `doc/sizing/shbtri_nx1.md` | `make sizing` (`shoreflop size --tristate --n-width 12000`) |
 | `doc/sizing/shbinv_nx1_extracted.md`, `doc/sizing/shbtri_nx1_extracted.md` | `make sizing-extracted` |
 | the scale table | `shoreflop size --n-width N` for N = 10000, 12000, 14000, 16000 and 20000 |
+| `doc/sizing/shodfr_bt.md` | `make sizing-registered` (`shoreflop size --registered`) |
 
 Every run uses one ngspice thread per deck and the kit's corner libraries,
 and each report ends with its count of transients and time points.
