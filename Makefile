@@ -20,7 +20,7 @@ export OMP_NUM_THREADS := 1
 
 CELLS := shbinv_nx1 shbtri_nx1 shdfr shodfr_bt
 # signoff/shoreflop.toml and char take these
-CHARACTERISED := shbinv_nx1 shbtri_nx1 shdfr
+CHARACTERISED := shbinv_nx1 shbtri_nx1 shdfr shodfr_bt
 CORNERS := typ slow fast
 TYP_LIB := lib/shoreflop_typ_1p20V_25C.lib
 BIN := build/target/release/shoreflop

@@ -8,7 +8,7 @@ use anyhow::{anyhow, bail, Context, Result};
 use crate::corner::{self, Corner};
 use crate::datasheet;
 use crate::flop;
-use crate::library::{self, FlipFlop, Stage};
+use crate::library::{self, Drive, FlipFlop, Stage};
 use crate::liberty;
 use crate::spice;
 
@@ -26,6 +26,9 @@ pub const UPPER: f64 = 0.8;
 // reltol 1e-4 with chgtol 1e-16 the six edges of one transient came within
 // 0.2 ps of a 1 ps-step run, where the default tolerances missed by 1.7 ps.
 pub const MAX_STEP_PS: f64 = 100.0;
+// A staged cell takes 400 ps between edges, a tenth fewer time points in its
+// searches; its own 1 ps comparison checks that step.
+pub const STAGED_MAX_STEP_PS: f64 = 400.0;
 pub const OPTIONS: &str = ".option reltol=1e-4 chgtol=1e-16";
 pub const REFERENCE_STEP_PS: f64 = 1.0;
 pub const REFERENCE_TOLERANCE_PS: f64 = 0.5;
@@ -66,7 +69,7 @@ fn gap(corner: &Corner) -> f64 {
 
 // CELLS
 
-pub const CELLS: [&str; 3] = ["shbinv_nx1", "shbtri_nx1", "shdfr"];
+pub const CELLS: [&str; 4] = ["shbinv_nx1", "shbtri_nx1", "shdfr", "shodfr_bt"];
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub enum Form {
@@ -79,6 +82,7 @@ pub enum Form {
 pub struct Cell {
     pub name: &'static str,
     pub form: Form,
+    pub staged: bool,    // a flip-flop whose slave drives a stage into PAD
     pub rated_load: f64, // F, max_capacitance
     ceilings: [u64; 3],  // time points at typ, slow and fast
 }
@@ -98,6 +102,7 @@ impl Cell {
 
     pub fn output(&self) -> &'static str {
         match self.form {
+            Form::FlipFlop if self.staged => "PAD",
             Form::FlipFlop => "Q",
             _ => "Y",
         }
@@ -108,11 +113,19 @@ impl Cell {
         format!("v({})", self.output().to_lowercase())
     }
 
-    pub fn ports(&self) -> &'static str {
+    pub fn ports(&self) -> String {
         match self.form {
-            Form::Inverter => "a y vdd vss",
-            Form::ThreeState => "a te_b y vdd vss",
-            Form::FlipFlop => "d clk reset_b q vdd vss",
+            Form::Inverter => "a y vdd vss".into(),
+            Form::ThreeState => "a te_b y vdd vss".into(),
+            Form::FlipFlop => format!("d clk reset_b {} vdd vss", self.output().to_lowercase()),
+        }
+    }
+
+    pub fn max_step_ps(&self) -> f64 {
+        if self.staged {
+            STAGED_MAX_STEP_PS
+        } else {
+            MAX_STEP_PS
         }
     }
 
@@ -131,22 +144,24 @@ pub fn cell(name: &str) -> Result<Cell> {
         .find(|row| row.name == name)
         .ok_or_else(|| anyhow!("{name} has no row in the cell table"))?;
     let options = row.options;
-    let form = match (options.flip_flop, options.stage, options.tristate) {
-        (None, Stage::Inv, false) => Form::Inverter,
-        (None, Stage::Inv, true) => Form::ThreeState,
-        (Some(FlipFlop::Dfr), Stage::None, false) => Form::FlipFlop,
+    let (form, staged) = match (options.flip_flop, options.stage, options.tristate, options.drive) {
+        (None, Stage::Inv, false, _) => (Form::Inverter, false),
+        (None, Stage::Inv, true, _) => (Form::ThreeState, false),
+        (Some(FlipFlop::Dfr), Stage::None, false, _) => (Form::FlipFlop, false),
+        (Some(FlipFlop::Dfr), Stage::Inv, false, Some(Drive::Nx2)) => (Form::FlipFlop, true),
         _ => bail!("char has no benches for {name} yet"),
     };
     let rated_load = match form {
-        Form::FlipFlop => flop::MAX_LOAD,
+        Form::FlipFlop if !staged => flop::MAX_LOAD,
         _ => options.drive.ok_or_else(|| anyhow!("{name} has no drive"))?.rated_load_pf() * 1e-12,
     };
     let ceilings = match form {
         Form::Inverter => [12_000; 3],
         Form::ThreeState => [40_000; 3],
+        Form::FlipFlop if staged => flop::STAGED_CEILINGS,
         Form::FlipFlop => flop::CEILINGS,
     };
-    Ok(Cell { name: row.name, form, rated_load, ceilings })
+    Ok(Cell { name: row.name, form, staged, rated_load, ceilings })
 }
 
 // SCHEDULE
@@ -330,9 +345,6 @@ pub fn cell_deck(cell: &Cell, corner: &Corner, netlist: &Path, schedule: &Schedu
 
 // DC states, and Y forced in Z, for leakage and the three-state capacitance
 pub fn aux_deck(cell: &Cell, corner: &Corner, netlist: &Path) -> String {
-    if cell.form == Form::FlipFlop {
-        return flop::aux_deck(cell, corner, netlist);
-    }
     let vdd = corner.vdd;
     let mut deck = String::new();
     deck.push_str(&deck_head(&format!("shoreflop char: {} at {}, states and Y in Z", cell.name, corner.label()), corner, netlist));
@@ -438,6 +450,7 @@ pub fn control_script(plan: &Plan) -> String {
     out.push_str(".control\nset wr_singlescale\nset wr_vecnames\n");
     for cell in &plan.cells {
         let schedule = schedule(cell, corner);
+        let own = cell.max_step_ps() * 1e-12;
         writeln!(out, "source {}.cir", cell.name).unwrap();
         for (k, load) in cell.loads().iter().enumerate() {
             let tag = tag(cell, k);
@@ -446,17 +459,32 @@ pub fn control_script(plan: &Plan) -> String {
             let inputs: Vec<String> = cell.inputs().iter().map(|pin| format!("i(v{})", pin.to_lowercase())).collect();
             let inputs_v: Vec<String> = cell.inputs().iter().map(|pin| format!("v({})", pin.to_lowercase())).collect();
             let vectors = format!("{} {} i(vvdd) {}", inputs_v.join(" "), cell.out(), inputs.join(" "));
-            transient(&mut out, &tag, schedule.stop, step, &vectors);
+            transient(&mut out, &tag, schedule.stop, own, &vectors);
         }
         writeln!(out, "remcirc").unwrap();
 
+        // the merged netlist against the extracted one, and at typ against 1 ps
+        if cell.staged {
+            let check = flop::check_schedule(corner, true);
+            let vectors = format!("v(clk) {} i(vvdd)", cell.out());
+            writeln!(out, "source {}_check.cir", cell.name).unwrap();
+            transient(&mut out, &format!("{}_check_merged", cell.name), check.stop, own, &vectors);
+            if plan.reference {
+                let fine = flop::check_schedule(corner, false);
+                transient(&mut out, &format!("{}_check_fine", cell.name), fine.stop, REFERENCE_STEP_PS * 1e-12, &vectors);
+            }
+            writeln!(out, "remcirc").unwrap();
+            writeln!(out, "source {}_check_extracted.cir", cell.name).unwrap();
+            transient(&mut out, &format!("{}_check_extracted", cell.name), check.stop, own, &vectors);
+            writeln!(out, "remcirc").unwrap();
+        }
+
         // states
-        writeln!(out, "source {}_aux.cir", cell.name).unwrap();
         if cell.form == Form::FlipFlop {
             flop::state_script(&mut out, cell, vdd);
-            writeln!(out, "remcirc").unwrap();
             continue;
         }
+        writeln!(out, "source {}_aux.cir", cell.name).unwrap();
         for (k, state) in states(cell).iter().enumerate() {
             for (pin, high) in &state.inputs {
                 writeln!(out, "alter v{} dc = {}", pin.to_lowercase(), if *high { vdd } else { 0.0 }).unwrap();
@@ -504,7 +532,7 @@ pub fn control_script(plan: &Plan) -> String {
     }
 
     // one edge at our step and at 1 ps
-    if plan.reference {
+    if plan.reference && plan.cells.iter().any(|cell| cell.form != Form::FlipFlop) {
         for (label, max) in [("ours", step), ("fine", REFERENCE_STEP_PS * 1e-12)] {
             writeln!(out, "source reference.cir").unwrap();
             transient(&mut out, &format!("reference_{label}"), REFERENCE_STOP, max, "v(a) v(y)");
@@ -680,6 +708,9 @@ pub struct Results {
     pub static_y: Vec<(State, f64)>,
     pub constraints: BTreeMap<String, f64>, // flip-flop table entries, by flop::entry_name
     pub seconds: f64,                       // wall time, from the wave files' times
+    pub merged: Option<(usize, usize)>,     // MOS instances before and after merging fingers
+    pub merge_check: Vec<(f64, f64)>,       // CLK to PAD rise and fall: merged, extracted
+    pub step_check: Option<(f64, f64, u64)>, // CLK to PAD rise: our step, 1 ps, its points
 }
 
 pub fn key_name(key: &Key) -> String {
@@ -932,6 +963,9 @@ pub fn gather(plan: &Plan, dir: &Path, log: &str) -> Result<BTreeMap<&'static st
             results.transients += 1;
             measure(cell, corner, &schedule, &waves, k, &mut results).with_context(|| format!("{tag} at {}", corner.name))?;
         }
+        if cell.staged {
+            staged_checks(plan, cell, dir, &counts, &mut results)?;
+        }
         if cell.form == Form::FlipFlop {
             flop::leakage(cell, corner, &measures, &mut results)?;
             all.insert(cell.name, results);
@@ -969,6 +1003,40 @@ pub fn gather(plan: &Plan, dir: &Path, log: &str) -> Result<BTreeMap<&'static st
     Ok(all)
 }
 
+// CLK to PAD at the middle slew into the rated load, from one check transient
+fn check_delays(cell: &Cell, corner: &Corner, dir: &Path, counts: &BTreeMap<String, u64>, label: &str, both: bool) -> Result<(Vec<f64>, u64)> {
+    let tag = format!("{}_check_{label}", cell.name);
+    let schedule = flop::check_schedule(corner, both);
+    let waves = read_waves(dir, &tag, counts)?;
+    let load = LOAD_SHARES.len() - 1;
+    let mut found = Results::default();
+    measure(cell, corner, &schedule, &waves, load, &mut found).with_context(|| format!("{tag} at {}", corner.name))?;
+    let edges: &[bool] = if both { &[true, false] } else { &[true] };
+    let mut delays = vec![];
+    for rising in edges {
+        delays.push(edge(&found, &(Kind::Clock, *rising, 1, load))?.delay);
+    }
+    Ok((delays, waves.time.len() as u64))
+}
+
+fn staged_checks(plan: &Plan, cell: &Cell, dir: &Path, counts: &BTreeMap<String, u64>, results: &mut Results) -> Result<()> {
+    let corner = &plan.corner;
+    let (merged, points) = check_delays(cell, corner, dir, counts, "merged", true)?;
+    let (extracted, more) = check_delays(cell, corner, dir, counts, "extracted", true)?;
+    results.points += points + more;
+    results.transients += 2;
+    for (merged, extracted) in merged.iter().zip(&extracted) {
+        compare_merged(*merged, *extracted).with_context(|| format!("{} at {}", cell.name, corner.name))?;
+        results.merge_check.push((*merged, *extracted));
+    }
+    if plan.reference {
+        let (fine, fine_points) = check_delays(cell, corner, dir, counts, "fine", false)?;
+        compare_reference(merged[0], fine[0]).with_context(|| format!("{} CLK to {} at a {} ps maximum step", cell.name, cell.output(), cell.max_step_ps()))?;
+        results.step_check = Some((merged[0], fine[0], fine_points));
+    }
+    Ok(())
+}
+
 pub fn within_ceiling(cell: &Cell, corner: &str, points: u64) -> Result<()> {
     if points > cell.ceiling(corner) {
         bail!("{} at {corner}: {points} time points, past the ceiling of {}", cell.name, cell.ceiling(corner));
@@ -1002,9 +1070,108 @@ pub fn reference(dir: &Path, log: &str, vdd: f64) -> Result<(f64, f64, u64)> {
 pub fn compare_reference(ours: f64, fine: f64) -> Result<()> {
     if (ours - fine).abs() > REFERENCE_TOLERANCE_PS * 1e-12 {
         bail!(
-            "the delay at a {MAX_STEP_PS} ps maximum step is {:.2} ps against {:.2} ps at {REFERENCE_STEP_PS} ps, more than {REFERENCE_TOLERANCE_PS} ps apart",
+            "the delay at the benches' maximum step is {:.2} ps against {:.2} ps at {REFERENCE_STEP_PS} ps, more than {REFERENCE_TOLERANCE_PS} ps apart",
             ours * 1e12,
             fine * 1e12
+        );
+    }
+    Ok(())
+}
+
+// PARALLEL FINGERS
+// The extraction writes every finger of a wide device as an instance of its
+// own, and most of a staged cell's instances are the stage's fingers. Kit MOS
+// instances on the same four nets with the same parameters are one device of
+// m fingers, which the subcircuit passes to PSP as mult, so a staged cell
+// simulates them merged, at a fraction of the cost of a time point. The
+// extraction has no resistors inside a device's nets, so the merge is exact;
+// each corner still runs two CLK to PAD edges on both netlists and fails when
+// they disagree.
+
+pub const MERGED_MODELS: [&str; 2] = ["sg13_lv_nmos", "sg13_lv_pmos"];
+pub const MERGE_TOLERANCE_PS: f64 = 0.1;
+
+#[derive(Debug)]
+pub struct Merged {
+    pub text: String,
+    pub before: usize,
+    pub after: usize,
+}
+
+pub fn merge_fingers(text: &str, label: &str) -> Result<Merged> {
+    let mut lines: Vec<String> = vec![];
+    let mut first: BTreeMap<String, (usize, usize)> = BTreeMap::new(); // nets and parameters: its first line, fingers
+    let mut before = 0;
+    for (index, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if line.starts_with('+') {
+            bail!("{label}: line {} continues an instance, which the merge does not read", index + 1);
+        }
+        let mos = words.len() > 5 && words[0].starts_with(['X', 'x']) && MERGED_MODELS.contains(&words[5].to_lowercase().as_str());
+        if !mos {
+            lines.push(line.to_string());
+            continue;
+        }
+        if words[6..].iter().any(|w| w.to_lowercase().starts_with("m=") || w.to_lowercase().starts_with("mult=")) {
+            bail!("{label}: line {} already has a multiplier", index + 1);
+        }
+        before += 1;
+        let key = words[1..].join(" ");
+        match first.get_mut(&key) {
+            Some((_, count)) => *count += 1,
+            None => {
+                first.insert(key, (lines.len(), 1));
+                lines.push(line.to_string());
+            }
+        }
+    }
+    if before == 0 {
+        bail!("{label} holds no instance of {}", MERGED_MODELS.join(" or "));
+    }
+    let after = first.len();
+    for (line, count) in first.values() {
+        if *count > 1 {
+            lines[*line].push_str(&format!(" m={count}"));
+        }
+    }
+    let mut merged = format!("* Generated by shoreflop char: {label} with its parallel MOS fingers merged, {before} instances into {after}\n");
+    for line in lines {
+        merged.push_str(&line);
+        merged.push('\n');
+    }
+    Ok(Merged { text: merged, before, after })
+}
+
+// the staged cells' merged netlists, in the runs folder; the rest as extracted
+type Netlists = BTreeMap<&'static str, PathBuf>;
+
+fn merged_netlists(plan: &Plan, runs: &Path) -> Result<(Netlists, BTreeMap<&'static str, (usize, usize)>)> {
+    let mut found = BTreeMap::new();
+    let mut counts = BTreeMap::new();
+    for cell in &plan.cells {
+        let extracted = &plan.netlists[cell.name];
+        if !cell.staged {
+            found.insert(cell.name, extracted.clone());
+            continue;
+        }
+        let text = std::fs::read_to_string(extracted).with_context(|| format!("cannot read {}", extracted.display()))?;
+        let merged = merge_fingers(&text, &extracted.display().to_string())?;
+        let dir = runs.join(format!("merged_{}", plan.corner.name));
+        std::fs::create_dir_all(&dir).with_context(|| format!("cannot create {}", dir.display()))?;
+        let path = dir.join(format!("{}.spice", cell.name));
+        std::fs::write(&path, &merged.text).with_context(|| format!("cannot write {}", path.display()))?;
+        found.insert(cell.name, path.canonicalize()?);
+        counts.insert(cell.name, (merged.before, merged.after));
+    }
+    Ok((found, counts))
+}
+
+pub fn compare_merged(merged: f64, extracted: f64) -> Result<()> {
+    if (merged - extracted).abs() > MERGE_TOLERANCE_PS * 1e-12 {
+        bail!(
+            "CLK to PAD is {:.3} ps on the merged netlist against {:.3} ps on the extracted one, more than {MERGE_TOLERANCE_PS} ps apart",
+            merged * 1e12,
+            extracted * 1e12
         );
     }
     Ok(())
@@ -1036,7 +1203,7 @@ pub fn plan(corner_name: &str, cell_names: &[String], extracted: &Path) -> Resul
     if cells.is_empty() {
         bail!("no cells to characterise");
     }
-    let reference = corner.name == "typ" && cells.iter().any(|cell| cell.form != Form::FlipFlop);
+    let reference = corner.name == "typ" && cells.iter().any(|cell| cell.form != Form::FlipFlop || cell.staged);
     Ok(Plan { reference, corner, cells, netlists })
 }
 
@@ -1044,19 +1211,31 @@ pub fn run(plan: &Plan, runs: &Path) -> Result<Outcome> {
     let started = Instant::now();
     let clock = std::time::SystemTime::now();
     let corner = &plan.corner;
+    let (simulated, merges) = merged_netlists(plan, runs)?;
     let mut files = vec![];
     for cell in &plan.cells {
-        let netlist = &plan.netlists[cell.name];
+        let netlist = &simulated[cell.name];
         files.push((format!("{}.cir", cell.name), cell_deck(cell, corner, netlist, &schedule(cell, corner))));
-        files.push((format!("{}_aux.cir", cell.name), aux_deck(cell, corner, netlist)));
+        if cell.form == Form::FlipFlop {
+            files.extend(flop::aux_decks(cell, corner, netlist));
+        } else {
+            files.push((format!("{}_aux.cir", cell.name), aux_deck(cell, corner, netlist)));
+        }
+        if cell.staged {
+            let check = flop::check_schedule(corner, true);
+            files.push((format!("{}_check.cir", cell.name), cell_deck(cell, corner, netlist, &check)));
+            files.push((format!("{}_check_extracted.cir", cell.name), cell_deck(cell, corner, &plan.netlists[cell.name], &check)));
+        }
     }
-    if plan.reference {
-        let cell = plan.cells.iter().find(|cell| cell.form != Form::FlipFlop).ok_or_else(|| anyhow!("the 1 ps comparison needs a stage cell"))?;
-        files.push(("reference.cir".into(), reference_deck(cell, corner, &plan.netlists[cell.name])));
+    if let Some(cell) = plan.cells.iter().find(|cell| plan.reference && cell.form != Form::FlipFlop) {
+        files.push(("reference.cir".into(), reference_deck(cell, corner, &simulated[cell.name])));
     }
     let name = format!("char_{}", corner.name);
     let session = spice::session(runs, &name, &control_script(plan), &files)?;
     let mut results = gather(plan, &session.dir, &session.log).with_context(|| format!("ngspice session {name} (log {})", session.path.display()))?;
+    for (name, counts) in merges {
+        results.get_mut(name).ok_or_else(|| anyhow!("no results for {name}"))?.merged = Some(counts);
+    }
     let mut previous = clock;
     for cell in &plan.cells {
         let mut end = previous;
@@ -1077,13 +1256,13 @@ pub fn run(plan: &Plan, runs: &Path) -> Result<Outcome> {
     for cell in plan.cells.iter().filter(|cell| cell.form == Form::FlipFlop) {
         let started = Instant::now();
         let found = results.get_mut(cell.name).ok_or_else(|| anyhow!("no results for {}", cell.name))?;
-        flop::search(cell, corner, &plan.netlists[cell.name], runs, found).with_context(|| format!("{} searches at {}", cell.name, corner.name))?;
+        flop::search(cell, corner, &simulated[cell.name], runs, found).with_context(|| format!("{} searches at {}", cell.name, corner.name))?;
         found.seconds += started.elapsed().as_secs_f64();
     }
     for cell in &plan.cells {
         within_ceiling(cell, corner.name, results[cell.name].points)?;
     }
-    let reference = if plan.reference {
+    let reference = if plan.reference && plan.cells.iter().any(|cell| cell.form != Form::FlipFlop) {
         let found = reference(&session.dir, &session.log, corner.vdd)?;
         compare_reference(found.0, found.1)?;
         Some(found)
@@ -1115,6 +1294,28 @@ pub fn command(corner_name: &str, cell_names: &[String], extracted: &Path, lef_d
             cell.ceiling(corner_name),
             results.seconds
         );
+    }
+    for cell in &plan.cells {
+        let results = &outcome.results[cell.name];
+        if let Some((before, after)) = results.merged {
+            let pairs: Vec<String> = results.merge_check.iter().map(|(m, e)| format!("{:.3}/{:.3}", m * 1e12, e * 1e12)).collect();
+            println!(
+                "char {corner_name} {}: {before} MOS instances merged into {after}; CLK to {} rise and fall, merged/extracted: {} ps",
+                cell.name,
+                cell.output(),
+                pairs.join(", ")
+            );
+        }
+        if let Some((ours, fine, points)) = results.step_check {
+            println!(
+                "char {corner_name} {}: CLK to {} at a {} ps maximum step {:.2} ps, at {REFERENCE_STEP_PS} ps {:.2} ps ({points} points)",
+                cell.name,
+                cell.output(),
+                cell.max_step_ps(),
+                ours * 1e12,
+                fine * 1e12
+            );
+        }
     }
     if let Some((ours, fine, points)) = outcome.reference {
         println!(
@@ -1184,6 +1385,9 @@ fn summary(plan: &Plan, outcome: &Outcome, sheets: &BTreeMap<&'static str, serde
                 "seconds": results.seconds,
                 "ceiling": cell.ceiling(plan.corner.name),
                 "constraints_s": results.constraints,
+                "merged_instances": results.merged.map(|(before, after)| vec![before, after]),
+                "merge_check_ps": results.merge_check.iter().map(|(m, e)| vec![m * 1e12, e * 1e12]).collect::<Vec<_>>(),
+                "step_check_ps": results.step_check.map(|(ours, fine, _)| vec![ours * 1e12, fine * 1e12]),
                 "edges": edges,
                 "capacitance_f": capacitance,
                 "leakage_w": leakage,
@@ -1248,9 +1452,46 @@ mod tests {
     #[test]
     fn cells_without_a_row_or_a_bench_fail() {
         assert!(message(cell("nocell")).contains("no row in the cell table"));
-        assert!(message(cell("shodfr_bt")).contains("no benches"));
+        assert!(message(cell("shodfr_bt_nx4")).contains("no benches"));
+        assert!(message(cell("shodfrse_bt")).contains("no benches"));
         assert_eq!(cell("shdfr").unwrap().rated_load, 0.05e-12);
         assert_eq!(inverter().rated_load, 0.5e-12);
+    }
+
+    #[test]
+    fn every_listed_cell_has_benches() {
+        for name in CELLS {
+            cell(name).unwrap();
+        }
+    }
+
+    #[test]
+    fn the_registered_cell_drives_pad_over_the_stage_index() {
+        let staged = cell("shodfr_bt").unwrap();
+        assert_eq!((staged.form, staged.staged), (Form::FlipFlop, true));
+        assert_eq!(staged.output(), "PAD");
+        assert_eq!(staged.out(), "v(pad)");
+        assert_eq!(staged.ports(), "d clk reset_b pad vdd vss");
+        assert_eq!(staged.rated_load, 1e-12);
+        let loads: Vec<f64> = staged.loads().iter().map(|c| (c * 1e15).round()).collect();
+        assert_eq!(loads, [100.0, 250.0, 500.0, 1000.0]);
+
+        // the bare flip-flop keeps Q and its core-side index
+        let bare = cell("shdfr").unwrap();
+        assert_eq!((bare.output(), bare.staged), ("Q", false));
+        assert_eq!(bare.ports(), "d clk reset_b q vdd vss");
+        assert_eq!(bare.loads()[3], flop::MAX_LOAD);
+    }
+
+    #[test]
+    fn each_flip_flop_has_its_own_ceilings() {
+        let (staged, bare) = (cell("shodfr_bt").unwrap(), cell("shdfr").unwrap());
+        for (k, corner) in ["typ", "slow", "fast"].iter().enumerate() {
+            assert_eq!(staged.ceiling(corner), flop::STAGED_CEILINGS[k]);
+            assert_eq!(bare.ceiling(corner), flop::CEILINGS[k]);
+            within_ceiling(&staged, corner, staged.ceiling(corner)).unwrap();
+            assert!(message(within_ceiling(&staged, corner, staged.ceiling(corner) + 1)).contains("past the ceiling"));
+        }
     }
 
     #[test]
@@ -1459,6 +1700,88 @@ mod tests {
         assert_eq!(found.len(), 6);
         assert_eq!(found.iter().filter(|s| s.forced.is_some()).count(), 4);
         assert!(found.iter().any(|s| s.when() == "A&TE_B" && s.forced == Some(true)));
+    }
+
+    // PARALLEL FINGERS
+
+    const FINGERS: &str = "* cell, extracted by Magic
+.subckt cell A Y VDD VSS
+X0 Y A VDD VDD sg13_lv_pmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0
+X1 Y A VSS VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0
+X2 Y A VDD VDD sg13_lv_pmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0
+X3 VDD A Y VDD sg13_lv_pmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0
+X4 Y A VDD VDD sg13_lv_pmos ad=0.34p pd=2.68u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0
+X5 Y A VDD VDD sg13_lv_pmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0
+XQ1 VDD A Y VSS npn13g2 nx=2
+XQ2 VDD A Y VSS npn13g2 nx=2
+Cw0 A Y 1e-16
+.ends cell
+";
+
+    #[test]
+    fn fingers_on_the_same_nets_with_the_same_parameters_merge() {
+        let merged = merge_fingers(FINGERS, "cell").unwrap();
+        assert_eq!((merged.before, merged.after), (6, 4));
+        let lines: Vec<&str> = merged.text.lines().collect();
+        assert!(lines[0].starts_with("* Generated by shoreflop char"), "{}", lines[0]);
+        assert!(lines.contains(&"X0 Y A VDD VDD sg13_lv_pmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0 m=3"), "{}", merged.text);
+        // swapped drain and source, other parameters, the other model and the HBTs stay apart
+        for name in ["X1 ", "X3 ", "X4 ", "XQ1 ", "XQ2 ", "Cw0 "] {
+            let line = lines.iter().find(|l| l.starts_with(name)).unwrap_or_else(|| panic!("{name}"));
+            assert!(!line.contains(" m="), "{line}");
+        }
+        assert!(!merged.text.contains("X2 ") && !merged.text.contains("X5 "));
+        assert_eq!(lines.last(), Some(&".ends cell"));
+    }
+
+    #[test]
+    fn a_netlist_that_the_merge_cannot_read_fails() {
+        let continued = FINGERS.replace("pre_layout=0\nX1", "\n+ pre_layout=0\nX1");
+        assert!(message(merge_fingers(&continued, "cell")).contains("continues an instance"));
+        let multiplied = FINGERS.replace("w=1u l=0.13u pre_layout=0\nX1", "w=1u l=0.13u m=2\nX1");
+        assert!(message(merge_fingers(&multiplied, "cell")).contains("already has a multiplier"));
+        assert!(message(merge_fingers("* empty\n.subckt cell A\n.ends\n", "cell")).contains("no instance"));
+    }
+
+    #[test]
+    fn merged_and_extracted_delays_hold_a_tenth_of_a_picosecond() {
+        compare_merged(600.09e-12, 600.0e-12).unwrap();
+        compare_merged(600.0e-12, 600.09e-12).unwrap();
+        assert!(message(compare_merged(600.11e-12, 600.0e-12)).contains("apart"));
+        assert!(message(compare_merged(600.0e-12, 600.11e-12)).contains("apart"));
+    }
+
+    // SESSION SCRIPT
+
+    fn script(names: &[&str], corner: Corner) -> String {
+        let cells: Vec<Cell> = names.iter().map(|name| cell(name).unwrap()).collect();
+        let netlists = cells.iter().map(|c| (c.name, PathBuf::from(format!("/nonexistent/{}.spice", c.name)))).collect();
+        let reference = corner.name == "typ";
+        control_script(&Plan { corner, cells, netlists, reference })
+    }
+
+    #[test]
+    fn a_staged_cell_checks_its_merged_netlist_at_every_corner_and_its_step_at_typ() {
+        let typ = script(&["shodfr_bt"], corner::TYP);
+        for tag in ["shodfr_bt_l0", "shodfr_bt_l3", "shodfr_bt_check_merged", "shodfr_bt_check_extracted", "shodfr_bt_check_fine"] {
+            assert!(typ.contains(&format!("points {tag} ")), "{tag}");
+        }
+        assert!(typ.contains("tran 1p") && typ.contains(&format!("0 {:e}", REFERENCE_STEP_PS * 1e-12)));
+        // no stage cell, so no A edge
+        assert!(!typ.contains("reference_ours"));
+        let slow = script(&["shodfr_bt"], corner::SLOW);
+        assert!(slow.contains("shodfr_bt_check_extracted") && !slow.contains("shodfr_bt_check_fine"));
+        assert!(slow.contains("source shodfr_bt_aux_s0.cir") && slow.contains("source shodfr_bt_aux_s7.cir"));
+    }
+
+    #[test]
+    fn the_bare_flip_flop_runs_as_before() {
+        let text = script(&["shdfr"], corner::TYP);
+        assert!(!text.contains("check") && !text.contains("reference_") && !text.contains("aux_open"));
+        assert_eq!(text.matches("source shdfr_aux.cir").count(), 1);
+        assert_eq!(text.matches("\nop\n").count(), 8);
+        let both = script(&["shbinv_nx1", "shdfr", "shodfr_bt"], corner::TYP);
+        assert!(both.contains("reference_ours") && both.contains("reference_fine") && both.contains("shodfr_bt_check_fine"));
     }
 
     // THE WHOLE SESSION

@@ -4,7 +4,7 @@ use std::path::Path;
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::char::{self, Arc, Cell, Event, Kind, Results, Schedule, MAX_STEP_PS, OPTIONS, SLEWS_NS};
+use crate::char::{self, Arc, Cell, Event, Kind, Results, Schedule, OPTIONS, SLEWS_NS};
 use crate::corner::Corner;
 use crate::spice;
 
@@ -15,6 +15,7 @@ use crate::spice;
 pub const MAX_LOAD: f64 = 0.05e-12;
 pub const CONSTRAINT_SLEWS: [usize; 2] = [0, 2];
 pub const CEILINGS: [u64; 3] = [450_000, 450_000, 450_000]; // typ, slow, fast
+pub const STAGED_CEILINGS: [u64; 3] = [400_000, 400_000, 400_000];
 
 // PASS TESTS
 // A capture counts when Q takes the right value within 5 ps of its delay for
@@ -44,7 +45,7 @@ pub fn hold_passes(glitch_share: f64) -> bool {
 }
 
 // time between the edges of the delay transients, long enough for Q to
-// settle into 0.05 pF
+// settle into 0.05 pF and PAD into 1 pF
 fn gap(corner: &Corner) -> f64 {
     match corner.name {
         "slow" => 5e-9,
@@ -96,13 +97,59 @@ pub fn schedule(corner: &Corner) -> Schedule {
     Schedule { events, pulls: vec![], stop: at }
 }
 
+// CHECK SCHEDULE
+// CLK captures 1 and then 0 at the middle slew, a delay gap after the edges
+// before as in the delay transients, for the checks of a staged cell's merged
+// netlist and of its time step; the 1 ps run takes the first edge only.
+
+pub fn check_schedule(corner: &Corner, both: bool) -> Schedule {
+    let gap = gap(corner);
+    let quick = SLEWS_NS[0] * 1e-9;
+    let middle = SLEWS_NS[1] * 1e-9;
+    let clock = |at, output_rising| Event { pin: "CLK", at, rising: true, slew: middle, arc: Some(Arc { kind: Kind::Clock, output_rising, slew: 1 }) };
+    let quiet = |pin, at, rising| Event { pin, at, rising, slew: quick, arc: None };
+    let lead = 0.5e-9;
+    let first = lead + gap;
+    let mut events = vec![quiet("RESET_B", lead, true), quiet("D", lead, true), clock(first, true)];
+    let mut stop = first + gap;
+    if both {
+        events.extend([quiet("CLK", stop, false), quiet("D", stop, false), clock(stop + gap, false)]);
+        stop += 2.0 * gap;
+    }
+    Schedule { events, pulls: vec![], stop }
+}
+
 // STATES
 // Two copies of the cell, one started with Q low and one with Q high, so that
 // each input state's leakage is the mean of both stored values.
 
 const STORED: [(&str, bool); 6] = [("m1", false), ("m2", true), ("f1", false), ("s1", true), ("s2", false), ("f2", true)]; // levels for Q low
+const MASTER_NODES: usize = 3; // the first three of STORED
 
-pub fn aux_deck(cell: &Cell, corner: &Corner, netlist: &Path) -> String {
+// A staged cell does not keep its stored value through a plain operating
+// point: Newton meets a singular matrix in the HBTs at slow, and gmin
+// stepping forgets the nodesets. So each of its states has a deck of its own
+// that holds the slave, the stage and PAD by .ic (and the master too with CLK
+// high, when it holds the same value) through the operating point of a short
+// transient, let go at its start; the supplies are read at its end, once
+// settled. The operating point skips Newton's first try, the one that met
+// the singular matrix, and goes to gmin stepping at once. Levels for Q low
+// and for Q high, as src/circuit.rs names the nodes; bd stays low either way.
+pub const STAGE_NODES: [(&str, bool, bool); 6] =
+    [("a1", false, true), ("ai", true, false), ("d1", false, true), ("ck", true, false), ("bu", false, true), ("bd", false, false)];
+pub const STATE_SETTLE: f64 = 20e-9;
+pub const STATE_STEP: f64 = 1e-9;
+// the supply current half way and at the end must agree this closely
+pub const STATE_SETTLED_SHARE: f64 = 0.01;
+
+pub fn aux_decks(cell: &Cell, corner: &Corner, netlist: &Path) -> Vec<(String, String)> {
+    if !cell.staged {
+        return vec![(format!("{}_aux.cir", cell.name), aux_deck(cell, corner, netlist))];
+    }
+    char::states(cell).iter().enumerate().map(|(k, state)| (format!("{}_aux_s{k}.cir", cell.name), state_deck(cell, corner, netlist, state))).collect()
+}
+
+fn aux_deck(cell: &Cell, corner: &Corner, netlist: &Path) -> String {
     let vdd = corner.vdd;
     let mut deck = String::new();
     writeln!(deck, "* shoreflop char: {} at {}, states", cell.name, corner.label()).unwrap();
@@ -116,7 +163,8 @@ pub fn aux_deck(cell: &Cell, corner: &Corner, netlist: &Path) -> String {
             let node = pin.to_lowercase();
             writeln!(deck, "v{node}{copy} {node}{copy} 0 dc 0").unwrap();
         }
-        writeln!(deck, "x{copy} d{copy} clk{copy} reset_b{copy} q{copy} vdd{copy} vss {}", cell.name).unwrap();
+        let output = cell.output().to_lowercase();
+        writeln!(deck, "x{copy} d{copy} clk{copy} reset_b{copy} {output}{copy} vdd{copy} vss {}", cell.name).unwrap();
         let high = copy == 1;
         let sets: Vec<String> =
             STORED.iter().map(|(node, low_level)| format!("v(x{copy}.{node})={}", if *low_level != high { vdd } else { 0.0 })).collect();
@@ -126,26 +174,87 @@ pub fn aux_deck(cell: &Cell, corner: &Corner, netlist: &Path) -> String {
     deck
 }
 
-pub fn state_script(out: &mut String, cell: &Cell, vdd: f64) {
-    for (k, state) in char::states(cell).iter().enumerate() {
-        for copy in 0..2 {
-            for (pin, high) in &state.inputs {
-                writeln!(out, "alter v{}{copy} dc = {}", pin.to_lowercase(), if *high { vdd } else { 0.0 }).unwrap();
-            }
+fn state_deck(cell: &Cell, corner: &Corner, netlist: &Path, state: &char::State) -> String {
+    let vdd = corner.vdd;
+    let rail = |on: bool| if on { vdd } else { 0.0 };
+    let level = |pin: &str| state.inputs.iter().any(|(name, high)| *name == pin && *high);
+    let mut deck = String::new();
+    writeln!(deck, "* shoreflop char: {} at {}, state {}", cell.name, corner.label(), state.label()).unwrap();
+    deck.push_str(&corner.header());
+    writeln!(deck, "{OPTIONS}").unwrap();
+    writeln!(deck, ".option noopiter").unwrap();
+    writeln!(deck, ".include {}", netlist.display()).unwrap();
+    writeln!(deck, "vvss vss 0 0").unwrap();
+    let output = cell.output().to_lowercase();
+    for copy in 0..2 {
+        writeln!(deck, "vvdd{copy} vdd{copy} 0 {vdd}").unwrap();
+        for (pin, high) in &state.inputs {
+            let node = pin.to_lowercase();
+            writeln!(deck, "v{node}{copy} {node}{copy} 0 dc {}", rail(*high)).unwrap();
         }
-        writeln!(out, "op").unwrap();
-        for copy in 0..2 {
-            let mut power = format!("-{vdd}*i(vvdd{copy})");
-            for (pin, high) in &state.inputs {
-                if *high {
-                    write!(power, " - {vdd}*i(v{}{copy})", pin.to_lowercase()).unwrap();
+        writeln!(deck, "x{copy} d{copy} clk{copy} reset_b{copy} {output}{copy} vdd{copy} vss {}", cell.name).unwrap();
+
+        // RESET_B low clears the copy started high as well
+        let high = copy == 1 && level("RESET_B");
+        let skip = if level("CLK") { 0 } else { MASTER_NODES };
+        let mut holds: Vec<String> = STORED.iter().skip(skip).map(|(node, low_level)| format!("v(x{copy}.{node})={}", rail(*low_level != high))).collect();
+        holds.extend(STAGE_NODES.iter().map(|(node, low, high_level)| format!("v(x{copy}.{node})={}", rail(if high { *high_level } else { *low }))));
+        holds.push(format!("v({output}{copy})={}", rail(high)));
+        writeln!(deck, ".ic {}", holds.join(" ")).unwrap();
+    }
+    deck.push_str(".end\n");
+    deck
+}
+
+pub fn state_script(out: &mut String, cell: &Cell, vdd: f64) {
+    let output = cell.output().to_lowercase();
+    if !cell.staged {
+        writeln!(out, "source {}_aux.cir", cell.name).unwrap();
+    }
+    for (k, state) in char::states(cell).iter().enumerate() {
+        // the end of the settling transient, and its middle
+        let (at, middle) = if cell.staged {
+            writeln!(out, "source {}_aux_s{k}.cir", cell.name).unwrap();
+            writeln!(out, "tran 10p {STATE_SETTLE:e} 0 {STATE_STEP:e}").unwrap();
+            writeln!(out, "let end = length(time) - 1").unwrap();
+            writeln!(out, "let middle = floor(end / 2)").unwrap();
+            writeln!(out, "let points_{}_s{k} = length(time)", cell.name).unwrap();
+            writeln!(out, "print points_{}_s{k}", cell.name).unwrap();
+            ("[end]", Some("[middle]"))
+        } else {
+            for copy in 0..2 {
+                for (pin, high) in &state.inputs {
+                    writeln!(out, "alter v{}{copy} dc = {}", pin.to_lowercase(), if *high { vdd } else { 0.0 }).unwrap();
                 }
             }
-            writeln!(out, "let leak_{}_s{k}_q{copy} = {power}", cell.name).unwrap();
-            writeln!(out, "let vq_{}_s{k}_q{copy} = v(q{copy})", cell.name).unwrap();
+            writeln!(out, "op").unwrap();
+            ("", None)
+        };
+        for copy in 0..2 {
+            let power = |at: &str| {
+                let mut power = format!("-{vdd}*i(vvdd{copy}){at}");
+                for (pin, high) in &state.inputs {
+                    if *high {
+                        write!(power, " - {vdd}*i(v{}{copy}){at}", pin.to_lowercase()).unwrap();
+                    }
+                }
+                power
+            };
+            writeln!(out, "let leak_{}_s{k}_q{copy} = {}", cell.name, power(at)).unwrap();
+            writeln!(out, "let vq_{}_s{k}_q{copy} = v({output}{copy}){at}", cell.name).unwrap();
             writeln!(out, "print leak_{0}_s{k}_q{copy} vq_{0}_s{k}_q{copy}", cell.name).unwrap();
+            if let Some(middle) = middle {
+                writeln!(out, "let early_{}_s{k}_q{copy} = {}", cell.name, power(middle)).unwrap();
+                writeln!(out, "print early_{}_s{k}_q{copy}", cell.name).unwrap();
+            }
         }
         writeln!(out, "destroy all").unwrap();
+        if cell.staged {
+            writeln!(out, "remcirc").unwrap();
+        }
+    }
+    if !cell.staged {
+        writeln!(out, "remcirc").unwrap();
     }
 }
 
@@ -157,19 +266,33 @@ pub fn leakage(cell: &Cell, corner: &Corner, measures: &BTreeMap<String, f64>, r
         for copy in 0..2 {
             let name = format!("leak_{}_s{k}_q{copy}", cell.name);
             let watts = *measures.get(&name).ok_or_else(|| anyhow!("ngspice printed no {name}"))?;
-            let q = *measures.get(&format!("vq_{}_s{k}_q{copy}", cell.name)).ok_or_else(|| anyhow!("ngspice printed no Q level for {name}"))?;
+            let q = *measures.get(&format!("vq_{}_s{k}_q{copy}", cell.name)).ok_or_else(|| anyhow!("ngspice printed no {} level for {name}", cell.output()))?;
             if watts <= 0.0 {
                 bail!("{}: leakage {watts:e} W in state {} is not positive", cell.name, state.label());
+            }
+            if cell.staged {
+                let early = format!("early_{}_s{k}_q{copy}", cell.name);
+                let early = *measures.get(&early).ok_or_else(|| anyhow!("ngspice printed no {early}"))?;
+                if ((watts - early) / watts).abs() > STATE_SETTLED_SHARE {
+                    bail!("{}: leakage in state {} moved from {early:e} to {watts:e} W over the second half of its settling", cell.name, state.label());
+                }
             }
             // the stored value must hold, but RESET_B low clears it
             let high = copy == 1 && !cleared;
             let rail = if high { vdd } else { 0.0 };
             if (q - rail).abs() > GLITCH_SHARE * vdd {
-                bail!("{}: Q stood at {q:.3} V in state {} started with Q={}, not at {rail} V", cell.name, state.label(), copy);
+                let output = cell.output();
+                bail!("{}: {output} stood at {q:.3} V in state {} started with {output}={copy}, not at {rail} V", cell.name, state.label());
             }
             sum += watts;
         }
         results.leakage.push((state, sum / 2.0));
+        if cell.staged {
+            let points = format!("points_{}_s{k}", cell.name);
+            let points = *measures.get(&points).ok_or_else(|| anyhow!("ngspice printed no {points}"))?;
+            results.points += points as u64;
+            results.transients += 1;
+        }
     }
     Ok(())
 }
@@ -470,18 +593,54 @@ struct Outcome {
     glitch: f64, // share of the swing
 }
 
-// one transient of cycles, each (search, gap)
-fn run_cycles(cell: &Cell, corner: &Corner, netlist: &Path, runs: &Path, tag: &str, cycles: &[(usize, f64)], searches: &[Search], results: &mut Results) -> Result<Vec<Outcome>> {
+// A staged cell's cycles run in an order where each cycle starts with Q at
+// the value that the one before left, so that its prep captures or clears
+// what Q holds already and PAD does not swing its load. Q starts low.
+fn quiet_order(cycles: &[Cycle]) -> Vec<usize> {
+    let mut left: Vec<usize> = (0..cycles.len()).collect();
+    let mut order = vec![];
+    let mut high = false;
+    let count = |left: &[usize], from: bool, to: bool| left.iter().filter(|k| cycles[**k].q_from == from && cycles[**k].q_to == to).count();
+    while !left.is_empty() {
+        let (rises, falls) = (count(&left, false, true), count(&left, true, false));
+        let wanted: &[(bool, bool)] = match high {
+            true => &[(true, false), (true, true), (false, false), (false, true)],
+            false if rises > 0 && falls >= rises => &[(false, true), (false, false), (true, true), (true, false)],
+            false => &[(false, false), (false, true), (true, true), (true, false)],
+        };
+        let position = wanted
+            .iter()
+            .find_map(|(from, to)| left.iter().position(|k| cycles[*k].q_from == *from && cycles[*k].q_to == *to))
+            .unwrap_or(0);
+        let next = left.remove(position);
+        high = cycles[next].q_to;
+        order.push(next);
+    }
+    order
+}
+
+// The deck of one transient of cycles, each (search, gap), with every
+// cycle's start in the caller's order, and the stop time
+struct Searching {
+    deck: String,
+    placed: Vec<(f64, Cycle)>,
+    stop: f64,
+}
+
+fn search_deck(cell: &Cell, corner: &Corner, netlist: &Path, cycles: &[(usize, f64)], searches: &[Search]) -> Result<Searching> {
     let vdd = corner.vdd;
+    let built: Vec<Cycle> = cycles.iter().map(|(index, gap)| cycle(&searches[*index], *gap, corner)).collect();
+    let order: Vec<usize> = if cell.staged { quiet_order(&built) } else { (0..built.len()).collect() };
     let mut edges = vec![Edge { pin: "RESET_B", at: 0.5e-9, rising: true, slew: slew(0) }];
-    let mut placed = vec![];
+    let mut placed = vec![None; built.len()];
     let mut start = 1e-9;
-    for (index, gap) in cycles {
-        let found = cycle(&searches[*index], *gap, corner);
+    for k in order {
+        let found = &built[k];
         edges.extend(found.edges.iter().map(|e| Edge { at: e.at + start, ..*e }));
-        placed.push((start, found.clone()));
+        placed[k] = Some((start, found.clone()));
         start += found.length;
     }
+    let placed: Vec<(f64, Cycle)> = placed.into_iter().map(|p| p.expect("every cycle is placed")).collect();
     let stop = start;
 
     let mut deck = String::new();
@@ -490,14 +649,22 @@ fn run_cycles(cell: &Cell, corner: &Corner, netlist: &Path, runs: &Path, tag: &s
         writeln!(deck, "v{} {} 0 {}", pin.to_lowercase(), pin.to_lowercase(), pwl(&edges, pin, false, vdd)?).unwrap();
     }
     writeln!(deck, "x1 {} {}", cell.ports(), cell.name).unwrap();
-    writeln!(deck, "cl q 0 {:e}", cell.loads()[0]).unwrap();
+    writeln!(deck, "cl {} 0 {:e}", cell.output().to_lowercase(), cell.loads()[0]).unwrap();
     deck.push_str(".end\n");
+    Ok(Searching { deck, placed, stop })
+}
+
+// one transient of cycles, each (search, gap)
+fn run_cycles(cell: &Cell, corner: &Corner, netlist: &Path, runs: &Path, tag: &str, cycles: &[(usize, f64)], searches: &[Search], results: &mut Results) -> Result<Vec<Outcome>> {
+    let vdd = corner.vdd;
+    let Searching { deck, placed, stop } = search_deck(cell, corner, netlist, cycles, searches)?;
 
     let name = format!("char_{}_{}_{tag}", corner.name, cell.name);
     let mut script = String::new();
     writeln!(script, "* shoreflop char session, {} searches, {}", cell.name, corner.label()).unwrap();
     script.push_str(".control\nset wr_singlescale\nset wr_vecnames\nsource search.cir\n");
-    char::transient(&mut script, tag, stop, MAX_STEP_PS * 1e-12, "v(q)");
+    let out = cell.out();
+    char::transient(&mut script, tag, stop, cell.max_step_ps() * 1e-12, &out);
     script.push_str("quit\n.endc\n.end\n");
     let session = spice::session(runs, &name, &script, &[("search.cir".into(), deck)])?;
     let counts = char::point_lines(&session.log)?;
@@ -510,13 +677,14 @@ fn run_cycles(cell: &Cell, corner: &Corner, netlist: &Path, runs: &Path, tag: &s
     for ((index, gap), (start, found)) in cycles.iter().zip(&placed) {
         let at = |t: f64| start + t;
         let rail = |high: bool| if high { vdd } else { 0.0 };
-        let before = waves.value_at("v(q)", at(found.settled))?;
+        let before = waves.value_at(&out, at(found.settled))?;
         if (before - rail(found.q_from)).abs() > 0.02 * vdd {
-            bail!("{tag}: Q stood at {before:.3} V before the race of {} at {:.1} ps, not at {} V", searches[*index].label(), gap * 1e12, rail(found.q_from));
+            let (output, search) = (cell.output(), searches[*index].label());
+            bail!("{tag}: {output} stood at {before:.3} V before the race of {search} at {:.1} ps, not at {} V", gap * 1e12, rail(found.q_from));
         }
-        let end = waves.value_at("v(q)", at(found.end))?;
+        let end = waves.value_at(&out, at(found.end))?;
         let right = (end > vdd / 2.0) == found.q_to;
-        let q = waves.column("v(q)")?;
+        let q = waves.column(&out)?;
         let mut glitch: f64 = 0.0;
         for (t, v) in waves.time.iter().zip(q) {
             if *t >= at(found.settled) && *t <= at(found.end) {
@@ -528,7 +696,7 @@ fn run_cycles(cell: &Cell, corner: &Corner, netlist: &Path, runs: &Path, tag: &s
         } else {
             let mut last = None;
             let mut from = at(found.settled);
-            while let Some(t) = waves.crossing("v(q)", vdd / 2.0, found.q_to, from, at(found.end))? {
+            while let Some(t) = waves.crossing(&out, vdd / 2.0, found.q_to, from, at(found.end))? {
                 last = Some(t - at(found.mark));
                 from = t + 1e-15;
             }
@@ -545,6 +713,35 @@ fn passes(search: &Search, outcome: &Outcome, reference: Option<f64>) -> bool {
         (check, Some(delay), Some(reference)) if check.pulse() => pulse_passes(outcome.right, delay - reference),
         (_, Some(delay), Some(reference)) => capture_passes(outcome.right, delay - reference),
         _ => false,
+    }
+}
+
+// a capture's or a pulse's push-out, or a removal's glitch share
+fn figure(search: &Search, outcome: &Outcome, reference: Option<f64>) -> Option<f64> {
+    match (search.check, outcome.delay, reference) {
+        (Check::Removal, _, _) => outcome.right.then_some(outcome.glitch),
+        (_, Some(delay), Some(reference)) if outcome.right => Some(delay - reference),
+        _ => None,
+    }
+}
+
+fn femtoseconds(gap: f64) -> i64 {
+    (gap * 1e15).round() as i64
+}
+
+// A staged cell aims each probe where the push-out (a removal's glitch) meets
+// its limit, interpolating the figure's logarithm between the bracket's ends,
+// which the master's regeneration makes nearly straight. It bisects when an
+// end has no such figure, when the passing end's figure is too small to
+// trust, and when the last two probes did not halve the bracket.
+pub fn aim(check: Check, (fail, pass): (f64, f64), at_fail: Option<f64>, at_pass: Option<f64>, halved: bool) -> f64 {
+    let limit = if check == Check::Removal { GLITCH_SHARE } else { PUSH_OUT };
+    match (at_fail, at_pass) {
+        (Some(high), Some(low)) if halved && high > limit && low > limit / 20.0 && low <= limit => {
+            let share = (high.ln() - limit.ln()) / (high.ln() - low.ln());
+            fail + share.clamp(0.05, 0.95) * (pass - fail)
+        }
+        _ => (fail + pass) / 2.0,
     }
 }
 
@@ -566,6 +763,7 @@ pub fn search(cell: &Cell, corner: &Corner, netlist: &Path, runs: &Path, results
     let outcomes = run_cycles(cell, corner, netlist, runs, "sweep", &plan, &searches, results)?;
     let mut references = vec![None; searches.len()];
     let mut found: Vec<Vec<(f64, bool)>> = vec![vec![]; searches.len()];
+    let mut figures: Vec<BTreeMap<i64, Option<f64>>> = vec![BTreeMap::new(); searches.len()];
     for ((index, gap), outcome) in plan.iter().zip(&outcomes) {
         let search = &searches[*index];
         if references[*index].is_none() {
@@ -578,6 +776,7 @@ pub fn search(cell: &Cell, corner: &Corner, netlist: &Path, runs: &Path, results
         }
         let ok = passes(&searches[*index], outcome, references[*index].flatten());
         found[*index].push((*gap, ok));
+        figures[*index].insert(femtoseconds(*gap), figure(search, outcome, references[*index].flatten()));
     }
 
     // brackets: the last failing gap of the row and the next one
@@ -594,21 +793,37 @@ pub fn search(cell: &Cell, corner: &Corner, netlist: &Path, runs: &Path, results
         bail!("the row does not bracket {} of {} searches (gap in ps, + passes):\n{}", unbracketed.len(), searches.len(), unbracketed.join("\n"));
     }
 
-    // bisection, every open search in one transient
+    // bisection, or for a staged cell an aimed probe, every open search in one transient
     let mut step = 0;
+    let mut widths: Vec<Vec<f64>> = brackets.iter().map(|(fail, pass)| vec![pass - fail]).collect();
     while brackets.iter().any(|(fail, pass)| pass - fail > RESOLUTION) {
         step += 1;
-        let plan: Vec<(usize, f64)> =
-            brackets.iter().enumerate().filter(|(_, (fail, pass))| pass - fail > RESOLUTION).map(|(index, (fail, pass))| (index, (fail + pass) / 2.0)).collect();
+        let mut plan = vec![];
+        for (index, (fail, pass)) in brackets.iter().enumerate() {
+            if pass - fail <= RESOLUTION {
+                continue;
+            }
+            let gap = if cell.staged {
+                let seen = &widths[index];
+                let halved = seen.len() < 3 || pass - fail <= seen[seen.len() - 3] / 2.0;
+                let at = |gap: &f64| figures[index].get(&femtoseconds(*gap)).copied().flatten();
+                aim(searches[index].check, (*fail, *pass), at(fail), at(pass), halved)
+            } else {
+                (fail + pass) / 2.0
+            };
+            plan.push((index, gap));
+        }
         let outcomes = run_cycles(cell, corner, netlist, runs, &format!("refine{step}"), &plan, &searches, results)?;
         for ((index, gap), outcome) in plan.iter().zip(&outcomes) {
             let ok = passes(&searches[*index], outcome, references[*index].flatten());
+            figures[*index].insert(femtoseconds(*gap), figure(&searches[*index], outcome, references[*index].flatten()));
             let bracket = &mut brackets[*index];
             if ok {
                 bracket.1 = *gap;
             } else {
                 bracket.0 = *gap;
             }
+            widths[*index].push(bracket.1 - bracket.0);
         }
     }
 
@@ -630,6 +845,10 @@ pub fn constraint(results: &Results, check: Check, rising: bool, constrained: us
 mod tests {
     use super::*;
     use crate::corner;
+
+    fn message<T: std::fmt::Debug>(result: Result<T>) -> String {
+        format!("{:#}", result.expect_err("expected a failure"))
+    }
 
     #[test]
     fn push_out_within_five_picoseconds_passes() {
@@ -704,14 +923,172 @@ mod tests {
         assert!(pwl(&[edges[1]], "CLK", false, 1.0).is_err());
     }
 
+    fn staged() -> Cell {
+        char::cell("shodfr_bt").unwrap()
+    }
+
     #[test]
     fn delay_schedule_carries_both_q_edges_and_the_clear_at_every_slew() {
-        let found = schedule(&corner::TYP);
-        for k in 0..SLEWS_NS.len() {
-            for (kind, rising) in [(Kind::Clock, true), (Kind::Clock, false), (Kind::Clear, false)] {
-                let count = found.events.iter().filter(|e| e.arc.map(|a| a.kind == kind && a.output_rising == rising && a.slew == k).unwrap_or(false)).count();
-                assert_eq!(count, if kind == Kind::Clear { 2 } else { 1 });
+        for cell in [char::cell("shdfr").unwrap(), staged()] {
+            let found = char::schedule(&cell, &corner::TYP);
+            for k in 0..SLEWS_NS.len() {
+                for (kind, rising) in [(Kind::Clock, true), (Kind::Clock, false), (Kind::Clear, false)] {
+                    let count = found.events.iter().filter(|e| e.arc.map(|a| a.kind == kind && a.output_rising == rising && a.slew == k).unwrap_or(false)).count();
+                    assert_eq!(count, if kind == Kind::Clear { 2 } else { 1 }, "{}", cell.name);
+                }
             }
+        }
+    }
+
+    #[test]
+    fn the_check_schedule_clocks_pad_up_and_down_at_the_middle_slew() {
+        let both = check_schedule(&corner::SLOW, true);
+        let arcs: Vec<Arc> = both.events.iter().filter_map(|e| e.arc).collect();
+        assert_eq!(arcs.len(), 2);
+        assert!(arcs.iter().all(|a| a.kind == Kind::Clock && a.slew == 1));
+        assert!(arcs[0].output_rising && !arcs[1].output_rising);
+        assert!(both.events.iter().filter(|e| e.pin == "CLK").all(|e| e.rising == e.arc.is_some()));
+        for pin in ["D", "CLK", "RESET_B"] {
+            let moves: Vec<bool> = both.events.iter().filter(|e| e.pin == pin).map(|e| e.rising).collect();
+            assert!(moves.windows(2).all(|w| w[0] != w[1]) && moves[0], "{pin}");
+        }
+        let first = check_schedule(&corner::SLOW, false);
+        assert_eq!(first.events.iter().filter(|e| e.arc.is_some()).count(), 1);
+        assert!(first.stop < both.stop && first.stop > first.events[2].at + 1e-9);
+    }
+
+    // ORDER
+
+    #[test]
+    fn quiet_order_places_every_cycle_once_and_leaves_q_where_the_next_starts() {
+        let all = searches();
+        let built: Vec<Cycle> = all.iter().flat_map(|s| [CLEARANCE, 0.2e-9, 0.4e-9].map(|gap| cycle(s, gap, &corner::TYP))).collect();
+        let order = quiet_order(&built);
+        let mut sorted = order.clone();
+        sorted.sort();
+        assert_eq!(sorted, (0..built.len()).collect::<Vec<_>>());
+        let mut high = false;
+        let mut swings = 0;
+        for k in &order {
+            swings += usize::from(built[*k].q_from != high);
+            high = built[*k].q_to;
+        }
+        // as many captures of 1 as of 0, so that every prep is quiet
+        assert_eq!(swings, 0);
+        assert!(built.iter().filter(|c| c.q_from != c.q_to).count() > built.len() / 2);
+    }
+
+    fn settled_states(cell: &Cell) -> BTreeMap<String, f64> {
+        let mut measures = BTreeMap::new();
+        for (k, state) in char::states(cell).iter().enumerate() {
+            let cleared = state.inputs.iter().any(|(pin, high)| *pin == "RESET_B" && !high);
+            measures.insert(format!("points_{}_s{k}", cell.name), 40.0);
+            for copy in 0..2 {
+                measures.insert(format!("leak_{}_s{k}_q{copy}", cell.name), 5e-9);
+                measures.insert(format!("early_{}_s{k}_q{copy}", cell.name), 5.04e-9);
+                measures.insert(format!("vq_{}_s{k}_q{copy}", cell.name), if copy == 1 && !cleared { 1.2 } else { 0.0 });
+            }
+        }
+        measures
+    }
+
+    #[test]
+    fn a_staged_state_must_hold_its_value_and_settle() {
+        let cell = staged();
+        let measures = settled_states(&cell);
+        let mut results = Results::default();
+        leakage(&cell, &corner::TYP, &measures, &mut results).unwrap();
+        assert_eq!(results.leakage.len(), 8);
+        assert_eq!((results.transients, results.points), (8, 320));
+
+        let mut moving = measures.clone();
+        moving.insert("early_shodfr_bt_s5_q1".into(), 5.06e-9);
+        assert!(message(leakage(&cell, &corner::TYP, &moving, &mut Results::default())).contains("second half of its settling"));
+        let mut lost = measures.clone();
+        lost.insert("vq_shodfr_bt_s5_q1".into(), 0.0);
+        assert!(message(leakage(&cell, &corner::TYP, &lost, &mut Results::default())).contains("PAD stood at 0.000 V"));
+        for missing in ["early_shodfr_bt_s2_q0", "points_shodfr_bt_s7", "leak_shodfr_bt_s0_q1"] {
+            let mut cut = measures.clone();
+            cut.remove(missing);
+            assert!(message(leakage(&cell, &corner::TYP, &cut, &mut Results::default())).contains(missing), "{missing}");
+        }
+    }
+
+    // AIM
+
+    #[test]
+    fn an_aimed_probe_meets_the_limit_on_a_log_straight_push_out() {
+        // push-out 40 ps at 100 ps and 1.25 ps at 200 ps: 5 ps lies at 160 ps
+        let gap = aim(Check::Setup, (100e-12, 200e-12), Some(40e-12), Some(1.25e-12), true);
+        assert!((gap - 160e-12).abs() < 1e-15, "{gap:e}");
+        let glitch = aim(Check::Removal, (0.0, 100e-12), Some(0.4), Some(0.025), true);
+        assert!((glitch - 50e-12).abs() < 1e-15, "{glitch:e}");
+    }
+
+    #[test]
+    fn an_aimed_probe_bisects_without_figures_it_can_trust() {
+        let middle = 150e-12;
+        let bracket = (100e-12, 200e-12);
+        assert_eq!(aim(Check::Setup, bracket, None, Some(1e-12), true), middle);
+        assert_eq!(aim(Check::Setup, bracket, Some(40e-12), None, true), middle);
+        // a passing push-out under a twentieth of the limit, or below zero
+        assert_eq!(aim(Check::Setup, bracket, Some(40e-12), Some(0.2e-12), true), middle);
+        assert_eq!(aim(Check::ClockHigh, bracket, Some(40e-12), Some(-3e-12), true), middle);
+        // a failing end that missed by coming early
+        assert_eq!(aim(Check::Hold, bracket, Some(-8e-12), Some(1e-12), true), middle);
+        // two probes that did not halve the bracket
+        assert_eq!(aim(Check::Setup, bracket, Some(40e-12), Some(1.25e-12), false), middle);
+        // and never closer than a twentieth of the bracket to an end
+        let near = aim(Check::Setup, bracket, Some(1e-9), Some(4.99e-12), true);
+        assert!((near - 195e-12).abs() < 1e-15, "{near:e}");
+    }
+
+    // STATES
+
+    #[test]
+    fn the_stage_nodes_of_the_state_guess_are_the_circuit_nets() {
+        let row = crate::library::CELLS.iter().find(|r| r.name == "shodfr_bt").unwrap();
+        let nets = crate::circuit::build(row.name, &row.options).unwrap().nets();
+        for (node, _, _) in STAGE_NODES {
+            assert!(nets.contains(node), "{node}");
+        }
+        for (node, _) in STORED {
+            assert!(nets.contains(node), "{node}");
+        }
+    }
+
+    #[test]
+    fn a_staged_cell_holds_each_state_from_a_deck_of_its_own() {
+        let netlist = Path::new("/nonexistent/cell.spice");
+        let cell = staged();
+        let states = char::states(&cell);
+        let decks = aux_decks(&cell, &corner::TYP, netlist);
+        assert_eq!(decks.len(), states.len());
+        for (k, (state, (name, text))) in states.iter().zip(&decks).enumerate() {
+            assert_eq!(name, &format!("shodfr_bt_aux_s{k}.cir"));
+            assert!(text.contains(".option noopiter") && !text.contains(".nodeset"), "{name}");
+            let level = |pin: &str| state.inputs.iter().any(|(p, high)| *p == pin && *high);
+            assert!(text.contains(&format!("vclk1 clk1 0 dc {}", if level("CLK") { 1.2 } else { 0.0 })), "{name}");
+            // the master is held with CLK high only, and RESET_B low holds both copies low
+            assert_eq!(text.contains("v(x0.m1)="), level("CLK"), "{name}");
+            let high = level("RESET_B");
+            assert!(text.contains(&format!("v(pad1)={}", if high { 1.2 } else { 0.0 })), "{name}");
+            assert!(text.contains(&format!("v(x1.s1)={}", if high { 0.0 } else { 1.2 })), "{name}");
+            assert!(text.contains("v(x1.bd)=0 ") && text.contains("v(pad0)=0\n"), "{name}");
+        }
+        let bare = aux_decks(&char::cell("shdfr").unwrap(), &corner::TYP, netlist);
+        assert_eq!(bare.len(), 1);
+        assert!(bare[0].1.contains("\n.nodeset v(x0.m1)") && !bare[0].1.contains(".ic") && !bare[0].1.contains("noopiter"));
+
+        let mut script = String::new();
+        state_script(&mut script, &cell, 1.2);
+        assert!(!script.contains("\nop\n") && !script.contains("alter"));
+        assert_eq!(script.matches("\ntran ").count(), states.len());
+        assert_eq!(script.matches("remcirc").count(), states.len());
+        for k in 0..states.len() {
+            let source = script.find(&format!("source shodfr_bt_aux_s{k}.cir")).unwrap();
+            let print = script.find(&format!("print early_shodfr_bt_s{k}_q1")).unwrap();
+            assert!(source < print);
         }
     }
 }

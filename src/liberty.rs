@@ -75,6 +75,14 @@ fn number(value: f64) -> String {
     if text == "-0" { "0".into() } else { text.into() }
 }
 
+// liberty-db reads NaN and inf as numbers, so a garbled figure stops here
+fn finite(value: f64, what: &str) -> Result<f64> {
+    if !value.is_finite() {
+        bail!("{what} holds {value}, not a number");
+    }
+    Ok(value)
+}
+
 fn row(values: &[f64]) -> String {
     format!("\"{}\"", values.iter().map(|v| number(*v)).collect::<Vec<_>>().join(", "))
 }
@@ -192,7 +200,7 @@ fn table(kind: &str, template: &str, cell: &Cell, value: impl Fn(usize, usize) -
     for slew in 0..SLEWS_NS.len() {
         let mut values = vec![];
         for load in 0..LOAD_SHARES.len() {
-            values.push(value(slew, load)?);
+            values.push(finite(value(slew, load)?, kind)?);
         }
         rows.push(row(&values));
     }
@@ -260,7 +268,7 @@ fn constraint_table(kind: &str, results: &Results, check: Check, rising: bool) -
         group.complex("index_1", constraint_index());
         let mut entries = vec![];
         for k in CONSTRAINT_SLEWS {
-            entries.push(flop::constraint(results, check, rising, k, k)? * NS);
+            entries.push(finite(flop::constraint(results, check, rising, k, k)? * NS, kind)?);
         }
         values.push(row(&entries));
         group
@@ -270,7 +278,7 @@ fn constraint_table(kind: &str, results: &Results, check: Check, rising: bool) -
         for constrained in CONSTRAINT_SLEWS {
             let mut entries = vec![];
             for related in CONSTRAINT_SLEWS {
-                entries.push(flop::constraint(results, check, rising, constrained, related)? * NS);
+                entries.push(finite(flop::constraint(results, check, rising, constrained, related)? * NS, kind)?);
             }
             values.push(row(&entries));
         }
@@ -344,7 +352,7 @@ fn flip_flop_group(cell: &Cell, results: &Results, area: f64, vdd: f64) -> Resul
     reset.groups.push(constraint_timing("RESET_B", "min_pulse_width", results, Check::ResetLow, &[false])?);
     group.groups.push(reset);
 
-    let mut output = Group::new("pin", "Q");
+    let mut output = Group::new("pin", cell.output());
     output
         .simple("direction", "output")
         .quoted("function", "IQ")
@@ -471,7 +479,7 @@ pub const SPECIFY_SLEW_NS: f64 = 0.15;
 
 pub fn specify(library: &Library<DefaultCtx>, cell_name: &str) -> Result<String> {
     let cell = library.cell.iter().find(|c| c.name == cell_name).ok_or_else(|| anyhow!("the library has no cell {cell_name}"))?;
-    if cell.pin.iter().any(|p| p.name.to_string() == "Q") {
+    if !cell.ff.is_empty() {
         return flip_flop_specify(cell, cell_name);
     }
     let output = cell.pin.iter().find(|p| p.name.to_string() == "Y").ok_or_else(|| anyhow!("{cell_name} has no pin Y"))?;
@@ -536,8 +544,12 @@ fn need_table<'a>(
 
 fn flip_flop_specify(cell: &liberty_db::Cell<DefaultCtx>, cell_name: &str) -> Result<String> {
     let pin = |name: &str| cell.pin.iter().find(|p| p.name.to_string() == name).ok_or_else(|| anyhow!("{cell_name} has no pin {name}"));
-    let output = pin("Q")?;
-    let load = output.max_capacitance.ok_or_else(|| anyhow!("{cell_name}/Q has no max_capacitance"))?;
+    let outputs: Vec<_> = cell.pin.iter().filter(|p| p.direction.map(|d| d.to_string()).as_deref() == Some("output")).collect();
+    let [output] = outputs.as_slice() else {
+        bail!("{cell_name} has {} output pins, not one", outputs.len());
+    };
+    let name = output.name.to_string();
+    let load = output.max_capacitance.ok_or_else(|| anyhow!("{cell_name}/{name} has no max_capacitance"))?;
     let group = |pin, related, kind| timing_group(pin, related, kind, cell_name);
     let need = |table, what| need_table(table, what, cell_name);
     let quick = SPECIFY_CONSTRAINT_SLEW_NS;
@@ -566,8 +578,8 @@ fn flip_flop_specify(cell: &liberty_db::Cell<DefaultCtx>, cell_name: &str) -> Re
 
     let mut out = String::new();
     writeln!(out, "\tspecify").unwrap();
-    writeln!(out, "\t\t(posedge CLK => (Q +: D)) = ({}, {});", delay(rise), delay(fall)).unwrap();
-    writeln!(out, "\t\t(negedge RESET_B => (Q +: 1'b0)) = {};", delay(cleared)).unwrap();
+    writeln!(out, "\t\t(posedge CLK => ({name} +: D)) = ({}, {});", delay(rise), delay(fall)).unwrap();
+    writeln!(out, "\t\t(negedge RESET_B => ({name} +: 1'b0)) = {};", delay(cleared)).unwrap();
     writeln!(out, "\t\t$setuphold (posedge CLK, posedge D, {}, {});", delay(setup_rise), delay(hold_rise)).unwrap();
     writeln!(out, "\t\t$setuphold (posedge CLK, negedge D, {}, {});", delay(setup_fall), delay(hold_fall)).unwrap();
     writeln!(out, "\t\t$recrem (posedge RESET_B, posedge CLK, {}, {});", delay(recovery), delay(removal)).unwrap();
@@ -672,6 +684,124 @@ mod tests {
         assert!(message(specify(&parsed(&cut), "shbtri_nx1")).contains("three_state_disable"));
         let off_grid = SMALL.replace("max_capacitance : 0.5", "max_capacitance : 0.6");
         assert!(message(specify(&parsed(&off_grid), "shbtri_nx1")).contains("not in the index"));
+    }
+
+    // THE REGISTERED CELL
+
+    fn registered() -> (Plan, Cell, Results) {
+        let cell = char::cell("shodfr_bt").unwrap();
+        let mut results = Results::default();
+        for (kind, edges) in [(Kind::Clock, vec![true, false]), (Kind::Clear, vec![false])] {
+            for rising in edges {
+                for slew in 0..SLEWS_NS.len() {
+                    for load in 0..LOAD_SHARES.len() {
+                        let delay = 0.6e-9 + 0.01e-9 * slew as f64 + 0.001e-9 * load as f64 + if rising { 0.0 } else { 0.0001e-9 };
+                        let found = char::Edge { delay, slew: 0.2e-9, energy: 2e-12 };
+                        results.edges.insert(char::key_name(&(kind, rising, slew, load)), found);
+                    }
+                }
+            }
+        }
+        for pin in cell.inputs() {
+            for rising in [true, false] {
+                results.capacitance.insert((pin.to_string(), rising), 3e-15);
+            }
+        }
+        for state in char::states(&cell) {
+            results.leakage.push((state, 5e-9));
+        }
+        for (k, search) in flop::searches().iter().enumerate() {
+            results.constraints.insert(search.entry(), 0.1e-9 + 1e-12 * k as f64);
+        }
+        let plan = Plan { corner: crate::corner::TYP, cells: vec![cell], netlists: BTreeMap::new(), reference: false };
+        (plan, cell, results)
+    }
+
+    fn registered_library(results: &Results, plan: &Plan) -> Result<String> {
+        let all = BTreeMap::from([("shodfr_bt", results.clone())]);
+        write(plan, &all, &BTreeMap::from([("shodfr_bt", 100.0)]))
+    }
+
+    fn timing_types(pin: &liberty_db::Pin<DefaultCtx>) -> Vec<String> {
+        let mut found: Vec<String> = pin.timing.iter().filter_map(|t| t.timing_type.map(|k| format!("{}<{}", k, t.related_pin))).collect();
+        found.sort();
+        found
+    }
+
+    #[test]
+    fn the_registered_cell_has_pad_in_an_ff_group_over_the_stage_index() {
+        let (plan, _, results) = registered();
+        let library = parsed(&registered_library(&results, &plan).unwrap());
+        let cell = library.cell.iter().find(|c| c.name == "shodfr_bt").unwrap();
+        assert_eq!(cell.ff.len(), 1);
+        let pin = |name: &str| cell.pin.iter().find(|p| p.name.to_string() == name).unwrap_or_else(|| panic!("{name}"));
+        assert!(cell.pin.iter().all(|p| p.name.to_string() != "Q"));
+
+        let pad = pin("PAD");
+        assert_eq!(pad.direction.map(|d| d.to_string()).as_deref(), Some("output"));
+        assert_eq!(pad.function.as_ref().map(|f| f.to_string()).as_deref(), Some("IQ"));
+        assert_eq!(pad.max_capacitance, Some(1.0));
+        assert_eq!(timing_types(pad), ["clear<RESET_B", "rising_edge<CLK"]);
+        let clock = pad.timing.iter().find(|t| t.related_pin.to_string() == "CLK").unwrap();
+        assert_eq!(clock.cell_rise.as_ref().unwrap().index_2, [0.1, 0.25, 0.5, 1.0]);
+
+        assert_eq!(timing_types(pin("D")), ["hold_rising<CLK", "setup_rising<CLK"]);
+        assert_eq!(timing_types(pin("CLK")), ["min_pulse_width<CLK"]);
+        assert_eq!(timing_types(pin("RESET_B")), ["min_pulse_width<RESET_B", "recovery_rising<CLK", "removal_rising<CLK"]);
+    }
+
+    #[test]
+    fn the_registered_cell_specifies_pad_at_the_rated_load() {
+        let (plan, _, results) = registered();
+        let library = parsed(&registered_library(&results, &plan).unwrap());
+        let text = specify(&library, "shodfr_bt").unwrap();
+        // slew 0.15 ns is row 1, 1 pF is column 3
+        assert!(text.contains("(posedge CLK => (PAD +: D)) = (0.613, 0.613);"), "{text}");
+        assert!(text.contains("(negedge RESET_B => (PAD +: 1'b0)) = 0.613;"), "{text}");
+        assert!(text.contains("$setuphold (posedge CLK, posedge D, 0.100, "), "{text}");
+        assert!(!text.contains(" Q "), "{text}");
+    }
+
+    #[test]
+    fn a_missing_or_garbled_figure_of_the_registered_cell_fails() {
+        let (plan, _, results) = registered();
+        let mut cut = results.clone();
+        cut.constraints.remove(&flop::entry_name(Check::Hold, false, 2, 0));
+        assert!(message(registered_library(&cut, &plan)).contains("no figure for hold/fall/c2/r0"));
+
+        let mut cut = results.clone();
+        cut.edges.remove(&char::key_name(&(Kind::Clear, false, 1, 3)));
+        assert!(message(registered_library(&cut, &plan)).contains("no figure for RESET_B_clear/fall/s1/l3"));
+
+        let mut cut = results.clone();
+        cut.capacitance.remove(&("RESET_B".to_string(), true));
+        assert!(message(registered_library(&cut, &plan)).contains("no rising capacitance of RESET_B"));
+
+        let mut garbled = results.clone();
+        garbled.edges.get_mut(&char::key_name(&(Kind::Clock, true, 2, 0))).unwrap().delay = f64::NAN;
+        assert!(message(registered_library(&garbled, &plan)).contains("not a number"));
+
+        let mut garbled = results.clone();
+        *garbled.constraints.get_mut(&flop::entry_name(Check::ResetLow, false, 0, 0)).unwrap() = f64::INFINITY;
+        assert!(message(registered_library(&garbled, &plan)).contains("not a number"));
+    }
+
+    #[test]
+    fn the_bare_flip_flop_specifies_q_as_committed() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let library = read(&root.join("lib/shoreflop_typ_1p20V_25C.lib")).unwrap();
+        let verilog = std::fs::read_to_string(root.join("cells/shdfr/shdfr.v")).unwrap();
+        let text = specify(&library, "shdfr").unwrap();
+        assert!(verilog.contains(&text), "{text}");
+        assert!(text.contains("(posedge CLK => (Q +: D))"), "{text}");
+    }
+
+    #[test]
+    fn a_flip_flop_specify_needs_one_output_pin() {
+        let (plan, _, results) = registered();
+        let text = registered_library(&results, &plan).unwrap();
+        let none = text.replace("direction : output;", "direction : input;");
+        assert!(message(specify(&parsed(&none), "shodfr_bt")).contains("0 output pins"));
     }
 
     #[test]
