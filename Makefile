@@ -20,7 +20,7 @@ export OMP_NUM_THREADS := 1
 
 CELLS := shbinv_nx1 shbtri_nx1 shdfr shodfr_bt
 # signoff/shoreflop.toml and char take these
-CHARACTERISED := shbinv_nx1 shbtri_nx1 shdfr
+CHARACTERISED := shbinv_nx1 shbtri_nx1 shdfr shodfr_bt
 # the cells with a flip-flop, whose CLK lengths make check-clock-length compares
 REGISTERED := shdfr shodfr_bt
 CORNERS := typ slow fast
