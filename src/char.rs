@@ -1281,8 +1281,10 @@ pub fn command(corner_name: &str, cell_names: &[String], extracted: &Path, lef_d
     for cell in &plan.cells {
         areas.insert(cell.name, liberty::area(&lef_dir.join(cell.name).join(format!("{}.lef", cell.name)))?);
     }
-    let runs = Path::new("build/char");
-    let outcome = run(&plan, runs)?;
+    // the sessions sit beside the output, so that two runs at one corner into
+    // different folders (make lib and make datasheet) never share a folder
+    let runs = out.join("sessions");
+    let outcome = run(&plan, &runs)?;
     for cell in &plan.cells {
         let results = &outcome.results[cell.name];
         println!(
@@ -1331,7 +1333,7 @@ pub fn command(corner_name: &str, cell_names: &[String], extracted: &Path, lef_d
     let mut sheets = BTreeMap::new();
     if sheet {
         for cell in &plan.cells {
-            let found = datasheet::run(cell, &plan.corner, &plan.netlists[cell.name], runs)?;
+            let found = datasheet::run(cell, &plan.corner, &plan.netlists[cell.name], &runs)?;
             check_hand_current(cell, &plan.corner, &outcome.results[cell.name], &found.clock)?;
             println!("char {corner_name} {}: datasheet benches, {} time points", cell.name, found.points);
             sheets.insert(cell.name, datasheet::to_json(&found));

@@ -217,7 +217,30 @@ with the smaller worst mismatch of typ and slow among those that keep Qb at
 or under 2.7 mA per emitter; a candidate whose layout or run fails is never
 picked. The report is `doc/sizing/shodfr_bt.md`.
 
-RESULT_PARAGRAPH
+The study (`make sizing-registered` on the tree of commit 6c34802, 255
+transients, 1.31 million time points, about an hour on three cores) picked
+an output-inverter NMOS of 1.6 µm, a D2 pull-up of 7 µm and a 4.5 µm ballast,
+the sizes in `src/circuit.rs`:
+
+| Corner | Mismatch (ps) |
+|---|---|
+| typ, 25 °C | +6.5 |
+| slow, 125 °C | −5.8 |
+| fast, 125 °C | −24.2 |
+| fast, −40 °C | −2.2 |
+| slow, −40 °C | +61.0 |
+
+The slower edge at typ is 798 ps, against the 0.5 ns stretch goal, and Qb
+peaks at 2.40 mA per emitter at the stress points. Two things are worth
+knowing. First, fast devices at 125 °C and slow devices at −40 °C sit 25 to
+60 ps off, because the flip-flop's own difference and the stage's move apart
+with temperature; no candidate of the grid held fast at 125 °C within 20 ps
+with typ and slow centred. Second, nine of the 24 candidates failed the
+operating point at 1.32 V and 125 °C (Qa's model, "timestep too small" at the
+first time point), so they were never judged; the chosen one ran every point.
+A small change of the stage's sizes moves the route of the stage's nets and
+with it the balance by up to 20 ps, which is why the grid is run on extracted
+layouts and not interpolated.
 
 ## Runs
 
