@@ -25,6 +25,7 @@ CHARACTERISED := shbinv_nx1 shbtri_nx1 shdfr shodfr_bt
 REGISTERED := shdfr shodfr_bt
 CORNERS := typ slow fast
 TYP_LIB := lib/shoreflop_typ_1p20V_25C.lib
+PAD_TYP_LIB := lib/shoreflop_pad_typ_1p20V_25C.lib
 BIN := build/target/release/shoreflop
 TIMED := scripts/timed
 # KLayout 0.30.8 crashed twice (signal 11, in a free) in the deep-mode pairs
@@ -45,7 +46,9 @@ gen_options_shdfr := --ff dfr --stage none
 gen_options_shodfr_bt := --ff dfr --drive nx2
 # The Verilog of a characterised cell carries specify delays from the committed typ
 # Liberty; a cell before its first characterisation has none.
-$(foreach c,$(CHARACTERISED),$(eval gen_options_$(c) += --liberty $(TYP_LIB)))
+$(foreach c,$(CHARACTERISED),$(eval liberty_$(c) := $(TYP_LIB)))
+liberty_shodfr_bt := $(PAD_TYP_LIB)
+$(foreach c,$(CHARACTERISED),$(eval gen_options_$(c) += --liberty $(liberty_$(c))))
 
 .PHONY: budget all devices cells views gds extracted lib datasheet check-devices check-router-cell check-router-cases check-power-cell check-current check-clock-length sizing sizing-registered sizing-extracted test ci signoff pending clean
 .DELETE_ON_ERROR:
@@ -71,7 +74,7 @@ build/devices/devices.json: build/devices/variants.json scripts/devices.py
 devices: build/devices/devices.json
 
 define CELL_RULES
-build/views/$(1)/$(1).sym: build/devices/devices.json $$(BIN) $(TYP_LIB)
+build/views/$(1)/$(1).sym: build/devices/devices.json $$(BIN) $$(or $$(liberty_$(1)),$(TYP_LIB))
 	$$(BIN) gen $$(gen_options_$(1)) --out build/views/$(1) --devices build/devices/devices.json
 
 build/gds/$(1).gds: build/views/$(1)/$(1).sym
@@ -95,18 +98,27 @@ views: cells
 	if ls build/lib/*.lib >/dev/null 2>&1; then cp build/lib/*.lib lib/; fi
 
 # CHARACTERISATION
-# One ngspice session a corner, side by side, on the netlists that signoff
-# extracts. make views copies the Liberty into lib/; the Verilog's specify
-# delays come from the committed typ Liberty.
+# Two processes a corner, side by side, on the netlists that signoff extracts:
+# the registered cells with a stage form the shoreflop_pad library, whose
+# searches cost more than the rest of the library together. make views copies
+# the Liberty into lib/; the Verilog's specify delays come from the committed
+# typ Liberty of each cell's library.
+
+CORE_CELLS := shbinv_nx1,shbtri_nx1,shdfr
+PAD_CELLS := shodfr_bt
 
 extracted: cells
 	$(SIGNOFF) extract signoff/shoreflop.toml $(CHARACTERISED)
 
 char-%:
-	$(BIN) char --corner $* --out build/lib
+	$(BIN) char --corner $* --cells $(CORE_CELLS) --out build/lib/core-$*
+
+pad-%:
+	$(BIN) char --corner $* --cells $(PAD_CELLS) --out build/lib/pad-$*
 
 lib: extracted
-	$(MAKE) --no-print-directory -j3 $(foreach c,$(CORNERS),char-$(c))
+	$(MAKE) --no-print-directory -j6 $(foreach c,$(CORNERS),char-$(c) pad-$(c))
+	cp build/lib/core-*/*.lib build/lib/pad-*/*.lib build/lib/
 
 # DATASHEET
 # char runs again on the stage cells with the clock and PRBS7 benches, into

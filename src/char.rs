@@ -53,10 +53,23 @@ pub fn corner(name: &str) -> Result<Corner> {
 }
 
 // the kit's naming, as in sg13g2_stdcell_typ_1p20V_25C.lib
-pub fn library_name(corner: &Corner) -> String {
+// LIBRARIES
+// The registered cells with a stage cost most of the characterisation, so
+// they form a Liberty library of their own at each corner, which char can
+// write in a process of its own beside the rest.
+
+pub const LIBRARY: &str = "shoreflop";
+pub const PAD_LIBRARY: &str = "shoreflop_pad";
+
+pub fn family(cell: &Cell) -> Result<&'static str> {
+    let row = library::CELLS.iter().find(|row| row.name == cell.name).ok_or_else(|| anyhow!("{} has no row in the cell table", cell.name))?;
+    Ok(if row.options.flip_flop.is_some() && row.options.drive.is_some() { PAD_LIBRARY } else { LIBRARY })
+}
+
+pub fn family_name(family: &str, corner: &Corner) -> String {
     let volts = format!("{:.2}", corner.vdd).replace('.', "p");
     let temp = if corner.temp < 0.0 { format!("m{}", -corner.temp) } else { format!("{}", corner.temp) };
-    format!("shoreflop_{}_{volts}V_{temp}C", corner.name)
+    format!("{family}_{}_{volts}V_{temp}C", corner.name)
 }
 
 // time between edges, long enough for the slow rise through P1 and Pb
@@ -1326,10 +1339,24 @@ pub fn command(corner_name: &str, cell_names: &[String], extracted: &Path, lef_d
             fine * 1e12
         );
     }
-    let text = liberty::write(&plan, &outcome.results, &areas)?;
     std::fs::create_dir_all(out).with_context(|| format!("cannot create {}", out.display()))?;
-    let path = out.join(format!("{}.lib", library_name(&plan.corner)));
-    std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+    let mut written = vec![];
+    for name in [LIBRARY, PAD_LIBRARY] {
+        let mut cells = vec![];
+        for cell in &plan.cells {
+            if family(cell)? == name {
+                cells.push(*cell);
+            }
+        }
+        if cells.is_empty() {
+            continue;
+        }
+        let part = Plan { corner: plan.corner, cells, netlists: plan.netlists.clone(), reference: plan.reference };
+        let text = liberty::write(&part, &outcome.results, &areas)?;
+        let path = out.join(format!("{}.lib", family_name(name, &plan.corner)));
+        std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+        written.push(path.display().to_string());
+    }
     let mut sheets = BTreeMap::new();
     if sheet {
         for cell in &plan.cells {
@@ -1341,7 +1368,7 @@ pub fn command(corner_name: &str, cell_names: &[String], extracted: &Path, lef_d
     }
     let figures = out.join(format!("char_{}.json", plan.corner.name));
     std::fs::write(&figures, summary(&plan, &outcome, &sheets))?;
-    println!("char {corner_name}: wrote {} in {:.1} s", path.display(), outcome.seconds);
+    println!("char {corner_name}: wrote {} in {:.1} s", written.join(" and "), outcome.seconds);
     Ok(())
 }
 
@@ -1446,9 +1473,14 @@ mod tests {
 
     #[test]
     fn library_names_follow_the_kit() {
-        assert_eq!(library_name(&corner("typ").unwrap()), "shoreflop_typ_1p20V_25C");
-        assert_eq!(library_name(&corner("slow").unwrap()), "shoreflop_slow_1p08V_125C");
-        assert_eq!(library_name(&corner("fast").unwrap()), "shoreflop_fast_1p32V_m40C");
+        assert_eq!(family_name(PAD_LIBRARY, &corner("fast").unwrap()), "shoreflop_pad_fast_1p32V_m40C");
+        assert_eq!(family(&cell("shodfr_bt").unwrap()).unwrap(), PAD_LIBRARY);
+        for name in ["shbinv_nx1", "shbtri_nx1", "shdfr"] {
+            assert_eq!(family(&cell(name).unwrap()).unwrap(), LIBRARY, "{name}");
+        }
+        assert_eq!(family_name(LIBRARY, &corner("typ").unwrap()), "shoreflop_typ_1p20V_25C");
+        assert_eq!(family_name(LIBRARY, &corner("slow").unwrap()), "shoreflop_slow_1p08V_125C");
+        assert_eq!(family_name(LIBRARY, &corner("fast").unwrap()), "shoreflop_fast_1p32V_m40C");
     }
 
     #[test]

@@ -125,7 +125,11 @@ const WIDTH_TEMPLATE: &str = "width_2";
 
 fn header(plan: &Plan) -> Group {
     let corner = &plan.corner;
-    let name = char::library_name(corner);
+    let family = match plan.cells.first() {
+        Some(cell) => char::family(cell).unwrap_or(char::LIBRARY),
+        None => char::LIBRARY,
+    };
+    let name = char::family_name(family, corner);
     let mut library = Group::new("library", &name);
     library
         .simple("delay_model", "table_lookup")

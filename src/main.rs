@@ -283,15 +283,12 @@ fn datasheet_command(args: &Arguments) -> Result<()> {
     // the registered cells, from the committed Liberty
     let mut libraries = vec![];
     for corner in ["typ", "slow", "fast"] {
-        let pattern = format!("shoreflop_{corner}_");
-        let mut found: Vec<PathBuf> = std::fs::read_dir("lib")
-            .context("cannot read lib/")?
-            .filter_map(|entry| entry.ok().map(|e| e.path()))
-            .filter(|path| path.file_name().and_then(|n| n.to_str()).is_some_and(|n| n.starts_with(&pattern) && n.ends_with(".lib")))
-            .collect();
-        found.sort();
-        let [path] = found.as_slice() else { bail!("lib/ holds {} Liberty files of {corner}, not one", found.len()) };
-        libraries.push((corner.to_string(), liberty::registered_figures(&liberty::read(path)?)?));
+        let mut figures = liberty::FlopFiguresOf::new();
+        for family in [char::LIBRARY, char::PAD_LIBRARY] {
+            let path = Path::new("lib").join(format!("{}.lib", char::family_name(family, &char::corner(corner)?)));
+            figures.extend(liberty::registered_figures(&liberty::read(&path)?)?);
+        }
+        libraries.push((corner.to_string(), figures));
     }
     for name in libraries[0].1.keys() {
         let circuit = current::circuit_of(name)?;
