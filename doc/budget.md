@@ -173,6 +173,78 @@ That is about 1.1 ms a time point for shdfr's 40 devices, and about 9,000
 points a search, nearly twice the 5,000 that the extrapolation below
 assumed at first.
 
+## The registered cell shodfr_bt
+
+shodfr_bt's figures come from `shoreflop char --corner C --cells shodfr_bt
+--out build/lib` on the tree of commit 2554733, the three corners side by
+side with one thread each. Other sessions' ngspice runs shared the
+development machine at the same time (load average 5 to 9 on eight cores),
+so the wall times are those of a loaded machine. On a similar load a 25 ns
+transient of the extracted netlist into 1 pF at a fixed 5 ps step (5,180
+points) took 33 s.
+
+| Corner | Transients | Time points | Ceiling | shodfr_bt | Whole corner |
+|---|---|---|---|---|---|
+| typ | 26 | 308,554 | 400,000 | 1,326 s | 1,338 s |
+| slow | 24 | 312,522 | 400,000 | 1,331 s | 1,345 s |
+| fast | 24 | 306,073 | 400,000 | 1,276 s | 1,284 s |
+
+The time points split as follows at typ, and alike at the other corners.
+
+| Part | Transients | Time points |
+|---|---|---|
+| Delay transients, four loads | 4 | 19,971 |
+| Merged and extracted check transients | 2 | 1,089 |
+| DC states | 8 | 280 |
+| Row sweep, 36 searches | 1 | 177,153 |
+| Refining transients | 11 (9 at slow and fast) | 110,061 |
+
+The 1 ps comparison at typ takes another 6,530 points, which char reports
+beside the cell and does not count against its ceiling. Earlier runs at each
+corner, made while the ceilings still stood at 450,000 (and at slow before a
+refactor that left every deck as it was), gave the same time points and the
+same tables.
+
+### What the savings bought
+
+We compared two development runs at typ on intermediate trees, which were
+not committed.
+
+| Run | Netlist | Searches | Step | Time points | Wall time |
+|---|---|---|---|---|---|
+| development | merged | shdfr's: bisection, cycles in search order | 100 ps | 392,365 | 1,630 s |
+| commit 2554733 | merged | aimed probes, quiet order | 400 ps | 308,554 | 1,326 s |
+
+The quiet order and the longer step cut the row sweep from 213,199 to
+177,153 points, and the aimed probes cut the refining transients from
+155,578 points in seven transients to 110,061 in eleven. The merge itself
+was measured on one 25 ns transient at typ with CLK and D edges into 0.1 pF:
+10.4 s on the extracted netlist and 3.6 s on the merged one, with 1,118
+and 1,117 points and delays 0.03 ps apart. We did not run the whole cell on
+the netlist as extracted; at that ratio it would take about 4,700 s at typ.
+
+### Against the CI line
+
+The two-core CI run with shdfr took 2,220 s, 834 s of it in
+characterisation. shodfr_bt adds about 1,300 s of one core a corner on the
+loaded machine, or about 3,900 s for three corners, which two cores turn
+into some 1,950 s more. Even if a quiet two-core machine ran it a third
+quicker, the whole run would come to about 3,500 s before signoff checks
+shodfr_bt; its step grew by some 180 s when shdfr joined. So the 60 minutes
+do not hold with shodfr_bt characterised this way. We did not run CI with shodfr_bt. What remains,
+none of it done here:
+
+- A row of 400 ps instead of 200 ps for the staged cell would remove about
+  a quarter of its time points, but it would look for a failing gap above
+  the limit only half as finely.
+- The state-setting edges of one cycle could share instants with the
+  return edges of the cycle before. They take over half of a cycle's time
+  points, 270 of about 476 in the typ sweep.
+- The searches could run on the bare flip-flop, with each registered cell
+  checking its limits for the push-out at PAD, as the section below plans.
+- CI could characterise only the cells whose extracted netlist changed, or
+  run on four cores.
+
 ## Twelve cells
 
 The twelve cells of the plan, extrapolated from the measured costs: 4 ms a
@@ -190,11 +262,11 @@ points a cell with one input and twice that with two. A search costs about
 | shdfs | 36 | 330,000 | 1.1 ms | 360 s |
 | shdfre | 44 | 400,000 | 1.1 ms | 440 s |
 | shsdfr | 52 | 470,000 | 1.2 ms | 560 s |
-| shodfr_bt (nx2) | 36 | 330,000 | 6 ms | 1,980 s |
+| shodfr_bt (measured, merged fingers, loaded machine) | 36 | 306,000 to 313,000 | 4.2 to 4.3 ms | 1,276 to 1,331 s |
 | shodfrse_bt (nx2) | 60 | 540,000 | 6.5 ms | 3,500 s |
 | shodfr_bt_nx4 | 36 | 330,000 | 12 ms | 3,960 s |
 | shodfrse_bt_tri_nx4 | 60 | 560,000 | 12.5 ms | 7,000 s |
-| all twelve | | | | about 18,300 s |
+| all twelve | | | | about 17,700 s |
 
 Run as shdfr's are, the twelve cells take about five hours of one core a
 corner, far beyond the 60 minutes of CI on two cores. The searches of the

@@ -1,7 +1,7 @@
 # Characterisation
 
-`shoreflop char --corner typ|slow|fast` characterises the stage cells and
-the flip-flop shdfr on the
+`shoreflop char --corner typ|slow|fast` characterises the stage cells, the
+flip-flop shdfr and the registered output cell shodfr_bt on the
 netlists that `signoff extract` writes (`build/extracted/NAME.spice`), because
 signoff's arcs check compares Liberty with those very netlists. One ngspice
 process runs a corner. A generated control script loads each cell's circuit
@@ -116,6 +116,87 @@ The Verilog specify block of shdfr takes CLK to Q and RESET_B to Q at
 0.15 ns and 0.05 pF, and setup, hold, recovery, removal and the pulse
 widths at 0.05 ns on both pins.
 
+## Registered cell with a stage
+
+shodfr_bt is shdfr's flip-flop with its slave driving the Nx = 2 stage into
+PAD. char gives it shdfr's arcs, pass tests, delay schedule and search rows,
+with PAD in place of Q. What differs:
+
+| Item | shodfr_bt |
+|---|---|
+| Load index | 0.1, 0.25, 0.5 and 1 pF, the stage cells' shares of the rated 1 pF |
+| max_capacitance | 1 pF |
+| Delay transients | shdfr's schedule and gaps, one transient a load; PAD settles within the gaps at 1 pF |
+| Searches | at the lightest index load, 0.1 pF, with the push-out and the glitch read on PAD |
+| Maximum time step | 400 ps |
+| DC states | one deck a state, held by `.ic` through a 20 ns transient |
+
+The stage makes every time point several times dearer than shdfr's, so the
+cell's runs save where they can without touching a pass test or a tolerance.
+
+- Merged fingers. The extraction writes every finger of a wide device as an
+  instance of its own. Kit MOS instances on the same four nets with the same
+  parameters are one device of m fingers, which the kit's subcircuit passes
+  to PSP as mult. char merges them into a netlist of its own under
+  `build/char/merged_CORNER/` (200 instances into 88 on the layout of commit
+  db33eb1), which cuts the cost of a time point about threefold. The
+  extraction has no resistors inside a device's nets, so the merge is exact.
+  Every corner still runs one transient on both netlists, CLK capturing 1
+  and then 0 at 0.15 ns into 1 pF, and fails when a delay differs by more
+  than 0.1 ps.
+- Time step. The cell's transients step up to 400 ps between edges, which
+  saves about a tenth of the searches' time points. At typ the first edge of
+  that check transient runs again at a 1 ps step and must come within
+  0.5 ps, as the stage cells' A edge must.
+- Quiet order. The cycles of each search transient run in an order where
+  every cycle starts with Q at the value that the previous one left, so
+  that the prep's reset or capture moves no PAD edge into the load. The 16
+  searches that end high and the 16 that start high pair off.
+- Aimed probes. After the row, each refining probe goes where the push-out
+  (a removal's glitch share) meets its limit, found by interpolating its
+  logarithm between the two ends of the bracket. The master's regeneration
+  makes that logarithm nearly straight in the gap. A probe bisects when an
+  end has no such figure, when the passing end's figure is under a twentieth
+  of the limit, or when the two probes before it did not halve the bracket.
+  Brackets still close to 2 ps and the table takes the passing end.
+
+The operating point does not keep a stored value on this cell. Newton meets
+a singular matrix in the HBTs at slow, and gmin stepping forgets the
+nodesets. So each input state has a deck of its own in which `.ic` holds the
+slave, the stage's nodes and PAD (and the master, with CLK high) at the
+values that the state and the stored value give, through the operating
+point of a 20 ns transient. The operating point skips Newton's first try and
+goes to gmin stepping at once. Leakage is read at the end of the transient,
+and char fails when it moved by more than 1 % over the second half. At typ,
+where an operating point with nodesets on the same nodes also held the
+values, the two agreed within 0.02 % in every state.
+
+The Verilog specify block of shodfr_bt is shdfr's with PAD for Q, at
+0.15 ns and 1 pF.
+
+The Liberty that char wrote on the tree of commit 2554733 (`build/lib`, not
+yet in `lib/`) gives these figures, all at 0.05 ns on D and CLK for the
+limits and at 0.15 ns into 1 pF for the delays.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| CLK to PAD, PAD rising | 765.1 ps | 1182.7 ps | 515.1 ps |
+| CLK to PAD, PAD falling | 751.8 ps | 1176.1 ps | 511.4 ps |
+| RESET_B to PAD | 946.2 ps | 1492.8 ps | 625.8 ps |
+| Setup, D rising / falling | 140.2 / 123.4 ps | 256.0 / 203.4 ps | 89.9 / 67.4 ps |
+| Hold, D rising / falling | 117.0 / 140.2 ps | 299.0 / 383.7 ps | 75.0 / 44.4 ps |
+| Largest setup / hold of the 2 × 2 tables | 289.2 / 445.4 ps | 409.2 / 571.4 ps | 225.8 / 373.8 ps |
+
+A limit is only as sharp as the push-out near it allows. A development run
+at typ on an intermediate tree, with the same row but bisection, cycles in
+search order and a 100 ps step, found 20 of the 30 table entries within
+2 ps of these, and the rest up to 10.5 ps apart (hold with D falling, both
+slews 0.4 ns: 231.2 against 220.8 ps). We read this as the push-out
+crossing 5 ps at a shallow slope near the hold and recovery limits, where a
+few tenths of a picosecond between the two runs' delays moves the crossing
+by several picoseconds and two probe sequences can settle on different
+crossings. We have not confirmed it with a finer scan of those gaps.
+
 ## Checks of every run
 
 A transient that ngspice aborts still leaves well-formed numbers, and
@@ -129,8 +210,9 @@ ngspice goes on with the next command of the script. So char:
   leaves, for an enable edge);
 - rejects any delay or slew that is not positive;
 - fails when a cell passes its ceiling of time points at a corner (12,000
-  for shbinv_nx1, 40,000 for shbtri_nx1, and 450,000 for shdfr at each corner, whose searches take about
-  330,000 and seven minutes of one core).
+  for shbinv_nx1, 40,000 for shbtri_nx1, 450,000 for shdfr at each corner, whose searches take about
+  330,000 and seven minutes of one core, and 400,000 for shodfr_bt, which
+  takes about 310,000).
 
 `tests/cases/char/inconsistent_ic/` holds a stand-in netlist whose operating
 point and initial condition disagree, so that its transient aborts at the
