@@ -6,10 +6,15 @@ netlists that `signoff extract` writes (`build/extracted/NAME.spice`), because
 signoff's arcs check compares Liberty with those very netlists. One ngspice
 process runs a corner. A generated control script loads each cell's circuit
 once and runs all of its transients, its DC states and, for the three-state
-cell, the Z-state benches, with one thread. `make lib` runs the three corners
-side by side, each in its own folder under `build/char/`, and writes
-`build/lib/shoreflop_CORNER_VOLTS_TEMP.lib`. `make views` copies them into
-`lib/`, which signoff reads and `[[rebuilt]]` compares with a fresh build.
+cell, the Z-state benches, with one thread. The library comes in two parts
+at each corner: `shoreflop` (the stage cells and shdfr) and `shoreflop_pad`
+(the registered cells with a stage, today shodfr_bt), because the second
+costs more than the first and so runs in a process of its own. `make lib`
+runs the six processes side by side, each with its sessions in a folder
+beside its output, and writes `build/lib/shoreflop_CORNER_VOLTS_TEMP.lib` and
+`build/lib/shoreflop_pad_CORNER_VOLTS_TEMP.lib`. `make views` copies them
+into `lib/`, which signoff reads (both libraries at every corner) and
+`[[rebuilt]]` compares with a fresh build.
 
 The Liberty is assembled as a group tree, then parsed by liberty-db, which
 checks each attribute against the Liberty reference, formats the file and
@@ -138,7 +143,7 @@ cell's runs save where they can without touching a pass test or a tolerance.
   instance of its own. Kit MOS instances on the same four nets with the same
   parameters are one device of m fingers, which the kit's subcircuit passes
   to PSP as mult. char merges them into a netlist of its own under
-  `build/char/merged_CORNER/` (200 instances into 88 on the layout of commit
+  `sessions/merged_CORNER/` beside its output (200 instances into 88 on the layout of commit
   db33eb1), which cuts the cost of a time point about threefold. The
   extraction has no resistors inside a device's nets, so the merge is exact.
   Every corner still runs one transient on both netlists, CLK capturing 1
