@@ -270,7 +270,12 @@ Later findings of the second round
        ``every_table_entry_has_a_search`` and
        ``every_cycle_returns_to_its_start`` in ``src/flop.rs``;
        ``doc/budget.md`` records the cost with the two-core CI run and the
-       extrapolation to twelve cells.
+       extrapolation to twelve cells. shodfr_bt's 36 searches run at the
+       lightest load on a netlist with merged fingers and cost about 310,000
+       points a corner; the registered cells with a stage form a Liberty
+       library of their own, characterised in parallel with the rest.
+       *Not met*: with shodfr_bt the two-core CI run is estimated past
+       60 minutes (``doc/budget.md``).
    * - 20
      - Matching the CLK wire is worth almost nothing, while set and reset
        gating moves clock-to-Q by 78 to 114 ps in the kit's own cells, so

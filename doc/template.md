@@ -133,20 +133,25 @@ router drew for it.
 
 ### Widths and cuts
 
-The router draws the power-path nets like any other net, at minimum width
-with one cut a via. The route report (`build/gds/CELL.route.txt`) gives each
-net's narrowest line and fewest cuts, and `src/wiring.rs` rates the least of
-them at half the process specification's current densities. Both stage cells
-have the same power-path wiring:
+The router draws the power-path nets at minimum width. The output (Y, or PAD
+in a registered cell) gets two cuts a via from a `power` line that gen writes
+into the cell's `.sym`, because one Via2 cut on the output was past its rating
+at the datasheet's maximum rate in both stage cells; the other nets keep one
+cut. The route report (`build/gds/CELL.route.txt`) gives each net's narrowest
+line and fewest cuts, and `src/wiring.rs` rates the least of them at half the
+process specification's current densities. The three cells with a stage have
+the same power-path wiring:
 
 | Net | Metal1 (µm) | Via1 (cuts) | Metal2 (µm) | Via2 (cuts) | Metal3 (µm) | Rating (mA) | Set by |
 |---|---|---|---|---|---|---|---|
-| bu, bd, Y, eb | - | - | 0.20 | 1 | 0.20 | 0.20 | one Via2 cut |
+| bu, bd, eb | - | - | 0.20 | 1 | 0.20 | 0.20 | one Via2 cut |
+| Y, PAD | - | - | 0.20 | 2 | 0.20 | 0.30 | Metal2 at 0.20 µm |
 | VDD, VSS | 0.21 | 1 | 0.20 | 1 | 0.20 | 0.18 | Metal1 at 0.21 µm |
 
-Metal1 at 0.21 µm has the rating of Metal1 at its minimum width, so wiring of
-minimum width with single cuts would allow the same rates as the routed
-wiring.
+Metal1 at 0.21 µm has the rating of Metal1 at its minimum width. A wider
+output would lift PAD's limit, but bd's single cut in shodfr_bt follows
+close behind (247 Mb/s against 201 Mb/s), and wider lines do not yet reach
+the pin bars of the MOS access cells, which stand 0.22 µm apart.
 
 ### How we measure and rate the current
 
