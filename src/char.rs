@@ -1812,8 +1812,9 @@ Cw0 A Y 1e-16
     fn the_bare_flip_flop_runs_as_before() {
         let text = script(&["shdfr"], corner::TYP);
         assert!(!text.contains("check") && !text.contains("reference_") && !text.contains("aux_open"));
-        assert_eq!(text.matches("source shdfr_aux.cir").count(), 1);
-        assert_eq!(text.matches("\nop\n").count(), 8);
+        // its states are held from decks of their own, as the staged cell's are
+        assert!(text.contains("source shdfr_aux_s0.cir") && text.contains("source shdfr_aux_s7.cir"));
+        assert_eq!(text.matches("\nop\n").count(), 0);
         let both = script(&["shbinv_nx1", "shdfr", "shodfr_bt"], corner::TYP);
         assert!(both.contains("reference_ours") && both.contains("reference_fine") && both.contains("shodfr_bt_check_fine"));
     }

@@ -142,36 +142,11 @@ pub const STATE_STEP: f64 = 1e-9;
 // the supply current half way and at the end must agree this closely
 pub const STATE_SETTLED_SHARE: f64 = 0.01;
 
+// The bare flip-flop uses the same decks: with its doubled devices a plain
+// operating point lost the stored value too (Q at 1.2 V in D=1 CLK=0 RESET_B=1
+// started with Q low, at typ).
 pub fn aux_decks(cell: &Cell, corner: &Corner, netlist: &Path) -> Vec<(String, String)> {
-    if !cell.staged {
-        return vec![(format!("{}_aux.cir", cell.name), aux_deck(cell, corner, netlist))];
-    }
     char::states(cell).iter().enumerate().map(|(k, state)| (format!("{}_aux_s{k}.cir", cell.name), state_deck(cell, corner, netlist, state))).collect()
-}
-
-fn aux_deck(cell: &Cell, corner: &Corner, netlist: &Path) -> String {
-    let vdd = corner.vdd;
-    let mut deck = String::new();
-    writeln!(deck, "* shoreflop char: {} at {}, states", cell.name, corner.label()).unwrap();
-    deck.push_str(&corner.header());
-    writeln!(deck, "{OPTIONS}").unwrap();
-    writeln!(deck, ".include {}", netlist.display()).unwrap();
-    writeln!(deck, "vvss vss 0 0").unwrap();
-    for copy in 0..2 {
-        writeln!(deck, "vvdd{copy} vdd{copy} 0 {vdd}").unwrap();
-        for pin in cell.inputs() {
-            let node = pin.to_lowercase();
-            writeln!(deck, "v{node}{copy} {node}{copy} 0 dc 0").unwrap();
-        }
-        let output = cell.output().to_lowercase();
-        writeln!(deck, "x{copy} d{copy} clk{copy} reset_b{copy} {output}{copy} vdd{copy} vss {}", cell.name).unwrap();
-        let high = copy == 1;
-        let sets: Vec<String> =
-            STORED.iter().map(|(node, low_level)| format!("v(x{copy}.{node})={}", if *low_level != high { vdd } else { 0.0 })).collect();
-        writeln!(deck, ".nodeset {}", sets.join(" ")).unwrap();
-    }
-    deck.push_str(".end\n");
-    deck
 }
 
 fn state_deck(cell: &Cell, corner: &Corner, netlist: &Path, state: &char::State) -> String {
@@ -198,7 +173,9 @@ fn state_deck(cell: &Cell, corner: &Corner, netlist: &Path, state: &char::State)
         let high = copy == 1 && level("RESET_B");
         let skip = if level("CLK") { 0 } else { MASTER_NODES };
         let mut holds: Vec<String> = STORED.iter().skip(skip).map(|(node, low_level)| format!("v(x{copy}.{node})={}", rail(*low_level != high))).collect();
-        holds.extend(STAGE_NODES.iter().map(|(node, low, high_level)| format!("v(x{copy}.{node})={}", rail(if high { *high_level } else { *low }))));
+        if cell.staged {
+            holds.extend(STAGE_NODES.iter().map(|(node, low, high_level)| format!("v(x{copy}.{node})={}", rail(if high { *high_level } else { *low }))));
+        }
         holds.push(format!("v({output}{copy})={}", rail(high)));
         writeln!(deck, ".ic {}", holds.join(" ")).unwrap();
     }
@@ -208,28 +185,14 @@ fn state_deck(cell: &Cell, corner: &Corner, netlist: &Path, state: &char::State)
 
 pub fn state_script(out: &mut String, cell: &Cell, vdd: f64) {
     let output = cell.output().to_lowercase();
-    if !cell.staged {
-        writeln!(out, "source {}_aux.cir", cell.name).unwrap();
-    }
     for (k, state) in char::states(cell).iter().enumerate() {
         // the end of the settling transient, and its middle
-        let (at, middle) = if cell.staged {
-            writeln!(out, "source {}_aux_s{k}.cir", cell.name).unwrap();
-            writeln!(out, "tran 10p {STATE_SETTLE:e} 0 {STATE_STEP:e}").unwrap();
-            writeln!(out, "let end = length(time) - 1").unwrap();
-            writeln!(out, "let middle = floor(end / 2)").unwrap();
-            writeln!(out, "let points_{}_s{k} = length(time)", cell.name).unwrap();
-            writeln!(out, "print points_{}_s{k}", cell.name).unwrap();
-            ("[end]", Some("[middle]"))
-        } else {
-            for copy in 0..2 {
-                for (pin, high) in &state.inputs {
-                    writeln!(out, "alter v{}{copy} dc = {}", pin.to_lowercase(), if *high { vdd } else { 0.0 }).unwrap();
-                }
-            }
-            writeln!(out, "op").unwrap();
-            ("", None)
-        };
+        writeln!(out, "source {}_aux_s{k}.cir", cell.name).unwrap();
+        writeln!(out, "tran 10p {STATE_SETTLE:e} 0 {STATE_STEP:e}").unwrap();
+        writeln!(out, "let end = length(time) - 1").unwrap();
+        writeln!(out, "let middle = floor(end / 2)").unwrap();
+        writeln!(out, "let points_{}_s{k} = length(time)", cell.name).unwrap();
+        writeln!(out, "print points_{}_s{k}", cell.name).unwrap();
         for copy in 0..2 {
             let power = |at: &str| {
                 let mut power = format!("-{vdd}*i(vvdd{copy}){at}");
@@ -240,20 +203,13 @@ pub fn state_script(out: &mut String, cell: &Cell, vdd: f64) {
                 }
                 power
             };
-            writeln!(out, "let leak_{}_s{k}_q{copy} = {}", cell.name, power(at)).unwrap();
-            writeln!(out, "let vq_{}_s{k}_q{copy} = v({output}{copy}){at}", cell.name).unwrap();
+            writeln!(out, "let leak_{}_s{k}_q{copy} = {}", cell.name, power("[end]")).unwrap();
+            writeln!(out, "let vq_{}_s{k}_q{copy} = v({output}{copy})[end]", cell.name).unwrap();
             writeln!(out, "print leak_{0}_s{k}_q{copy} vq_{0}_s{k}_q{copy}", cell.name).unwrap();
-            if let Some(middle) = middle {
-                writeln!(out, "let early_{}_s{k}_q{copy} = {}", cell.name, power(middle)).unwrap();
-                writeln!(out, "print early_{}_s{k}_q{copy}", cell.name).unwrap();
-            }
+            writeln!(out, "let early_{}_s{k}_q{copy} = {}", cell.name, power("[middle]")).unwrap();
+            writeln!(out, "print early_{}_s{k}_q{copy}", cell.name).unwrap();
         }
         writeln!(out, "destroy all").unwrap();
-        if cell.staged {
-            writeln!(out, "remcirc").unwrap();
-        }
-    }
-    if !cell.staged {
         writeln!(out, "remcirc").unwrap();
     }
 }
@@ -270,12 +226,10 @@ pub fn leakage(cell: &Cell, corner: &Corner, measures: &BTreeMap<String, f64>, r
             if watts <= 0.0 {
                 bail!("{}: leakage {watts:e} W in state {} is not positive", cell.name, state.label());
             }
-            if cell.staged {
-                let early = format!("early_{}_s{k}_q{copy}", cell.name);
-                let early = *measures.get(&early).ok_or_else(|| anyhow!("ngspice printed no {early}"))?;
-                if ((watts - early) / watts).abs() > STATE_SETTLED_SHARE {
-                    bail!("{}: leakage in state {} moved from {early:e} to {watts:e} W over the second half of its settling", cell.name, state.label());
-                }
+            let early = format!("early_{}_s{k}_q{copy}", cell.name);
+            let early = *measures.get(&early).ok_or_else(|| anyhow!("ngspice printed no {early}"))?;
+            if ((watts - early) / watts).abs() > STATE_SETTLED_SHARE {
+                bail!("{}: leakage in state {} moved from {early:e} to {watts:e} W over the second half of its settling", cell.name, state.label());
             }
             // the stored value must hold, but RESET_B low clears it
             let high = copy == 1 && !cleared;
@@ -287,12 +241,10 @@ pub fn leakage(cell: &Cell, corner: &Corner, measures: &BTreeMap<String, f64>, r
             sum += watts;
         }
         results.leakage.push((state, sum / 2.0));
-        if cell.staged {
-            let points = format!("points_{}_s{k}", cell.name);
-            let points = *measures.get(&points).ok_or_else(|| anyhow!("ngspice printed no {points}"))?;
-            results.points += points as u64;
-            results.transients += 1;
-        }
+        let points = format!("points_{}_s{k}", cell.name);
+        let points = *measures.get(&points).ok_or_else(|| anyhow!("ngspice printed no {points}"))?;
+        results.points += points as u64;
+        results.transients += 1;
     }
     Ok(())
 }
@@ -1076,9 +1028,12 @@ mod tests {
             assert!(text.contains(&format!("v(x1.s1)={}", if high { 0.0 } else { 1.2 })), "{name}");
             assert!(text.contains("v(x1.bd)=0 ") && text.contains("v(pad0)=0\n"), "{name}");
         }
-        let bare = aux_decks(&char::cell("shdfr").unwrap(), &corner::TYP, netlist);
-        assert_eq!(bare.len(), 1);
-        assert!(bare[0].1.contains("\n.nodeset v(x0.m1)") && !bare[0].1.contains(".ic") && !bare[0].1.contains("noopiter"));
+        let bare_cell = char::cell("shdfr").unwrap();
+        let bare = aux_decks(&bare_cell, &corner::TYP, netlist);
+        assert_eq!(bare.len(), char::states(&bare_cell).len());
+        for (_, text) in &bare {
+            assert!(text.contains("\n.ic ") && text.contains("v(x0.s1)=") && !text.contains(".nodeset") && !text.contains("x0.bu") && !text.contains("x1.ai"));
+        }
 
         let mut script = String::new();
         state_script(&mut script, &cell, 1.2);
