@@ -9,7 +9,7 @@ module shbinv_nx1 (Y, A);
 	not (Y, A);
 
 	specify
-		(A => Y) = (0.380, 0.373);
+		(A => Y) = (0.378, 0.372);
 	endspecify
 
 endmodule

@@ -245,6 +245,32 @@ none of it done here:
 - CI could characterise only the cells whose extracted netlist changed, or
   run on four cores.
 
+## The central set in CI
+
+With shodfr_bt the characterisation step runs six processes side by side:
+at each corner one for the `shoreflop` library (the stage cells and shdfr)
+and one for the `shoreflop_pad` library (shodfr_bt). On the development
+machine (eight cores, shared with other runs of ours) `make lib` took:
+
+| Part | Run | Wall time |
+|---|---|---|
+| shoreflop_pad, typ, slow and fast side by side | tree of commit f1a5fe6 | 22.8 min (all three) |
+| shoreflop, typ, slow and fast side by side | tree of commit e6afa40 | 18.0 min (all three; shdfr 864 to 1,079 s a corner) |
+
+On eight cores the step therefore lasts about as long as shodfr_bt alone at
+one corner. On two cores it cannot: the six processes need about
+3 × (1,300 + 600 + 200) s, some 6,300 s of one core, or more than 50 minutes
+of two, before signoff checks shodfr_bt. The two-core CI run was not made on
+this tree, because it would not have ended within this session; with the
+step times above it would come to roughly 80 minutes, past the 60-minute
+line. The cuts listed in the section above are still open, and a CI machine
+of four cores or more is the other way out.
+
+Two new steps are cheap: `make check-clock-length` reads two route reports,
+and `make check-current` runs one metered SOA bench per cell with a stage,
+about a minute each (`make check-current` on the development machine, three
+cells side by side).
+
 ## Twelve cells
 
 The twelve cells of the plan, extrapolated from the measured costs: 4 ms a

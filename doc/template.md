@@ -179,32 +179,36 @@ the pin bars of the MOS access cells, which stand 0.22 µm apart.
 
 ### The current they carry
 
-Figures of `make check-current` on the tree of commit 0c762a1, on fast
-devices at 1.32 V and -40 °C, at the fast maximum rate of `doc/datasheet.md`
-(268 Mb/s for shbinv_nx1, 259 Mb/s for shbtri_nx1). The largest branch is the
-device connection that carries the most. The whole net is the shared wiring,
-and for the supplies the stage's terminals together.
+Figures of `shoreflop current` on the cells of commit 6c34802 (the metered
+SOA benches that `make datasheet` runs), on fast devices at 1.32 V and
+−40 °C, at the fast maximum rate of `doc/datasheet.md` (362 Mb/s for
+shbinv_nx1, 374 Mb/s for shbtri_nx1 and 201 Mb/s for shodfr_bt). The largest
+branch is the device connection that carries the most. The whole net is the
+shared wiring, and for the supplies the stage's terminals together.
 
 | Cell | Net | Largest branch | Its current (mA) | Whole net (mA) | Rating (mA) | Whole net at its rating (Mb/s) | Verdict |
 |---|---|---|---|---|---|---|---|
-| shbinv_nx1 | bu | P1 | 0.110 | 0.119 | 0.20 | 451 | within |
-| shbinv_nx1 | bd | N2 | 0.125 | 0.127 | 0.20 | 421 | within |
-| shbinv_nx1 | Y | the pin | 0.186 | 0.220 | 0.20 | 243 | past |
-| shbinv_nx1 | eb | Rb | 0.021 | 0.021 | 0.20 | 2601 | within |
-| shbinv_nx1 | VDD | P1 | 0.111 | 0.129 | 0.18 | 373 | within |
-| shbinv_nx1 | VSS | Na | 0.108 | 0.132 | 0.18 | 364 | within |
-| shbtri_nx1 | bu | P1 | 0.098 | 0.102 | 0.20 | 506 | within |
-| shbtri_nx1 | bd | N2 | 0.113 | 0.118 | 0.20 | 441 | within |
-| shbtri_nx1 | Y | the pin | 0.179 | 0.208 | 0.20 | 250 | past |
-| shbtri_nx1 | eb | Rb | 0.023 | 0.023 | 0.20 | 2275 | within |
-| shbtri_nx1 | VDD | P1 | 0.100 | 0.118 | 0.18 | 395 | within |
-| shbtri_nx1 | VSS | Na | 0.106 | 0.122 | 0.18 | 382 | within |
+| shbinv_nx1 | bu | P1 | 0.158 | 0.164 | 0.20 | 441 | within |
+| shbinv_nx1 | bd | N2 | 0.168 | 0.172 | 0.20 | 422 | within |
+| shbinv_nx1 | Y | the pin | 0.253 | 0.300 | 0.30 | 363 | within |
+| shbinv_nx1 | eb | Rb | 0.028 | 0.028 | 0.20 | 2610 | within |
+| shbinv_nx1 | VDD | P1 | 0.154 | 0.176 | 0.18 | 371 | within |
+| shbinv_nx1 | VSS | Na | 0.146 | 0.179 | 0.18 | 364 | within |
+| shbtri_nx1 | bu | P1 | 0.139 | 0.148 | 0.20 | 504 | within |
+| shbtri_nx1 | bd | N2 | 0.164 | 0.170 | 0.20 | 439 | within |
+| shbtri_nx1 | Y | the pin | 0.258 | 0.300 | 0.30 | 374 | within |
+| shbtri_nx1 | eb | Rb | 0.033 | 0.033 | 0.20 | 2283 | within |
+| shbtri_nx1 | VDD | P1 | 0.143 | 0.170 | 0.18 | 396 | within |
+| shbtri_nx1 | VSS | Na | 0.154 | 0.177 | 0.18 | 380 | within |
+| shodfr_bt | bu | P1 | 0.128 | 0.135 | 0.20 | 298 | within |
+| shodfr_bt | bd | N2 | 0.161 | 0.163 | 0.20 | 247 | within |
+| shodfr_bt | PAD | the pin | 0.272 | 0.300 | 0.30 | 201 | within |
+| shodfr_bt | eb | Rb | 0.036 | 0.036 | 0.20 | 1118 | within |
+| shodfr_bt | VDD | P1 | 0.131 | 0.165 | 0.18 | 220 | within |
+| shodfr_bt | VSS | Na | 0.141 | 0.166 | 0.18 | 218 | within |
 
-Every device branch is within its rating, but the shared wiring of Y is past
-the rating of its single Via2 cut in both cells, so `make check-current`
-fails. The output carries the load's charge on both edges, plus what bu sheds
-into it on the fall. The datasheet's current limit counts the output's charge
-once a cycle and is set by the whole cell's VDD current, so it does not see
-this. Two cuts a via on Y would clear it. A route report that says which
-pieces of a net carry which terminals could show whether any piece of Y
-reaches the bound. We keep the check as it is until one of them is done.
+Every branch is within its rating at these rates, which the datasheet takes
+as each cell's maximum, because the first branch to reach its rating (the
+output's shared wiring in all three cells) sets the current limit. In
+shodfr_bt the limit is low for a registered output: its single-cut bd and
+its supply connections follow close behind PAD.
