@@ -255,8 +255,8 @@ Later findings of the second round
      - ``make check-current`` in ``make ci`` (shbinv_nx1, shbtri_nx1 and
        shodfr_bt); the unit tests of ``src/current.rs`` (a single-cut bd
        carrying 0.66 mA fails, unequal branches in both orders, a branch
-       at 0.999 and 1.001 of its limit, garbled and missing inputs, C·V·f
-       by hand) and of ``src/wiring.rs``. *Not rated*: the contacts and
+       at 0.999 and 1.001 of its limit, garbled and missing inputs, the
+       output branch against C·V·f) and of ``src/wiring.rs``. *Not rated*: the contacts and
        cuts inside the device access cells, and the Z-state windows.
    * - 18
      - A scan cell with set and reset needs about twenty constraint

@@ -599,6 +599,17 @@ pub fn datasheet_rate(text: &str, cell: &str) -> Result<f64> {
     found.map(|rate| rate * 1e6).ok_or_else(|| anyhow!("the datasheet has no row of {cell} at {}", FAST.name))
 }
 
+// The current limit of a cell from its metered run (make check-current or the
+// meter runs of make datasheet) and its route report: the rate, and the branch
+// that sets it
+pub fn metered_limit(cell: &str, metered: &Path, routes: &Path) -> Result<(f64, String)> {
+    let log = read(&metered.join(format!("current_{cell}")).join(format!("current_{cell}.log")))?;
+    let report = read(&routes.join(format!("{cell}.route.txt")))?;
+    let (branches, _) = judge(cell, &circuit_of(cell)?, &log, &report, 1.0)?;
+    let (branch, rate) = worst(&branches)?;
+    Ok((rate, branch))
+}
+
 pub fn rate_from(text: &str) -> Result<f64> {
     match text.parse::<f64>() {
         Ok(rate) if rate.is_finite() && rate > 0.0 => Ok(rate * 1e6),

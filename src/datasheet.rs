@@ -206,8 +206,6 @@ pub struct Clock {
     pub average: f64, // A from VDD
     pub peak: f64,
     pub settle: f64,
-    // charge a cycle: VDD, VSS, into Y on the rise, out of Y on the fall
-    pub charges: BTreeMap<String, f64>,
 }
 
 pub fn clock(waves: &Waves, vdd: f64) -> Result<Clock> {
@@ -236,23 +234,8 @@ pub fn clock(waves: &Waves, vdd: f64) -> Result<Clock> {
         bail!("Y stood at {voh:.3} V high and {vol:.3} V low at 100 MHz, not at its rails");
     }
 
-    let load: Vec<f64> = waves.column("i(vload)")?.to_vec();
-    let mut rise = 0.0;
-    let mut fall = 0.0;
-    for window in edges.windows(2).filter(|w| w[0] >= from - 1e-12) {
-        let charge = char::integral(&waves.time, &load, window[0], window[1]);
-        if charge > 0.0 { rise += charge } else { fall -= charge }
-    }
-    let vss = char::integral(&waves.time, waves.column("i(vvss)")?, from, stop);
-    let mut charges = BTreeMap::new();
-    charges.insert("VDD".to_string(), average * (stop - from) / 2.0);
-    charges.insert("VSS".to_string(), vss.abs() / 2.0);
-    charges.insert("Y".to_string(), rise.max(fall) / 2.0);
-    // bu carries at most the rising charge, bd at most the falling one
-    charges.insert("bu".to_string(), rise / 2.0);
-    charges.insert("bd".to_string(), fall / 2.0);
     let settle = settle_time(waves, &edges, vdd, stop)?;
-    Ok(Clock { voh, vol, average, peak, settle, charges })
+    Ok(Clock { voh, vol, average, peak, settle })
 }
 
 // the average current of C·VDD·f plus leakage, beside the bench's figure
@@ -359,7 +342,6 @@ pub fn to_json(figures: &Figures) -> Value {
         "average_a": figures.clock.average,
         "peak_a": figures.clock.peak,
         "settle_s": figures.clock.settle,
-        "charges_c": figures.clock.charges,
         "prbs": figures.prbs.iter().map(|(p, s)| json!({"period_s": p, "spread_s": if s.is_finite() { json!(s) } else { json!("no crossing") }})).collect::<Vec<_>>(),
         "points": figures.points,
     })

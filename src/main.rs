@@ -273,12 +273,8 @@ fn datasheet_command(args: &Arguments) -> Result<()> {
     // current limits of the metered runs of make check-current
     let mut limits = std::collections::BTreeMap::new();
     for name in names {
-        let read = |path: PathBuf| std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()));
-        let log = read(metered.join(format!("current_{name}")).join(format!("current_{name}.log")))?;
-        let report = read(routes.join(format!("{name}.route.txt")))?;
-        let (branches, _) = current::judge(&name, &current::circuit_of(&name)?, &log, &report, 1.0)?;
-        let (branch, rate) = current::worst(&branches)?;
-        limits.insert(name, (rate, branch));
+        let limit = current::metered_limit(&name, metered, routes)?;
+        limits.insert(name, limit);
     }
     // the registered cells, from the committed Liberty
     let mut libraries = vec![];
@@ -291,16 +287,10 @@ fn datasheet_command(args: &Arguments) -> Result<()> {
         libraries.push((corner.to_string(), figures));
     }
     for name in libraries[0].1.keys() {
-        let circuit = current::circuit_of(name)?;
-        if circuit.drive.is_none() {
+        if current::circuit_of(name)?.drive.is_none() {
             continue;
         }
-        let read = |path: PathBuf| std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()));
-        let log = read(metered.join(format!("current_{name}")).join(format!("current_{name}.log")))?;
-        let report = read(routes.join(format!("{name}.route.txt")))?;
-        let (branches, _) = current::judge(name, &circuit, &log, &report, 1.0)?;
-        let (branch, rate) = current::worst(&branches)?;
-        limits.insert(name.clone(), (rate, branch));
+        limits.insert(name.clone(), current::metered_limit(name, metered, routes)?);
     }
 
     let run = args.value("run").unwrap_or("`make datasheet`");

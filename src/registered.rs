@@ -10,7 +10,7 @@ use crate::devices::{self, DeviceTable};
 use crate::library::{Drive, FlipFlop, Options, Stage};
 use crate::sym::SymFile;
 use crate::study::IC_TARGET;
-use crate::{gen, layout, sizing, spice, template};
+use crate::{char, gen, layout, sizing, spice, template};
 
 // The stage of a registered cell is balanced on its extracted layout: the
 // flip-flop's own rise/fall difference and the wiring of the shared slice move
@@ -130,11 +130,8 @@ fn ramp(from: f64, to: f64, at: f64) -> String {
 pub fn deck(netlist: &Path, corner: &Corner) -> String {
     let vdd = corner.vdd;
     let half = vdd / 2.0;
-    let mut deck = format!("* {CELL} clock to pad at {}\n", corner.label());
-    deck += &corner.header();
-    deck += ".option acct reltol=1e-4 chgtol=1e-16\n";
-    writeln!(deck, ".include {}", netlist.display()).unwrap();
-    writeln!(deck, "vvdd vdd 0 {vdd}").unwrap();
+    let mut deck = char::deck_head(&format!("{CELL} clock to pad at {}", corner.label()), corner, netlist);
+    deck += ".option acct\n";
     writeln!(deck, "vrst rst 0 pwl(0 0 {})", ramp(0.0, vdd, 0.5e-9)).unwrap();
     writeln!(deck, "vd d 0 pwl(0 0 {} {})", ramp(0.0, vdd, 1e-9), ramp(vdd, 0.0, 11e-9)).unwrap();
     let mut clock = String::from("0 0");
@@ -142,7 +139,7 @@ pub fn deck(netlist: &Path, corner: &Corner) -> String {
         clock += &format!(" {} {}", ramp(0.0, vdd, rise), ramp(vdd, 0.0, fall));
     }
     writeln!(deck, "vclk clk 0 pwl({clock})").unwrap();
-    writeln!(deck, "x1 d clk rst pad vdd 0 {CELL}").unwrap();
+    writeln!(deck, "x1 d clk rst pad vdd vss {CELL}").unwrap();
     writeln!(deck, "cl pad 0 {LOAD:e}").unwrap();
     let qb = "@q.x1.xqqb.qnpn13g2[ic]";
     writeln!(deck, ".save v(pad) v(clk) {qb}").unwrap();
@@ -436,7 +433,8 @@ mod tests {
         let text = deck(Path::new("/x/shodfr_bt.spice"), &corner::TYP);
         assert!(text.contains("targ v(pad) val=0.6 rise=1"));
         assert!(text.contains("rise=2 targ v(pad) val=0.6 fall=1"));
-        assert!(text.contains("x1 d clk rst pad vdd 0 shodfr_bt"));
+        assert!(text.contains("x1 d clk rst pad vdd vss shodfr_bt") && text.contains("vvss vss 0 0"));
+        assert!(text.contains(".option acct") && text.contains(char::OPTIONS));
         assert!(text.contains("cl pad 0 1e-12"));
     }
 
