@@ -266,6 +266,24 @@ step times above it would come to roughly 80 minutes, past the 60-minute
 line. The cuts listed in the section above are still open, and a CI machine
 of four cores or more is the other way out.
 
+On eight cores the whole run fits. `.ci/run` on a clean clone of commit
+b122881, with an empty HOME and all eight cores of the development machine
+(two of them shared with a partial `signoff run` of ours), took 2,053 s:
+
+| Step | Wall time, 8 cores |
+|---|---|
+| unit tests | 136.6 s |
+| device export | 46.6 s |
+| access cell drc | 141.9 s |
+| router cell drc | 18.4 s |
+| router cases drc | 48.9 s |
+| gen, route, abstract | 4.4 s |
+| clock length | 0.2 s |
+| characterisation (six processes) | 974.2 s |
+| signoff run (logic 107 s, spec 192 s, arcs 344 s and the faults 264 s among its checks) | 609.7 s |
+| power-path current | 72.4 s |
+| whole run | 2,053 s |
+
 Two new steps are cheap: `make check-clock-length` reads two route reports,
 and `make check-current` runs one metered SOA bench per cell with a stage,
 about a minute each (`make check-current` on the development machine, three

@@ -197,12 +197,13 @@ the registered stage is slower than its drive suggests. The HBTs have two
 emitters, and the ballast is shorter than in the nx1 cells because the
 current limit is per emitter.
 
-The schematic does not predict this cell. On the tree of commit db33eb1 the
-extracted cell took 996 ps (rise) and 857 ps (fall) from CLK to PAD at typ,
-where the schematic gave 622 and 590 ps, and most of the difference sat in
-the flip-flop, whose 0.5/0.8 µm devices drove slice-long wires. Doubling the
-flip-flop's devices inside the same access cells brought the extracted cell
-to about 740 ps. The flip-flop itself launches PAD's rise later than its
+The schematic does not predict this cell. In its first layout (a tree just
+before commit db33eb1, with the flip-flop's devices at 0.5/0.8 µm) a probe
+deck of ours, not committed, gave 996 ps (rise) and 857 ps (fall) from CLK to
+PAD at typ on the extracted cell, where the schematic gave 622 and 590 ps,
+and most of the difference sat in the flip-flop, whose small devices drove
+slice-long wires. Doubling the flip-flop's devices inside the same access
+cells (commit db33eb1) brought the same probe to 742 and 718 ps. The flip-flop itself launches PAD's rise later than its
 fall (s1 falls through TG2 and the NAND's series pull-down), by about 40 ps
 at typ, and the stage must make that up.
 
