@@ -11,9 +11,14 @@ KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 CARGO ?= cargo
 export PDK_ROOT
-# Always under this tree's own build folder, so that a copy of the project
-# (signoff's fault runs) never writes into the original's binaries.
-export CARGO_HOME := $(CURDIR)/build/cargo
+# The target folder is always this tree's own, so that a copy of the project
+# (signoff's fault runs) never writes into the original's binaries. The
+# registry may come from outside: .ci/run sets it to the original's
+# build/cargo, so that a copy, whose built files keep their times, finds its
+# dependencies' sources where they were built and compiles only this crate
+# again (about 4 minutes of one core). With the copy's own registry every
+# dependency counted as moved and was compiled again too (about 8 minutes).
+export CARGO_HOME ?= $(CURDIR)/build/cargo
 export CARGO_TARGET_DIR := $(CURDIR)/build/target
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
@@ -50,7 +55,7 @@ $(foreach c,$(CHARACTERISED),$(eval liberty_$(c) := $(TYP_LIB)))
 liberty_shodfr_bt := $(PAD_TYP_LIB)
 $(foreach c,$(CHARACTERISED),$(eval gen_options_$(c) += --liberty $(liberty_$(c))))
 
-.PHONY: budget all devices cells views gds extracted lib datasheet check-devices check-router-cell check-router-cases check-power-cell check-current check-clock-length sizing sizing-registered sizing-extracted test ci signoff pending clean
+.PHONY: budget all devices cells views gds extracted lib datasheet ci-char ci-drc check-devices check-router-cell check-router-cases check-power-cell check-current check-clock-length sizing sizing-registered sizing-extracted test ci signoff pending clean
 .DELETE_ON_ERROR:
 
 all: cells lib
@@ -243,14 +248,22 @@ pending:
 ci:
 	$(TIMED) "unit tests" $(MAKE) --no-print-directory test
 	$(TIMED) "device export" $(MAKE) --no-print-directory devices
+	$(TIMED) "gen, route, abstract" $(MAKE) --no-print-directory cells
+	$(TIMED) "clock length" $(MAKE) --no-print-directory check-clock-length
+	$(TIMED) "characterisation and drc" $(MAKE) --no-print-directory -j2 -Otarget ci-char ci-drc
+	$(TIMED) "signoff run" $(MAKE) --no-print-directory signoff
+	$(TIMED) "power-path current" $(MAKE) --no-print-directory check-current
+
+# The kit's DRC of the access cells and the router's cells runs one KLayout
+# thread at a time, so it shares the machine with characterisation's
+# processes rather than leave a core idle before them.
+ci-char:
+	$(TIMED) "characterisation" $(MAKE) --no-print-directory lib
+
+ci-drc:
 	$(TIMED) "access cell drc" $(MAKE) --no-print-directory check-devices
 	$(TIMED) "router cell drc" $(MAKE) --no-print-directory check-router-cell
 	$(TIMED) "router cases drc" $(MAKE) --no-print-directory check-router-cases check-power-cell
-	$(TIMED) "gen, route, abstract" $(MAKE) --no-print-directory cells
-	$(TIMED) "clock length" $(MAKE) --no-print-directory check-clock-length
-	$(TIMED) "characterisation" $(MAKE) --no-print-directory lib
-	$(TIMED) "signoff run" $(MAKE) --no-print-directory signoff
-	$(TIMED) "power-path current" $(MAKE) --no-print-directory check-current
 
 clean:
 	rm -rf build/devices build/gds build/views build/drc build/signoff build/extracted build/char build/lib

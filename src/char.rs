@@ -26,9 +26,9 @@ pub const UPPER: f64 = 0.8;
 // reltol 1e-4 with chgtol 1e-16 the six edges of one transient came within
 // 0.2 ps of a 1 ps-step run, where the default tolerances missed by 1.7 ps.
 pub const MAX_STEP_PS: f64 = 100.0;
-// A staged cell takes 400 ps between edges, a tenth fewer time points in its
-// searches; its own 1 ps comparison checks that step.
-pub const STAGED_MAX_STEP_PS: f64 = 400.0;
+// A flip-flop, bare or staged, takes 400 ps between edges, a tenth fewer
+// time points in its searches; its own 1 ps comparison checks that step.
+pub const FLOP_MAX_STEP_PS: f64 = 400.0;
 pub const OPTIONS: &str = ".option reltol=1e-4 chgtol=1e-16";
 pub const REFERENCE_STEP_PS: f64 = 1.0;
 pub const REFERENCE_TOLERANCE_PS: f64 = 0.5;
@@ -135,8 +135,8 @@ impl Cell {
     }
 
     pub fn max_step_ps(&self) -> f64 {
-        if self.staged {
-            STAGED_MAX_STEP_PS
+        if self.form == Form::FlipFlop {
+            FLOP_MAX_STEP_PS
         } else {
             MAX_STEP_PS
         }
@@ -325,10 +325,15 @@ fn pull_sources(schedule: &Schedule, vdd: f64) -> (String, String) {
 
 // title, models, options, the netlist and the supplies
 pub fn deck_head(title: &str, corner: &Corner, netlist: &Path) -> String {
+    deck_head_with(title, corner, netlist, OPTIONS)
+}
+
+// the same with other simulator options (the searches' charge tolerance)
+pub fn deck_head_with(title: &str, corner: &Corner, netlist: &Path, options: &str) -> String {
     let mut deck = String::new();
     writeln!(deck, "* {title}").unwrap();
     deck.push_str(&corner.header());
-    writeln!(deck, "{OPTIONS}").unwrap();
+    writeln!(deck, "{options}").unwrap();
     writeln!(deck, ".include {}", netlist.display()).unwrap();
     writeln!(deck, "vvdd vdd 0 {}", corner.vdd).unwrap();
     writeln!(deck, "vvss vss 0 0").unwrap();
@@ -477,7 +482,7 @@ pub fn control_script(plan: &Plan) -> String {
         writeln!(out, "remcirc").unwrap();
 
         // the merged netlist against the extracted one, and at typ against 1 ps
-        if cell.staged {
+        if cell.form == Form::FlipFlop {
             let check = flop::check_schedule(corner, true);
             let vectors = format!("v(clk) {} i(vvdd)", cell.out());
             writeln!(out, "source {}_check.cir", cell.name).unwrap();
@@ -722,8 +727,8 @@ pub struct Results {
     pub constraints: BTreeMap<String, f64>, // flip-flop table entries, by flop::entry_name
     pub seconds: f64,                       // wall time, from the wave files' times
     pub merged: Option<(usize, usize)>,     // MOS instances before and after merging fingers
-    pub merge_check: Vec<(f64, f64)>,       // CLK to PAD rise and fall: merged, extracted
-    pub step_check: Option<(f64, f64, u64)>, // CLK to PAD rise: our step, 1 ps, its points
+    pub merge_check: Vec<(f64, f64)>,       // CLK to the output, rise and fall: merged, extracted
+    pub step_check: Option<(f64, f64, u64)>, // CLK to the output, rise: our step, 1 ps, its points
 }
 
 pub fn key_name(key: &Key) -> String {
@@ -976,8 +981,8 @@ pub fn gather(plan: &Plan, dir: &Path, log: &str) -> Result<BTreeMap<&'static st
             results.transients += 1;
             measure(cell, corner, &schedule, &waves, k, &mut results).with_context(|| format!("{tag} at {}", corner.name))?;
         }
-        if cell.staged {
-            staged_checks(plan, cell, dir, &counts, &mut results)?;
+        if cell.form == Form::FlipFlop {
+            flop_checks(plan, cell, dir, &counts, &mut results)?;
         }
         if cell.form == Form::FlipFlop {
             flop::leakage(cell, corner, &measures, &mut results)?;
@@ -1016,7 +1021,7 @@ pub fn gather(plan: &Plan, dir: &Path, log: &str) -> Result<BTreeMap<&'static st
     Ok(all)
 }
 
-// CLK to PAD at the middle slew into the rated load, from one check transient
+// CLK to the output at the middle slew into the rated load, from one check transient
 fn check_delays(cell: &Cell, corner: &Corner, dir: &Path, counts: &BTreeMap<String, u64>, label: &str, both: bool) -> Result<(Vec<f64>, u64)> {
     let tag = format!("{}_check_{label}", cell.name);
     let schedule = flop::check_schedule(corner, both);
@@ -1032,7 +1037,7 @@ fn check_delays(cell: &Cell, corner: &Corner, dir: &Path, counts: &BTreeMap<Stri
     Ok((delays, waves.time.len() as u64))
 }
 
-fn staged_checks(plan: &Plan, cell: &Cell, dir: &Path, counts: &BTreeMap<String, u64>, results: &mut Results) -> Result<()> {
+fn flop_checks(plan: &Plan, cell: &Cell, dir: &Path, counts: &BTreeMap<String, u64>, results: &mut Results) -> Result<()> {
     let corner = &plan.corner;
     let (merged, points) = check_delays(cell, corner, dir, counts, "merged", true)?;
     let (extracted, more) = check_delays(cell, corner, dir, counts, "extracted", true)?;
@@ -1095,11 +1100,11 @@ pub fn compare_reference(ours: f64, fine: f64) -> Result<()> {
 // The extraction writes every finger of a wide device as an instance of its
 // own, and most of a staged cell's instances are the stage's fingers. Kit MOS
 // instances on the same four nets with the same parameters are one device of
-// m fingers, which the subcircuit passes to PSP as mult, so a staged cell
-// simulates them merged, at a fraction of the cost of a time point. The
-// extraction has no resistors inside a device's nets, so the merge is exact;
-// each corner still runs two CLK to PAD edges on both netlists and fails when
-// they disagree.
+// m fingers, which the subcircuit passes to PSP as mult, so a flip-flop cell
+// simulates them merged, at a fraction of the cost of a time point (shdfr's
+// doubled devices: 68 instances into 54). The extraction has no resistors
+// inside a device's nets, so the merge is exact; each corner still runs two
+// CLK to output edges on both netlists and fails when they disagree.
 
 pub const MERGED_MODELS: [&str; 2] = ["sg13_lv_nmos", "sg13_lv_pmos"];
 pub const MERGE_TOLERANCE_PS: f64 = 0.1;
@@ -1155,7 +1160,7 @@ pub fn merge_fingers(text: &str, label: &str) -> Result<Merged> {
     Ok(Merged { text: merged, before, after })
 }
 
-// the staged cells' merged netlists, in the runs folder; the rest as extracted
+// the flip-flop cells' merged netlists, in the runs folder; the rest as extracted
 type Netlists = BTreeMap<&'static str, PathBuf>;
 
 fn merged_netlists(plan: &Plan, runs: &Path) -> Result<(Netlists, BTreeMap<&'static str, (usize, usize)>)> {
@@ -1163,7 +1168,7 @@ fn merged_netlists(plan: &Plan, runs: &Path) -> Result<(Netlists, BTreeMap<&'sta
     let mut counts = BTreeMap::new();
     for cell in &plan.cells {
         let extracted = &plan.netlists[cell.name];
-        if !cell.staged {
+        if cell.form != Form::FlipFlop {
             found.insert(cell.name, extracted.clone());
             continue;
         }
@@ -1182,7 +1187,7 @@ fn merged_netlists(plan: &Plan, runs: &Path) -> Result<(Netlists, BTreeMap<&'sta
 pub fn compare_merged(merged: f64, extracted: f64) -> Result<()> {
     if (merged - extracted).abs() > MERGE_TOLERANCE_PS * 1e-12 {
         bail!(
-            "CLK to PAD is {:.3} ps on the merged netlist against {:.3} ps on the extracted one, more than {MERGE_TOLERANCE_PS} ps apart",
+            "CLK to the output is {:.3} ps on the merged netlist against {:.3} ps on the extracted one, more than {MERGE_TOLERANCE_PS} ps apart",
             merged * 1e12,
             extracted * 1e12
         );
@@ -1216,7 +1221,7 @@ pub fn plan(corner_name: &str, cell_names: &[String], extracted: &Path) -> Resul
     if cells.is_empty() {
         bail!("no cells to characterise");
     }
-    let reference = corner.name == "typ" && cells.iter().any(|cell| cell.form != Form::FlipFlop || cell.staged);
+    let reference = corner.name == "typ";
     Ok(Plan { reference, corner, cells, netlists })
 }
 
@@ -1234,7 +1239,7 @@ pub fn run(plan: &Plan, runs: &Path) -> Result<Outcome> {
         } else {
             files.push((format!("{}_aux.cir", cell.name), aux_deck(cell, corner, netlist)));
         }
-        if cell.staged {
+        if cell.form == Form::FlipFlop {
             let check = flop::check_schedule(corner, true);
             files.push((format!("{}_check.cir", cell.name), cell_deck(cell, corner, netlist, &check)));
             files.push((format!("{}_check_extracted.cir", cell.name), cell_deck(cell, corner, &plan.netlists[cell.name], &check)));
@@ -1809,12 +1814,19 @@ Cw0 A Y 1e-16
     }
 
     #[test]
-    fn the_bare_flip_flop_runs_as_before() {
+    fn the_bare_flip_flop_checks_its_merged_netlist_and_step_as_the_staged_cell_does() {
         let text = script(&["shdfr"], corner::TYP);
-        assert!(!text.contains("check") && !text.contains("reference_") && !text.contains("aux_open"));
+        for tag in ["shdfr_check_merged", "shdfr_check_extracted", "shdfr_check_fine"] {
+            assert!(text.contains(&format!("points {tag} ")), "{tag}");
+        }
+        assert!(!text.contains("reference_") && !text.contains("aux_open"));
+        assert_eq!(cell("shdfr").unwrap().max_step_ps(), FLOP_MAX_STEP_PS);
+        assert_eq!(cell("shbinv_nx1").unwrap().max_step_ps(), MAX_STEP_PS);
         // its states are held from decks of their own, as the staged cell's are
         assert!(text.contains("source shdfr_aux_s0.cir") && text.contains("source shdfr_aux_s7.cir"));
         assert_eq!(text.matches("\nop\n").count(), 0);
+        let slow = script(&["shdfr"], corner::SLOW);
+        assert!(slow.contains("shdfr_check_extracted") && !slow.contains("shdfr_check_fine"));
         let both = script(&["shbinv_nx1", "shdfr", "shodfr_bt"], corner::TYP);
         assert!(both.contains("reference_ours") && both.contains("reference_fine") && both.contains("shodfr_bt_check_fine"));
     }
