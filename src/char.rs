@@ -26,9 +26,9 @@ pub const UPPER: f64 = 0.8;
 // reltol 1e-4 with chgtol 1e-16 the six edges of one transient came within
 // 0.2 ps of a 1 ps-step run, where the default tolerances missed by 1.7 ps.
 pub const MAX_STEP_PS: f64 = 100.0;
-// A flip-flop, bare or staged, takes 400 ps between edges, a tenth fewer
-// time points in its searches; its own 1 ps comparison checks that step.
-pub const FLOP_MAX_STEP_PS: f64 = 400.0;
+// A staged cell takes 400 ps between edges, a tenth fewer time points in its
+// searches; its own 1 ps comparison checks that step.
+pub const STAGED_MAX_STEP_PS: f64 = 400.0;
 pub const OPTIONS: &str = ".option reltol=1e-4 chgtol=1e-16";
 pub const REFERENCE_STEP_PS: f64 = 1.0;
 pub const REFERENCE_TOLERANCE_PS: f64 = 0.5;
@@ -135,8 +135,8 @@ impl Cell {
     }
 
     pub fn max_step_ps(&self) -> f64 {
-        if self.form == Form::FlipFlop {
-            FLOP_MAX_STEP_PS
+        if self.staged {
+            STAGED_MAX_STEP_PS
         } else {
             MAX_STEP_PS
         }
@@ -325,15 +325,10 @@ fn pull_sources(schedule: &Schedule, vdd: f64) -> (String, String) {
 
 // title, models, options, the netlist and the supplies
 pub fn deck_head(title: &str, corner: &Corner, netlist: &Path) -> String {
-    deck_head_with(title, corner, netlist, OPTIONS)
-}
-
-// the same with other simulator options (the searches' charge tolerance)
-pub fn deck_head_with(title: &str, corner: &Corner, netlist: &Path, options: &str) -> String {
     let mut deck = String::new();
     writeln!(deck, "* {title}").unwrap();
     deck.push_str(&corner.header());
-    writeln!(deck, "{options}").unwrap();
+    writeln!(deck, "{OPTIONS}").unwrap();
     writeln!(deck, ".include {}", netlist.display()).unwrap();
     writeln!(deck, "vvdd vdd 0 {}", corner.vdd).unwrap();
     writeln!(deck, "vvss vss 0 0").unwrap();
@@ -481,21 +476,21 @@ pub fn control_script(plan: &Plan) -> String {
         }
         writeln!(out, "remcirc").unwrap();
 
-        // the merged netlist against the extracted one, and at typ a
-        // flip-flop's against 1 ps (a stage cell's A edge has the reference below)
-        let check = check_schedule(cell, corner);
-        let inputs_v: Vec<String> = cell.inputs().iter().map(|pin| format!("v({})", pin.to_lowercase())).collect();
-        let vectors = format!("{} {} i(vvdd)", inputs_v.join(" "), cell.out());
-        writeln!(out, "source {}_check.cir", cell.name).unwrap();
-        transient(&mut out, &format!("{}_check_merged", cell.name), check.stop, own, &vectors);
-        if plan.reference && cell.form == Form::FlipFlop {
-            let fine = flop::check_schedule(corner, false);
-            transient(&mut out, &format!("{}_check_fine", cell.name), fine.stop, REFERENCE_STEP_PS * 1e-12, &vectors);
+        // the merged netlist against the extracted one, and at typ against 1 ps
+        if cell.staged {
+            let check = flop::check_schedule(corner, true);
+            let vectors = format!("v(clk) {} i(vvdd)", cell.out());
+            writeln!(out, "source {}_check.cir", cell.name).unwrap();
+            transient(&mut out, &format!("{}_check_merged", cell.name), check.stop, own, &vectors);
+            if plan.reference {
+                let fine = flop::check_schedule(corner, false);
+                transient(&mut out, &format!("{}_check_fine", cell.name), fine.stop, REFERENCE_STEP_PS * 1e-12, &vectors);
+            }
+            writeln!(out, "remcirc").unwrap();
+            writeln!(out, "source {}_check_extracted.cir", cell.name).unwrap();
+            transient(&mut out, &format!("{}_check_extracted", cell.name), check.stop, own, &vectors);
+            writeln!(out, "remcirc").unwrap();
         }
-        writeln!(out, "remcirc").unwrap();
-        writeln!(out, "source {}_check_extracted.cir", cell.name).unwrap();
-        transient(&mut out, &format!("{}_check_extracted", cell.name), check.stop, own, &vectors);
-        writeln!(out, "remcirc").unwrap();
 
         // states
         if cell.form == Form::FlipFlop {
@@ -727,8 +722,8 @@ pub struct Results {
     pub constraints: BTreeMap<String, f64>, // flip-flop table entries, by flop::entry_name
     pub seconds: f64,                       // wall time, from the wave files' times
     pub merged: Option<(usize, usize)>,     // MOS instances before and after merging fingers
-    pub merge_check: Vec<(f64, f64)>,       // the check transient's edges: merged, extracted
-    pub step_check: Option<(f64, f64, u64)>, // CLK to the output, rise: our step, 1 ps, its points
+    pub merge_check: Vec<(f64, f64)>,       // CLK to PAD rise and fall: merged, extracted
+    pub step_check: Option<(f64, f64, u64)>, // CLK to PAD rise: our step, 1 ps, its points
 }
 
 pub fn key_name(key: &Key) -> String {
@@ -981,8 +976,8 @@ pub fn gather(plan: &Plan, dir: &Path, log: &str) -> Result<BTreeMap<&'static st
             results.transients += 1;
             measure(cell, corner, &schedule, &waves, k, &mut results).with_context(|| format!("{tag} at {}", corner.name))?;
         }
-        merge_checks(plan, cell, dir, &counts, &mut results)?;
-        if cell.form == Form::FlipFlop {
+        if cell.staged {
+            staged_checks(plan, cell, dir, &counts, &mut results)?;
         }
         if cell.form == Form::FlipFlop {
             flop::leakage(cell, corner, &measures, &mut results)?;
@@ -1021,50 +1016,34 @@ pub fn gather(plan: &Plan, dir: &Path, log: &str) -> Result<BTreeMap<&'static st
     Ok(all)
 }
 
-// The check transient of a cell: a flip-flop's CLK captures 1 and then 0,
-// a stage cell's A rises and then falls with TE_B low, each at the middle
-// slew into the rated load.
-pub const CHECK_GAP: f64 = 3e-9;
-
-pub fn check_schedule(cell: &Cell, corner: &Corner) -> Schedule {
-    if cell.form == Form::FlipFlop {
-        return flop::check_schedule(corner, true);
-    }
-    let middle = SLEWS_NS[1] * 1e-9;
-    let edge = |at, rising: bool| Event { pin: "A", at, rising, slew: middle, arc: Some(Arc { kind: Kind::Combinational, output_rising: !rising, slew: 1 }) };
-    let first = 1e-9;
-    Schedule { events: vec![edge(first, true), edge(first + CHECK_GAP, false)], pulls: vec![], stop: first + 2.0 * CHECK_GAP }
-}
-
-// the check transient's delays in the order of its edges, at the middle slew
-// into the rated load
-fn check_delays(cell: &Cell, corner: &Corner, dir: &Path, counts: &BTreeMap<String, u64>, label: &str, schedule: &Schedule) -> Result<(Vec<f64>, u64)> {
+// CLK to PAD at the middle slew into the rated load, from one check transient
+fn check_delays(cell: &Cell, corner: &Corner, dir: &Path, counts: &BTreeMap<String, u64>, label: &str, both: bool) -> Result<(Vec<f64>, u64)> {
     let tag = format!("{}_check_{label}", cell.name);
+    let schedule = flop::check_schedule(corner, both);
     let waves = read_waves(dir, &tag, counts)?;
     let load = LOAD_SHARES.len() - 1;
     let mut found = Results::default();
-    measure(cell, corner, schedule, &waves, load, &mut found).with_context(|| format!("{tag} at {}", corner.name))?;
+    measure(cell, corner, &schedule, &waves, load, &mut found).with_context(|| format!("{tag} at {}", corner.name))?;
+    let edges: &[bool] = if both { &[true, false] } else { &[true] };
     let mut delays = vec![];
-    for arc in schedule.events.iter().filter_map(|event| event.arc) {
-        delays.push(edge(&found, &(arc.kind, arc.output_rising, arc.slew, load))?.delay);
+    for rising in edges {
+        delays.push(edge(&found, &(Kind::Clock, *rising, 1, load))?.delay);
     }
     Ok((delays, waves.time.len() as u64))
 }
 
-fn merge_checks(plan: &Plan, cell: &Cell, dir: &Path, counts: &BTreeMap<String, u64>, results: &mut Results) -> Result<()> {
+fn staged_checks(plan: &Plan, cell: &Cell, dir: &Path, counts: &BTreeMap<String, u64>, results: &mut Results) -> Result<()> {
     let corner = &plan.corner;
-    let check = check_schedule(cell, corner);
-    let (merged, points) = check_delays(cell, corner, dir, counts, "merged", &check)?;
-    let (extracted, more) = check_delays(cell, corner, dir, counts, "extracted", &check)?;
+    let (merged, points) = check_delays(cell, corner, dir, counts, "merged", true)?;
+    let (extracted, more) = check_delays(cell, corner, dir, counts, "extracted", true)?;
     results.points += points + more;
     results.transients += 2;
     for (merged, extracted) in merged.iter().zip(&extracted) {
         compare_merged(*merged, *extracted).with_context(|| format!("{} at {}", cell.name, corner.name))?;
         results.merge_check.push((*merged, *extracted));
     }
-    if plan.reference && cell.form == Form::FlipFlop {
-        let fine = flop::check_schedule(corner, false);
-        let (fine, fine_points) = check_delays(cell, corner, dir, counts, "fine", &fine)?;
+    if plan.reference {
+        let (fine, fine_points) = check_delays(cell, corner, dir, counts, "fine", false)?;
         compare_reference(merged[0], fine[0]).with_context(|| format!("{} CLK to {} at a {} ps maximum step", cell.name, cell.output(), cell.max_step_ps()))?;
         results.step_check = Some((merged[0], fine[0], fine_points));
     }
@@ -1114,14 +1093,13 @@ pub fn compare_reference(ours: f64, fine: f64) -> Result<()> {
 
 // PARALLEL FINGERS
 // The extraction writes every finger of a wide device as an instance of its
-// own, and most of a stage's instances are its fingers. Kit MOS instances on
-// the same four nets with the same parameters are one device of m fingers,
-// which the subcircuit passes to PSP as mult, so every cell simulates them
-// merged, at a fraction of the cost of a time point (on the layouts of commit
-// 2f7a908: shbinv_nx1 164 instances into 53, shbtri_nx1 185 into 94, shdfr 68
-// into 54, shodfr_bt 199 into 88). The extraction has no resistors inside a
-// device's nets, so the merge is exact; each corner still runs two edges of
-// the cell's check transient on both netlists and fails when they disagree.
+// own, and most of a staged cell's instances are the stage's fingers. Kit MOS
+// instances on the same four nets with the same parameters are one device of
+// m fingers, which the subcircuit passes to PSP as mult, so a staged cell
+// simulates them merged, at a fraction of the cost of a time point. The
+// extraction has no resistors inside a device's nets, so the merge is exact;
+// each corner still runs two CLK to PAD edges on both netlists and fails when
+// they disagree.
 
 pub const MERGED_MODELS: [&str; 2] = ["sg13_lv_nmos", "sg13_lv_pmos"];
 pub const MERGE_TOLERANCE_PS: f64 = 0.1;
@@ -1177,7 +1155,7 @@ pub fn merge_fingers(text: &str, label: &str) -> Result<Merged> {
     Ok(Merged { text: merged, before, after })
 }
 
-// every cell's merged netlist, in the runs folder
+// the staged cells' merged netlists, in the runs folder; the rest as extracted
 type Netlists = BTreeMap<&'static str, PathBuf>;
 
 fn merged_netlists(plan: &Plan, runs: &Path) -> Result<(Netlists, BTreeMap<&'static str, (usize, usize)>)> {
@@ -1185,6 +1163,10 @@ fn merged_netlists(plan: &Plan, runs: &Path) -> Result<(Netlists, BTreeMap<&'sta
     let mut counts = BTreeMap::new();
     for cell in &plan.cells {
         let extracted = &plan.netlists[cell.name];
+        if !cell.staged {
+            found.insert(cell.name, extracted.clone());
+            continue;
+        }
         let text = std::fs::read_to_string(extracted).with_context(|| format!("cannot read {}", extracted.display()))?;
         let merged = merge_fingers(&text, &extracted.display().to_string())?;
         let dir = runs.join(format!("merged_{}", plan.corner.name));
@@ -1200,7 +1182,7 @@ fn merged_netlists(plan: &Plan, runs: &Path) -> Result<(Netlists, BTreeMap<&'sta
 pub fn compare_merged(merged: f64, extracted: f64) -> Result<()> {
     if (merged - extracted).abs() > MERGE_TOLERANCE_PS * 1e-12 {
         bail!(
-            "the delay is {:.3} ps on the merged netlist against {:.3} ps on the extracted one, more than {MERGE_TOLERANCE_PS} ps apart",
+            "CLK to PAD is {:.3} ps on the merged netlist against {:.3} ps on the extracted one, more than {MERGE_TOLERANCE_PS} ps apart",
             merged * 1e12,
             extracted * 1e12
         );
@@ -1234,7 +1216,7 @@ pub fn plan(corner_name: &str, cell_names: &[String], extracted: &Path) -> Resul
     if cells.is_empty() {
         bail!("no cells to characterise");
     }
-    let reference = corner.name == "typ";
+    let reference = corner.name == "typ" && cells.iter().any(|cell| cell.form != Form::FlipFlop || cell.staged);
     Ok(Plan { reference, corner, cells, netlists })
 }
 
@@ -1252,9 +1234,11 @@ pub fn run(plan: &Plan, runs: &Path) -> Result<Outcome> {
         } else {
             files.push((format!("{}_aux.cir", cell.name), aux_deck(cell, corner, netlist)));
         }
-        let check = check_schedule(cell, corner);
-        files.push((format!("{}_check.cir", cell.name), cell_deck(cell, corner, netlist, &check)));
-        files.push((format!("{}_check_extracted.cir", cell.name), cell_deck(cell, corner, &plan.netlists[cell.name], &check)));
+        if cell.staged {
+            let check = flop::check_schedule(corner, true);
+            files.push((format!("{}_check.cir", cell.name), cell_deck(cell, corner, netlist, &check)));
+            files.push((format!("{}_check_extracted.cir", cell.name), cell_deck(cell, corner, &plan.netlists[cell.name], &check)));
+        }
     }
     if let Some(cell) = plan.cells.iter().find(|cell| plan.reference && cell.form != Form::FlipFlop) {
         files.push(("reference.cir".into(), reference_deck(cell, corner, &simulated[cell.name])));
@@ -1331,9 +1315,8 @@ pub fn command(corner_name: &str, cell_names: &[String], extracted: &Path, lef_d
         if let Some((before, after)) = results.merged {
             let pairs: Vec<String> = results.merge_check.iter().map(|(m, e)| format!("{:.3}/{:.3}", m * 1e12, e * 1e12)).collect();
             println!(
-                "char {corner_name} {}: {before} MOS instances merged into {after}; {} to {}, both edges, merged/extracted: {} ps",
+                "char {corner_name} {}: {before} MOS instances merged into {after}; CLK to {} rise and fall, merged/extracted: {} ps",
                 cell.name,
-                if cell.form == Form::FlipFlop { "CLK" } else { "A" },
                 cell.output(),
                 pairs.join(", ")
             );
@@ -1826,33 +1809,12 @@ Cw0 A Y 1e-16
     }
 
     #[test]
-    fn a_stage_cell_checks_its_merged_netlist_with_an_a_edge_each_way() {
-        let tri = cell("shbtri_nx1").unwrap();
-        let check = check_schedule(&tri, &corner::SLOW);
-        let edges: Vec<(&str, bool, bool, usize)> = check.events.iter().map(|e| (e.pin, e.rising, e.arc.unwrap().output_rising, e.arc.unwrap().slew)).collect();
-        assert_eq!(edges, vec![("A", true, false, 1), ("A", false, true, 1)]);
-        assert!(check.stop > check.events[1].at + 2e-9);
-        let text = script(&["shbtri_nx1"], corner::SLOW);
-        for tag in ["shbtri_nx1_check_merged", "shbtri_nx1_check_extracted"] {
-            assert!(text.contains(&format!("points {tag} ")), "{tag}");
-        }
-        assert!(!text.contains("check_fine"));
-    }
-
-    #[test]
-    fn the_bare_flip_flop_checks_its_merged_netlist_and_step_as_the_staged_cell_does() {
+    fn the_bare_flip_flop_runs_as_before() {
         let text = script(&["shdfr"], corner::TYP);
-        for tag in ["shdfr_check_merged", "shdfr_check_extracted", "shdfr_check_fine"] {
-            assert!(text.contains(&format!("points {tag} ")), "{tag}");
-        }
-        assert!(!text.contains("reference_") && !text.contains("aux_open"));
-        assert_eq!(cell("shdfr").unwrap().max_step_ps(), FLOP_MAX_STEP_PS);
-        assert_eq!(cell("shbinv_nx1").unwrap().max_step_ps(), MAX_STEP_PS);
+        assert!(!text.contains("check") && !text.contains("reference_") && !text.contains("aux_open"));
         // its states are held from decks of their own, as the staged cell's are
         assert!(text.contains("source shdfr_aux_s0.cir") && text.contains("source shdfr_aux_s7.cir"));
         assert_eq!(text.matches("\nop\n").count(), 0);
-        let slow = script(&["shdfr"], corner::SLOW);
-        assert!(slow.contains("shdfr_check_extracted") && !slow.contains("shdfr_check_fine"));
         let both = script(&["shbinv_nx1", "shdfr", "shodfr_bt"], corner::TYP);
         assert!(both.contains("reference_ours") && both.contains("reference_fine") && both.contains("shodfr_bt_check_fine"));
     }

@@ -14,12 +14,8 @@ use crate::spice;
 
 pub const MAX_LOAD: f64 = 0.05e-12;
 pub const CONSTRAINT_SLEWS: [usize; 2] = [0, 2];
-// Time-point ceilings, typ, slow and fast. With the 400 ps rows and the
-// searches' charge tolerance shdfr took 146,000 to 150,000 points and
-// shodfr_bt 170,000 to 173,000 (shoreflop char at each corner, before the
-// commit that set these ceilings).
-pub const CEILINGS: [u64; 3] = [200_000, 200_000, 200_000];
-pub const STAGED_CEILINGS: [u64; 3] = [230_000, 230_000, 230_000];
+pub const CEILINGS: [u64; 3] = [450_000, 450_000, 450_000]; // typ, slow, fast
+pub const STAGED_CEILINGS: [u64; 3] = [400_000, 400_000, 400_000];
 
 // PASS TESTS
 // A capture counts when Q takes the right value within 5 ps of its delay for
@@ -27,14 +23,6 @@ pub const STAGED_CEILINGS: [u64; 3] = [230_000, 230_000, 230_000];
 // no glitch over a tenth of the swing.
 
 pub const PUSH_OUT: f64 = 5e-12;
-
-// The search transients hold charge to 1e-15 C, where the delay transients
-// hold it to 1e-16. On the typ rows of shdfr and shodfr_bt (one transient
-// each, 196 and 198 output edges) this cut the time points by 39 and 38 %
-// and moved the output edges by 0.13 and 0.27 ps rms and 0.6 ps at most,
-// outside one metastable race of shodfr_bt that moved 3.2 ps. The default
-// 1e-14 moved them by up to 11 ps and flipped one capture.
-pub const SEARCH_OPTIONS: &str = ".option reltol=1e-4 chgtol=1e-15";
 pub const GLITCH_SHARE: f64 = 0.1;
 pub const RESOLUTION: f64 = 2e-12;
 pub const CLEARANCE: f64 = 1e-9;
@@ -297,10 +285,8 @@ impl Check {
 
     // first and last gap of the row, and its step. The settling tail of the
     // master latch puts the 5 ps push-out far out (setup near 0.4 ns at typ, against
-    // a clock-to-Q of 0.49 ns), so the rows are wide and coarse: 400 ps a step
-    // (450 ps for the pulses), where 200 ps cost half of each cell's time
-    // points in the row alone; the aimed probes close the wider bracket.
-    pub fn row(&self, corner: &Corner) -> (f64, f64, f64) {
+    // a clock-to-Q of 0.49 ns), so the rows are wide and coarse.
+    fn row(&self, corner: &Corner) -> (f64, f64, f64) {
         let scale = match corner.name {
             "slow" => 2.0,
             "fast" => 0.75,
@@ -309,9 +295,9 @@ impl Check {
         let (low, high) = match self {
             Check::Setup | Check::Recovery => (-400e-12, 1200e-12),
             Check::Hold | Check::Removal => (-400e-12, 800e-12),
-            _ => return (50e-12, 1850e-12, 450e-12),
+            _ => return (50e-12, 1850e-12, 200e-12),
         };
-        (low * scale, high * scale, 400e-12 * scale)
+        (low * scale, high * scale, 200e-12 * scale)
     }
 }
 
@@ -559,9 +545,9 @@ struct Outcome {
     glitch: f64, // share of the swing
 }
 
-// A flip-flop's cycles run in an order where each cycle starts with Q at
+// A staged cell's cycles run in an order where each cycle starts with Q at
 // the value that the one before left, so that its prep captures or clears
-// what Q holds already and the output does not swing its load. Q starts low.
+// what Q holds already and PAD does not swing its load. Q starts low.
 fn quiet_order(cycles: &[Cycle]) -> Vec<usize> {
     let mut left: Vec<usize> = (0..cycles.len()).collect();
     let mut order = vec![];
@@ -596,7 +582,7 @@ struct Searching {
 fn search_deck(cell: &Cell, corner: &Corner, netlist: &Path, cycles: &[(usize, f64)], searches: &[Search]) -> Result<Searching> {
     let vdd = corner.vdd;
     let built: Vec<Cycle> = cycles.iter().map(|(index, gap)| cycle(&searches[*index], *gap, corner)).collect();
-    let order = quiet_order(&built);
+    let order: Vec<usize> = if cell.staged { quiet_order(&built) } else { (0..built.len()).collect() };
     let mut edges = vec![Edge { pin: "RESET_B", at: 0.5e-9, rising: true, slew: slew(0) }];
     let mut placed = vec![None; built.len()];
     let mut start = 1e-9;
@@ -610,7 +596,7 @@ fn search_deck(cell: &Cell, corner: &Corner, netlist: &Path, cycles: &[(usize, f
     let stop = start;
 
     let mut deck = String::new();
-    deck.push_str(&char::deck_head_with(&format!("shoreflop char: {} searches at {}", cell.name, corner.label()), corner, netlist, SEARCH_OPTIONS));
+    deck.push_str(&char::deck_head(&format!("shoreflop char: {} searches at {}", cell.name, corner.label()), corner, netlist));
     for pin in cell.inputs() {
         writeln!(deck, "v{} {} 0 {}", pin.to_lowercase(), pin.to_lowercase(), pwl(&edges, pin, false, vdd)?).unwrap();
     }
@@ -695,7 +681,7 @@ fn femtoseconds(gap: f64) -> i64 {
     (gap * 1e15).round() as i64
 }
 
-// Each probe is aimed where the push-out (a removal's glitch) meets
+// A staged cell aims each probe where the push-out (a removal's glitch) meets
 // its limit, interpolating the figure's logarithm between the bracket's ends,
 // which the master's regeneration makes nearly straight. It bisects when an
 // end has no such figure, when the passing end's figure is too small to
@@ -759,7 +745,7 @@ pub fn search(cell: &Cell, corner: &Corner, netlist: &Path, runs: &Path, results
         bail!("the row does not bracket {} of {} searches (gap in ps, + passes):\n{}", unbracketed.len(), searches.len(), unbracketed.join("\n"));
     }
 
-    // an aimed probe of every open search in one transient
+    // bisection, or for a staged cell an aimed probe, every open search in one transient
     let mut step = 0;
     let mut widths: Vec<Vec<f64>> = brackets.iter().map(|(fail, pass)| vec![pass - fail]).collect();
     while brackets.iter().any(|(fail, pass)| pass - fail > RESOLUTION) {
@@ -769,10 +755,14 @@ pub fn search(cell: &Cell, corner: &Corner, netlist: &Path, runs: &Path, results
             if pass - fail <= RESOLUTION {
                 continue;
             }
-            let seen = &widths[index];
-            let halved = seen.len() < 3 || pass - fail <= seen[seen.len() - 3] / 2.0;
-            let at = |gap: &f64| figures[index].get(&femtoseconds(*gap)).copied().flatten();
-            let gap = aim(searches[index].check, (*fail, *pass), at(fail), at(pass), halved);
+            let gap = if cell.staged {
+                let seen = &widths[index];
+                let halved = seen.len() < 3 || pass - fail <= seen[seen.len() - 3] / 2.0;
+                let at = |gap: &f64| figures[index].get(&femtoseconds(*gap)).copied().flatten();
+                aim(searches[index].check, (*fail, *pass), at(fail), at(pass), halved)
+            } else {
+                (fail + pass) / 2.0
+            };
             plan.push((index, gap));
         }
         let outcomes = run_cycles(cell, corner, netlist, runs, &format!("refine{step}"), &plan, &searches, results)?;
@@ -839,20 +829,6 @@ mod tests {
     fn a_glitch_over_a_tenth_of_the_swing_fails() {
         assert!(hold_passes(0.09));
         assert!(!hold_passes(0.11));
-    }
-
-    #[test]
-    fn rows_keep_their_ends_at_the_wider_step() {
-        let gaps = |check: Check, corner: &Corner| {
-            let (low, high, step) = check.row(corner);
-            let count = ((high - low) / step).round() as usize;
-            (0..=count).map(|k| ((low + step * k as f64) * 1e12).round() as i64).collect::<Vec<i64>>()
-        };
-        assert_eq!(gaps(Check::Setup, &corner::TYP), vec![-400, 0, 400, 800, 1200]);
-        assert_eq!(gaps(Check::Removal, &corner::TYP), vec![-400, 0, 400, 800]);
-        assert_eq!(gaps(Check::Recovery, &corner::SLOW), vec![-800, 0, 800, 1600, 2400]);
-        assert_eq!(gaps(Check::Hold, &corner::FAST), vec![-300, 0, 300, 600]);
-        assert_eq!(gaps(Check::ClockLow, &corner::SLOW), vec![50, 500, 950, 1400, 1850]);
     }
 
     #[test]

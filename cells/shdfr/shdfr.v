@@ -17,12 +17,12 @@ module shdfr (Q, D, CLK, RESET_B);
 	specify
 		(posedge CLK => (Q +: D)) = (0.457, 0.388);
 		(negedge RESET_B => (Q +: 1'b0)) = 0.583;
-		$setuphold (posedge CLK, posedge D, 0.214, 0.100);
-		$setuphold (posedge CLK, negedge D, 0.186, 0.143);
-		$recrem (posedge RESET_B, posedge CLK, 0.141, -0.006);
+		$setuphold (posedge CLK, posedge D, 0.212, 0.100);
+		$setuphold (posedge CLK, negedge D, 0.186, 0.142);
+		$recrem (posedge RESET_B, posedge CLK, 0.141, -0.005);
 		$width (posedge CLK, 0.239);
-		$width (negedge CLK, 0.373);
-		$width (negedge RESET_B, 0.379);
+		$width (negedge CLK, 0.375);
+		$width (negedge RESET_B, 0.378);
 	endspecify
 
 endmodule

@@ -108,13 +108,11 @@ first edge's 50 % point to the second's.
   larger.
 
 The first transient carries, for every search, a reference cycle and a row
-of gaps 400 ps apart (800 ps at slow, 300 ps at fast; the pulses 450 ps
-apart from 50 ps to 1,850 ps at every corner), over the same span as the
-200 ps rows before commit 2f7a908. Each further transient carries an aimed
-probe of every open bracket (below), until each bracket is 2 ps wide; the
-table takes its passing end. A row that does not hold a failing gap followed
-by a passing one fails char. These transients run in ngspice sessions of
-their own after the corner's session. The master latch
+of gaps 200 ps apart (400 ps at slow, 150 ps at fast). Each further
+transient carries the midpoint of every open bracket, until each bracket
+is 2 ps wide; the table takes its passing end. A row that does not hold a
+failing gap followed by a passing one fails char. These transients run in
+ngspice sessions of their own after the corner's session. The master latch
 settles slowly, so the 5 ps push-out lies far beyond the point where the
 value is lost: setup is near 0.4 ns at typ against a clock-to-Q of 0.5 ns
 (the committed typ Liberty, from char on the tree of commit a4a5238).
@@ -122,46 +120,6 @@ value is lost: setup is near 0.4 ns at typ against a clock-to-Q of 0.5 ns
 The Verilog specify block of shdfr takes CLK to Q and RESET_B to Q at
 0.15 ns and 0.05 pF, and setup, hold, recovery, removal and the pulse
 widths at 0.05 ns on both pins.
-
-### What the searches save
-
-The searches are most of a flip-flop cell's time points, so they save where
-they can without touching a pass test:
-
-- Merged fingers (every cell, below).
-- Time step. A flip-flop's transients step up to 400 ps between edges,
-  which saves about a tenth of the time points. At typ the first edge of
-  its check transient runs again at a 1 ps step and must come within
-  0.5 ps, as the stage cells' A edge must.
-- Quiet order. The cycles of each search transient run in an order where
-  every cycle starts with Q at the value that the previous one left, so
-  that the prep's reset or capture moves no output edge into the load. The
-  16 searches that end high and the 16 that start high pair off.
-- Aimed probes. After the row, each refining probe goes where the push-out
-  (a removal's glitch share) meets its limit, found by interpolating its
-  logarithm between the two ends of the bracket. The master's regeneration
-  makes that logarithm nearly straight in the gap. A probe bisects when an
-  end has no such figure, when the passing end's figure is under a twentieth
-  of the limit, or when the two probes before it did not halve the bracket.
-  Brackets still close to 2 ps and the table takes the passing end.
-- Charge tolerance. The search transients hold charge to 1e-15 C where the
-  delay transients hold it to 1e-16 C (reltol 1e-4 in both). On the typ
-  rows of shdfr and shodfr_bt (one transient each, with 196 and 198 output
-  edges) this cut the time points by 39 and 38 % and moved the output edges
-  by 0.13 and 0.27 ps rms and 0.6 ps at most, outside one metastable race
-  of shodfr_bt that moved 3.2 ps. ngspice's default, 1e-14 C, moved them by
-  up to 11 ps and flipped one capture, and reltol 1e-3 by up to 38 ps.
-  Whole searches at every corner with both tolerances, on the tree of
-  commit 2f7a908 less this one change, gave table entries a median 0.4 to
-  2.1 ps apart for each cell and corner and 9.4 ps at most (shodfr_bt's
-  recovery at slow, CLK and RESET_B at 0.4 ns), in both directions.
-
-The 400 ps rows, the aimed probes on shdfr, shdfr's merge and step and the
-charge tolerance together took shdfr from about 350,000 to about 150,000
-time points a corner and shodfr_bt from about 310,000 to about 172,000
-(doc/budget.md). Against the 200 ps rows with bisection, the 400 ps rows
-with aimed probes (both at 1e-16 C) moved shdfr's entries by up to 10 ps
-(recovery at slow), in both directions.
 
 ## Registered cell with a stage
 
@@ -178,8 +136,34 @@ with PAD in place of Q. What differs:
 | Maximum time step | 400 ps |
 | DC states | one deck a state, held by `.ic` through a 20 ns transient |
 
-The stage makes every time point several times dearer than shdfr's; the
-savings of the searches above came first to this cell.
+The stage makes every time point several times dearer than shdfr's, so the
+cell's runs save where they can without touching a pass test or a tolerance.
+
+- Merged fingers. The extraction writes every finger of a wide device as an
+  instance of its own. Kit MOS instances on the same four nets with the same
+  parameters are one device of m fingers, which the kit's subcircuit passes
+  to PSP as mult. char merges them into a netlist of its own under
+  `sessions/merged_CORNER/` beside its output (200 instances into 88 on the layout of commit
+  db33eb1), which cuts the cost of a time point about threefold. The
+  extraction has no resistors inside a device's nets, so the merge is exact.
+  Every corner still runs one transient on both netlists, CLK capturing 1
+  and then 0 at 0.15 ns into 1 pF, and fails when a delay differs by more
+  than 0.1 ps.
+- Time step. The cell's transients step up to 400 ps between edges, which
+  saves about a tenth of the searches' time points. At typ the first edge of
+  that check transient runs again at a 1 ps step and must come within
+  0.5 ps, as the stage cells' A edge must.
+- Quiet order. The cycles of each search transient run in an order where
+  every cycle starts with Q at the value that the previous one left, so
+  that the prep's reset or capture moves no PAD edge into the load. The 16
+  searches that end high and the 16 that start high pair off.
+- Aimed probes. After the row, each refining probe goes where the push-out
+  (a removal's glitch share) meets its limit, found by interpolating its
+  logarithm between the two ends of the bracket. The master's regeneration
+  makes that logarithm nearly straight in the gap. A probe bisects when an
+  end has no such figure, when the passing end's figure is under a twentieth
+  of the limit, or when the two probes before it did not halve the bracket.
+  Brackets still close to 2 ps and the table takes the passing end.
 
 The operating point does not keep a stored value on this cell. Newton meets
 a singular matrix in the HBTs at slow, and gmin stepping forgets the
@@ -231,32 +215,19 @@ ngspice goes on with the next command of the script. So char:
   leaves, for an enable edge);
 - rejects any delay or slew that is not positive;
 - fails when a cell passes its ceiling of time points at a corner (12,000
-  for shbinv_nx1, 40,000 for shbtri_nx1, 200,000 for shdfr, which takes
-  about 150,000, and 230,000 for shodfr_bt, which takes about 172,000).
+  for shbinv_nx1, 40,000 for shbtri_nx1, 450,000 for shdfr at each corner, whose searches take about
+  330,000 and seven minutes of one core, and 400,000 for shodfr_bt, which
+  takes about 310,000).
 
 `tests/cases/char/inconsistent_ic/` holds a stand-in netlist whose operating
 point and initial condition disagree, so that its transient aborts at the
 first time point. The unit test `inconsistent_initial_condition_fails_char`
 runs char's whole session on it and must see it fail.
 
-## Merged fingers
-
-The extraction writes every finger of a wide device as an instance of its
-own. Kit MOS instances on the same four nets with the same parameters are
-one device of m fingers, which the kit's subcircuit passes to PSP as mult.
-char merges them into a netlist of its own under `sessions/merged_CORNER/`
-beside its output and simulates that (on the layouts of commit 2f7a908:
-shbinv_nx1 164 instances into 53, shbtri_nx1 185 into 94, shdfr 68 into 54,
-shodfr_bt 199 into 88). The extraction has no resistors inside a device's
-nets, so the merge is exact. Every corner still runs one check transient on
-both netlists, at 0.15 ns into the rated load (a flip-flop's CLK capturing 1
-and then 0, a stage cell's A rising and then falling with TE_B low), and
-fails when a delay differs by more than 0.1 ps.
-
 ## Time step
 
-The stage cells' benches let ngspice step up to 100 ps between edges (the
-flip-flops' 400 ps, above), with reltol 1e-4 and chgtol 1e-16. With the default tolerances and a 20 ps step, six edges of
+The benches let ngspice step up to 100 ps between edges, with reltol 1e-4 and
+chgtol 1e-16. With the default tolerances and a 20 ps step, six edges of
 shbinv_nx1 came out 0.3 to 1.7 ps away from a 1 ps-step run (a one-off
 ngspice trial on the extracted netlist of commit 85c2b52, typ, 0.5 pF, whose
 deck was not kept). Every `char --corner typ` repeats one edge
