@@ -274,8 +274,16 @@ Later findings of the second round
        lightest load on a netlist with merged fingers and cost about 310,000
        points a corner; the registered cells with a stage form a Liberty
        library of their own, characterised in parallel with the rest.
-       *Not met*: with shodfr_bt the two-core CI run is estimated past
-       60 minutes (``doc/budget.md``).
+       *Not met*: the two-core CI run is past 60 minutes. The faster
+       searches of branch ``faster-char`` (about 145,000 to 173,000 points
+       a corner for the flip-flop cells) brought it to 3,956 s, still past,
+       and their Liberty failed signoff's arcs check at shodfr_bt's
+       recovery at slow; main keeps the characterisation of commit 5c8c0b9
+       (``doc/budget.md``, Two cores). *Weakness*: the capture test fails
+       an output more than 5 ps early, which splits that recovery entry
+       into passing and failing spans; the committed 79.8 ps stands below
+       a failing span (``doc/characterisation.md``, A limit and its pass
+       test).
    * - 20
      - Matching the CLK wire is worth almost nothing, while set and reset
        gating moves clock-to-Q by 78 to 114 ps in the kit's own cells, so

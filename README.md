@@ -35,7 +35,10 @@ Both take the same defaults as `.ci/run` (`PDK_ROOT`, `RUSTUP_HOME`, cargo on
 
 `.ci/run` is what CI calls. It checks the tools, sets `RUSTUP_HOME` and a
 `CARGO_HOME` under `build/`, runs `make ci`, prints each step's wall time and
-ends with the pending list.
+ends with the pending list. signoff's fault runs build in copies of the
+project, which keep that `CARGO_HOME`, so a copy compiles only the patched
+crate again; each copy has its own target folder. `make ci` runs the kit's
+DRC of the access cells and router cells beside characterisation.
 
 Other targets: `make cells` (all views of the listed cells into
 `build/views` and `build/gds`), `make views` (copies a fresh build over the

@@ -289,6 +289,102 @@ and `make check-current` runs one metered SOA bench per cell with a stage,
 about a minute each (`make check-current` on the development machine, three
 cells side by side).
 
+## Two cores
+
+The 60-minute line must hold on a machine of two cores. The runs below were
+held to two cores of the development machine with `taskset`, while other
+runs of ours used some of the other six.
+
+### signoff on two cores
+
+`signoff run` alone, on a clean clone of commit 5c8c0b9 held to cores 6
+and 7, with the committed Liberty copied into `build/lib` (so that rebuilt
+compared it with itself), took 2,061 s: logic 291 s, spec 654 s, arcs
+1,039 s and the faults 1,021 s among its checks, which run side by side. A
+`cargo test` of ours, at low priority, shared those cores for about ten
+minutes of it. Each of the three fault builds compiled every dependency
+again and took 6 to 10 minutes: the copy's `CARGO_HOME` lay in the copy,
+and cargo counted every dependency as moved ("the path to the source
+changed"). signoff copies the build folder with its file times, so with the
+original's registry a copy compiles only this crate. Measured on two cores
+with a copy made the same way (times kept), one compile after a patch:
+
+| Build in a copy | Wall time, 2 cores | CPU time |
+|---|---|---|
+| the copy's own registry (before) | 257 s | 460 s |
+| the original's registry, this crate only | 130 s | 240 s |
+| the same, release built without LTO | 93 s | 163 s |
+
+`.ci/run` sets `CARGO_HOME` to the original's `build/cargo`, the Makefile
+now keeps it (`?=`), and `Cargo.toml` builds the release without LTO. With
+LTO, `-Ztime-passes` gave 85 of the crate's 152 s to ThinLTO and 53 s to
+LLVM's passes. In the two-core CI run below the faults took 313 s against
+1,021 s.
+
+### Faster searches, on branch faster-char
+
+Branch `faster-char` (commits 2f7a908, 043dfe9 and faac8bd, and 20d33af
+for their documents) cut characterisation's time points: every flip-flop
+searches on merged fingers at a 400 ps step, with rows 400 ps apart instead
+of 200 ps, aimed probes and a charge tolerance of 1e-15 C in the search
+transients; every cell simulates merged fingers, checked against the
+extracted netlist at each corner. Time points a corner, from the runs that
+wrote the Liberty of commit b122881 and from `make lib` on the tree of
+commit 043dfe9:
+
+| Cell | typ | slow | fast |
+|---|---|---|---|
+| shbinv_nx1, before / branch | 4,215 / 4,875 | 5,015 / 5,634 | 4,282 / 4,957 |
+| shbtri_nx1, before / branch | 18,269 / 19,058 | 21,484 / 22,207 | 18,530 / 19,321 |
+| shdfr, before / branch | 351,338 / 144,854 | 376,058 / 145,892 | 359,706 / 149,701 |
+| shodfr_bt, before / branch | 308,713 / 164,074 | 319,761 / 169,630 | 316,217 / 173,264 |
+
+The stage cells gained their check transients but lost half their
+instances to the merge: side by side on the development machine (nine
+processes on eight cores), shbtri_nx1 took 82 to 100 s a corner merged
+against 199 to 217 s as extracted, and shbinv_nx1 14 to 15 s against 32 to
+33 s.
+
+`.ci/run` on a clean clone of commit faac8bd, with an empty HOME, held to
+cores 0 and 1 (a datasheet run of ours used cores 2 to 7 for its first 25
+minutes, and one or two char runs of ours later), took 3,956 s and failed:
+
+| Step | Wall time, 2 cores |
+|---|---|
+| unit tests | 332.2 s |
+| device export | 131.9 s |
+| gen, route, abstract | 6.9 s |
+| clock length | 0.3 s |
+| characterisation and drc (side by side) | 2,069.0 s |
+| of which access cell drc | 1,037.0 s |
+| of which router cell drc | 92.6 s |
+| of which router cases drc | 250.1 s |
+| signoff run (logic 315 s, spec 724 s, arcs 1,101 s and the faults 313 s among its checks) | 1,416.0 s, exit 2 |
+| power-path current | not run |
+| whole run | 3,956 s |
+
+So even with the faster searches the two-core run comes to about 67
+minutes with the power-path step, past the 60-minute line.
+
+signoff's arcs check failed one item: shodfr_bt's recovery at slow, CLK
+and RESET_B at 0.05 ns, where the branch's table gives 209.4 ps and signoff
+finds the cell working at 79.53 ps by its own test (no glitch and under 1 %
+push-out). The committed table of commit 5c8c0b9 gives 79.8 ps there.
+doc/characterisation.md (A limit and its pass test) gives a scan of that
+entry: by our test, which takes a clock-to-PAD delay more than 5 ps early
+as a failure too, gaps from 100 to 220 ps fail and 80, 90 ps and 230 ps up
+pass, so neither 79.8 ps nor 209.4 ps is the limit that our test defines.
+Main keeps the characterisation and Liberty of commit 5c8c0b9 until that
+is settled, and the branch waits.
+
+A trial that probed each interpolated aim 1 ps to either side, so that one
+transient could close a bracket, took more points, not fewer: shodfr_bt
+173,948 at typ against 164,074, with ten refining transients against
+eight, and shdfr 153,985 against 144,854 (`shoreflop char --corner typ`
+on a branch of commit faac8bd, one core each beside the CI run above; the
+branch was not kept). Alone on a core beside that CI run, shodfr_bt cost
+3.3 ms a time point (570.6 s) and shdfr 1.9 ms (286.5 s).
+
 ## Twelve cells
 
 The twelve cells of the plan, extrapolated from the measured costs: 4 ms a

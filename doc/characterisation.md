@@ -202,6 +202,33 @@ few tenths of a picosecond between the two runs' delays moves the crossing
 by several picoseconds and two probe sequences can settle on different
 crossings. We have not confirmed it with a finer scan of those gaps.
 
+### A limit and its pass test
+
+The capture test takes a clock-to-output delay more than 5 ps early as a
+failure, as well as one more than 5 ps late ("within 5 ps" of the delay
+with the edge 1 ns clear). A scan of shodfr_bt's recovery at slow, CLK and
+RESET_B at 0.05 ns, from 40 to 300 ps in 10 ps steps in one transient (the
+search cycles of branch `faster-char`, merged fingers, charge tolerance
+1e-15 C; the scan's code was not kept), read these differences from the
+reference delay of 1,046.6 ps:
+
+| Gap (ps) | 40 | 60 | 70 | 80 | 90 | 100 | 140 | 180 | 210 | 220 | 230 | 260 | 300 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Delay less reference (ps) | +34.2 | +14.1 | +7.0 | +2.0 | −2.3 | −5.4 | −10.2 | −8.6 | −6.5 | −5.5 | −4.9 | −3.5 | −2.5 |
+
+Released 100 to 220 ps before CLK, RESET_B leaves PAD up to 10 ps early, so
+by our test those gaps fail, and 80, 90 and from 230 ps up pass. The
+committed entry, 79.8 ps, stands below that failing span, and the faster
+searches of branch `faster-char` gave 209.4 ps, inside it; neither is the
+limit that the test defines, which would lie near 225 ps. signoff's arcs
+check, whose test counts only a late output (under 1 %), finds the cell
+working at 79.53 ps and fails the branch's 209.4 ps as too much; by the
+same reading it would fail an entry near 225 ps. Whether an early output should fail a
+capture is open: the pulse test already lets a pulse be quicker than its
+reference. The scan also shows how flat the difference runs here, about
+0.07 ps for each ps of gap near 5 ps, so that a few tenths of a picosecond
+between runs move the crossing by tens of picoseconds.
+
 ## Checks of every run
 
 A transient that ngspice aborts still leaves well-formed numbers, and
