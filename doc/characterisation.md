@@ -227,7 +227,13 @@ same reading it would fail an entry near 225 ps. Whether an early output should 
 capture is open: the pulse test already lets a pulse be quicker than its
 reference. The scan also shows how flat the difference runs here, about
 0.07 ps for each ps of gap near 5 ps, so that a few tenths of a picosecond
-between runs move the crossing by tens of picoseconds.
+between runs move the crossing by tens of picoseconds. The same scan run
+again in descending order of gap, with the reference cycle repeated at the
+end of both transients, moved the differences by up to 0.54 ps (at 100 ps,
+−5.37 against −4.83 ps, which turns a failure into a pass), and the
+repeated reference came out 0.46 and 0.70 ps from the first one: at slow a
+cycle's result carries a few tenths of a picosecond from the cycles before
+it.
 
 ## Checks of every run
 
