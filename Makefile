@@ -16,8 +16,9 @@ export PDK_ROOT
 # registry may come from outside: .ci/run sets it to the original's
 # build/cargo, so that a copy, whose built files keep their times, finds its
 # dependencies' sources where they were built and compiles only this crate
-# again (about 4 minutes of one core). With the copy's own registry every
-# dependency counted as moved and was compiled again too (about 8 minutes).
+# again (163 s of CPU, 93 s on two cores, without LTO). With the copy's own
+# registry every dependency counted as moved and was compiled again too
+# (460 s of CPU with LTO). Runs in doc/budget.md, Two cores.
 export CARGO_HOME ?= $(CURDIR)/build/cargo
 export CARGO_TARGET_DIR := $(CURDIR)/build/target
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
