@@ -52,7 +52,6 @@ pub fn corner(name: &str) -> Result<Corner> {
     }
 }
 
-// the kit's naming, as in sg13g2_stdcell_typ_1p20V_25C.lib
 // LIBRARIES
 // The registered cells with a stage cost most of the characterisation, so
 // they form a Liberty library of their own at each corner, which char can

@@ -562,9 +562,13 @@ pub fn table(branches: &[Branch], rate: f64) -> String {
 }
 
 // THE RATE
-// the fast corner's maximum rate of the cell in doc/datasheet.md, bits a second
+// the maximum rate of the cell in doc/datasheet.md at one corner, bits a second
 
 pub fn datasheet_rate(text: &str, cell: &str) -> Result<f64> {
+    datasheet_rate_at(text, cell, FAST.name)
+}
+
+pub fn datasheet_rate_at(text: &str, cell: &str, corner: &str) -> Result<f64> {
     let cells = |line: &str| -> Vec<String> { line.trim().trim_matches('|').split('|').map(|c| c.trim().to_string()).collect() };
     let lines: Vec<&str> = text.lines().collect();
     let headers: Vec<usize> = (0..lines.len()).filter(|&k| lines[k].starts_with("| Cell | Corner |")).collect();
@@ -583,20 +587,20 @@ pub fn datasheet_rate(text: &str, cell: &str) -> Result<f64> {
         };
         for line in lines[at + 1..].iter().take_while(|l| l.starts_with('|')) {
             let row = cells(line);
-            if row.get(at_cell).map(String::as_str) != Some(cell) || row.get(at_corner).map(String::as_str) != Some(FAST.name) {
+            if row.get(at_cell).map(String::as_str) != Some(cell) || row.get(at_corner).map(String::as_str) != Some(corner) {
                 continue;
             }
             let at_rate = column("Max rate (Mb/s)").ok_or_else(|| anyhow!("the datasheet's table of {cell} has no column \"Max rate (Mb/s)\""))?;
             if row.len() != columns.len() {
-                bail!("the datasheet row of {cell} at {} has {} columns, not {}", FAST.name, row.len(), columns.len());
+                bail!("the datasheet row of {cell} at {} has {} columns, not {}", corner, row.len(), columns.len());
             }
             let rate: f64 = row[at_rate].parse().map_err(|_| anyhow!("the datasheet's maximum rate of {cell} is {:?}", row[at_rate]))?;
             if !(rate.is_finite() && rate > 0.0) || found.replace(rate).is_some() {
-                bail!("the datasheet gives {cell} at {} a maximum rate that is not one positive number", FAST.name);
+                bail!("the datasheet gives {cell} at {} a maximum rate that is not one positive number", corner);
             }
         }
     }
-    found.map(|rate| rate * 1e6).ok_or_else(|| anyhow!("the datasheet has no row of {cell} at {}", FAST.name))
+    found.map(|rate| rate * 1e6).ok_or_else(|| anyhow!("the datasheet has no row of {cell} at {}", corner))
 }
 
 // The current limit of a cell from its metered run (make check-current or the

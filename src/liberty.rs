@@ -714,6 +714,12 @@ mod tests {
   }
 }
 
+"#;
+
+    fn parsed(text: &str) -> Library<DefaultCtx> {
+        Library::<DefaultCtx>::parse_lib(text, None).unwrap()
+    }
+
     #[test]
     fn flop_figures_agree_with_the_specify_block() {
         let library = Library::<DefaultCtx>::parse_lib(include_str!("../lib/shoreflop_typ_1p20V_25C.lib"), None).unwrap();
@@ -728,11 +734,6 @@ mod tests {
         assert!(all.contains_key("shdfr") && !all.contains_key("shbinv_nx1"));
         assert!(message(flop_figures(&library, "nokit")).contains("no cell nokit"));
         assert!(flop_figures(&library, "shbinv_nx1").is_err());
-    }
-"#;
-
-    fn parsed(text: &str) -> Library<DefaultCtx> {
-        Library::<DefaultCtx>::parse_lib(text, None).unwrap()
     }
 
     #[test]

@@ -9,7 +9,9 @@ mod devices;
 mod flop;
 mod gen;
 mod geom;
+mod jitter;
 mod layout;
+mod launch;
 mod liberty;
 mod library;
 mod registered;
@@ -20,6 +22,7 @@ mod spice;
 mod study;
 mod sym;
 mod template;
+mod timing;
 mod wiring;
 
 use std::collections::BTreeSet;
@@ -43,6 +46,9 @@ usage:
   shoreflop current CELL --rate MBPS|--rate-from DATASHEET [--netlist FILE] [--bench FILE] [--routes FILE]
                     [--out DIR] [--log FILE]
   shoreflop clock-length ROUTE_REPORT ROUTE_REPORT ...
+  shoreflop timing-bench --rate-from DATASHEET [--out FILE]
+  shoreflop timing --rate-from DATASHEET [--dir DIR] [--vdd V]
+  shoreflop jitter [--dir DIR] [--header FILE] [--netlist FILE] [--vdd V]
   shoreflop cells";
 
 struct Arguments {
@@ -323,6 +329,64 @@ fn current_command(args: &Arguments) -> Result<()> {
     current::command(cell, &paths, rate)
 }
 
+// the timing bench of shodfr_bt at the datasheet's maximum rate
+fn timing_rate(args: &Arguments) -> Result<(f64, String)> {
+    let path = args.value("rate-from").ok_or_else(|| anyhow!("the timing bench needs --rate-from DATASHEET"))?;
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {path}"))?;
+    Ok((timing::datasheet_rate(&text).with_context(|| path.to_string())?, path.to_string()))
+}
+
+fn timing_bench(args: &Arguments) -> Result<()> {
+    args.only(&["rate-from", "out"])?;
+    let (rate, source) = timing_rate(args)?;
+    let deck = timing::deck(rate, &source)?;
+    match args.value("out") {
+        Some(path) => std::fs::write(path, deck).with_context(|| format!("cannot write {path}")),
+        None => {
+            print!("{deck}");
+            Ok(())
+        }
+    }
+}
+
+// signoff's post command of the timing bench: the run's folder and VDD come from signoff
+fn timing_command(args: &Arguments) -> Result<()> {
+    args.only(&["rate-from", "dir", "vdd"])?;
+    let (rate, _) = timing_rate(args)?;
+    let dir = match args.value("dir") {
+        Some(dir) => PathBuf::from(dir),
+        None => PathBuf::from(std::env::var("SIGNOFF_DIR").map_err(|_| anyhow!("timing needs --dir DIR when SIGNOFF_DIR is not set"))?),
+    };
+    let vdd = timing::vdd_from(args.value("vdd").map(str::to_string).or_else(|| std::env::var("SIGNOFF_VDD").ok()).as_deref())?;
+    let figures = timing::read(&dir, rate, vdd).with_context(|| format!("timing: {}", dir.display()))?;
+    print!("{}", timing::report(&figures)?);
+    Ok(())
+}
+
+// signoff's command bench of the ripple race; each path may come from signoff's environment
+fn jitter_command(args: &Arguments) -> Result<()> {
+    args.only(&["dir", "header", "netlist", "vdd"])?;
+    let given = |option: &str, variable: &str| -> Result<PathBuf> {
+        match args.value(option) {
+            Some(path) => Ok(PathBuf::from(path)),
+            None => std::env::var(variable)
+                .map(PathBuf::from)
+                .map_err(|_| anyhow!("jitter needs --{option} when {variable} is not set")),
+        }
+    };
+    let root = std::env::var("PDK_ROOT").map_err(|_| anyhow!("PDK_ROOT is not set"))?;
+    let paths = jitter::Paths {
+        header: given("header", "SIGNOFF_HEADER")?,
+        netlist: given("netlist", "SIGNOFF_NETLIST")?,
+        kit: jitter::kit_netlist(Path::new(&root))?,
+        dir: given("dir", "SIGNOFF_DIR")?,
+    };
+    let vdd = timing::vdd_from(args.value("vdd").map(str::to_string).or_else(|| std::env::var("SIGNOFF_VDD").ok()).as_deref())?;
+    let figures = jitter::run(&paths, vdd)?;
+    print!("{}", jitter::report(&figures)?);
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let words: Vec<String> = std::env::args().skip(1).collect();
     let Some(command) = words.first() else {
@@ -339,6 +403,9 @@ fn main() -> ExitCode {
         "char" => char_command(&args),
         "datasheet" => datasheet_command(&args),
         "current" => current_command(&args),
+        "timing-bench" => timing_bench(&args),
+        "timing" => timing_command(&args),
+        "jitter" => jitter_command(&args),
         "clock-length" => args.only(&[]).and_then(|()| {
             let paths: Vec<&str> = args.positional.iter().map(String::as_str).collect();
             clock::command(&paths)
