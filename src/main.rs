@@ -2,6 +2,7 @@ mod abstraction;
 mod char;
 mod circuit;
 mod clock;
+mod compare;
 mod corner;
 mod current;
 mod datasheet;
@@ -43,6 +44,7 @@ usage:
   shoreflop current CELL --rate MBPS|--rate-from DATASHEET [--netlist FILE] [--bench FILE] [--routes FILE]
                     [--out DIR] [--log FILE]
   shoreflop clock-length ROUTE_REPORT ROUTE_REPORT ...
+  shoreflop compare [--out FILE] [--lib DIR] [--views DIR] [--runs DIR]
   shoreflop cells";
 
 struct Arguments {
@@ -300,6 +302,17 @@ fn datasheet_command(args: &Arguments) -> Result<()> {
     std::fs::write(out, text).with_context(|| format!("cannot write {out}"))
 }
 
+// doc/comparison.md: our cells beside the kit's, from the committed Liberty
+fn compare_command(args: &Arguments) -> Result<()> {
+    args.only(&["out", "lib", "views", "runs"])?;
+    compare::command(
+        Path::new(args.value("out").unwrap_or("doc/comparison.md")),
+        Path::new(args.value("lib").unwrap_or("lib")),
+        Path::new(args.value("views").unwrap_or("cells")),
+        Path::new(args.value("runs").unwrap_or("build/compare")),
+    )
+}
+
 // the power-path check: the SOA bench on a metered copy of the extracted cell
 fn current_command(args: &Arguments) -> Result<()> {
     args.only(&["rate", "rate-from", "netlist", "bench", "routes", "out", "log"])?;
@@ -339,6 +352,7 @@ fn main() -> ExitCode {
         "char" => char_command(&args),
         "datasheet" => datasheet_command(&args),
         "current" => current_command(&args),
+        "compare" => compare_command(&args),
         "clock-length" => args.only(&[]).and_then(|()| {
             let paths: Vec<&str> = args.positional.iter().map(String::as_str).collect();
             clock::command(&paths)
