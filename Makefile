@@ -56,7 +56,7 @@ $(foreach c,$(CHARACTERISED),$(eval liberty_$(c) := $(TYP_LIB)))
 liberty_shodfr_bt := $(PAD_TYP_LIB)
 $(foreach c,$(CHARACTERISED),$(eval gen_options_$(c) += --liberty $(liberty_$(c))))
 
-.PHONY: budget all devices cells views gds extracted lib datasheet ci-char ci-drc check-devices check-router-cell check-router-cases check-power-cell check-current check-clock-length sizing sizing-registered sizing-extracted test ci signoff pending clean
+.PHONY: budget all devices cells views gds extracted lib datasheet compare ci-char ci-drc check-devices check-router-cell check-router-cases check-power-cell check-current check-clock-length sizing sizing-registered sizing-extracted test ci signoff pending clean
 .DELETE_ON_ERROR:
 
 all: cells lib
@@ -146,6 +146,14 @@ datasheet: extracted
 	$(MAKE) --no-print-directory -j3 $(foreach c,$(CURRENT_CELLS),meter-$(c))
 	$(BIN) datasheet --figures build/datasheet --routes build/gds --current build/current --out doc/datasheet.md \
 	  --run "\`make datasheet\` on the tree of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes')"
+
+# COMPARISON
+# Our cells beside the kit's, from the committed Liberty and LEFs and the kit's
+# Liberty at typ and slow, with two kit cells simulated again at typ from the
+# kit's netlist (a few seconds). make ci leaves it out.
+
+compare: $(BIN)
+	$(BIN) compare --out doc/comparison.md --runs build/compare
 
 # OWN CHECKS
 # The access cells alone and abutted in pairs, the router and power test cells

@@ -57,7 +57,10 @@ minutes of ngspice, into `doc/sizing/`), `make sizing-registered` (the
 balance of shodfr_bt on extracted candidates, about an hour),
 `make sizing-extracted` (the same corner sweep on the extracted layouts),
 `make lib` (`signoff extract` and the
-three corners of `shoreflop char` side by side) and `make datasheet` (char
+three corners of `shoreflop char` side by side), `make compare` (our cells
+beside the nearest cells of the kit at typ and slow, from the committed
+Liberty and the kit's, into `doc/comparison.md`, a few seconds) and
+`make datasheet` (char
 again with the clock and PRBS7 benches and the metered SOA benches, about a
 quarter of an hour, into `doc/datasheet.md`, whose registered cells' table
 comes from the committed Liberty). `make views` also copies `build/lib/*.lib` into `lib/`.
@@ -69,6 +72,8 @@ current, reverse emitter-base voltage and collector-emitter voltage of Qa and
 Qb over every edge (and, with `--three-state`, over the Z state), `char`,
 which writes Liberty at one corner (`doc/characterisation.md`),
 `datasheet`, which builds `doc/datasheet.md` from char's figures,
+`compare`, which sets the committed Liberty beside the kit's and checks its
+reading of the kit's Liberty against ngspice runs of the kit's netlist,
 `clock-length`, which compares the CLK lengths of route reports, and
 `current`, which runs the SOA bench of a cell with a stage on a metered copy
 of its extracted netlist and holds each power-path branch to its routed
@@ -97,7 +102,10 @@ liberty-db 0.17.5 (MIT). char builds each library as a tree of Liberty
 groups; liberty-db parses that tree, which checks every attribute against
 the Liberty reference, writes the file with its own formatter and reads it
 back. liberty-io 0.0.4 was tried first: it parses Liberty but has no writer
-for its group tree (and is AGPL-3.0), so it does not serve. lef21 parses only files, so the template
+for its group tree (and is AGPL-3.0), so it does not serve.
+`shoreflop compare` reads the kit's Liberty with liberty-db too, which
+parses the standard-cell and sg13g2_io libraries of typ and slow as they
+lie in the kit. lef21 parses only files, so the template
 reader writes the kit's IO LEF, with its missing `END LIBRARY` line added, to
 a temporary file before parsing it.
 
@@ -112,7 +120,7 @@ a temporary file before parsing it.
 | `lib/` | generated and committed Liberty at typ, slow and fast |
 | `signoff/` | sign-off configuration, the specification's locked limits, the pending list |
 | `tests/cases/`, `tests/faults/` | our test inputs and the planted faults |
-| `doc/` | the slice template, the sizing study and its run reports, characterisation, the datasheet, the budget, the review table |
+| `doc/` | the slice template, the sizing study and its run reports, characterisation, the datasheet, the comparison with the kit's cells, the budget, the review table |
 
 GDS, extracted netlists and logs stay under `build/` and are never committed.
 
