@@ -153,6 +153,33 @@ Qa carries a few µA at most, because N2's source sits one VBE above ground
 and its overdrive is about zero. Qb lifts the first fifth of the rise, capped
 by its ballast. The rest of both edges is CMOS.
 
+## What the HBTs contribute at 1.2 V
+
+Little speed. Both brackets of equations 10.15a and 10.15b are negative at
+typ (section Equations 10.15 to 10.17 at 1.2 V), so neither HBT has the
+overdrive that the textbook's stage relies on. They would turn positive
+only with VDD above VBE + VT, about 1.29 V for Qa and 1.24 V for Qb with
+VBE read at 1 mA. We have not run the stage at such a supply. The corner
+sweeps give each HBT's collector charge over the load's charge:
+
+| Cell and run | Qb share of the rise at typ | Qa share of the fall, every corner |
+|---|---|---|
+| shbinv_nx1, sizing run (`make sizing`) | 0.187 | −0.001 |
+| shbinv_nx1, extracted (`make sizing-extracted`) | 0.209 | −0.001 |
+| shbtri_nx1, sizing run (`make sizing`) | 0.210 | −0.001 |
+| shbtri_nx1, extracted (`make sizing-extracted`) | 0.247 | −0.001 |
+
+- Qb starts the rise as an emitter follower and moves a fifth to a quarter
+  of the load's charge, capped by its ballast. P1 and Pb move the rest.
+- Qa moves nothing of the fall, which the NMOS pair N2 and Na carries.
+- Without the clamps the stage does not swing into a load at all (section
+  The inverter of Fig. 10.23).
+- The stage is slower than the kit's CMOS. On the schematic the slower edge
+  of shbinv_nx1 at typ is 330.6 ps, and sg13g2_buf_16 from the kit's netlist
+  takes 187.5 ps under the same edge and load (the corner sweep of the
+  sizing run). Comparison with the kit's cells sets the committed Liberty of
+  every cell beside the kit's at typ and slow.
+
 ## The inverter of Fig. 10.23
 
 The textbook's first circuit (no clamps, N1 to ground) was simulated at typ
