@@ -885,7 +885,7 @@ pub fn document(sheets: &[Sheet], checks: &[Check], shares: &Shares, run: &Run) 
         out,
         "Every built cell stands here beside the nearest cells of the kit, at the same input slew of {:.2} ns and at our cell's rated load, \
 at typ and slow. Our figures come from the committed Liberty ({}) and our areas from the committed LEFs. The kit's figures come from \
-its own Liberty of the same corner. `shoreflop compare` wrote this page on {}.\n",
+its own Liberty of the same corner. `make compare` (`shoreflop compare`) wrote this page on {}.\n",
         liberty::SPECIFY_SLEW_NS,
         run.liberty,
         run.tree
@@ -1021,8 +1021,12 @@ The kit's netlist is the cells' schematic, and the kit does not say whether its 
             line("leakage (nW)".into(), check.liberty.leakage, leakage, &nw);
         }
     }
-    let points: Vec<String> = checks.iter().map(|c| format!("{} for {}", c.simulated.points, c.simulated.probe.arc.cell)).collect();
-    writeln!(out, "\nThe transients took {} time points.\n", points.join(" and ")).unwrap();
+    let points: Vec<String> = checks
+        .iter()
+        .enumerate()
+        .map(|(k, c)| format!("{}{} for {}", c.simulated.points, if k == 0 { " time points" } else { "" }, c.simulated.probe.arc.cell))
+        .collect();
+    writeln!(out, "\nThe transients took {}.\n", points.join(" and ")).unwrap();
 
     writeln!(out, "## The HBTs\n").unwrap();
     writeln!(
