@@ -2,6 +2,7 @@ mod abstraction;
 mod char;
 mod circuit;
 mod clock;
+mod compare;
 mod corner;
 mod current;
 mod datasheet;
@@ -49,6 +50,7 @@ usage:
   shoreflop timing-bench --rate-from DATASHEET [--out FILE]
   shoreflop timing --rate-from DATASHEET [--dir DIR] [--vdd V]
   shoreflop jitter [--dir DIR] [--header FILE] [--netlist FILE] [--vdd V]
+  shoreflop compare [--out FILE] [--lib DIR] [--views DIR] [--runs DIR]
   shoreflop cells";
 
 struct Arguments {
@@ -306,6 +308,17 @@ fn datasheet_command(args: &Arguments) -> Result<()> {
     std::fs::write(out, text).with_context(|| format!("cannot write {out}"))
 }
 
+// doc/comparison.md: our cells beside the kit's, from the committed Liberty
+fn compare_command(args: &Arguments) -> Result<()> {
+    args.only(&["out", "lib", "views", "runs"])?;
+    compare::command(
+        Path::new(args.value("out").unwrap_or("doc/comparison.md")),
+        Path::new(args.value("lib").unwrap_or("lib")),
+        Path::new(args.value("views").unwrap_or("cells")),
+        Path::new(args.value("runs").unwrap_or("build/compare")),
+    )
+}
+
 // the power-path check: the SOA bench on a metered copy of the extracted cell
 fn current_command(args: &Arguments) -> Result<()> {
     args.only(&["rate", "rate-from", "netlist", "bench", "routes", "out", "log"])?;
@@ -406,6 +419,7 @@ fn main() -> ExitCode {
         "timing-bench" => timing_bench(&args),
         "timing" => timing_command(&args),
         "jitter" => jitter_command(&args),
+        "compare" => compare_command(&args),
         "clock-length" => args.only(&[]).and_then(|()| {
             let paths: Vec<&str> = args.positional.iter().map(String::as_str).collect();
             clock::command(&paths)
