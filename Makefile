@@ -56,7 +56,7 @@ $(foreach c,$(CHARACTERISED),$(eval liberty_$(c) := $(TYP_LIB)))
 liberty_shodfr_bt := $(PAD_TYP_LIB)
 $(foreach c,$(CHARACTERISED),$(eval gen_options_$(c) += --liberty $(liberty_$(c))))
 
-.PHONY: budget all devices cells views gds extracted lib datasheet compare ci-char ci-drc check-devices check-router-cell check-router-cases check-power-cell check-current check-clock-length sizing sizing-registered sizing-extracted test ci signoff pending clean
+.PHONY: budget all devices cells views gds extracted lib datasheet compare timing-bench ci-char ci-drc check-devices check-router-cell check-router-cases check-power-cell check-current check-clock-length sizing sizing-registered sizing-extracted test ci signoff pending clean
 .DELETE_ON_ERROR:
 
 all: cells lib
@@ -154,6 +154,15 @@ datasheet: extracted
 
 compare: $(BIN)
 	$(BIN) compare --out doc/comparison.md --runs build/compare
+
+# TIMING BENCH
+# The PRBS7 part of timing_shodfr_bt runs at the lowest maximum rate that the
+# committed datasheet gives shodfr_bt; a unit test holds the committed deck to
+# this target's output, so a new datasheet rate fails the tests until the
+# bench is written again.
+
+timing-bench: $(BIN)
+	$(BIN) timing-bench --rate-from doc/datasheet.md --out benches/timing_shodfr_bt.sp
 
 # OWN CHECKS
 # The access cells alone and abutted in pairs, the router and power test cells

@@ -234,24 +234,30 @@ fn waves(dir: &Path, log: &str, tag: &str, stop: f64) -> Result<Waves> {
     Ok(waves)
 }
 
-// The toggling pattern at both loads runs in one session and PRBS7 in another,
-// side by side, one ngspice thread each.
+// Each run is a session of its own, the three side by side, one ngspice
+// thread each.
 pub fn run(paths: &Paths, vdd: f64) -> Result<Figures> {
     let toggle = schedule(&toggling());
     let prbs = schedule(&datasheet::prbs7());
     let alter = format!("alter cpad {RATED_LOAD:e}");
 
-    let (first, second) = std::thread::scope(|scope| {
-        let first = scope.spawn(|| session(paths, "jitter_toggle", &[(TOGGLE, &toggle, None), (RATED, &toggle, Some(alter.as_str()))]));
-        let second = scope.spawn(|| session(paths, "jitter_prbs", &[(PRBS, &prbs, None)]));
-        (first.join(), second.join())
+    let results = std::thread::scope(|scope| {
+        let handles = [
+            scope.spawn(|| session(paths, "jitter_toggle", &[(TOGGLE, &toggle, None)])),
+            scope.spawn(|| session(paths, "jitter_rated", &[(RATED, &toggle, Some(alter.as_str()))])),
+            scope.spawn(|| session(paths, "jitter_prbs", &[(PRBS, &prbs, None)])),
+        ];
+        handles.map(|h| h.join())
     });
-    let (first_dir, first_log) = first.map_err(|_| anyhow!("the toggling session's thread panicked"))??;
-    let (second_dir, second_log) = second.map_err(|_| anyhow!("the PRBS7 session's thread panicked"))??;
+    let mut sessions = vec![];
+    for result in results {
+        sessions.push(result.map_err(|_| anyhow!("a jitter session's thread panicked"))??);
+    }
+    let [(toggle_dir, toggle_log), (rated_dir, rated_log), (prbs_dir, prbs_log)] = <[(PathBuf, String); 3]>::try_from(sessions).unwrap();
 
-    let toggle_race = race(&waves(&first_dir, &first_log, TOGGLE, toggle.stop)?, &toggle, vdd).context("toggling, 0.5 pF")?;
-    let (rated, rated_mean) = timed(&waves(&first_dir, &first_log, RATED, toggle.stop)?, "v(pad)", "PAD", &toggle, vdd).context("toggling, 1 pF")?;
-    let prbs_race = race(&waves(&second_dir, &second_log, PRBS, prbs.stop)?, &prbs, vdd).context("PRBS7, 0.5 pF")?;
+    let toggle_race = race(&waves(&toggle_dir, &toggle_log, TOGGLE, toggle.stop)?, &toggle, vdd).context("toggling, 0.5 pF")?;
+    let (rated, rated_mean) = timed(&waves(&rated_dir, &rated_log, RATED, toggle.stop)?, "v(pad)", "PAD", &toggle, vdd).context("toggling, 1 pF")?;
+    let prbs_race = race(&waves(&prbs_dir, &prbs_log, PRBS, prbs.stop)?, &prbs, vdd).context("PRBS7, 0.5 pF")?;
     Ok(Figures { toggle: toggle_race, rated, rated_mean, prbs: prbs_race })
 }
 

@@ -371,8 +371,8 @@ fn timing_command(args: &Arguments) -> Result<()> {
         None => PathBuf::from(std::env::var("SIGNOFF_DIR").map_err(|_| anyhow!("timing needs --dir DIR when SIGNOFF_DIR is not set"))?),
     };
     let vdd = timing::vdd_from(args.value("vdd").map(str::to_string).or_else(|| std::env::var("SIGNOFF_VDD").ok()).as_deref())?;
-    let figures = timing::read(&dir, rate, vdd).with_context(|| format!("timing: {}", dir.display()))?;
-    print!("{}", timing::report(&figures)?);
+    let (figures, shares) = timing::read(&dir, rate, vdd).with_context(|| format!("timing: {}", dir.display()))?;
+    print!("{}", timing::report(&figures, &shares)?);
     Ok(())
 }
 

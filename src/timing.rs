@@ -38,6 +38,12 @@ const LONGEST_PERIOD: f64 = 2.0 * (PATTERN_START - SETTLED_CLOCK[1] - HIGH_TIME)
 pub const FULL: &str = "timing_full";
 pub const HALF: &str = "timing_half";
 
+// the load's and each HBT's current, for the share of each edge's charge that
+// the HBT moves
+const LOAD_CURRENT: &str = "@cl[i]";
+const QA_CURRENT: &str = "@q.x1.xqqa.qnpn13g2[ic]";
+const QB_CURRENT: &str = "@q.x1.xqqb.qnpn13g2[ic]";
+
 #[derive(Debug)]
 pub struct Schedule {
     pub period: f64,
@@ -116,7 +122,9 @@ pub fn deck(rate: f64, source: &str) -> Result<String> {
     writeln!(deck, ".control").unwrap();
     writeln!(deck, "set wr_singlescale").unwrap();
     writeln!(deck, "set wr_vecnames").unwrap();
-    char::transient(&mut deck, FULL, schedule.stop, MAX_STEP, "v(clk) v(pad)");
+    let vectors = format!("v(clk) v(pad) {LOAD_CURRENT} {QA_CURRENT} {QB_CURRENT}");
+    writeln!(deck, "save {vectors}").unwrap();
+    char::transient(&mut deck, FULL, schedule.stop, MAX_STEP, &vectors);
     writeln!(deck, "alter cl {HALF_LOAD:e}").unwrap();
     char::transient(&mut deck, HALF, HALF_STOP, MAX_STEP, "v(clk) v(pad)");
     writeln!(deck, ".endc").unwrap();
@@ -181,9 +189,32 @@ pub fn figures(full: &Waves, half: &Waves, schedule: &Schedule, vdd: f64) -> Res
     Ok(Figures { rise, fall, half_rise, half_fall, pattern })
 }
 
+// Qb's collector charge over the load's charge in the settled rise, and Qa's
+// over the load's in the settled fall
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Shares {
+    pub qb_rise: f64,
+    pub qa_fall: f64,
+}
+
+pub fn shares(full: &Waves) -> Result<Shares> {
+    let windows = [(SETTLED_CLOCK[0], SETTLED_CLOCK[1]), (SETTLED_CLOCK[1], PATTERN_START)];
+    let mut found = [0.0; 2];
+    for (k, ((from, to), device)) in windows.iter().zip([QB_CURRENT, QA_CURRENT]).enumerate() {
+        let load = full.integral(LOAD_CURRENT, *from, *to)?;
+        let moved = full.integral(device, *from, *to)?;
+        let rising = k == 0;
+        if (rising && load <= 0.0) || (!rising && load >= 0.0) {
+            bail!("the load's charge in the settled {} is {load:e} C, of the wrong sign", if rising { "rise" } else { "fall" });
+        }
+        found[k] = moved / load.abs();
+    }
+    Ok(Shares { qb_rise: found[0], qa_fall: found[1] })
+}
+
 // signoff keeps stdout and stderr of a post command in one file; the stderr
 // lines carry no "=", so that none of them reads as a figure
-pub fn report(figures: &Figures) -> Result<String> {
+pub fn report(figures: &Figures, shares: &Shares) -> Result<String> {
     let mut out = String::new();
     let f = figures;
     launch::figure(&mut out, "clk_pad_rise_ns", f.rise * 1e9)?;
@@ -198,12 +229,14 @@ pub fn report(figures: &Figures) -> Result<String> {
     launch::figure(&mut out, "pattern_rise_spread_ps", f.pattern.rise * 1e12)?;
     launch::figure(&mut out, "pattern_fall_spread_ps", f.pattern.fall * 1e12)?;
     launch::figure(&mut out, "pattern_spread_ps", f.pattern.worst().0 * 1e12)?;
+    launch::figure(&mut out, "qb_share_of_rise", shares.qb_rise)?;
+    launch::figure(&mut out, "qa_share_of_fall", shares.qa_fall)?;
     Ok(out)
 }
 
 // COMMANDS
 
-pub fn read(dir: &Path, rate: f64, vdd: f64) -> Result<Figures> {
+pub fn read(dir: &Path, rate: f64, vdd: f64) -> Result<(Figures, Shares)> {
     let schedule = schedule(rate)?;
     let log_path = dir.join("run.log");
     let log = std::fs::read(&log_path).with_context(|| format!("cannot read {}", log_path.display()))?;
@@ -214,7 +247,7 @@ pub fn read(dir: &Path, rate: f64, vdd: f64) -> Result<Figures> {
     char::reached(&full, schedule.stop).context(FULL)?;
     let half = char::read_waves(dir, HALF, &counts)?;
     char::reached(&half, HALF_STOP).context(HALF)?;
-    figures(&full, &half, &schedule, vdd)
+    Ok((figures(&full, &half, &schedule, vdd)?, shares(&full)?))
 }
 
 pub fn vdd_from(text: Option<&str>) -> Result<f64> {
@@ -251,7 +284,8 @@ mod tests {
         let sheet = std::fs::read_to_string("doc/datasheet.md").unwrap();
         let rate = datasheet_rate(&sheet).unwrap();
         let committed = std::fs::read_to_string("benches/timing_shodfr_bt.sp").unwrap();
-        assert_eq!(committed, deck(rate, "doc/datasheet.md").unwrap(), "make timing-bench writes the bench again");
+        let generated = deck(rate, "doc/datasheet.md").unwrap();
+        assert!(committed == generated, "benches/timing_shodfr_bt.sp is not the generator's output; make timing-bench writes it again");
     }
 
     #[test]
@@ -337,7 +371,7 @@ mod tests {
         assert!((f.half_rise - 0.6e-9).abs() < 0.05e-12);
         assert!((f.half_fall - 0.603e-9).abs() < 0.05e-12);
         assert!((f.pattern.worst().0 - 1e-12).abs() < 0.05e-12, "{:?}", f.pattern);
-        let text = report(&f).unwrap();
+        let text = report(&f, &Shares { qb_rise: 0.2, qa_fall: 0.01 }).unwrap();
         assert!(text.contains("mismatch_ps = 3.0000"), "{text}");
         assert!(text.contains("mismatch_signed_ps = 3.0000"), "{text}");
         assert!(text.contains("mismatch_half_load_ps = 3.0000"), "{text}");
@@ -351,10 +385,32 @@ mod tests {
         let s = schedule(201e6).unwrap();
         let full = ideal(&s, s.stop, 0.7e-9, 0.705e-9, 0.0, 1.2);
         let half = ideal(&s, HALF_STOP, 0.6e-9, 0.6e-9, 0.0, 1.2);
-        let text = report(&figures(&full, &half, &s, 1.2).unwrap()).unwrap();
+        let text = report(&figures(&full, &half, &s, 1.2).unwrap(), &Shares { qb_rise: 0.2, qa_fall: 0.01 }).unwrap();
         assert!(text.contains("clk_pad_ns = 7.0500"), "{text}");
         assert!(text.contains("mismatch_ps = 5.0000"), "{text}");
         assert!(text.contains("mismatch_signed_ps = -5.0000"), "{text}");
+    }
+
+    // 1 pC into the load in each settled edge's window, of which Qb moves
+    // 0.2 pC on the rise and Qa 0.01 pC on the fall
+    #[test]
+    fn the_shares_are_each_hbt_s_charge_over_the_load_s() {
+        let time: Vec<f64> = (0..=4000).map(|k| k as f64 * 10e-12).collect();
+        let pulse = |t: f64, from: f64, amps: f64| if t >= from && t < from + 1e-9 { amps } else { 0.0 };
+        let load: Vec<f64> = time.iter().map(|&t| pulse(t, 6e-9, 1e-3) + pulse(t, 21e-9, -1e-3)).collect();
+        let qa: Vec<f64> = time.iter().map(|&t| pulse(t, 21e-9, 1e-5)).collect();
+        let qb: Vec<f64> = time.iter().map(|&t| pulse(t, 6e-9, 2e-4)).collect();
+        let names = ["time", LOAD_CURRENT, QA_CURRENT, QB_CURRENT].iter().map(|n| n.to_string()).collect();
+        let waves = Waves { names, time, columns: vec![load.clone(), qa.clone(), qb.clone()] };
+        let found = shares(&waves).unwrap();
+        assert!((found.qb_rise - 0.2).abs() < 0.005, "{found:?}");
+        assert!((found.qa_fall - 0.01).abs() < 0.0005, "{found:?}");
+
+        // a load current of the wrong sign means the edges were read the wrong way round
+        let flipped: Vec<f64> = load.iter().map(|v| -v).collect();
+        let names = ["time", LOAD_CURRENT, QA_CURRENT, QB_CURRENT].iter().map(|n| n.to_string()).collect();
+        let time: Vec<f64> = (0..=4000).map(|k| k as f64 * 10e-12).collect();
+        assert!(shares(&Waves { names, time, columns: vec![flipped, qa, qb] }).is_err());
     }
 
     #[test]

@@ -59,7 +59,9 @@ balance of shodfr_bt on extracted candidates, about an hour),
 `make lib` (`signoff extract` and the
 three corners of `shoreflop char` side by side), `make compare` (our cells
 beside the nearest cells of the kit at typ and slow, from the committed
-Liberty and the kit's, into `doc/comparison.md`, a few seconds) and
+Liberty and the kit's, into `doc/comparison.md`, a few seconds),
+`make timing-bench` (writes `benches/timing_shodfr_bt.sp` again at the
+datasheet's maximum rate of shodfr_bt) and
 `make datasheet` (char
 again with the clock and PRBS7 benches and the metered SOA benches, about a
 quarter of an hour, into `doc/datasheet.md`, whose registered cells' table
@@ -74,10 +76,15 @@ which writes Liberty at one corner (`doc/characterisation.md`),
 `datasheet`, which builds `doc/datasheet.md` from char's figures,
 `compare`, which sets the committed Liberty beside the kit's and checks its
 reading of the kit's Liberty against ngspice runs of the kit's netlist,
-`clock-length`, which compares the CLK lengths of route reports, and
+`clock-length`, which compares the CLK lengths of route reports,
 `current`, which runs the SOA bench of a cell with a stage on a metered copy
 of its extracted netlist and holds each power-path branch to its routed
-wiring. `gen
+wiring, `timing-bench`, which writes the timing bench of shodfr_bt,
+`timing`, which the timing bench runs after ngspice to time every launch
+from CLK to PAD (the settled rise and fall at the rated and half load, and
+the spread of each polarity under PRBS7), and `jitter`, signoff's command
+bench that races shodfr_bt against sg13g2_dfrbp_1 driving sg13g2_ebufn_2
+under a 30 mV, 13 MHz ripple on VDD (`doc/launch.md`). `gen
 --liberty` writes the Verilog `specify` delays from the committed typ
 Liberty, at 0.15 ns input slew and the rated load.
 
@@ -113,8 +120,8 @@ a temporary file before parsing it.
 
 | Path | Contents |
 |---|---|
-| `src/` | the shoreflop crate: cell table, circuits, floorplan, router, GDS and LEF writers, the ngspice runner, the sizing study, the SOA picker, characterisation, Liberty and the datasheet |
-| `benches/` | ngspice decks of the specification's swing and SOA rows, run by signoff on the extracted cells |
+| `src/` | the shoreflop crate: cell table, circuits, floorplan, router, GDS and LEF writers, the ngspice runner, the sizing study, the SOA picker, characterisation, Liberty, the datasheet, the launch timing and jitter benches and the comparison with the kit |
+| `benches/` | ngspice decks of the specification's swing, SOA and timing rows, run by signoff on the extracted cells |
 | `scripts/devices.py` | kit PCells wrapped in pin-access cells, into `build/devices/` |
 | `cells/NAME/` | generated and committed views: `.sym`, `.cdl`, `.v`, `.lef` |
 | `lib/` | generated and committed Liberty at typ, slow and fast |
