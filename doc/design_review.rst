@@ -82,9 +82,11 @@ Serious findings
        ``doc/sizing/shbtri_nx1.md``; for shodfr_bt, whose flip-flop and
        wiring move the balance by tens of picoseconds, the study balances
        the extracted cell (``shoreflop size --registered``,
-       ``doc/sizing/shodfr_bt.md``). *Not built*: ``timing_shodfr_bt``,
-       which carries the mismatch rows (pending
-       ``shoreflop:spec:shodfr_bt_mismatch_*``).
+       ``doc/sizing/shodfr_bt.md``). ``timing_shodfr_bt`` judges the
+       mismatch rows of shodfr_bt at typ, slow and fast (``doc/launch.md``):
+       +6.4 ps at typ and −5.9 ps at slow at the rated load pass. *Not met*:
+       +29.7 ps at typ and +40.5 ps at slow at half the rated load, and
+       −24.3 ps on fast devices at 125 °C, each in its own pending row.
    * - 5
      - Commands wrote into the committed paths, so ``[[rebuilt]]`` compared
        each view with itself.
@@ -141,8 +143,9 @@ Serious findings
      - Decoupling in every slice; an ngspice transient of the extracted bank;
        mismatch shown at VDD ± 10 mV.
      - Decoupling: every built slice fills its HBT band with MOS capacitors
-       (``gen``). *Not built*: the bank transient and
-       ``shodfr_bt_mismatch_vdd``.
+       (``gen``). ``shodfr_bt_mismatch_vdd`` (stretch) is met, 7.7 ps at
+       1.19 V and 5.2 ps at 1.21 V (``doc/launch.md``). *Not built*: the bank
+       transient.
    * - 10
      - A plain ratio of jitter spreads against the much slower
        sg13g2_ebufn_2 hides the stage's supply sensitivity.
@@ -150,8 +153,12 @@ Serious findings
      - Show jitter, with the spread per unit of mean delay beside the ratio.
      - The stretch rows ``shodfr_bt_jitter_ratio`` and
        ``shodfr_bt_jitter_per_delay`` of the locked limits, both printed by
-       ``jitter_shodfr_bt``. *Not built*: the bench comes with shodfr_bt
-       (pending ``unbuilt:proof:jitter``).
+       ``jitter_shodfr_bt`` (``shoreflop jitter``, ``doc/launch.md``): 0.296
+       and 0.619 at typ, both met. Unit tests of ``src/launch.rs`` (the edge
+       finder on a known wave, a glitch, a wrong capture, a schedule off the
+       clock, the worse polarity in either order, too few edges of either
+       polarity) and of ``src/jitter.rs`` (both ratios with the polarities
+       swapped, a kit cell the netlist lacks).
 
 Cases of the second plan review
 -------------------------------
@@ -238,8 +245,13 @@ Later findings of the second round
        ``the_rate_needs_every_longer_period_to_pass_in_either_order``,
        ``a_grid_that_never_or_always_passes_fails`` and
        ``spread_takes_the_worse_polarity_in_either_order`` in
-       ``src/datasheet.rs``. *Not built*: the PRBS7 run of
-       ``timing_shodfr_bt`` and its row (``unbuilt:cell:shodfr_bt``).
+       ``src/datasheet.rs``. ``timing_shodfr_bt`` runs PRBS7 at the
+       datasheet's maximum rate of shodfr_bt, and our row
+       ``shodfr_bt_pattern_spread`` holds its spread to 2 ps at every
+       corner (0.71 ps at most, ``doc/launch.md``); the unit tests of
+       ``src/timing.rs`` (an ideal cell with a known memory, a cut run,
+       the committed deck against the generator) and
+       ``prbs7_repeats_after_127_bits_with_the_runs_of_a_maximal_sequence``.
    * - 17
      - bu, bd and the Y branches carry most of the load's charge but were
        routed at minimum width with one cut.
@@ -303,6 +315,21 @@ Later findings of the second round
        type with a stage (``unbuilt:cell:shodfrse_bt``). The flip-flop's
        wiring still differs between shdfr and shodfr_bt, because the
        placement of the bare flip-flop pairs its devices differently.
+   * - 21
+     - The first stage was 3.3 to 4 times slower than sg13g2_buf_16 on the
+       same load, and the sizing had only a balance objective.
+     - Partly built. The stage cells were sized for speed after balance
+       (``doc/sizing.md``). ``shoreflop compare`` sets every built cell
+       beside the kit's nearest cells at typ and slow
+       (``doc/comparison.md``): shodfr_bt takes 798.1 ps from CLK to PAD at
+       typ against 559.1 ps for sg13g2_dfrbp_1 driving sg13g2_buf_16 into
+       the same 1 pF.
+     - The unit tests of ``src/compare.rs``: the kit's own table value at a
+       grid point and within 1 % between points, ``nokit``, missing and
+       garbled Liberty, the slower edge in either order, and sg13g2_buf_16
+       and sg13g2_ebufn_2 simulated from the kit's netlist with char's
+       method within 15 % of the kit's Liberty. *Not met*: the speed; the
+       faster launch waits on the balance over the load.
 
 Other points
 ------------
@@ -355,4 +382,5 @@ Other points
      - *not built* (``unbuilt:proof:bank8``).
    * - The 0.5 ns clock-to-pad stretch looked out of reach.
      - Kept as a stretch row.
-     - *not built*: ``timing_shodfr_bt``.
+     - ``shodfr_bt_delay`` in ``timing_shodfr_bt``: 0.798 ns at typ,
+       missed (``doc/launch.md``).

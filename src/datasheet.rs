@@ -540,6 +540,36 @@ mod tests {
         assert!(twice.contains("000000") && !twice.contains("0000000"));
     }
 
+    // A maximal sequence of degree 7 repeats after exactly 127 bits and holds,
+    // around its circle, 2^(5-k) runs of length k of each level for k up to
+    // 5, one run of six zeros and one of seven ones.
+    #[test]
+    fn prbs7_repeats_after_127_bits_with_the_runs_of_a_maximal_sequence() {
+        let bits = prbs7();
+        for shift in 1..127 {
+            assert!((0..127).any(|k| bits[k] != bits[(k + shift) % 127]), "repeats after {shift}");
+        }
+        let start = (0..127).find(|&k| bits[k] != bits[(k + 126) % 127]).unwrap();
+        let mut runs: std::collections::BTreeMap<(bool, usize), usize> = Default::default();
+        let mut length = 0;
+        for step in 0..127 {
+            let k = (start + step) % 127;
+            length += 1;
+            if bits[(k + 1) % 127] != bits[k] {
+                *runs.entry((bits[k], length)).or_default() += 1;
+                length = 0;
+            }
+        }
+        for level in [false, true] {
+            for k in 1..=5 {
+                assert_eq!(runs.get(&(level, k)), Some(&(1 << (5 - k))), "{level} {k}");
+            }
+        }
+        assert_eq!(runs.get(&(true, 7)), Some(&1));
+        assert_eq!(runs.get(&(false, 6)), Some(&1));
+        assert_eq!(runs.values().sum::<usize>(), 64);
+    }
+
     #[test]
     fn spread_just_past_the_limit_fails_the_rate() {
         // 2.1 ps at the shorter period fails, 1.9 ps at the longer passes

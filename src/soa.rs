@@ -3,6 +3,7 @@ use std::path::PathBuf;
 
 use anyhow::{anyhow, bail, Context, Result};
 
+use crate::launch::scientific;
 use crate::spice;
 
 pub const IC_LIMIT_MA: f64 = 3.0; // peak collector current per emitter
@@ -151,15 +152,6 @@ pub fn sources(soa: &Soa) -> Vec<String> {
     let plural = if soa.emitters == 1 { "" } else { "s" };
     lines[0].push_str(&format!(", {} emitter{plural} a device", soa.emitters));
     lines
-}
-
-// as C's %e, which ngspice also prints
-fn scientific(value: f64) -> String {
-    let text = format!("{value:.6e}");
-    let (mantissa, exponent) = text.split_once('e').unwrap();
-    let exponent: i32 = exponent.parse().unwrap();
-    let sign = if exponent < 0 { '-' } else { '+' };
-    format!("{mantissa}e{sign}{:02}", exponent.abs())
 }
 
 // COMMAND

@@ -127,7 +127,7 @@ a temporary file before parsing it.
 | `lib/` | generated and committed Liberty at typ, slow and fast |
 | `signoff/` | sign-off configuration, the specification's locked limits, the pending list |
 | `tests/cases/`, `tests/faults/` | our test inputs and the planted faults |
-| `doc/` | the slice template, the sizing study and its run reports, characterisation, the datasheet, the comparison with the kit's cells, the budget, the review table |
+| `doc/` | the slice template, the sizing study and its run reports, characterisation, the datasheet, the launch timing and jitter of shodfr_bt, the comparison with the kit's cells, the budget, the review table |
 
 GDS, extracted netlists and logs stay under `build/` and are never committed.
 

@@ -168,6 +168,7 @@ sweeps give each HBT's collector charge over the load's charge:
 | shbinv_nx1, extracted (`make sizing-extracted`) | 0.209 | −0.001 |
 | shbtri_nx1, sizing run (`make sizing`) | 0.210 | −0.001 |
 | shbtri_nx1, extracted (`make sizing-extracted`) | 0.247 | −0.001 |
+| shodfr_bt, extracted, its timing bench in the signoff run of commit eee3fa2 | 0.253 | −0.001 to 0.001 |
 
 - Qb starts the rise as an emitter follower and moves a fifth to a quarter
   of the load's charge, capped by its ballast. P1 and Pb move the rest.
