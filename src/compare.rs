@@ -1155,8 +1155,9 @@ mod tests {
 
     #[test]
     fn between_grid_points_the_kit_table_agrees_with_a_hand_interpolation() {
-        // by hand from the four cell_rise values around 0.15 ns and 0.5 pF:
-        // 0.168776 and 0.212744 at 0.0966 ns, 0.195208 and 0.238981 at 0.174 ns
+        // bilinear between the four cell_rise values around 0.15 ns and 0.5 pF,
+        // 0.168776 and 0.212744 at 0.0966 ns, 0.195208 and 0.238981 at 0.174 ns,
+        // with weights 0.6899 in slew and 0.5032 in load between 0.3744 and 0.624 pF
         let stdcell = kit(STDCELL, SIDES[0].stdcell);
         let found = arc_tables(&stdcell, &BUF_16).unwrap().delay[0].at(0.15, 0.5).unwrap();
         assert!((found / 0.20907 - 1.0).abs() < 0.01, "{found}");

@@ -84,6 +84,13 @@ within 0.05 ps of the bench. The same ps-level agreement at both loads, with
 the rise and the fall in their own columns, would not survive a swapped edge
 or a reader off by a factor of two.
 
+The pattern spread and the charge shares have no second simulation. A
+separate reading of the typ run's waveform file with NumPy (a short script,
+not kept) found the same 32 rising and 31 falling launches with spreads of
+0.344 and 0.091 ps, and shares of 0.2533 and −0.0007. The load's charge in
+each settled window came to 1.1999 pC, against C·V = 1.2 pC for 1 pF at
+1.2 V, with the sign of each edge.
+
 ### What the HBTs carry
 
 The same runs give the charge shares. Qb moves 0.25 to 0.29 of the load's
