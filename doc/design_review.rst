@@ -286,12 +286,14 @@ Later findings of the second round
        lightest load on a netlist with merged fingers and cost about 310,000
        points a corner; the registered cells with a stage form a Liberty
        library of their own, characterised in parallel with the rest.
-       *Not met*: the two-core CI run is past 60 minutes. The faster
-       searches of branch ``faster-char`` (about 145,000 to 173,000 points
-       a corner for the flip-flop cells) brought it to 3,956 s, still past,
-       and their Liberty failed signoff's arcs check at shodfr_bt's
-       recovery at slow; main keeps the characterisation of commit 5c8c0b9
-       (``doc/budget.md``, Two cores). *Weakness*: the capture test fails
+       *Not met*: the two-core CI run is past 60 minutes: 5,879 s on a
+       clean clone of commit 100a0a8, characterisation alone 3,886 s
+       (``doc/budget.md``, Two cores), in the pending row
+       ``ci:two_cores``. The faster searches of commits 2f7a908, 043dfe9
+       and faac8bd (about 145,000 to 173,000 points a corner for the
+       flip-flop cells) brought a two-core run to 3,956 s, still past, and
+       their Liberty failed signoff's arcs check at shodfr_bt's recovery at
+       slow; main keeps the characterisation of commit 5c8c0b9. *Weakness*: the capture test fails
        an output more than 5 ps early, which splits that recovery entry
        into passing and failing spans; the committed 79.8 ps stands below
        a failing span (``doc/characterisation.md``, A limit and its pass

@@ -413,6 +413,33 @@ mod tests {
         assert!(shares(&Waves { names, time, columns: vec![flipped, qa, qb] }).is_err());
     }
 
+    fn folder(name: &str, log: &str, full: &str) -> std::path::PathBuf {
+        let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/tests/timing").join(name);
+        std::fs::create_dir_all(&dir).unwrap();
+        std::fs::write(dir.join("run.log"), log).unwrap();
+        std::fs::write(dir.join(format!("{FULL}.txt")), full).unwrap();
+        std::fs::write(dir.join(format!("{HALF}.txt")), "time v(clk) v(pad)\n0 0 0\n1e-9 0 0\n").unwrap();
+        dir
+    }
+
+    #[test]
+    fn a_missing_aborted_or_garbled_run_fails() {
+        let missing = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/tests/timing/nothing_here");
+        assert!(read(&missing, 201e6, 1.2).is_err());
+
+        let aborted = folder("aborted", "points timing_full 2\npoints timing_half 2\ndoAnalyses: TRAN:  Timestep too small\n", "time v(clk) v(pad)\n0 0 0\n1e-9 0 0\n");
+        let text = format!("{:#}", read(&aborted, 201e6, 1.2).unwrap_err());
+        assert!(text.contains("imestep too small"), "{text}");
+
+        let garbled = folder("garbled", "points timing_full 2\npoints timing_half 2\n", "time v(clk) v(pad)\n0 0 0\n1e-9 0 nan\n");
+        assert!(read(&garbled, 201e6, 1.2).is_err());
+
+        // well-formed, but the transient stopped at 1 ns
+        let short = folder("short", "points timing_full 2\npoints timing_half 2\n", "time v(clk) v(pad)\n0 0 0\n1e-9 0 0\n");
+        let text = format!("{:#}", read(&short, 201e6, 1.2).unwrap_err());
+        assert!(text.contains("short of"), "{text}");
+    }
+
     #[test]
     fn a_short_run_or_another_vdd_fails() {
         let s = schedule(201e6).unwrap();

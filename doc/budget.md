@@ -385,6 +385,40 @@ on a branch of commit faac8bd, one core each beside the CI run above; the
 branch was not kept). Alone on a core beside that CI run, shodfr_bt cost
 3.3 ms a time point (570.6 s) and shdfr 1.9 ms (286.5 s).
 
+### The central set on two cores, and the launch benches
+
+`.ci/run` on a clean clone of commit 100a0a8 (the central set with the
+characterisation of commit 5c8c0b9, before the timing and jitter benches),
+with an empty HOME, held to cores 0 and 1, passed in 5,879 s. Runs of ours
+used the other six cores for most of it, among them a whole `signoff run`
+on cores 2 to 7 for 25 minutes.
+
+| Step | Wall time, 2 cores |
+|---|---|
+| unit tests | 241.0 s |
+| device export | 91.2 s |
+| gen, route, abstract | 5.3 s |
+| clock length | 0.2 s |
+| characterisation and drc (side by side) | 3,885.6 s |
+| of which access cell drc | 739.1 s |
+| of which router cell drc | 136.2 s |
+| of which router cases drc | 347.2 s |
+| signoff run (logic 318 s, spec 679 s, arcs 1,182 s and the faults 410 s among its checks) | 1,594.2 s |
+| power-path current | 61.5 s |
+| whole run | 5,879 s |
+
+Characterisation alone is past the 60-minute line on two cores. The row
+`ci:two_cores` in `signoff/pending` carries the measured time.
+
+The timing bench and the jitter bench of shodfr_bt (`doc/launch.md`) add
+to signoff's spec check. In the `signoff run` of commit eee3fa2 on cores 2
+to 7 each timing run took 5 to 8 minutes of one core (28,200 to 31,200 time
+points), and signoff made seven of them; the jitter bench ran three
+sessions of 10 to 12 minutes side by side (38,800 to 48,100 time points
+each). That is about 80 minutes of one core more than before. The rows of
+the fast corner have since been split so that the fast corner's own
+conditions run once, which leaves six timing runs.
+
 ## Twelve cells
 
 The twelve cells of the plan, extrapolated from the measured costs: 4 ms a

@@ -122,7 +122,13 @@ shbtri_nx1, ten in shdfr, none in shodfr_bt) is filled with MOS capacitors betwe
 VSS, alternating an NMOS (W = 4 µm, L = 2 µm, two fingers, gate on VDD) and
 a PMOS of the same size (gate on VSS). They are devices of the circuit, so
 the CDL lists them and LVS matches them. Their capacitance has not been
-measured yet.
+measured yet. Their gate current has: one NMOS and one PMOS of this size
+draw 5.1 nW from VDD at typ (an ngspice operating point of the two devices
+alone with the kit's models, 1.2 V and 25 °C, run once and not kept). That is
+most of the leakage that the Liberty of shdfr, shbinv_nx1 and shbtri_nx1
+gives (26.6, 19.2 and 14.1 nW at typ, with five, three and two pairs), and
+the reason these cells leak far more than the kit's nearest cells in
+`doc/comparison.md` (shdfr 26.6 nW against 0.57 nW for sg13g2_dfrbp_1).
 
 ## Power path
 
