@@ -419,6 +419,47 @@ each). That is about 80 minutes of one core more than before. The rows of
 the fast corner have since been split so that the fast corner's own
 conditions run once, which leaves six timing runs.
 
+With both benches in signoff, `.ci/run` on a clean clone of commit 0612b8b,
+with an empty HOME and held to cores 0 and 1, passed in 7,752 s. For its
+first 20 minutes a CI run of ours held the other six cores (below), and
+then the machine was otherwise idle.
+
+| Step | Wall time, 2 cores |
+|---|---|
+| unit tests | 262.8 s |
+| device export | 107.1 s |
+| gen, route, abstract | 5.8 s |
+| clock length | 0.3 s |
+| characterisation and drc (side by side) | 4,122.0 s |
+| of which access cell drc | 750.3 s |
+| of which router cell drc | 91.8 s |
+| of which router cases drc | 247.7 s |
+| signoff run (logic 354 s, spec 2,840 s, arcs 2,809 s and the faults 348 s among its checks) | 3,191.2 s |
+| power-path current | 62.4 s |
+| whole run | 7,752 s |
+
+signoff's spec check grew from 679 s to 2,840 s on two cores, so the launch
+benches cost about 36 minutes of the two-core run.
+
+On more cores the run fits. `.ci/run` on a clean clone of commit c4494b6
+(the same benches, the fast rows already split), with an empty HOME and held
+to cores 2 to 7 while the two-core run above held cores 0 and 1, passed in
+2,769 s:
+
+| Step | Wall time, 6 cores |
+|---|---|
+| unit tests | 149.4 s |
+| device export | 50.7 s |
+| gen, route, abstract | 5.3 s |
+| clock length | 0.2 s |
+| characterisation and drc (side by side) | 1,354.2 s |
+| of which access cell drc | 302.2 s |
+| of which router cell drc | 34.4 s |
+| of which router cases drc | 165.8 s |
+| signoff run (logic 149 s, spec 1,021 s, arcs 769 s and the faults 142 s among its checks) | 1,164.6 s |
+| power-path current | 44.1 s |
+| whole run | 2,769 s |
+
 ## Twelve cells
 
 The twelve cells of the plan, extrapolated from the measured costs: 4 ms a
