@@ -8,6 +8,7 @@ use serde_json::{json, Value};
 use crate::char::{self, Cell, Form, Waves, MIDDLE};
 use crate::corner::Corner;
 use crate::spice;
+use crate::launch::Spread;
 use crate::{flop, liberty};
 
 // FIGURES
@@ -139,15 +140,7 @@ pub fn delays(waves: &Waves, inputs: &[f64], vdd: f64, stop: f64) -> Result<(Vec
 
 // peak to peak, each polarity, the worse of the two
 pub fn spread(rises: &[f64], falls: &[f64]) -> Result<f64> {
-    let one = |values: &[f64], name: &str| -> Result<f64> {
-        if values.len() < 2 {
-            bail!("{} {name} edges, too few for a spread", values.len());
-        }
-        let high = values.iter().cloned().fold(f64::MIN, f64::max);
-        let low = values.iter().cloned().fold(f64::MAX, f64::min);
-        Ok(high - low)
-    };
-    Ok(one(rises, "rising")?.max(one(falls, "falling")?))
+    Ok(Spread::of(rises, falls, 2)?.worst().0)
 }
 
 // The highest bit rate whose spread holds the limit, with every longer period

@@ -142,9 +142,6 @@ fn timed(waves: &Waves, output: &str, name: &str, schedule: &Schedule, vdd: f64)
     launch::captured(&found, &schedule.expected, name)?;
     let (rises, falls) = launch::by_polarity(&found);
     let (needed_rises, needed_falls) = schedule.counts();
-    if rises.len() < needed_rises || falls.len() < needed_falls {
-        bail!("{name}: {} rising and {} falling launches, fewer than {needed_rises} and {needed_falls}", rises.len(), falls.len());
-    }
     let spread = Spread::of(&rises, &falls, needed_rises.min(needed_falls))?;
     let all: Vec<f64> = rises.iter().chain(&falls).copied().collect();
     Ok((spread, launch::mean(&all)?))

@@ -123,7 +123,7 @@ impl Spread {
     pub fn of(rises: &[f64], falls: &[f64], needed: usize) -> Result<Spread> {
         let one = |values: &[f64], name: &str| -> Result<f64> {
             if values.len() < needed.max(2) {
-                bail!("{} {name} edges, fewer than the {} needed", values.len(), needed.max(2));
+                bail!("{} {name} edges, too few for a spread of {} or more", values.len(), needed.max(2));
             }
             if values.iter().any(|v| !(v.is_finite() && *v > 0.0)) {
                 bail!("a {name} delay is not a positive number");

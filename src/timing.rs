@@ -176,9 +176,6 @@ pub fn figures(full: &Waves, half: &Waves, schedule: &Schedule, vdd: f64) -> Res
     let (rise, fall) = settled(&found)?;
     let (rises, falls) = launch::by_polarity(&found[SETTLED_CLOCK.len()..]);
     let (needed_rises, needed_falls) = schedule.pattern_counts();
-    if rises.len() != needed_rises || falls.len() != needed_falls {
-        bail!("the pattern gave {} rising and {} falling launches, not {needed_rises} and {needed_falls}", rises.len(), falls.len());
-    }
     let pattern = Spread::of(&rises, &falls, needed_rises.min(needed_falls))?;
 
     swing(half, vdd)?;
