@@ -882,6 +882,41 @@ mod tests {
     }
 
     #[test]
+    fn a_wide_output_hands_the_limit_to_a_narrow_supply() {
+        // equal charges on every power net; the output and the stage's nets drawn wide with
+        // via arrays and VSS left at one cut and Metal1 at its minimum
+        let mut wide = String::new();
+        for line in ROUTES.lines() {
+            let fields: Vec<&str> = line.split_whitespace().collect();
+            let widened = match fields.as_slice() {
+                [net, layer, width, "-"] if ["Y", "bu", "bd", "eb", "VDD"].contains(net) && *width != "-" => {
+                    format!("{net} {layer} 2.00 -")
+                }
+                [net, layer, "-", _] if ["Y", "bu", "bd", "eb", "VDD"].contains(net) => format!("{net} {layer} - 12"),
+                _ => line.to_string(),
+            };
+            wide.push_str(&widened);
+            wide.push('\n');
+        }
+        let charges = [
+            ("q_pin_y_in_rise", 1e-12),
+            ("q_pin_y_out_fall", 1e-12),
+            ("q_n2_bd_out_fall", 1e-12),
+            ("q_p1_bu_out_rise", 1e-12),
+            ("q_na_vss_out_fall", 1e-12),
+            ("q_p1_vdd_in_rise", 1e-12),
+        ];
+        let narrow = judge("shbinv_nx1", &inverter(), &log(&charges, false), ROUTES, 268e6).unwrap().0;
+        let (first, _) = worst(&narrow).unwrap();
+        assert!(first.starts_with("Y"), "{first}");
+        let widened = judge("shbinv_nx1", &inverter(), &log(&charges, false), &wide, 268e6).unwrap().0;
+        let (first, rate) = worst(&widened).unwrap();
+        assert_eq!(first, "VSS, the stage's terminals together");
+        assert_eq!(find(&widened, "VSS, the stage's terminals together").set_by, "Metal1 0.21 um");
+        assert!(rate < 0.9 * worst(&widened.iter().filter(|b| b.net != "VSS").cloned().collect::<Vec<_>>()).unwrap().1);
+    }
+
+    #[test]
     fn just_past_a_rating_fails_and_just_under_passes() {
         // 1 pC a cycle through one Via2 cut (0.2 mA) reaches it at 400 Mb/s
         let changes = [("q_n2_bd_out_fall", 1e-12 - 3e-16)];

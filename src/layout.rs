@@ -406,6 +406,10 @@ pub fn route_cell(sym_path: &Path, table: &DeviceTable, devices_gds: &Path, out_
     let text = report(&slice, &routed);
     std::fs::write(out_dir.join(format!("{}.route.txt", sym.cell)), &text)?;
     print!("{text}");
+
+    // the report read back against the power lines
+    let table: Vec<(String, router::Power)> = power.iter().map(|line| (line.net.clone(), line.power)).collect();
+    wiring::meets_table(&wiring::read(&text)?, &table).with_context(|| format!("{}: route report", sym.cell))?;
     Ok(())
 }
 

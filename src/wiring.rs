@@ -269,6 +269,39 @@ fn number(text: &str) -> Result<f64> {
     }
 }
 
+// POWER TABLE
+// Every row of a power net must meet the width and cut count that its power line asks
+// for. A net with a power line but no routed row cannot be judged, so it fails too.
+
+pub fn meets_table(wiring: &Wiring, lines: &[(String, rules::Power)]) -> Result<()> {
+    let mut short = vec![];
+    for (net, power) in lines {
+        let Some(rows) = wiring.nets.get(net) else {
+            bail!("power net {net} has no wiring row in the route report");
+        };
+        for row in rows {
+            match row.least {
+                Least::Width(nm) if nm < power.width => short.push(format!(
+                    "{net} {} {} um against {} um",
+                    row.layer.name(),
+                    microns(nm),
+                    microns(power.width)
+                )),
+                Least::Cuts(count) if count < power.cuts => short.push(format!(
+                    "{net} {} {count} cuts against {}",
+                    row.layer.name(),
+                    power.cuts
+                )),
+                _ => {}
+            }
+        }
+    }
+    if !short.is_empty() {
+        bail!("the wiring falls short of its power table: {}", short.join(", "));
+    }
+    Ok(())
+}
+
 // CURRENT RATING
 // Half the process specification's DC densities, which hold for 11 years at 105 C, since
 // the library is rated to 125 C; mA.
@@ -350,6 +383,46 @@ mod tests {
 
     fn close(a: f64, b: f64) -> bool {
         (a - b).abs() < 1e-9
+    }
+
+    // POWER TABLE
+    const WIDE: &str = "\
+# Route report of shodfr_bt written by shoreflop route
+net length_um
+PAD 30.00
+VSS 40.00
+net layer least_width_um least_cuts
+PAD Metal2 2.00 -
+PAD Via2 - 12
+PAD Metal3 2.00 -
+VSS Metal1 0.21 -
+VSS Via1 - 1
+group spread_um tolerance_um
+net length_um target_um tolerance_um
+";
+
+    fn table(cuts: usize) -> Vec<(String, rules::Power)> {
+        vec![("PAD".to_string(), rules::Power { width: 2000, cuts })]
+    }
+
+    #[test]
+    fn wiring_that_meets_its_table_passes() {
+        meets_table(&read(WIDE).unwrap(), &table(12)).unwrap();
+    }
+
+    #[test]
+    fn one_cut_short_of_the_table_fails() {
+        let error = message(meets_table(&read(WIDE).unwrap(), &table(13)));
+        assert!(error.contains("PAD Via2 12 cuts against 13"), "{error}");
+        let narrow = WIDE.replace("PAD Metal3 2.00 -", "PAD Metal3 1.99 -");
+        let error = message(meets_table(&read(&narrow).unwrap(), &table(12)));
+        assert!(error.contains("PAD Metal3 1.99 um against 2.00 um"), "{error}");
+    }
+
+    #[test]
+    fn a_power_net_without_wiring_fails() {
+        let lines = vec![("bd".to_string(), rules::Power { width: 200, cuts: 1 })];
+        assert!(message(meets_table(&read(WIDE).unwrap(), &lines)).contains("bd has no wiring row"));
     }
 
     // READER
