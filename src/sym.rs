@@ -425,8 +425,8 @@ mod tests {
         assert!(garbled("power bu 480 2", "power bu 0.48 2").contains("not a number of nm"));
         assert!(garbled("power bu 480 2", "power bu 480 two").contains("not a cut count"));
         assert!(garbled("power bu 480 2", "power bu 480 -1").contains("not a cut count"));
-        assert!(garbled("power bu 480 2", "power bu 480 0").contains("outside 1 to 9"));
-        assert!(garbled("power bu 480 2", "power bu 480 10").contains("outside 1 to 9"));
+        assert!(garbled("power bu 480 2", "power bu 480 0").contains("outside 1 to 24"));
+        assert!(garbled("power bu 480 2", "power bu 480 25").contains("outside 1 to 24"));
         assert!(garbled("power bu 480 2", "power bu 485 2").contains("not a multiple of 10 nm"));
         let twice = garbled("power bu 480 2", "power bu 480 2\npower bu 600 2");
         assert!(twice.contains("second power line"));

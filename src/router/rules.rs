@@ -188,8 +188,10 @@ pub struct Power {
     pub cuts: usize,
 }
 
-// Larger arrays would need the wider V1.b1 and V2.b1 space in one direction
-pub const MAX_CUTS: usize = 9;
+// An array never has more than three rows, so the wider V1.b1 and V2.b1 space, which
+// applies only past three rows and three columns, never does
+pub const MAX_CUTS: usize = 24;
+const MAX_ARRAY_ROWS: usize = 3;
 
 pub const MANUFACTURING_GRID: i64 = 5;
 
@@ -222,11 +224,15 @@ pub fn check_power(power: &Power) -> Result<(), String> {
     Ok(())
 }
 
-// Columns and rows of a cut array, filled row by row from the bottom left
+// Columns and rows of a cut array, filled row by row from the bottom left: square up
+// to nine cuts, then three rows of more columns
 pub fn array_shape(cuts: usize) -> (usize, usize) {
-    let columns = (1..=cuts.max(1)).find(|c| c * c >= cuts).unwrap_or(1);
-    let rows = cuts.max(1).div_ceil(columns);
-    (columns, rows)
+    let cuts = cuts.max(1);
+    let columns = match (1..=cuts).find(|c| c * c >= cuts).unwrap_or(1) {
+        square if square <= MAX_ARRAY_ROWS => square,
+        _ => cuts.div_ceil(MAX_ARRAY_ROWS),
+    };
+    (columns, cuts.div_ceil(columns))
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
@@ -625,8 +631,13 @@ mod tests {
         let shapes: Vec<(usize, usize)> = (1..=MAX_CUTS).map(array_shape).collect();
         assert_eq!(
             shapes,
-            [(1, 1), (2, 1), (2, 2), (2, 2), (3, 2), (3, 2), (3, 3), (3, 3), (3, 3)]
+            [
+                (1, 1), (2, 1), (2, 2), (2, 2), (3, 2), (3, 2), (3, 3), (3, 3), (3, 3),
+                (4, 3), (4, 3), (4, 3), (5, 3), (5, 3), (5, 3), (6, 3), (6, 3), (6, 3),
+                (7, 3), (7, 3), (7, 3), (8, 3), (8, 3), (8, 3)
+            ]
         );
+        assert!(shapes.iter().all(|&(_, rows)| rows <= MAX_ARRAY_ROWS));
     }
 
     #[test]

@@ -583,7 +583,8 @@ fn garbled_power_is_refused() {
     for (power, why) in [
         (Power { width: 190, cuts: 2 }, "below the 200 nm minimum"),
         (Power { width: 485, cuts: 2 }, "not a multiple of 10 nm"),
-        (Power { width: 480, cuts: 0 }, "outside 1 to 9"),
+        (Power { width: 480, cuts: 0 }, "outside 1 to 24"),
+        (Power { width: 480, cuts: 25 }, "outside 1 to 24"),
     ] {
         refused(&climb(Some(power)), why);
     }
