@@ -194,8 +194,8 @@ check-power-cell: build/devices/devices.json $(BIN)
 	$(BIN) route $(POWER_CELL) --out build/gds --devices build/devices
 	$(DRC) --path=build/gds/power_cell.gds --topcell=power_cell --run_dir=build/drc/power_cell > build/drc_power_cell.log 2>&1 || true
 	$(DRC_COUNT) build/drc/power_cell || { tail -n 20 build/drc_power_cell.log; exit 1; }
-	for row in "Metal1 0.48 -" "Via1 - 2" "Metal2 0.48 -" "Via2 - 2" "Metal3 0.48 -"; do \
-	  grep -qx "pw $$row" build/gds/power_cell.route.txt || { echo "power_cell: the route report lacks 'pw $$row'"; exit 1; }; \
+	for row in "pw Metal1 0.48 -" "pw Via1 - 2" "pw Metal2 0.48 -" "pw Via2 - 2" "pw Metal3 0.48 -" "pv Metal2 1.40 -" "pv Via2 - 12" "pv Metal3 1.40 -"; do \
+	  grep -qx "$$row" build/gds/power_cell.route.txt || { echo "power_cell: the route report lacks '$$row'"; exit 1; }; \
 	done
 
 # Every registered cell routes CLK to the library's target length (src/gen.rs); their

@@ -491,7 +491,9 @@ fn minimum_rows(rows: &[Row]) -> Vec<Row> {
 pub fn branches(charges: &[Charge], wiring: &wiring::Wiring, nets: &[String]) -> Result<Vec<Branch>> {
     let mut out = vec![];
     for net in nets {
-        let rows = wiring.nets.get(net).ok_or_else(|| anyhow!("the route report has no wiring of {net}"))?;
+        // the stage's supply terminals route to taps of their own
+        let routed = if SUPPLIES.contains(&net.as_str()) { crate::gen::stage_supply(net) } else { net.clone() };
+        let rows = wiring.nets.get(&routed).ok_or_else(|| anyhow!("the route report has no wiring of {routed}"))?;
         let (rating, set_by) = wiring::net_limit_ma(rows).with_context(|| format!("the wiring of {net}"))?;
         let (minimum, _) = wiring::net_limit_ma(&minimum_rows(rows))?;
         let branch = |name: String, charge: [f64; 2]| Branch {

@@ -5,7 +5,7 @@ use anyhow::{anyhow, bail, Result};
 use crate::circuit::{self, Circuit, Device, Direction, Kind};
 use crate::devices::DeviceTable;
 use crate::router::rules::Power;
-use crate::sym::{Edge, Group, Length, Pin, Placement, PowerLine, Rail, Sym};
+use crate::sym::{Edge, Group, Length, Pin, Placement, PowerLine, Rail, Sym, Tap};
 use crate::template::{Template, GRID_X, GRID_X0, GRID_Y, GRID_Y0, SIDE_KEEPOUT, VDD_RAIL_ROW, VSS_RAIL_ROW};
 
 // FLOORPLAN
@@ -196,6 +196,63 @@ fn terminal_columns(placements: &[Placement], table: &DeviceTable, circuit: &Cir
     Ok(cols)
 }
 
+// SUPPLY TAPS
+// The stage's own supply terminals (a MOS source or drain, Qb's collector, Qa's emitter)
+// carry the load current, so they route as a power net of their own to taps over the rail,
+// which tie to the rail and the strap with cut arrays. Ties and the front end stay on the
+// rail's plain net.
+
+pub const SUPPLIES: [&str; 2] = ["VSS", "VDD"];
+const CARRYING: [&str; 4] = ["S", "D", "C", "E"];
+pub const TAP_COLUMNS: i32 = 6;
+// columns kept free of stacks on each side of a tap
+const TAP_CLEARANCE: i32 = 2;
+
+pub fn stage_supply(supply: &str) -> String {
+    format!("{supply}@stage")
+}
+
+fn supply_taps(circuit: &Circuit, table: &DeviceTable, template: &Template, placements: &mut [Placement]) -> Result<Vec<Tap>> {
+    // a tap's outline runs from half a pitch left of its first column to half a pitch
+    // right of its last, inside the rail
+    let lo = ((SIDE_KEEPOUT - GRID_X0 + GRID_X / 2 + GRID_X - 1) / GRID_X) as i32;
+    let hi = ((template.width - SIDE_KEEPOUT - GRID_X0 - GRID_X / 2) / GRID_X) as i32;
+    let mut taps = vec![];
+    for supply in SUPPLIES {
+        let net = stage_supply(supply);
+        let mut centres = vec![];
+        for placement in placements.iter_mut().filter(|p| crate::current::STAGE.contains(&p.device.as_str())) {
+            let device = circuit
+                .devices
+                .iter()
+                .find(|d| d.name == placement.device)
+                .ok_or_else(|| anyhow!("{}: placed device {} is not in the circuit", circuit.name, placement.device))?;
+            let cell = table.get(&device.variant)?;
+            for (terminal, on) in placement.nets.iter_mut() {
+                if on != supply || !CARRYING.contains(&terminal.as_str()) {
+                    continue;
+                }
+                *on = net.clone();
+                let cols: Vec<i32> = cell.terminals[terminal.as_str()].iter().map(|[i, _]| placement.col + i).collect();
+                let (first, last) = (*cols.iter().min().unwrap(), *cols.iter().max().unwrap());
+                centres.push((first + last) / 2);
+            }
+        }
+        centres.sort();
+        let mut spans: Vec<(i32, i32)> = vec![];
+        for centre in centres {
+            let from = (centre - TAP_COLUMNS / 2 + 1).clamp(lo, hi - TAP_COLUMNS + 1);
+            let to = from + TAP_COLUMNS - 1;
+            match spans.last_mut() {
+                Some(last) if from <= last.1 + 2 * TAP_CLEARANCE + 1 => last.1 = last.1.max(to),
+                _ => spans.push((from, to)),
+            }
+        }
+        taps.extend(spans.into_iter().map(|(from, to)| Tap { net: net.clone(), rail: supply.to_string(), from, to }));
+    }
+    Ok(taps)
+}
+
 pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable) -> Result<Sym> {
     let logic: Vec<Device> = circuit.devices.clone();
     // A registered cell with a stage holds the flip-flop and the stage in the
@@ -293,13 +350,22 @@ pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable
     };
     fill_decaps(circuit, table, &spans, q_row, q_space, &mut placements)?;
 
+    // SUPPLY TAPS
+    let taps = if has_stage { supply_taps(circuit, table, template, &mut placements)? } else { vec![] };
+
     // RAILS
+    // a stack keeps clear of every tap on its rail
     let stack_lo = ((SIDE_KEEPOUT + 250 - GRID_X0 + GRID_X - 1) / GRID_X) as i32;
     let stack_hi = ((template.width - SIDE_KEEPOUT - 250 - GRID_X0) / GRID_X) as i32;
-    let stacks: Vec<i32> = (stack_lo..=stack_hi).step_by(STACK_PITCH as usize).collect();
+    let stacks = |rail: &str| -> Vec<i32> {
+        (stack_lo..=stack_hi)
+            .step_by(STACK_PITCH as usize)
+            .filter(|col| !taps.iter().any(|t: &Tap| t.rail == rail && *col >= t.from - TAP_CLEARANCE && *col <= t.to + TAP_CLEARANCE))
+            .collect()
+    };
     let rails = vec![
-        Rail { net: "VSS".into(), row: vss_row, stacks: stacks.clone() },
-        Rail { net: "VDD".into(), row: vdd_row, stacks },
+        Rail { net: "VSS".into(), row: vss_row, stacks: stacks("VSS") },
+        Rail { net: "VDD".into(), row: vdd_row, stacks: stacks("VDD") },
     ];
 
     // PINS
@@ -333,7 +399,7 @@ pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable
     }
 
     // ROUTING ORDER
-    let supplies = ["VSS", "VDD"];
+    let supplies = SUPPLIES;
     let mut order: Vec<String> = vec![];
     let mut seen = BTreeSet::new();
     let nets = circuit.nets();
@@ -348,8 +414,11 @@ pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable
             }
         }
     }
-    for name in ["bu", "bd", "Y", "PAD"] {
-        if nets.contains(name) && seen.insert(name.to_string()) {
+    let stage_supplies: Vec<String> = SUPPLIES.iter().map(|s| stage_supply(s)).collect();
+    for name in ["bu", "bd", "Y", "PAD", "eb"].iter().map(|n| n.to_string()).chain(stage_supplies) {
+        let name = name.as_str();
+        let tapped = taps.iter().any(|t| t.net == name);
+        if (nets.contains(name) || tapped) && seen.insert(name.to_string()) {
             order.push(name.to_string());
         }
     }
@@ -385,6 +454,7 @@ pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable
         grid: [GRID_X, GRID_Y, GRID_X0, GRID_Y0],
         devices: placements,
         rails,
+        taps,
         pins,
         pads: vec![],
         wires: vec![],
@@ -395,19 +465,27 @@ pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable
 }
 
 // POWER PATHS
-// The output's vias carry two cuts: at the datasheet's maximum rate on fast
-// devices at 1.32 V, the output's shared wiring carries more than one Via2 cut
-// is rated for (make check-current, doc/template.md).
+// Every power-path net of a stage is drawn wide with cut arrays. A wire's landing is a
+// square of its width, so the width is held to what the strap of a stage device takes;
+// the emitter ballast's net carries a fifth of the output's current.
 
-pub const OUTPUT_CUTS: usize = 2;
+pub const POWER_WIDTH: i64 = 1_100;
+pub const POWER_CUTS: usize = 9;
+const BALLAST_POWER: Power = Power { width: 600, cuts: 3 };
 
 pub fn power_lines(circuit: &Circuit) -> Vec<PowerLine> {
-    let mut lines = vec![];
-    for port in circuit.ports.iter().filter(|p| p.direction == Direction::Output) {
-        if circuit.drive.is_some() {
-            let power = Power { width: crate::router::rules::power_width_minimum(), cuts: OUTPUT_CUTS };
-            lines.push(PowerLine { net: port.name.clone(), power });
-        }
+    if circuit.drive.is_none() {
+        return vec![];
     }
+    let wide = Power { width: POWER_WIDTH, cuts: POWER_CUTS };
+    let mut lines = vec![
+        PowerLine { net: "bu".into(), power: wide },
+        PowerLine { net: "bd".into(), power: wide },
+        PowerLine { net: "eb".into(), power: BALLAST_POWER },
+    ];
+    for port in circuit.ports.iter().filter(|p| p.direction == Direction::Output) {
+        lines.push(PowerLine { net: port.name.clone(), power: wide });
+    }
+    lines.extend(SUPPLIES.iter().map(|supply| PowerLine { net: stage_supply(supply), power: wide }));
     lines
 }

@@ -37,6 +37,8 @@ pub struct Slice {
 }
 
 const STACK_PAD: (i64, i64) = (500, 300);
+// a tap's cut arrays keep the endcap enclosure of every via to the pad's ends
+const TAP_ENCLOSURE: i64 = 50;
 // pads meet minimum area alone and cover a landing in either orientation
 const PAD_M1: (i64, i64) = (310, 310);
 const PAD_MN: (i64, i64) = (390, 390);
@@ -178,6 +180,40 @@ pub fn prepare(sym: &Sym, power: &[PowerLine], table: &DeviceTable) -> Result<Sl
         terminals.entry(rail.net.clone()).or_default().insert(0, nodes);
     }
 
+    // SUPPLY TAPS
+    for tap in &sym.taps {
+        let rail = sym
+            .rails
+            .iter()
+            .find(|r| r.net == tap.rail)
+            .ok_or_else(|| anyhow!("the tap of {} stands on {}, which has no rail", tap.net, tap.rail))?;
+        let yc = grid.y(rail.row);
+        let rect = Rect::new(grid.x(tap.from) - px / 2, yc - RAIL_WIDTH / 2, grid.x(tap.to) + px / 2, yc + RAIL_WIDTH / 2);
+        if !window.contains(&rect) {
+            bail!("the tap of {} leaves the rail", tap.net);
+        }
+        let (size, pitch) = (via_size(), via_size() + rules::VIA1.space.value);
+        let columns = (rect.width() - 2 * TAP_ENCLOSURE + rules::VIA1.space.value) / pitch;
+        if columns < 1 {
+            bail!("the tap of {} is too narrow for a cut", tap.net);
+        }
+        let first = (rect.x0 + rect.x1) / 2 - (columns - 1) * pitch / 2;
+        for layer in [Layer::Via1, Layer::Via2, Layer::Via3, Layer::Via4] {
+            for k in 0..columns {
+                for y in [yc - pitch / 2, yc + pitch / 2] {
+                    drawn.push(Drawn { layer, rect: Rect::centred(first + k * pitch, y, size, size), net: Some(tap.net.clone()) });
+                }
+            }
+        }
+        for layer in [Layer::Metal2, Layer::Metal3, Layer::Metal4] {
+            drawn.push(Drawn { layer, rect, net: Some(tap.net.clone()) });
+        }
+        let nodes = (tap.from..=tap.to)
+            .flat_map(|i| [node(router::Layer::M2, i, rail.row), node(router::Layer::M3, i, rail.row)])
+            .collect();
+        terminals.entry(tap.net.clone()).or_default().push(nodes);
+    }
+
     // SIGNAL PINS
     for pin in &sym.pins {
         if pin.direction == Direction::Supply {
@@ -187,7 +223,24 @@ pub fn prepare(sym: &Sym, power: &[PowerLine], table: &DeviceTable) -> Result<Sl
             continue;
         }
         let x = grid.x(pin.col);
-        // as wide as a landing, so that every landing on a pin node lies inside the pin
+        // as wide as a landing, so that every landing on a pin node lies inside the pin; a
+        // power output as wide as its wires, reached at the lowest row whose landing stays
+        // inside the slice
+        let wide = power.iter().find(|line| line.net == pin.net).map(|line| line.power.width);
+        if let (Some(width), Edge::Outer) = (wide, pin.edge) {
+            let half = (width / 2).max(landing() / 2);
+            let row = ((half - grid.y0 + grid.py - 1) / grid.py).max(0) as i32;
+            let layer = Layer::from_name(&pin.layer).filter(|l| *l == Layer::Metal3);
+            let layer = layer.ok_or_else(|| anyhow!("pin {} on the outer edge must be on Metal3", pin.net))?;
+            let rect = Rect::new(x - half, 0, x + half, grid.y(row) + half);
+            if !window.contains(&rect) {
+                bail!("pin {} lies in a side keep-out", pin.net);
+            }
+            drawn.push(Drawn { layer, rect, net: Some(pin.net.clone()) });
+            labels.push(Label { layer, text: pin.net.clone(), rect });
+            terminals.entry(pin.net.clone()).or_default().insert(0, vec![node(router::Layer::M3, pin.col, row)]);
+            continue;
+        }
         let half = landing() / 2;
         let (layer, route_layer, rect, rows) = match pin.edge {
             Edge::Inner => {

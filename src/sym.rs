@@ -25,6 +25,17 @@ pub struct Rail {
     pub stacks: Vec<i32>,
 }
 
+// A supply tap: pads on Metal2 to Metal4 over a rail between two columns, tied to the
+// rail below and the strap above by cut arrays. The router sees its own net, so that the
+// stage's supply terminals route to it as a power net apart from the rail's other users.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Tap {
+    pub net: String,
+    pub rail: String,
+    pub from: i32,
+    pub to: i32,
+}
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Edge {
     Inner,
@@ -82,6 +93,7 @@ pub struct Sym {
     pub grid: [i64; 4],
     pub devices: Vec<Placement>,
     pub rails: Vec<Rail>,
+    pub taps: Vec<Tap>,
     pub pins: Vec<Pin>,
     pub pads: Vec<Pad>,
     pub wires: Vec<Wire>,
@@ -114,6 +126,9 @@ impl Sym {
             let stacks: Vec<String> = r.stacks.iter().map(|c| c.to_string()).collect();
             writeln!(out, "rail {} {} {}", r.net, r.row, stacks.join(" ")).unwrap();
         }
+        for t in &self.taps {
+            writeln!(out, "tap {} {} {} {}", t.net, t.rail, t.from, t.to).unwrap();
+        }
         for p in &self.pins {
             let edge = match p.edge {
                 Edge::Inner => "inner",
@@ -145,6 +160,7 @@ impl Sym {
             grid: [0; 4],
             devices: vec![],
             rails: vec![],
+            taps: vec![],
             pins: vec![],
             pads: vec![],
             wires: vec![],
@@ -212,6 +228,16 @@ impl Sym {
                         row: int(words[2])? as i32,
                         stacks,
                     });
+                }
+                "tap" => {
+                    let [_, net, rail, from, to] = words[..] else {
+                        bail!("line {number}: a tap line is 'tap NET RAIL FROM_COLUMN TO_COLUMN', not '{line}'");
+                    };
+                    let (from, to) = (int(from)? as i32, int(to)? as i32);
+                    if from > to {
+                        bail!("line {number}: the tap of {net} ends before it starts");
+                    }
+                    sym.taps.push(Tap { net: net.into(), rail: rail.into(), from, to });
                 }
                 "pin" => {
                     need(6)?;

@@ -10,9 +10,10 @@ pub const PITCH_MACRO: &str = "sg13g2_IOPadOut16mA";
 // SLICE TEMPLATE
 // Values in nm. The grid origin is half a pitch in from the slice corner.
 
-// six core rows, so the bank's inner edge lines up with the core rows
+// whole core rows, so the bank's inner edge lines up with the core rows; eight give the
+// stage's strap devices and wider fingers room in the N and P bands
 pub const ROW_HEIGHT: i64 = 3_780;
-pub const DEPTH: i64 = 6 * ROW_HEIGHT;
+pub const DEPTH: i64 = 8 * ROW_HEIGHT;
 pub const GRID_X: i64 = 480;
 pub const GRID_Y: i64 = 420;
 pub const GRID_X0: i64 = 240;
@@ -20,8 +21,8 @@ pub const GRID_Y0: i64 = 210;
 pub const SIDE_KEEPOUT: i64 = 1_000;
 // centre node rows of the supply rails, the same in every slice so that the
 // Metal5 straps above them join across abutted slices
-pub const VSS_RAIL_ROW: i32 = 11;
-pub const VDD_RAIL_ROW: i32 = 34;
+pub const VSS_RAIL_ROW: i32 = 21;
+pub const VDD_RAIL_ROW: i32 = 44;
 pub const STRAP_WIDTH: i64 = 3_000;
 // a rail covers three node rows with a landing's margin
 pub const RAIL_WIDTH: i64 = 1_050;
@@ -111,7 +112,8 @@ mod tests {
     fn reads_80um_from_the_kit() {
         let template = load(&kit_root(), KIT).unwrap();
         assert_eq!(template.width, 80_000);
-        assert_eq!(template.depth, 22_680);
+        assert_eq!(template.depth, 30_240);
+        assert_eq!(template.rows(), 72);
         assert_eq!(template.depth % ROW_HEIGHT, 0);
     }
 

@@ -1,6 +1,7 @@
 # Power test cell: the router cell's PMOS and pads, and a power net pw that climbs from a
 # Metal1 wire to a Metal3 pad, 480 nm wide with two cuts a via, past the plain nets qa and
-# qb that cross its way.
+# qb that cross its way, and a power net pv, 1.4 um wide with arrays of twelve cuts in
+# three rows, from a Metal2 pad to a Metal3 pad.
 cell power_cell
 slice 24000 8400
 grid 480 420 240 210
@@ -14,5 +15,8 @@ pad qb Metal2 13 14
 pad pd Metal3 44 17
 pad pg Metal3 38 17
 wire ps Metal1 28 1 46 1
-order pw qa qb pd pg ps
+order pw pv qa qb pd pg ps
 power pw 480 2
+pad pv Metal2 5 16
+pad pv Metal3 20 3
+power pv 1400 12
