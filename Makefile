@@ -56,7 +56,7 @@ $(foreach c,$(CHARACTERISED),$(eval liberty_$(c) := $(TYP_LIB)))
 liberty_shodfr_bt := $(PAD_TYP_LIB)
 $(foreach c,$(CHARACTERISED),$(eval gen_options_$(c) += --liberty $(liberty_$(c))))
 
-.PHONY: budget all devices cells views gds extracted lib datasheet compare timing-bench ci-char ci-drc check-devices check-router-cell check-router-cases check-power-cell check-current check-clock-length sizing sizing-registered sizing-extracted test ci signoff pending clean
+.PHONY: bank-probe bank-probe-check bank-probe-test budget all devices cells views gds extracted lib datasheet compare timing-bench ci-char ci-drc check-devices check-router-cell check-router-cases check-power-cell check-current check-clock-length sizing sizing-registered sizing-extracted test ci signoff pending clean
 .DELETE_ON_ERROR:
 
 all: cells lib
@@ -249,6 +249,31 @@ sizing-extracted: cells
 	$(BIN) size --tristate --extracted build/extracted/shbtri_nx1.spice --out build/sizing/shbtri_nx1_extracted > /dev/null
 	cp build/sizing/shbinv_nx1_extracted/report.md doc/sizing/shbinv_nx1_extracted.md
 	cp build/sizing/shbtri_nx1_extracted/report.md doc/sizing/shbtri_nx1_extracted.md
+
+# BANK PROBE
+# Eight shodfr_bt slices and an 8-bit counter through ORFS to detail route on
+# the committed LEF and typ Liberty, then the check of every PAD net. Every
+# output stays under build/bank-probe. make ci leaves it out.
+
+FLOW_HOME ?= /opt/orfs/flow
+BANK_PROBE_WORK := $(CURDIR)/build/bank-probe
+BANK_PROBE_ORFS := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
+  DESIGN_CONFIG=$(CURDIR)/bank/probe/config.mk WORK_HOME=$(BANK_PROBE_WORK) NUM_CORES=2
+BANK_PROBE_RESULTS := $(BANK_PROBE_WORK)/results/ihp-sg13g2/bank_probe/base
+
+bank-probe:
+	rm -rf $(BANK_PROBE_WORK)
+	$(BANK_PROBE_ORFS) route
+	$(MAKE) --no-print-directory bank-probe-check
+
+bank-probe-check:
+	openroad -python -no_init -exit bank/probe/check.py \
+	  --odb $(BANK_PROBE_RESULTS)/5_route.odb \
+	  --metrics $(BANK_PROBE_WORK)/logs/ihp-sg13g2/bank_probe/base/5_2_route.json \
+	  --drc-report $(BANK_PROBE_WORK)/reports/ihp-sg13g2/bank_probe/base/5_route_drc.rpt --slices 8
+
+bank-probe-test:
+	openroad -python -no_init -exit bank/probe/test_check.py
 
 # TESTS
 
