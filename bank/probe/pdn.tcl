@@ -5,8 +5,9 @@ global_connect
 set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
 
 # CORE GRID
-# One VDD and one VSS stripe over the middle of every slice; the platform's
-# 75.6 um pitch put a stripe across a slice boundary.
+# One VSS and one VDD stripe over the middle of every slice. The platform's
+# 75.6 um pitch put a stripe across a slice boundary, and so does pdngen's
+# default spacing of half a pitch between the two.
 set slice_width [expr { double([[[ord::get_db] findMaster shodfr_bt] getWidth]) \
   / [[ord::get_db_block] getDbUnitsPerMicron] }]
 define_pdn_grid -name {core} -voltage_domains {CORE} -pins {TopMetal1}

@@ -61,7 +61,10 @@ three corners of `shoreflop char` side by side), `make compare` (our cells
 beside the nearest cells of the kit at typ and slow, from the committed
 Liberty and the kit's, into `doc/comparison.md`, a few seconds),
 `make timing-bench` (writes `benches/timing_shodfr_bt.sp` again at the
-datasheet's maximum rate of shodfr_bt) and
+datasheet's maximum rate of shodfr_bt), `make bank-probe` (eight shodfr_bt
+slices and a counter through ORFS to detail route under `build/bank-probe`,
+then the check that every PAD pin reaches its port, about two minutes;
+`doc/bank_probe.md`), `make bank-probe-test` (the check's tests) and
 `make datasheet` (char
 again with the clock and PRBS7 benches and the metered SOA benches, about a
 quarter of an hour, into `doc/datasheet.md`, whose registered cells' table
@@ -125,6 +128,7 @@ a temporary file before parsing it.
 | `scripts/devices.py` | kit PCells wrapped in pin-access cells, into `build/devices/` |
 | `cells/NAME/` | generated and committed views: `.sym`, `.cdl`, `.v`, `.lef` |
 | `lib/` | generated and committed Liberty at typ, slow and fast |
+| `bank/probe/` | the bank probe: ORFS configuration, counter RTL, SDC, floorplan hooks and the PAD connection check |
 | `signoff/` | sign-off configuration, the specification's locked limits, the pending list |
 | `tests/cases/`, `tests/faults/` | our test inputs and the planted faults |
 | `doc/` | the slice template, the sizing study and its run reports, characterisation, the datasheet, the launch timing and jitter of shodfr_bt, the comparison with the kit's cells, the budget, the review table |
