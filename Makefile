@@ -280,6 +280,7 @@ bank-probe-test:
 test:
 	$(CARGO) test --locked --release --quiet
 	$(PYTHON_EXE) -m unittest discover -s tests -p 'test_*.py'
+	$(MAKE) --no-print-directory bank-probe-test
 
 signoff: cells
 	$(SIGNOFF) run signoff/shoreflop.toml
