@@ -73,10 +73,23 @@ NOTES = [
     "1.21 um from TRANS to an unrelated NWell or N+Activ.",
     "The nodes of the first and last column carry no access bar: a bar reaches 145 nm "
     "past its end nodes and Metal2 keeps 105 nm from the outline.",
-    "MOS fingers are joined by their access bars: every source strip has a Via1 on the S "
-    "bar and every drain strip on the D bar.",
-    "The npn13G2 emitter plate is the E access bar; every node it covers with a full bar "
-    "footprint is listed.",
+    "MOS fingers are joined by their access bars or straps: every source strip has a Via1 "
+    "on the S bar or strap and every drain strip on the D bar or strap.",
+    "A strap cell brings the stage's power-path terminals out on Metal2 straps instead of "
+    "bars: S and D of a strap MOS variant, C and B of every npn13G2, PLUS and MINUS of every "
+    "rsil. A strap is 1,120 nm tall, centred on a node row, and takes a centred landing of "
+    "three rows of 190 nm cuts at 220 nm with a 50 nm endcap (1,110 nm). Its terminal lists "
+    "the nodes of that row under the strap.",
+    "In a strap cell the Metal2 of any two terminals stands at least 240 nm apart (Mn.e, the "
+    "space of wide lines), so the W tie bar of a strap MOS sits two rows above its G bar. A "
+    "strap stays 135 nm inside the outline, 240 nm from the bar of a neighbour at 105 nm.",
+    "Every strip of a strap MOS has three Via1 cuts to its strap in a Metal1 column 290 nm "
+    "wide, and strips that end short of their strap run on in Metal1 beyond the Activ. With "
+    "the G bar on row 0, D is centred on row -3 and S on row -7. A strap MOS cell is at most "
+    "17 rows deep as an nmos and 23 as a pmos, the depth of the N and P bands.",
+    "The npn13G2 collector and base strips run on in Metal1 into their straps, with three "
+    "rows of cuts across each strip. The emitter plate of the PCell is the E access bar; it "
+    "lists every node where it holds a landing of three rows of cuts, 290 by 1,110 nm.",
     "The standalone ntap1 cell has the same NWell as a pmos cell, so it merges with the "
     "well of a pmos cell abutted on its side.",
     "Two cells with NWell side by side must share at least 0.62 um of well height (NW.a) "
@@ -84,7 +97,8 @@ NOTES = [
     "EXTBlock stays 155 nm inside the outline, half of both EXTB.b (EXTBlock space) and EXTB.c "
     "(EXTBlock to pSD), since every other cell keeps its pSD 155 nm inside.",
     "The rsil body runs along x with PLUS on the left; its ptap1 tie sits above the body, "
-    "0.31 um from the EXTBlock (EXTB.c).",
+    "0.31 um from the EXTBlock (EXTB.c), or higher where its bar would come within 240 nm of "
+    "a strap. The head's cuts stay on the head's own side of the body.",
 ]
 
 MODELS = {
@@ -158,6 +172,22 @@ EXTBLOCK_PSD_SPACE = 310
 RSIL_PHASE_X = 30
 RSIL_PHASE_Y = 15
 
+# Straps of the stage's power-path terminals. A strap takes a centred landing of three rows
+# of 190 nm cuts at 220 nm with a 50 nm endcap (1,110 nm), and keeps Mn.e's wide-line space
+# from other terminals' Metal2 and, less the 105 nm of a neighbour's bars, from the outline.
+STRAP_HALF = 560
+LANDING_HALF = 555
+CUT_PITCH = 410
+STRAP_CUT_ROWS = 3
+STRAP_MARGIN = METAL2_WIDE_SPACE - MARGINS["Metal2"][0]
+STRAP_DRAIN_ROW = -3
+STRAP_SOURCE_ROW = -7
+# Depth of the N and P bands in grid rows
+BAND_ROWS = {"nmos": 17, "pmos": 23}
+STRAPPED = {"nmos": ("D", "S"), "pmos": ("D", "S"), "npn13G2": ("C", "B", "E"), "rsil": ("PLUS", "MINUS")}
+# The npn's emitter plate of the kit PCell takes the landings itself
+PLATES = ("E",)
+
 CHECK_GAP_COLUMNS = 20
 CHECK_GAP_ROWS = 24
 
@@ -215,6 +245,8 @@ def check_variant(entry, index):
         raise BuildError(f"{where}: unknown kind {kind!r} (known: {', '.join(MODELS)})")
 
     variant = {"name": name, "kind": kind}
+    if "strap" in entry and kind not in ("nmos", "pmos"):
+        raise BuildError(f"{where}: only nmos and pmos variants take 'strap'")
     if kind in ("nmos", "pmos"):
         width = whole_number(entry, "w_nm", where)
         length = whole_number(entry, "l_nm", where)
@@ -228,6 +260,11 @@ def check_variant(entry, index):
         if width // fingers < MIN_FINGER:
             raise BuildError(f"{where}: finger width {width // fingers} nm is under {MIN_FINGER} nm")
         variant.update(w_nm=width, l_nm=length, ng=fingers)
+        strap = entry.get("strap", False)
+        if not isinstance(strap, bool):
+            raise BuildError(f"{where}: 'strap' must be true or false, not {strap!r}")
+        if strap:
+            variant["strap"] = True
     elif kind == "npn13G2":
         count = whole_number(entry, "nx", where)
         if not 1 <= count <= MAX_NX:
@@ -313,6 +350,26 @@ def pad_box(x, y):
     return pya.Box(x - PAD_HALF_X, y - PAD_HALF_Y, x + PAD_HALF_X, y + PAD_HALF_Y)
 
 
+def bar_box(row, first, last, half_height=BAR_HALF_HEIGHT):
+    y = row * PITCH_Y
+    return pya.Box(first * PITCH_X - BAR_END, y - half_height, last * PITCH_X + BAR_END, y + half_height)
+
+
+def strap_cut_ys(row):
+    middle = (STRAP_CUT_ROWS - 1) / 2
+    return [row * PITCH_Y + round((index - middle) * CUT_PITCH) for index in range(STRAP_CUT_ROWS)]
+
+
+def cut_columns(left, right):
+    """Via1 centres at the cut pitch, centred between two bounds for the centres"""
+    if right < left:
+        return []
+    count = (right - left) // CUT_PITCH + 1
+    slack = right - left - (count - 1) * CUT_PITCH
+    first = left + slack // 10 * 5
+    return [first + index * CUT_PITCH for index in range(count)]
+
+
 class Plan:
     """Access-cell content in a frame whose grid nodes sit at (480 k, 420 m)."""
 
@@ -321,6 +378,7 @@ class Plan:
         self.instances = []
         self.nodes = {}
         self.bars = []
+        self.straps = []
         self.nwell = False
 
     def add(self, layer_name, box):
@@ -329,14 +387,22 @@ class Plan:
     def place(self, device, x, y, rotation=pya.Trans.R0):
         self.instances.append((device, pya.Trans(x, y) * rotation))
 
-    def bar(self, terminal, row, first, last):
+    def bar(self, terminal, row, first, last, half_height=BAR_HALF_HEIGHT):
         if last <= first:
             last = first + 1
-        y = row * PITCH_Y
-        box = pya.Box(first * PITCH_X - BAR_END, y - BAR_HALF_HEIGHT, last * PITCH_X + BAR_END, y + BAR_HALF_HEIGHT)
+        box = bar_box(row, first, last, half_height)
         self.add("Metal2", box)
         self.bars.append((terminal, box))
         self.nodes.setdefault(terminal, []).extend((k, row) for k in range(first, last + 1))
+        return box
+
+    def strap(self, terminal, row, first, last):
+        box = self.bar(terminal, row, first, last, STRAP_HALF)
+        self.straps.append((terminal, box))
+        return box
+
+    def strap_over(self, terminal, row, via_xs):
+        return self.strap(terminal, row, floor_node(min(via_xs)), ceil_node(max(via_xs)))
 
     def bar_over(self, terminal, row, via_xs):
         first = floor_node(min(via_xs))
@@ -377,13 +443,19 @@ class Fit:
 
 def fit(plan):
     extents = plan.layer_boxes()
+    keep_out = dict(MARGINS)
+    if plan.straps:
+        extents["strap"] = pya.Box()
+        for _, box in plan.straps:
+            extents["strap"] += box
+        keep_out["strap"] = (STRAP_MARGIN, STRAP_MARGIN)
     nodes = [node for listed in plan.nodes.values() for node in listed]
 
     # Lowest shift that keeps every margin and puts bars off the first column
     shift_x = 1 - min(k for k, _ in nodes)
     shift_y = -min(m for _, m in nodes)
     for layer_name, box in extents.items():
-        side, end = MARGINS[layer_name]
+        side, end = keep_out[layer_name]
         shift_x = max(shift_x, math.ceil((side - box.left - NODE_X0) / PITCH_X))
         shift_y = max(shift_y, math.ceil((end - box.bottom - NODE_Y0) / PITCH_Y))
 
@@ -393,7 +465,7 @@ def fit(plan):
         cols = max(cols, math.ceil(NWELL_SIZE / PITCH_X))
         rows = max(rows, math.ceil((NWELL_SIZE + 2 * MARGINS["NWell"][1]) / PITCH_Y))
     for layer_name, box in extents.items():
-        side, end = MARGINS[layer_name]
+        side, end = keep_out[layer_name]
         cols = max(cols, math.ceil((box.right + NODE_X0 + PITCH_X * shift_x + side) / PITCH_X))
         rows = max(rows, math.ceil((box.top + NODE_Y0 + PITCH_Y * shift_y + end) / PITCH_Y))
     return Fit(shift_x, shift_y, cols, rows)
@@ -445,16 +517,7 @@ def via_nodes(metal):
     return [k * PITCH_X for k in range(first, last + 1)]
 
 
-def plan_mos(variant, device, tie, tie_node):
-    plan = Plan()
-    activ = device.bbox("Activ")
-    shift = pya.Trans(-device.strips[0].center().x, ACTIV_TOP - activ.top)
-    plan.place(device, shift.disp.x, shift.disp.y)
-    strips = [strip.transformed(shift) for strip in device.strips]
-    gates = [gate.transformed(shift) for gate in device.gates]
-    activ = activ.transformed(shift)
-
-    # Source and drain pads
+def pad_strips(plan, strips):
     via_xs = {"S": [], "D": []}
     for index, strip in enumerate(strips):
         terminal = "S" if index % 2 == 0 else "D"
@@ -468,6 +531,39 @@ def plan_mos(variant, device, tie, tie_node):
         via_xs[terminal].append(x)
     plan.bar_over("S", SOURCE_ROW, via_xs["S"])
     plan.bar_over("D", DRAIN_ROW, via_xs["D"])
+
+
+def strap_strips(plan, strips):
+    via_xs = {"S": [], "D": []}
+    for index, strip in enumerate(strips):
+        terminal = "S" if index % 2 == 0 else "D"
+        ys = strap_cut_ys(STRAP_SOURCE_ROW if terminal == "S" else STRAP_DRAIN_ROW)
+        x = strip.center().x
+        for y in ys:
+            plan.add("Via1", via_box(x, y))
+        column = pya.Box(x - PAD_HALF_X, ys[0] - PAD_HALF_Y, x + PAD_HALF_X, ys[-1] + PAD_HALF_Y)
+        plan.add("Metal1", column)
+        # Strips that end short of their strap run on below the Activ
+        if column.bottom < strip.bottom or column.top > strip.top:
+            plan.add("Metal1", pya.Box(strip.left, min(strip.bottom, column.bottom), strip.right, max(strip.top, column.top)))
+        via_xs[terminal].append(x)
+    plan.strap_over("S", STRAP_SOURCE_ROW, via_xs["S"])
+    plan.strap_over("D", STRAP_DRAIN_ROW, via_xs["D"])
+
+
+def plan_mos(variant, device, tie, tie_node):
+    plan = Plan()
+    activ = device.bbox("Activ")
+    shift = pya.Trans(-device.strips[0].center().x, ACTIV_TOP - activ.top)
+    plan.place(device, shift.disp.x, shift.disp.y)
+    strips = [strip.transformed(shift) for strip in device.strips]
+    gates = [gate.transformed(shift) for gate in device.gates]
+    activ = activ.transformed(shift)
+
+    if variant.get("strap"):
+        strap_strips(plan, strips)
+    else:
+        pad_strips(plan, strips)
 
     # Gate bar
     centres = [gate.center().x for gate in gates]
@@ -511,6 +607,9 @@ def plan_mos(variant, device, tie, tie_node):
     else:
         lowest = max(lowest, device.bbox("pSD").transformed(shift).top + PSD_NACTIV_SPACE - tie_activ.bottom)
     row = 1
+    if variant.get("strap"):
+        # A strap cell keeps the wide-line space between every two terminals
+        row = math.ceil((2 * BAR_HALF_HEIGHT + METAL2_WIDE_SPACE) / PITCH_Y)
     while True:
         tie_y = max(lowest, row * PITCH_Y + PAD_HALF_Y - tie.metal.top)
         if tie_y <= row * PITCH_Y - PAD_HALF_Y - tie.metal.bottom:
@@ -533,7 +632,13 @@ def build_mos(layout, variant):
     span = device.strips[-1].center().x - device.strips[0].center().x
     middle = round(span / 2 / PITCH_X)
     nodes = sorted(range(middle - 3, middle + 4), key=lambda node: abs(node - middle))
-    return best_fit([plan_mos(variant, device, tie, node) for node in nodes])
+    plan, placement = best_fit([plan_mos(variant, device, tie, node) for node in nodes])
+    limit = BAND_ROWS[variant["kind"]]
+    if variant.get("strap") and placement.rows > limit:
+        raise BuildError(
+            f"variant {variant['name']}: its straps need {placement.rows} rows, more than the "
+            f"{limit} of the {variant['kind'][0].upper()} band")
+    return plan, placement
 
 
 # TAPS
@@ -584,11 +689,11 @@ def plan_npn(device, phase_x, phase_y):
     collector = label_box(device, "C").transformed(moved)
     base = label_box(device, "B").transformed(moved)
 
-    # Emitter plate nodes
+    # Emitter plate nodes that take a landing of three rows of cuts
     emitter = []
     for m in range(math.floor(plate.bottom / PITCH_Y), math.ceil(plate.top / PITCH_Y) + 1):
         y = m * PITCH_Y
-        if y - BAR_HALF_HEIGHT < plate.bottom or y + BAR_HALF_HEIGHT > plate.top:
+        if y - LANDING_HALF < plate.bottom or y + LANDING_HALF > plate.top:
             continue
         for k in range(ceil_node(plate.left + BAR_END), floor_node(plate.right - BAR_END) + 1):
             emitter.append((k, m))
@@ -596,11 +701,11 @@ def plan_npn(device, phase_x, phase_y):
         return None
     plan.nodes["E"] = emitter
 
-    # Collector above the plate, base below
-    row = math.ceil((plate.top + METAL2_WIDE_SPACE + BAR_HALF_HEIGHT) / PITCH_Y)
-    plan_strip(plan, "C", collector, row)
-    row = math.floor((plate.bottom - METAL2_WIDE_SPACE - BAR_HALF_HEIGHT) / PITCH_Y)
-    plan_strip(plan, "B", base, row)
+    # Collector strap above the plate, base strap below
+    row = math.ceil((plate.top + METAL2_WIDE_SPACE + STRAP_HALF) / PITCH_Y)
+    strap_strip(plan, "C", collector, row)
+    row = math.floor((plate.bottom - METAL2_WIDE_SPACE - STRAP_HALF) / PITCH_Y)
+    strap_strip(plan, "B", base, row)
 
     # Substrate ring contacts along the bottom side
     ring = max(boxes(device.region("Activ")), key=lambda box: box.area()).transformed(moved)
@@ -622,18 +727,44 @@ def plan_npn(device, phase_x, phase_y):
     for x in xs:
         plan.add("Via1", via_box(x, y))
     plan.bar_over("BN", row, xs)
+
+    metal2 = [(terminal, box) for terminal, box in plan.bars] + [("E", plate)]
+    if least_space(metal2) < METAL2_WIDE_SPACE:
+        return None
     return plan
 
 
-def plan_strip(plan, terminal, strip, row):
-    y = row * PITCH_Y
-    plan.add("Metal1", pya.Box(strip.left, min(strip.bottom, y - PAD_HALF_Y), strip.right, max(strip.top, y + PAD_HALF_Y)))
-    xs = via_nodes(strip)
+def strap_strip(plan, terminal, strip, row):
+    ys = strap_cut_ys(row)
+    xs = cut_columns(strip.left + METAL1_ENDCAP + VIA_HALF, strip.right - METAL1_ENDCAP - VIA_HALF)
     if not xs:
         xs = [strip.center().x]
+    plan.add("Metal1", pya.Box(
+        strip.left, min(strip.bottom, ys[0] - PAD_HALF_Y), strip.right, max(strip.top, ys[-1] + PAD_HALF_Y)))
     for x in xs:
-        plan.add("Via1", via_box(x, y))
-    plan.bar_over(terminal, row, xs)
+        for y in ys:
+            plan.add("Via1", via_box(x, y))
+    plan.strap_over(terminal, row, xs)
+
+
+def box_space(first, second):
+    dx = max(first.left - second.right, second.left - first.right, 0)
+    dy = max(first.bottom - second.top, second.bottom - first.top, 0)
+    return math.hypot(dx, dy)
+
+
+def closest_pair(metal2):
+    """The least distance between boxes of two different terminals, given as (terminal, box)"""
+    closest = (math.inf, None, None)
+    for index, (terminal, box) in enumerate(metal2):
+        for other, other_box in metal2[index + 1:]:
+            if other != terminal and box_space(box, other_box) < closest[0]:
+                closest = (box_space(box, other_box), terminal, other)
+    return closest
+
+
+def least_space(metal2):
+    return closest_pair(metal2)[0]
 
 
 def build_npn(layout, variant):
@@ -688,22 +819,40 @@ def plan_rsil(variant, device, tie, phase_x, phase_y, inward, raised):
     if spans["MINUS"][0] - spans["PLUS"][1] < 2:
         return None
     for terminal in ("PLUS", "MINUS"):
-        x = nodes[terminal] * PITCH_X
-        plan.add("Metal1", heads[terminal] + pad_box(x, 0))
-        plan.add("Via1", via_box(x, 0))
-        plan.bar(terminal, 0, *spans[terminal])
+        head = heads[terminal]
+        strap = bar_box(0, *spans[terminal], STRAP_HALF)
+        # Cuts only on the head's own side of the body
+        if terminal == "PLUS":
+            xs = cut_columns(strap.left + BAR_END, head.right - METAL1_ENDCAP - VIA_HALF)
+        else:
+            xs = cut_columns(head.left + METAL1_ENDCAP + VIA_HALF, strap.right - BAR_END)
+        if not xs:
+            return None
+        ys = strap_cut_ys(0)
+        pads = pya.Box(xs[0] - PAD_HALF_X, ys[0] - PAD_HALF_Y, xs[-1] + PAD_HALF_X, ys[-1] + PAD_HALF_Y)
+        plan.add("Metal1", head + pads)
+        for x in xs:
+            for cut_y in ys:
+                plan.add("Via1", via_box(x, cut_y))
+        plan.strap(terminal, 0, *spans[terminal])
 
-    # Substrate tie above the body
+    # Substrate tie above the body, its bar clear of the straps
     extblock = device.bbox("EXTBlock").transformed(trans)
-    tie_y = extblock.top + EXTBLOCK_PSD_SPACE - tie.bbox("pSD").bottom
-    row = round((tie_y + tie.metal.center().y) / PITCH_Y)
-    if raised:
-        # Lift the tie until the via pad lies inside its metal
-        while row * PITCH_Y - PAD_HALF_Y < tie_y + tie.metal.bottom:
-            row += 1
-        tie_y = max(tie_y, row * PITCH_Y + PAD_HALF_Y - tie.metal.top)
+    lowest = extblock.top + EXTBLOCK_PSD_SPACE - tie.bbox("pSD").bottom
+    row = round((lowest + tie.metal.center().y) / PITCH_Y)
     node = round(extblock.center().x / PITCH_X)
     tie_x = node * PITCH_X - tie.metal.center().x
+    while True:
+        tie_y = lowest
+        if raised:
+            # Lift the tie until the via pad lies inside its metal
+            while row * PITCH_Y - PAD_HALF_Y < tie_y + tie.metal.bottom:
+                row += 1
+            tie_y = max(tie_y, row * PITCH_Y + PAD_HALF_Y - tie.metal.top)
+        bar = bar_box(row, node, node + 1)
+        if least_space([("BN", bar)] + plan.straps) >= METAL2_WIDE_SPACE:
+            break
+        row += 1
     plan.place(tie, tie_x, tie_y)
     y = row * PITCH_Y
     plan.add("Metal1", tie.metal.moved(tie_x, tie_y) + pad_box(node * PITCH_X, y))
@@ -814,6 +963,39 @@ def routed_shapes(layout, cell, terminals, name):
     return shapes
 
 
+def strap_faults(shapes, terminals, strapped):
+    """Straps and landings of a cell, from its routed shapes and access nodes"""
+    metal2 = []
+    for shape in shapes:
+        rect = shape.get("rect")
+        if (not isinstance(rect, list) or len(rect) != 4 or not all(isinstance(value, int) for value in rect)
+                or rect[0] >= rect[2] or rect[1] >= rect[3]):
+            raise BuildError(f"shape {shape!r} has no rectangle")
+        if shape.get("layer") == "Metal2":
+            metal2.append((shape.get("terminal"), pya.Box(*rect)))
+
+    faults = []
+    space, first, second = closest_pair(metal2)
+    if space < METAL2_WIDE_SPACE:
+        faults.append(f"the Metal2 of {first} and {second} stands {space:.0f} nm apart, under {METAL2_WIDE_SPACE} nm")
+    for terminal in strapped:
+        nodes = terminals.get(terminal)
+        if not nodes:
+            faults.append(f"{terminal} has no access node")
+            continue
+        own = [box for owner, box in metal2 if owner == terminal]
+        for node in nodes:
+            point = node_point(node)
+            landing = pya.Box(point.x - BAR_END, point.y - LANDING_HALF, point.x + BAR_END, point.y + LANDING_HALF)
+            holders = [box for box in own if landing.inside(box)]
+            if not holders:
+                faults.append(f"{terminal} takes no landing of three rows of cuts at {node}")
+            elif terminal not in PLATES and not any(
+                    box.height() >= 2 * STRAP_HALF and box.center().y == point.y for box in holders):
+                faults.append(f"{terminal} has no strap of {2 * STRAP_HALF} nm centred on its row at {node}")
+    return faults
+
+
 def check_access(name, terminals, bars, cols, rows, kind):
     if sorted(terminals) != sorted(TERMINALS[kind]):
         raise BuildError(f"{name}: terminals {sorted(terminals)} instead of {sorted(TERMINALS[kind])}")
@@ -852,13 +1034,17 @@ def build_variant(layout, variant):
             raise BuildError(f"{name}: an access cell may not hold {layer_name}")
 
     entry = {"cell": name, "kind": kind, "model": MODELS[kind]}
-    for key in ("w_nm", "l_nm", "ng", "nx"):
+    for key in ("w_nm", "l_nm", "ng", "nx", "strap"):
         if key in variant:
             entry[key] = variant[key]
     entry["cols"] = placement.cols
     entry["rows"] = placement.rows
     entry["terminals"] = {terminal: terminals[terminal] for terminal in TERMINALS[kind]}
     entry["shapes"] = routed_shapes(layout, cell, terminals, name)
+    if kind in ("npn13G2", "rsil") or variant.get("strap"):
+        faults = strap_faults(entry["shapes"], entry["terminals"], STRAPPED[kind])
+        if faults:
+            raise BuildError(f"{name}: " + "; ".join(faults))
     return cell, entry
 
 

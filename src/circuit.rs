@@ -25,25 +25,32 @@ pub struct Variant {
     pub l_nm: u32,
     pub ng: u32,
     pub nx: u32,
+    #[serde(default)]
+    pub strap: bool, // MOS only: S and D on wide Metal2 straps
 }
 
 impl Variant {
     pub fn mos(kind: Kind, w_nm: u32, l_nm: u32, ng: u32) -> Variant {
-        Variant { kind, w_nm, l_nm, ng, nx: 0 }
+        Variant { kind, w_nm, l_nm, ng, nx: 0, strap: false }
+    }
+
+    pub fn mos_strap(kind: Kind, w_nm: u32, l_nm: u32, ng: u32) -> Variant {
+        Variant { strap: true, ..Variant::mos(kind, w_nm, l_nm, ng) }
     }
 
     pub fn npn(nx: u32) -> Variant {
-        Variant { kind: Kind::Npn, w_nm: 0, l_nm: 0, ng: 0, nx }
+        Variant { kind: Kind::Npn, w_nm: 0, l_nm: 0, ng: 0, nx, strap: false }
     }
 
     pub fn rsil(w_nm: u32, l_nm: u32) -> Variant {
-        Variant { kind: Kind::Rsil, w_nm, l_nm, ng: 0, nx: 0 }
+        Variant { kind: Kind::Rsil, w_nm, l_nm, ng: 0, nx: 0, strap: false }
     }
 
     pub fn name(&self) -> String {
+        let suffix = if self.strap { "_strap" } else { "" };
         match self.kind {
-            Kind::Nmos => format!("nmos_w{}_l{}_ng{}", self.w_nm, self.l_nm, self.ng),
-            Kind::Pmos => format!("pmos_w{}_l{}_ng{}", self.w_nm, self.l_nm, self.ng),
+            Kind::Nmos => format!("nmos_w{}_l{}_ng{}{suffix}", self.w_nm, self.l_nm, self.ng),
+            Kind::Pmos => format!("pmos_w{}_l{}_ng{}{suffix}", self.w_nm, self.l_nm, self.ng),
             Kind::Npn => format!("npn13G2_nx{}", self.nx),
             Kind::Ntap1 => format!("ntap1_w{}_l{}", self.w_nm, self.l_nm),
             Kind::Ptap1 => format!("ptap1_w{}_l{}", self.w_nm, self.l_nm),
@@ -62,9 +69,11 @@ impl Variant {
         let variant = match fields.as_slice() {
             ["nmos", w, l, ng] => Variant::mos(Kind::Nmos, number(w, "w")?, number(l, "l")?, number(ng, "ng")?),
             ["pmos", w, l, ng] => Variant::mos(Kind::Pmos, number(w, "w")?, number(l, "l")?, number(ng, "ng")?),
+            ["nmos", w, l, ng, "strap"] => Variant::mos_strap(Kind::Nmos, number(w, "w")?, number(l, "l")?, number(ng, "ng")?),
+            ["pmos", w, l, ng, "strap"] => Variant::mos_strap(Kind::Pmos, number(w, "w")?, number(l, "l")?, number(ng, "ng")?),
             ["npn13G2", nx] => Variant::npn(number(nx, "nx")?),
-            ["ntap1", w, l] => Variant { kind: Kind::Ntap1, w_nm: number(w, "w")?, l_nm: number(l, "l")?, ng: 0, nx: 0 },
-            ["ptap1", w, l] => Variant { kind: Kind::Ptap1, w_nm: number(w, "w")?, l_nm: number(l, "l")?, ng: 0, nx: 0 },
+            ["ntap1", w, l] => Variant { kind: Kind::Ntap1, w_nm: number(w, "w")?, l_nm: number(l, "l")?, ng: 0, nx: 0, strap: false },
+            ["ptap1", w, l] => Variant { kind: Kind::Ptap1, w_nm: number(w, "w")?, l_nm: number(l, "l")?, ng: 0, nx: 0, strap: false },
             ["rsil", w, l] => Variant::rsil(number(w, "w")?, number(l, "l")?),
             _ => bail!("device variant {name} is garbled"),
         };
@@ -146,6 +155,13 @@ fn pmos(name: &str, w_nm: u32, ng: u32, d: &str, g: &str, s: &str) -> Device {
     mos(Kind::Pmos, name, w_nm, ng, d, g, s)
 }
 
+// A stage device: fingers of up to 2 um, S and D on wide straps for the power path
+fn stage_mos(kind: Kind, name: &str, w_nm: u32, d: &str, g: &str, s: &str) -> Device {
+    let mut device = mos(kind, name, w_nm, strap_fingers(w_nm), d, g, s);
+    device.variant.strap = true;
+    device
+}
+
 fn npn(name: &str, nx: u32, c: &str, b: &str, e: &str) -> Device {
     Device {
         name: name.into(),
@@ -211,12 +227,12 @@ fn transmission_gate(name: &str, output: &str, input: &str, on_n: &str, on_p: &s
 // DECOUPLING
 // Thin-oxide MOS capacitors between the supplies; the placer decides how many.
 
-pub const DECAP_N: Variant = Variant { kind: Kind::Nmos, w_nm: 4000, l_nm: 2000, ng: 2, nx: 0 };
-pub const DECAP_P: Variant = Variant { kind: Kind::Pmos, w_nm: 4000, l_nm: 2000, ng: 2, nx: 0 };
+pub const DECAP_N: Variant = Variant { kind: Kind::Nmos, w_nm: 4000, l_nm: 2000, ng: 2, nx: 0, strap: false };
+pub const DECAP_P: Variant = Variant { kind: Kind::Pmos, w_nm: 4000, l_nm: 2000, ng: 2, nx: 0, strap: false };
 
 // the well and substrate ties that the MOS access cells carry
-pub const TIE_N: Variant = Variant { kind: Kind::Ntap1, w_nm: 1000, l_nm: 1000, ng: 0, nx: 0 };
-pub const TIE_P: Variant = Variant { kind: Kind::Ptap1, w_nm: 1000, l_nm: 1000, ng: 0, nx: 0 };
+pub const TIE_N: Variant = Variant { kind: Kind::Ntap1, w_nm: 1000, l_nm: 1000, ng: 0, nx: 0, strap: false };
+pub const TIE_P: Variant = Variant { kind: Kind::Ptap1, w_nm: 1000, l_nm: 1000, ng: 0, nx: 0, strap: false };
 
 pub fn decap(name: &str, variant: Variant) -> Device {
     let (gate, rail) = match variant.kind {
@@ -237,8 +253,8 @@ pub fn decap(name: &str, variant: Variant) -> Device {
 }
 
 // STAGE SIZES
-// Widths in nm. Every finger is at most 1 um wide, so that the access cells
-// fit the N and P bands of the slice.
+// Widths in nm. The front end's fingers are at most 1 um wide and the stage's
+// at most 2 um, so that the access cells fit the N and P bands of the slice.
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct StageSizes {
@@ -338,6 +354,13 @@ pub fn fingers(w_nm: u32) -> u32 {
         .unwrap_or(w_nm.div_ceil(1000))
 }
 
+// The same for the stage's strap cells, whose fingers may be 2 um wide
+pub fn strap_fingers(w_nm: u32) -> u32 {
+    (w_nm.div_ceil(2000).max(1)..=w_nm / 10)
+        .find(|ng| w_nm % (10 * ng) == 0)
+        .unwrap_or(w_nm.div_ceil(2000))
+}
+
 // THE CLAMPED STAGE
 // P1 and N1 switch together, so the three-state front end gives them one gate
 // net (ga = A | TE_B); N2 gets gn = A & !TE_B; the clamps get ck, a copy of ga
@@ -374,15 +397,15 @@ pub fn build_sized(name: &str, options: &Options, sizes: &StageSizes) -> Result<
 
     let (ga, gn) = if options.tristate { ("ga", "gn") } else { ("ai", "ai") };
     let mut devices = vec![
-        pmos("P1", s.p1, fingers(s.p1), "bu", ga, "VDD"),
-        nmos("N1", s.n1, fingers(s.n1), "bu", ga, y),
+        stage_mos(Kind::Pmos, "P1", s.p1, "bu", ga, "VDD"),
+        stage_mos(Kind::Nmos, "N1", s.n1, "bu", ga, y),
         npn("Qb", nx, "VDD", "bu", "eb"),
         ballast("Rb", s.ballast_l, "eb", y),
         npn("Qa", nx, y, "bd", "VSS"),
-        nmos("N2", s.n2, fingers(s.n2), y, gn, "bd"),
-        nmos("N3", s.n3, fingers(s.n3), "bd", "bu", "VSS"),
-        pmos("Pb", s.pb, fingers(s.pb), "bu", if options.tristate { "ckp" } else { "ck" }, y),
-        nmos("Na", s.na, fingers(s.na), "bd", "ck", "VSS"),
+        stage_mos(Kind::Nmos, "N2", s.n2, y, gn, "bd"),
+        stage_mos(Kind::Nmos, "N3", s.n3, "bd", "bu", "VSS"),
+        stage_mos(Kind::Pmos, "Pb", s.pb, "bu", if options.tristate { "ckp" } else { "ck" }, y),
+        stage_mos(Kind::Nmos, "Na", s.na, "bd", "ck", "VSS"),
     ];
     if let Some(flip_flop) = options.flip_flop {
         // The flip-flop comes first and the stage's front end follows, so that
@@ -776,7 +799,7 @@ mod tests {
     fn cdl_names_kit_devices() {
         let cdl = stage(false).cdl();
         assert!(cdl.contains(".SUBCKT shbinv_nx1 A Y VDD VSS"));
-        assert!(cdl.contains("MP1 bu ai VDD VDD sg13_lv_pmos w=31.68u l=0.13u ng=32 m=1"));
+        assert!(cdl.contains("MP1 bu ai VDD VDD sg13_lv_pmos w=31.68u l=0.13u ng=16 m=1"));
         assert!(cdl.contains("MB1n a1 A VSS VSS sg13_lv_nmos"));
         assert!(cdl.contains("QQb VDD bu eb VSS npn13G2"));
         assert!(cdl.contains("XRb eb Y VSS rsil w=0.5u l=11u"));
@@ -796,6 +819,65 @@ mod tests {
         assert!(Variant::from_name("pmos_w3000_l130").is_err());
         assert!(Variant::from_name("pmos_w3000_l130_ngx").is_err());
         assert!(Variant::from_name("pmos_w03000_l130_ng6").is_err());
+    }
+
+    #[test]
+    fn strap_names_round_trip() {
+        for v in [Variant::mos_strap(Kind::Nmos, 17000, 130, 10), Variant::mos_strap(Kind::Pmos, 38000, 130, 19)] {
+            assert_eq!(Variant::from_name(&v.name()).unwrap(), v);
+        }
+        assert_eq!(Variant::mos_strap(Kind::Pmos, 38000, 130, 19).name(), "pmos_w38000_l130_ng19_strap");
+        assert_eq!(Variant::mos(Kind::Pmos, 38000, 130, 38).name(), "pmos_w38000_l130_ng38");
+        assert!(!Variant::from_name("nmos_w17000_l130_ng10").unwrap().strap);
+        for garbled in [
+            "nmos_w17000_l130_ng10_straps",
+            "nmos_w17000_l130_ng10_Strap",
+            "nmos_w17000_l130_ng10_strap_strap",
+            "nmos_w17000_l130_strap_ng10",
+            "nmos_w17000_l130_ng10_",
+            "npn13G2_nx2_strap",
+            "rsil_w500_l8000_strap",
+            "ntap1_w1000_l1000_strap",
+        ] {
+            assert!(Variant::from_name(garbled).is_err(), "{garbled}");
+        }
+    }
+
+    #[test]
+    fn stage_devices_are_strap_variants() {
+        let registered = build("shodfr_bt", &options_from(Some("dfr"), None, false, Some("nx2")).unwrap()).unwrap();
+        for c in [stage(false), stage(true), registered] {
+            for device in &c.devices {
+                let stage = ["P1", "Pb", "N1", "N2", "N3", "Na"].contains(&device.name.as_str());
+                assert_eq!(device.variant.strap, stage, "{} {}", c.name, device.name);
+                if stage {
+                    let v = device.variant;
+                    assert_eq!(v.ng, strap_fingers(v.w_nm), "{} {}", c.name, device.name);
+                    assert!(v.w_nm / v.ng <= 2000, "{} {}", c.name, device.name);
+                }
+            }
+        }
+        let find = |c: &Circuit, n: &str| c.devices.iter().find(|d| d.name == n).unwrap().variant;
+        let registered = build("shodfr_bt", &options_from(Some("dfr"), None, false, Some("nx2")).unwrap()).unwrap();
+        assert_eq!(find(&registered, "P1"), Variant::mos_strap(Kind::Pmos, SIZES_NX2.p1, 130, 19));
+        assert_eq!(find(&registered, "N2"), Variant::mos_strap(Kind::Nmos, SIZES_NX2.n2, 130, 10));
+        assert!(stage(false).cdl().contains("MP1 bu ai VDD VDD sg13_lv_pmos w=31.68u l=0.13u ng=16 m=1"));
+    }
+
+    #[test]
+    fn strap_fingers_are_at_most_two_micrometres() {
+        assert_eq!(strap_fingers(2000), 1);
+        assert_eq!(strap_fingers(2010), 3);
+        assert_eq!(strap_fingers(4000), 2);
+        assert_eq!(strap_fingers(17000), 10);
+        assert_eq!(strap_fingers(38000), 19);
+        assert_eq!(strap_fingers(31680), 16);
+        assert_eq!(strap_fingers(25220), 13);
+        for w in [2000, 2010, 12000, 16000, 17000, 25220, 31680, 38000] {
+            let ng = strap_fingers(w);
+            assert_eq!(w % (10 * ng), 0, "{w}");
+            assert!(w / ng <= 2000, "{w}");
+        }
     }
 
     #[test]

@@ -52,6 +52,8 @@ struct VariantRow {
     ng: Option<u32>,
     #[serde(skip_serializing_if = "Option::is_none")]
     nx: Option<u32>,
+    #[serde(skip_serializing_if = "Option::is_none")]
+    strap: Option<bool>,
 }
 
 pub fn variants_json(variants: &[Variant]) -> String {
@@ -75,6 +77,7 @@ pub fn variants_json(variants: &[Variant]) -> String {
                 l_nm: sized.then_some(v.l_nm),
                 ng: mos.then_some(v.ng),
                 nx: (!sized).then_some(v.nx),
+                strap: (mos && v.strap).then_some(true),
             }
         })
         .collect();
@@ -166,5 +169,19 @@ mod tests {
         assert_eq!(row["w_nm"], 500);
         assert_eq!(row["l_nm"], 8000);
         assert!(row.get("ng").is_none() && row.get("nx").is_none());
+        assert!(row.get("strap").is_none());
+    }
+
+    #[test]
+    fn variants_json_flags_only_strap_variants() {
+        let text = variants_json(&[Variant::mos_strap(Kind::Nmos, 17000, 130, 10), Variant::mos(Kind::Nmos, 17000, 130, 17)]);
+        let rows: serde_json::Value = serde_json::from_str(&text).unwrap();
+        let strap = &rows["variants"][0];
+        assert_eq!(strap["name"], "nmos_w17000_l130_ng10_strap");
+        assert_eq!(strap["strap"], true);
+        assert_eq!(strap["ng"], 10);
+        let plain = &rows["variants"][1];
+        assert_eq!(plain["name"], "nmos_w17000_l130_ng17");
+        assert!(plain.get("strap").is_none());
     }
 }
