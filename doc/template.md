@@ -115,6 +115,67 @@ ballast carries a ptap1 above the resistor body as its BN terminal. Every
 cell passes the kit's DRC alone and beside any other cell on any side
 (`make check-devices`), so the latch-up distances hold by construction.
 
+## Stage access cells
+
+The devices of the output stage carry the load current, so their access cells
+bring the power-path terminals out on Metal2 straps wide enough for a landing
+of the router's largest via arrays. P1, Pb, N1, N2, N3 and Na of every stage
+cell are strap variants, named with a `_strap` suffix (for example
+`pmos_w38000_l130_ng19_strap`), and every npn13G2 and rsil has straps. The
+flip-flop, the front end, the clamp chain and the decoupling keep the bars of
+0.2 µm.
+
+- A strap is a Metal2 rectangle 1.12 µm tall, centred on a grid row and
+  running over every strip of its terminal. It takes a centred landing of
+  three rows of cuts (190 nm cuts at 220 nm with a 50 nm endcap, 1.11 µm),
+  and the terminal's access nodes are the nodes of that row under the strap.
+- In a strap cell the Metal2 of any two terminals stands at least 0.24 µm
+  apart (Mn.e, the space of wide lines). A strap stays 0.135 µm inside the
+  outline, so it keeps 0.24 µm from the bars of an abutted cell, which stay
+  0.105 µm inside theirs.
+- A strap MOS keeps its G bar and its tie. D is centred three rows below the
+  G bar, S seven rows below it, and the W tie bar sits two rows above it.
+  Every strip has three Via1 cuts to its strap, and a strip that ends short
+  of its strap runs on in Metal1 beyond the Activ.
+- Stage fingers are at most 2 µm wide: the fewest fingers that split W into
+  whole 10 nm steps (`strap_fingers` in the circuit). W is unchanged, and the
+  other MOS keep fingers of at most 1 µm.
+- The npn13G2 has its C strap above the emitter plate and its B strap below,
+  with three rows of cuts across each collector and base strip. The plate
+  stays as the kit draws it, and E lists the nodes where a landing of three
+  rows of cuts fits on the plate (one row).
+- The rsil has a strap over each head, with the cuts on the head's own side
+  of the body, and its tie bar stays 0.24 µm from both straps.
+
+A strap MOS cell may be at most 17 rows deep as an NMOS and 23 as a PMOS, the
+depth of the N and P bands of the deeper slice, and `scripts/devices.py` stops with an error on a
+deeper one. The cells of the stage devices:
+
+| Devices | Variant | Columns × rows |
+|---|---|---|
+| P1, Pb of shodfr_bt | pmos_w38000_l130_ng19_strap | 24 × 17 |
+| P1, Pb of shbinv_nx1 | pmos_w31680_l130_ng16_strap | 20 × 17 |
+| P1, Pb of shbtri_nx1 | pmos_w25220_l130_ng13_strap | 17 × 17 |
+| N2, Na of shodfr_bt | nmos_w17000_l130_ng10_strap | 14 × 13 |
+| N2, Na of shbinv_nx1 | nmos_w16000_l130_ng8_strap | 12 × 13 |
+| N2, Na of shbtri_nx1 | nmos_w12000_l130_ng6_strap | 10 × 13 |
+| N1, N3 | nmos_w2000_l130_ng1_strap | 5 × 13 |
+| Qa, Qb of shodfr_bt | npn13G2_nx2 | 20 × 18 |
+| Qa, Qb of shbinv_nx1 and shbtri_nx1 | npn13G2_nx1 | 16 × 18 |
+| Rb of shodfr_bt | rsil_w500_l4500 | 14 × 6 |
+| Rb of shbinv_nx1 | rsil_w500_l11000 | 27 × 6 |
+| Rb of shbtri_nx1 | rsil_w500_l10000 | 25 × 6 |
+
+`make check-devices` on commit 1a067dc passed with no DRC error in either
+run: the 40 variants of `build/devices/variants.json` (seven of them strap
+MOS) alone, and every ordered pair of them side by side and stacked. The rsil
+test cell was routed with the new rsil cells (`shoreflop route
+tests/cases/rsil_cell`, which no make target runs) and its GDS had no error
+through the kit's deck. `make check-router-cell check-power-cell` passed
+unchanged, since their PMOS is not a strap variant. The N band of the slice
+at this commit holds no cell of 13 rows, so `gen` stops on the three stage
+cells until the slice is deepened, and those cells were not built.
+
 ## Decoupling
 
 The free width of the HBT band (six capacitors in shbinv_nx1, four in
