@@ -701,7 +701,8 @@ pub fn command(cell: &str, paths: &Paths, rate: f64) -> Result<()> {
 mod tests {
     use super::*;
 
-    const ROUTES: &str = include_str!("../tests/cases/wiring/shbinv_nx1.route.txt");
+    // the first layout's minimum wiring, the stage's supply rows copied from the supplies' own
+    const ROUTES: &str = include_str!("../tests/cases/wiring/minimum.route.txt");
 
     fn inverter() -> Circuit {
         circuit_of("shbinv_nx1").unwrap()
@@ -819,7 +820,8 @@ mod tests {
         let netlist = extracted(&circuit);
         let finger = netlist.lines().find(|l| l.contains(" bd ck VSS VSS ") || l.contains(" VSS ck bd VSS ")).unwrap();
         let lost = netlist.replacen(&format!("{finger}\n"), "", 1);
-        assert!(message(metered_copy(&lost, &circuit, "a test")).contains("instances of Na, the circuit 16"));
+        let fingers = circuit.devices.iter().find(|d| d.name == "Na").unwrap().variant.ng;
+        assert!(message(metered_copy(&lost, &circuit, "a test")).contains(&format!("instances of Na, the circuit {fingers}")));
         let stranger = netlist.replace(".ends", "X999 bd a1 VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends");
         assert!(message(metered_copy(&stranger, &circuit, "a test")).contains("is on bd but is no stage device"));
         let resistor = netlist.replace(".ends", "R1 Y eb 10\n.ends");
@@ -891,10 +893,10 @@ mod tests {
         for line in ROUTES.lines() {
             let fields: Vec<&str> = line.split_whitespace().collect();
             let widened = match fields.as_slice() {
-                [net, layer, width, "-"] if ["Y", "bu", "bd", "eb", "VDD"].contains(net) && *width != "-" => {
+                [net, layer, width, "-"] if ["Y", "bu", "bd", "eb", "VDD@stage"].contains(net) && *width != "-" => {
                     format!("{net} {layer} 2.00 -")
                 }
-                [net, layer, "-", _] if ["Y", "bu", "bd", "eb", "VDD"].contains(net) => format!("{net} {layer} - 12"),
+                [net, layer, "-", _] if ["Y", "bu", "bd", "eb", "VDD@stage"].contains(net) => format!("{net} {layer} - 12"),
                 _ => line.to_string(),
             };
             wide.push_str(&widened);

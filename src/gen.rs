@@ -469,8 +469,8 @@ pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable
 // square of its width, so the width is held to what the strap of a stage device takes;
 // the emitter ballast's net carries a fifth of the output's current.
 
-pub const POWER_WIDTH: i64 = 1_100;
-pub const POWER_CUTS: usize = 9;
+pub const POWER_WIDTH: i64 = 900;
+pub const POWER_CUTS: usize = 4;
 const BALLAST_POWER: Power = Power { width: 600, cuts: 3 };
 
 pub fn power_lines(circuit: &Circuit) -> Vec<PowerLine> {

@@ -194,9 +194,6 @@ pub fn prepare(sym: &Sym, power: &[PowerLine], table: &DeviceTable) -> Result<Sl
         }
         let (size, pitch) = (via_size(), via_size() + rules::VIA1.space.value);
         let columns = (rect.width() - 2 * TAP_ENCLOSURE + rules::VIA1.space.value) / pitch;
-        if columns < 1 {
-            bail!("the tap of {} is too narrow for a cut", tap.net);
-        }
         let first = (rect.x0 + rect.x1) / 2 - (columns - 1) * pitch / 2;
         for layer in [Layer::Via1, Layer::Via2, Layer::Via3, Layer::Via4] {
             for k in 0..columns {
@@ -504,6 +501,43 @@ mod tests {
              pin n output Metal3 outer 9\norder n\n",
         )
         .unwrap()
+    }
+
+    // a tap over a VSS rail on row 5, joined by X1's terminal
+    fn tapped(tap: &str) -> Result<Slice> {
+        let text = format!(
+            "cell tapped\nslice 9600 4200\ngrid 480 420 240 210\n\
+             device X1 ptap1_w1000_l1000 3 1 R0 T=VSS@stage\n\
+             rail VSS 5 15\n{tap}\npin VSS supply Metal5 inner 0\norder VSS@stage VSS\n"
+        );
+        prepare(&Sym::parse(&text).unwrap(), &[], &table())
+    }
+
+    #[test]
+    fn a_tap_draws_two_rows_of_cuts_on_every_via_inside_its_pads() {
+        let slice = tapped("tap VSS@stage VSS 6 11").unwrap();
+        let own = |layer: Layer| -> Vec<Rect> {
+            slice.drawn.iter().filter(|d| d.layer == layer && d.net.as_deref() == Some("VSS@stage")).map(|d| d.rect).collect()
+        };
+        // six columns, 2,880 nm: seven cuts at a 410 nm pitch fit with their endcaps
+        let pad = own(Layer::Metal2);
+        assert_eq!(pad, vec![Rect::new(2_880, 1_785, 5_760, 2_835)]);
+        for layer in [Layer::Via1, Layer::Via2, Layer::Via3, Layer::Via4] {
+            let cuts = own(layer);
+            assert_eq!(cuts.len(), 14, "{layer:?}");
+            assert!(cuts.iter().all(|cut| pad[0].grow(-50).contains(cut)), "{layer:?}");
+        }
+        assert_eq!(own(Layer::Metal3), pad);
+        assert_eq!(own(Layer::Metal4), pad);
+        let net = slice.problem.nets.iter().find(|n| n.name == "VSS@stage").unwrap();
+        assert_eq!(net.terminals.len(), 2);
+    }
+
+    #[test]
+    fn a_tap_off_its_rail_fails() {
+        let message = |tap: &str| format!("{:#}", tapped(tap).err().expect("expected a failure"));
+        assert!(message("tap VSS@stage VDD 6 11").contains("stands on VDD, which has no rail"));
+        assert!(message("tap VSS@stage VSS 0 5").contains("leaves the rail"));
     }
 
     #[test]

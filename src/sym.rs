@@ -393,6 +393,7 @@ mod tests {
                 nets: vec![("D".into(), "bu".into()), ("G".into(), "A".into())],
             }],
             rails: vec![Rail { net: "VSS".into(), row: 12, stacks: vec![3, 9] }],
+            taps: vec![Tap { net: "VSS@stage".into(), rail: "VSS".into(), from: 20, to: 25 }],
             pins: vec![Pin {
                 net: "A".into(),
                 direction: Direction::Input,
@@ -480,6 +481,17 @@ mod tests {
     }
 
     #[test]
+    fn garbled_tap_lines_fail() {
+        let text = sample().write();
+        assert!(text.contains("tap VSS@stage VSS 20 25\n"));
+        let garbled = |to: &str| format!("{:#}", Sym::parse(&text.replace("tap VSS@stage VSS 20 25", to)).unwrap_err());
+        assert!(garbled("tap VSS@stage VSS 20").contains("tap NET RAIL FROM_COLUMN TO_COLUMN"));
+        assert!(garbled("tap VSS@stage VSS 20 25 30").contains("tap NET RAIL FROM_COLUMN TO_COLUMN"));
+        assert!(garbled("tap VSS@stage VSS 20 x").contains("x is not a number"));
+        assert!(garbled("tap VSS@stage VSS 25 20").contains("ends before it starts"));
+    }
+
+    #[test]
     fn garbled_length_lines_fail() {
         let text = sample().write();
         assert!(text.ends_with("length A 36000 250\n"));
@@ -498,6 +510,6 @@ mod tests {
         assert!(garbled("length A 250 250").contains("cannot be held"));
         assert!(garbled("length A 36000 250\nlength A 30000 250").contains("second length line"));
         let message = garbled("length A 36000");
-        assert!(message.contains("line 12:"), "{message}");
+        assert!(message.contains("line 13:"), "{message}");
     }
 }
