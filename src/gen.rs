@@ -348,7 +348,12 @@ pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable
         spans.push((from, hi));
         spans
     };
-    fill_decaps(circuit, table, &spans, q_row, q_space, &mut placements)?;
+    // A registered cell with a stage takes no fill until the bank's transient sizes it:
+    // with seven pairs in the room the strap cells left, the merged netlist of shodfr_bt
+    // reached no operating point at slow (1.08 V, 125 C) while the extracted one did.
+    if !registered {
+        fill_decaps(circuit, table, &spans, q_row, q_space, &mut placements)?;
+    }
 
     // SUPPLY TAPS
     let taps = if has_stage { supply_taps(circuit, table, template, &mut placements)? } else { vec![] };
