@@ -76,29 +76,40 @@ NOTES = [
     "MOS fingers are joined by their access bars or straps: every source strip has a Via1 "
     "on the S bar or strap and every drain strip on the D bar or strap.",
     "A strap cell brings the stage's power-path terminals out on Metal2 straps instead of "
-    "bars: S and D of a strap MOS variant, C and B of every npn13G2, PLUS and MINUS of every "
-    "rsil. A strap is 1,120 nm tall, centred on a node row, and takes a centred landing of "
-    "three rows of 190 nm cuts at 220 nm with a 50 nm endcap (1,110 nm). Its terminal lists "
-    "the nodes of that row under the strap.",
-    "In a strap cell the Metal2 of any two terminals stands at least 240 nm apart (Mn.e, the "
-    "space of wide lines), so the W tie bar of a strap MOS sits two rows above its G bar. A "
-    "strap stays 135 nm inside the outline, 240 nm from the bar of a neighbour at 105 nm.",
+    "bars: S, D and G of a strap MOS variant, C and B of every npn13G2, PLUS and MINUS of "
+    "every rsil. A strap is 1,120 nm tall, centred on a node row, and takes a centred landing "
+    "of three rows of 190 nm cuts at 220 nm with a 50 nm endcap (1,110 nm).",
+    "A power wire lands on a node as a square as wide as the wire, up to 1,700 nm "
+    "(landing_nm), and that square keeps 240 nm (Mn.e) from the Metal2 of every other "
+    "terminal in the cell. A strapped terminal, and the npn's emitter plate, lists only the "
+    "nodes where the square keeps that space and the landing of three rows of cuts lies on "
+    "its own Metal2. A terminal left with no such node stops the build.",
+    "In a strap cell the Metal2 of any two terminals stands at least 240 nm apart. A strap "
+    "stays 135 nm inside the outline, 240 nm from the bar of a neighbour at 105 nm.",
     "Every strip of a strap MOS has three Via1 cuts to its strap in a Metal1 column 290 nm "
     "wide, and strips that end short of their strap run on in Metal1 beyond the Activ. With "
-    "the G bar on row 0, D is centred on row -3 and S on row -7. A strap MOS cell is at most "
-    "17 rows deep as an nmos and 23 as a pmos, the depth of the N and P bands.",
+    "the G strap on row 0, D is centred on row -4, S on row -8 and the W tie bar lies on "
+    "row 3. Four rows (1,680 nm) hold half a landing, the space and half a strap (1,650 nm). "
+    "A strap MOS cell is at most 17 rows deep as an nmos and 23 as a pmos, the depth of the "
+    "N and P bands.",
     "The npn13G2 collector and base strips run on in Metal1 into their straps, with three "
-    "rows of cuts across each strip. The emitter plate of the PCell is the E access bar; it "
-    "lists every node where it holds a landing of three rows of cuts, 290 by 1,110 nm.",
+    "rows of cuts across each strip. The C strap lies above the emitter plate and the B "
+    "strap below it, so that their landings keep 240 nm from the plate and the straps keep "
+    "240 nm from the landings on the plate. The emitter plate of the PCell is the E access "
+    "bar, and it lists the nodes where it holds a landing of three rows of cuts (290 by "
+    "1,110 nm). The substrate bar goes below the ring's contacts where the ring lies within "
+    "240 nm of a base landing.",
     "The standalone ntap1 cell has the same NWell as a pmos cell, so it merges with the "
     "well of a pmos cell abutted on its side.",
     "Two cells with NWell side by side must share at least 0.62 um of well height (NW.a) "
     "or keep their wells 1.8 um apart (NW.b1); bottoms aligned always does.",
     "EXTBlock stays 155 nm inside the outline, half of both EXTB.b (EXTBlock space) and EXTB.c "
     "(EXTBlock to pSD), since every other cell keeps its pSD 155 nm inside.",
-    "The rsil body runs along x with PLUS on the left; its ptap1 tie sits above the body, "
+    "The rsil body runs along x with PLUS on the left. Its ptap1 tie sits above the body, "
     "0.31 um from the EXTBlock (EXTB.c), or higher where its bar would come within 240 nm of "
-    "a strap. The head's cuts stay on the head's own side of the body.",
+    "a strap or of a landing on PLUS or MINUS. The head's cuts stay on the head's own side of "
+    "the body. A short body takes straps that reach up to three nodes past their heads, so "
+    "that each terminal keeps two nodes whose landings stay clear of the other strap.",
 ]
 
 MODELS = {
@@ -171,6 +182,8 @@ RSIL_LENGTH_STEP = 10
 EXTBLOCK_PSD_SPACE = 310
 RSIL_PHASE_X = 30
 RSIL_PHASE_Y = 15
+# Nodes a strap may reach past its head
+RSIL_OUTWARD = 3
 
 # Straps of the stage's power-path terminals. A strap takes a centred landing of three rows
 # of 190 nm cuts at 220 nm with a 50 nm endcap (1,110 nm), and keeps Mn.e's wide-line space
@@ -180,11 +193,23 @@ LANDING_HALF = 555
 CUT_PITCH = 410
 STRAP_CUT_ROWS = 3
 STRAP_MARGIN = METAL2_WIDE_SPACE - MARGINS["Metal2"][0]
-STRAP_DRAIN_ROW = -3
-STRAP_SOURCE_ROW = -7
+
+# A power wire lands on a listed node as a square as wide as the wire, which keeps Mn.e's
+# wide-line space from every other terminal's Metal2 in the cell
+POWER_LANDING = 1700
+POWER_HALF = POWER_LANDING // 2
+STRAP_ROW_STEP = math.ceil((POWER_HALF + METAL2_WIDE_SPACE + STRAP_HALF) / PITCH_Y)
+STRAP_DRAIN_ROW = -STRAP_ROW_STEP
+STRAP_SOURCE_ROW = -2 * STRAP_ROW_STEP
+STRAP_TIE_ROW = math.ceil((POWER_HALF + METAL2_WIDE_SPACE + BAR_HALF_HEIGHT) / PITCH_Y)
 # Depth of the N and P bands in grid rows
 BAND_ROWS = {"nmos": 17, "pmos": 23}
-STRAPPED = {"nmos": ("D", "S"), "pmos": ("D", "S"), "npn13G2": ("C", "B", "E"), "rsil": ("PLUS", "MINUS")}
+STRAPPED = {
+    "nmos": ("D", "G", "S"),
+    "pmos": ("D", "G", "S"),
+    "npn13G2": ("C", "B", "E"),
+    "rsil": ("PLUS", "MINUS"),
+}
 # The npn's emitter plate of the kit PCell takes the landings itself
 PLATES = ("E",)
 
@@ -193,6 +218,10 @@ CHECK_GAP_ROWS = 24
 
 
 class BuildError(Exception):
+    pass
+
+
+class NoLanding(BuildError):
     pass
 
 
@@ -355,6 +384,32 @@ def bar_box(row, first, last, half_height=BAR_HALF_HEIGHT):
     return pya.Box(first * PITCH_X - BAR_END, y - half_height, last * PITCH_X + BAR_END, y + half_height)
 
 
+def plan_point(node):
+    return pya.Point(node[0] * PITCH_X, node[1] * PITCH_Y)
+
+
+def cut_landing(point):
+    return pya.Box(point.x - BAR_END, point.y - LANDING_HALF, point.x + BAR_END, point.y + LANDING_HALF)
+
+
+def power_square(point):
+    return pya.Box(point.x - POWER_HALF, point.y - POWER_HALF, point.x + POWER_HALF, point.y + POWER_HALF)
+
+
+def landing_fault(terminal, point, metal2):
+    """Why a node takes no power landing, or None; metal2 holds (terminal, box) of the cell"""
+    if not any(cut_landing(point).inside(box) for owner, box in metal2 if owner == terminal):
+        return "no landing of three rows of cuts"
+    space, other = math.inf, None
+    square = power_square(point)
+    for owner, box in metal2:
+        if owner != terminal and box_space(square, box) < space:
+            space, other = box_space(square, box), owner
+    if space < METAL2_WIDE_SPACE:
+        return f"a power landing {space:.0f} nm from the Metal2 of {other}, under {METAL2_WIDE_SPACE} nm"
+    return None
+
+
 def strap_cut_ys(row):
     middle = (STRAP_CUT_ROWS - 1) / 2
     return [row * PITCH_Y + round((index - middle) * CUT_PITCH) for index in range(STRAP_CUT_ROWS)]
@@ -379,6 +434,7 @@ class Plan:
         self.nodes = {}
         self.bars = []
         self.straps = []
+        self.plates = []
         self.nwell = False
 
     def add(self, layer_name, box):
@@ -412,6 +468,19 @@ class Plan:
     def via(self, x, y):
         self.add("Metal1", pad_box(x, y))
         self.add("Via1", via_box(x, y))
+
+    def metal2(self):
+        return list(self.bars) + list(self.plates)
+
+    def keep_landings(self, terminals):
+        """Drops the nodes that take no power landing; a terminal left without one fails"""
+        metal2 = self.metal2()
+        for terminal in terminals:
+            kept = [node for node in self.nodes.get(terminal, [])
+                    if landing_fault(terminal, plan_point(node), metal2) is None]
+            if not kept:
+                raise NoLanding(f"{terminal} keeps no node that takes a power landing of {POWER_LANDING} nm")
+            self.nodes[terminal] = kept
 
     def layer_boxes(self):
         found = {}
@@ -589,10 +658,12 @@ def plan_mos(variant, device, tie, tie_node):
     poly_left = min(gates[0].left, centres[0] - CONT_HALF - GATPOLY_CONT_ENCLOSURE)
     poly_right = max(gates[-1].right, centres[-1] + CONT_HALF + GATPOLY_CONT_ENCLOSURE)
     plan.add("GatPoly", pya.Box(poly_left, -POLY_BAR_HALF, poly_right, POLY_BAR_HALF))
-    if node * PITCH_X <= (activ.left + activ.right) // 2:
-        plan.bar("G", 0, node, node + 1)
+    span = (node, node + 1) if node * PITCH_X <= (activ.left + activ.right) // 2 else (node - 1, node)
+    if variant.get("strap"):
+        # The gate of a stage device may be a power net (N3's is bu)
+        plan.strap("G", 0, *span)
     else:
-        plan.bar("G", 0, node - 1, node)
+        plan.bar("G", 0, *span)
 
     # Body tie above the gate bar
     tie_activ = tie.bbox("Activ")
@@ -606,10 +677,7 @@ def plan_mos(variant, device, tie, tie_node):
         lowest = max(lowest, activ.top + PSD_GATE_SPACE - tie.bbox("pSD").bottom)
     else:
         lowest = max(lowest, device.bbox("pSD").transformed(shift).top + PSD_NACTIV_SPACE - tie_activ.bottom)
-    row = 1
-    if variant.get("strap"):
-        # A strap cell keeps the wide-line space between every two terminals
-        row = math.ceil((2 * BAR_HALF_HEIGHT + METAL2_WIDE_SPACE) / PITCH_Y)
+    row = STRAP_TIE_ROW if variant.get("strap") else 1
     while True:
         tie_y = max(lowest, row * PITCH_Y + PAD_HALF_Y - tie.metal.top)
         if tie_y <= row * PITCH_Y - PAD_HALF_Y - tie.metal.bottom:
@@ -623,6 +691,8 @@ def plan_mos(variant, device, tie, tie_node):
     plan.bar_over("W", row, xs)
 
     plan.nwell = variant["kind"] == "pmos"
+    if variant.get("strap"):
+        plan.keep_landings(STRAPPED[variant["kind"]])
     return plan
 
 
@@ -632,7 +702,10 @@ def build_mos(layout, variant):
     span = device.strips[-1].center().x - device.strips[0].center().x
     middle = round(span / 2 / PITCH_X)
     nodes = sorted(range(middle - 3, middle + 4), key=lambda node: abs(node - middle))
-    plan, placement = best_fit([plan_mos(variant, device, tie, node) for node in nodes])
+    try:
+        plan, placement = best_fit([plan_mos(variant, device, tie, node) for node in nodes])
+    except NoLanding as error:
+        raise BuildError(f"variant {variant['name']}: {error}")
     limit = BAND_ROWS[variant["kind"]]
     if variant.get("strap") and placement.rows > limit:
         raise BuildError(
@@ -700,12 +773,17 @@ def plan_npn(device, phase_x, phase_y):
     if len(emitter) < 2:
         return None
     plan.nodes["E"] = emitter
+    plan.plates.append(("E", plate))
+    highest = max(m for _, m in emitter) * PITCH_Y
+    lowest = min(m for _, m in emitter) * PITCH_Y
 
-    # Collector strap above the plate, base strap below
-    row = math.ceil((plate.top + METAL2_WIDE_SPACE + STRAP_HALF) / PITCH_Y)
+    # Collector strap above the plate, base strap below, each clear of the other's landings
+    reach = POWER_HALF + METAL2_WIDE_SPACE
+    row = math.ceil(max(plate.top + reach, highest + reach + STRAP_HALF) / PITCH_Y)
     strap_strip(plan, "C", collector, row)
-    row = math.floor((plate.bottom - METAL2_WIDE_SPACE - STRAP_HALF) / PITCH_Y)
+    row = math.floor(min(plate.bottom - reach, lowest - reach - STRAP_HALF) / PITCH_Y)
     strap_strip(plan, "B", base, row)
+    base_row = row
 
     # Substrate ring contacts along the bottom side
     ring = max(boxes(device.region("Activ")), key=lambda box: box.area()).transformed(moved)
@@ -716,7 +794,8 @@ def plan_npn(device, phase_x, phase_y):
     for index in range(count):
         x = first + index * CONT_PITCH
         plan.add("Cont", pya.Box(x - CONT_HALF, middle - CONT_HALF, x + CONT_HALF, middle + CONT_HALF))
-    row = round(middle / PITCH_Y)
+    # The substrate bar goes below the base landings where the ring lies too close
+    row = min(round(middle / PITCH_Y), math.floor((base_row * PITCH_Y - reach - BAR_HALF_HEIGHT) / PITCH_Y))
     y = row * PITCH_Y
     band = pya.Box(
         first - CONT_HALF - METAL1_ENDCAP, min(middle - CONT_HALF, y - PAD_HALF_Y),
@@ -728,9 +807,9 @@ def plan_npn(device, phase_x, phase_y):
         plan.add("Via1", via_box(x, y))
     plan.bar_over("BN", row, xs)
 
-    metal2 = [(terminal, box) for terminal, box in plan.bars] + [("E", plate)]
-    if least_space(metal2) < METAL2_WIDE_SPACE:
+    if least_space(plan.metal2()) < METAL2_WIDE_SPACE:
         return None
+    plan.keep_landings(STRAPPED["npn13G2"])
     return plan
 
 
@@ -769,8 +848,18 @@ def least_space(metal2):
 
 def build_npn(layout, variant):
     device = Device(layout, "npn13G2", {"Nx": variant["nx"]})
-    plans = [plan_npn(device, x, y) for x, y in phases()]
-    plans = [plan for plan in plans if plan is not None]
+    plans = []
+    refusal = None
+    for x, y in phases():
+        try:
+            plan = plan_npn(device, x, y)
+        except NoLanding as error:
+            refusal = refusal or error
+            continue
+        if plan is not None:
+            plans.append(plan)
+    if not plans and refusal:
+        raise BuildError(f"variant {variant['name']}: {refusal}")
     if not plans:
         raise BuildError(f"variant {variant['name']}: the emitter plate covers no two grid nodes")
     plans.sort(key=lambda plan: -len(plan.nodes["E"]))
@@ -803,7 +892,7 @@ def rsil_device(layout, variant):
     return device
 
 
-def plan_rsil(variant, device, tie, phase_x, phase_y, inward, raised):
+def plan_rsil(variant, device, tie, phase_x, phase_y, inward, raised, outward=0):
     plan = Plan()
 
     # Body along x, centred on row 0 give or take the phase and 2.5 nm
@@ -818,6 +907,9 @@ def plan_rsil(variant, device, tie, phase_x, phase_y, inward, raised):
         spans = {"PLUS": (nodes["PLUS"] - 1, nodes["PLUS"]), "MINUS": (nodes["MINUS"], nodes["MINUS"] + 1)}
     if spans["MINUS"][0] - spans["PLUS"][1] < 2:
         return None
+    # Straps of a short body reach past their heads, so that each keeps two landings clear of the other
+    spans = {"PLUS": (spans["PLUS"][0] - outward, spans["PLUS"][1]),
+             "MINUS": (spans["MINUS"][0], spans["MINUS"][1] + outward)}
     for terminal in ("PLUS", "MINUS"):
         head = heads[terminal]
         strap = bar_box(0, *spans[terminal], STRAP_HALF)
@@ -836,7 +928,9 @@ def plan_rsil(variant, device, tie, phase_x, phase_y, inward, raised):
                 plan.add("Via1", via_box(x, cut_y))
         plan.strap(terminal, 0, *spans[terminal])
 
-    # Substrate tie above the body, its bar clear of the straps
+    # Substrate tie above the body, its bar clear of the straps and their landings
+    clear = [box for _, box in plan.straps]
+    clear += [power_square(plan_point(node)) for terminal in ("PLUS", "MINUS") for node in plan.nodes[terminal]]
     extblock = device.bbox("EXTBlock").transformed(trans)
     lowest = extblock.top + EXTBLOCK_PSD_SPACE - tie.bbox("pSD").bottom
     row = round((lowest + tie.metal.center().y) / PITCH_Y)
@@ -850,7 +944,7 @@ def plan_rsil(variant, device, tie, phase_x, phase_y, inward, raised):
                 row += 1
             tie_y = max(tie_y, row * PITCH_Y + PAD_HALF_Y - tie.metal.top)
         bar = bar_box(row, node, node + 1)
-        if least_space([("BN", bar)] + plan.straps) >= METAL2_WIDE_SPACE:
+        if min(box_space(bar, box) for box in clear) >= METAL2_WIDE_SPACE:
             break
         row += 1
     plan.place(tie, tie_x, tie_y)
@@ -858,6 +952,7 @@ def plan_rsil(variant, device, tie, phase_x, phase_y, inward, raised):
     plan.add("Metal1", tie.metal.moved(tie_x, tie_y) + pad_box(node * PITCH_X, y))
     plan.add("Via1", via_box(node * PITCH_X, y))
     plan.bar_over("BN", row, [node * PITCH_X])
+    plan.keep_landings(STRAPPED["rsil"])
     return plan
 
 
@@ -865,13 +960,23 @@ def build_rsil(layout, variant):
     device = rsil_device(layout, variant)
     tie = tie_device(layout, "rsil")
     plans = []
-    for phase_x in range(0, PITCH_X, RSIL_PHASE_X):
-        for phase_y in range(-PITCH_Y // 2, PITCH_Y // 2 + 1, RSIL_PHASE_Y):
-            for inward in (True, False):
-                for raised in (False, True):
-                    plan = plan_rsil(variant, device, tie, phase_x, phase_y, inward, raised)
-                    if plan is not None:
-                        plans.append(plan)
+    refusal = None
+    for outward in range(RSIL_OUTWARD + 1):
+        for phase_x in range(0, PITCH_X, RSIL_PHASE_X):
+            for phase_y in range(-PITCH_Y // 2, PITCH_Y // 2 + 1, RSIL_PHASE_Y):
+                for inward in (True, False):
+                    for raised in (False, True):
+                        try:
+                            plan = plan_rsil(variant, device, tie, phase_x, phase_y, inward, raised, outward)
+                        except NoLanding as error:
+                            refusal = refusal or error
+                            continue
+                        if plan is not None and min(len(plan.nodes[t]) for t in STRAPPED["rsil"]) >= 2:
+                            plans.append(plan)
+        if plans:
+            break
+    if not plans and refusal:
+        raise BuildError(f"variant {variant['name']}: {refusal}")
     if not plans:
         raise BuildError(f"variant {variant['name']}: no placement keeps PLUS and MINUS apart")
     return best_fit(plans)
@@ -986,13 +1091,16 @@ def strap_faults(shapes, terminals, strapped):
         own = [box for owner, box in metal2 if owner == terminal]
         for node in nodes:
             point = node_point(node)
-            landing = pya.Box(point.x - BAR_END, point.y - LANDING_HALF, point.x + BAR_END, point.y + LANDING_HALF)
-            holders = [box for box in own if landing.inside(box)]
+            holders = [box for box in own if cut_landing(point).inside(box)]
             if not holders:
                 faults.append(f"{terminal} takes no landing of three rows of cuts at {node}")
-            elif terminal not in PLATES and not any(
+                continue
+            if terminal not in PLATES and not any(
                     box.height() >= 2 * STRAP_HALF and box.center().y == point.y for box in holders):
                 faults.append(f"{terminal} has no strap of {2 * STRAP_HALF} nm centred on its row at {node}")
+            fault = landing_fault(terminal, point, metal2)
+            if fault:
+                faults.append(f"{terminal} takes {fault} at {node}")
     return faults
 
 
@@ -1045,6 +1153,7 @@ def build_variant(layout, variant):
         faults = strap_faults(entry["shapes"], entry["terminals"], STRAPPED[kind])
         if faults:
             raise BuildError(f"{name}: " + "; ".join(faults))
+        entry["landing_nm"] = POWER_LANDING
     return cell, entry
 
 

@@ -32,6 +32,9 @@ pub struct AccessCell {
     pub rows: i32,
     pub terminals: BTreeMap<String, Vec<[i32; 2]>>,
     pub shapes: Vec<ShapeSpec>,
+    // side of the square power landing that every listed node of a strapped terminal takes
+    #[serde(default)]
+    pub landing_nm: Option<i64>,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -170,6 +173,22 @@ mod tests {
         assert_eq!(row["l_nm"], 8000);
         assert!(row.get("ng").is_none() && row.get("nx").is_none());
         assert!(row.get("strap").is_none());
+    }
+
+    fn access_cell(extra: &str) -> serde_json::Result<AccessCell> {
+        serde_json::from_str(&format!(
+            r#"{{"cell": "sf_nmos_w2000_l130_ng1_strap", "cols": 5, "rows": 15, "terminals": {{}}, "shapes": []{extra}}}"#
+        ))
+    }
+
+    #[test]
+    fn landing_is_read_only_where_the_table_gives_it() {
+        assert_eq!(access_cell(r#", "landing_nm": 1700"#).unwrap().landing_nm, Some(1700));
+        assert_eq!(access_cell("").unwrap().landing_nm, None);
+        assert_eq!(access_cell(r#", "landing_nm": null"#).unwrap().landing_nm, None);
+        for garbled in [r#", "landing_nm": "1700""#, r#", "landing_nm": 1700.5"#, r#", "landing_nm": true"#] {
+            assert!(access_cell(garbled).is_err(), "{garbled}");
+        }
     }
 
     #[test]

@@ -135,23 +135,108 @@ class StrapFaultTest(unittest.TestCase):
                 devices.strap_faults([metal2("S", rect)], {"S": [[1, 2]]}, ("S",))
 
 
+class LandingTest(unittest.TestCase):
+    # Node [0, 2] of a strap over nodes 0 and 1: its square spans x -610 to 1090 and y 200 to 1900
+    def setUp(self):
+        self.source = strap("S", 2, 0, 1)
+        self.terminals = {"S": [[0, 2]]}
+
+    def faults(self, *others):
+        return devices.strap_faults([self.source, *others], self.terminals, ("S",))
+
+    def test_a_square_240nm_from_another_terminal_passes_and_235nm_fails(self):
+        for axis, (passing, failing) in {
+                "above": ([0, 2140, 900, 2340], [0, 2135, 900, 2335]),
+                "beside": ([1330, 200, 1530, 1900], [1325, 200, 1525, 1900])}.items():
+            self.assertEqual(self.faults(metal2("D", passing)), [], axis)
+            faults = self.faults(metal2("D", failing))
+            self.assertEqual(faults, ["S takes a power landing 235 nm from the Metal2 of D, under 240 nm at [0, 2]"], axis)
+
+    def test_the_nearest_other_terminal_is_named_in_either_order(self):
+        near = metal2("W", [0, 2135, 900, 2335])
+        far = metal2("D", [1390, 200, 1590, 1900])
+        for shapes in ([near, far], [far, near]):
+            faults = self.faults(*shapes)
+            self.assertEqual(len(faults), 1, faults)
+            self.assertIn("235 nm from the Metal2 of W", faults[0])
+
+    def test_own_metal_does_not_count(self):
+        self.assertEqual(self.faults(metal2("S", [0, 2000, 900, 2200])), [])
+
+    def test_a_gate_bar_that_takes_no_landing_fails(self):
+        box = devices.bar_box(12, 1, 2).moved(devices.NODE_X0, devices.NODE_Y0)
+        gate = metal2("G", [box.left, box.bottom, box.right, box.top])
+        shapes = [strap("S", 2, 1, 2), strap("D", 6, 1, 2), gate]
+        terminals = {"S": [[1, 2], [2, 2]], "D": [[1, 6], [2, 6]], "G": [[1, 12], [2, 12]]}
+        faults = devices.strap_faults(shapes, terminals, ("D", "G", "S"))
+        self.assertEqual(faults, ["G takes no landing of three rows of cuts at [1, 12]",
+                                  "G takes no landing of three rows of cuts at [2, 12]"])
+        shapes[2] = strap("G", 12, 1, 2)
+        self.assertEqual(devices.strap_faults(shapes, terminals, ("D", "G", "S")), [])
+
+    def test_a_gate_left_out_of_the_list_fails(self):
+        shapes = [strap("S", 2, 1, 2), strap("G", 6, 1, 2)]
+        faults = devices.strap_faults(shapes, {"S": [[1, 2]]}, ("G", "S"))
+        self.assertEqual(faults, ["G has no access node"])
+
+
+class KeepLandingsTest(unittest.TestCase):
+    def plan(self, rows_apart):
+        plan = devices.Plan()
+        plan.strap("S", 0, 0, 3)
+        plan.strap("D", rows_apart, 0, 3)
+        return plan
+
+    def test_straps_four_rows_apart_keep_every_node(self):
+        plan = self.plan(devices.STRAP_ROW_STEP)
+        self.assertEqual(devices.STRAP_ROW_STEP, 4)
+        plan.keep_landings(("D", "S"))
+        self.assertEqual(plan.nodes["S"], [(k, 0) for k in range(4)])
+        self.assertEqual(plan.nodes["D"], [(k, 4) for k in range(4)])
+
+    def test_a_terminal_that_keeps_no_node_fails_by_name(self):
+        for order, first in [(("D", "S"), "D"), (("S", "D"), "S")]:
+            with self.assertRaisesRegex(devices.BuildError, f"^{first} keeps no node that takes a power landing of 1700 nm"):
+                self.plan(3).keep_landings(order)
+
+    def test_only_the_nodes_clear_of_others_are_kept(self):
+        plan = devices.Plan()
+        plan.strap("PLUS", 0, 0, 3)
+        plan.strap("MINUS", 0, 5, 6)
+        plan.keep_landings(("PLUS",))
+        # MINUS starts at 2255 nm: node 2's square ends 445 nm short of it, node 3's runs over it
+        self.assertEqual(plan.nodes["PLUS"], [(0, 0), (1, 0), (2, 0)])
+
+    def test_a_missing_terminal_fails(self):
+        plan = devices.Plan()
+        plan.strap("S", 0, 0, 3)
+        with self.assertRaisesRegex(devices.BuildError, "^D keeps no node"):
+            plan.keep_landings(("S", "D"))
+
+
 class StrapCellTest(unittest.TestCase):
     # Builds the cells with the kit PCells, so KLayout and the kit must be there
     def test_stage_devices_fit_their_bands_with_centred_straps(self):
         variants = [mos("nmos", 2000, 1, True), mos("nmos", 17000, 10, True), mos("pmos", 38000, 19, True),
                     {"name": "npn13G2_nx2", "kind": "npn13G2", "nx": 2},
-                    {"name": "rsil_w500_l500", "kind": "rsil", "w_nm": 500, "l_nm": 500}]
+                    {"name": "rsil_w500_l500", "kind": "rsil", "w_nm": 500, "l_nm": 500},
+                    mos("nmos", 2000, 2)]
         with tempfile.TemporaryDirectory() as folder:
             run = run_devices(variants, folder)
             self.assertEqual(run.returncode, 0, run.stderr)
             table = json.loads((Path(folder) / "devices.json").read_text())["devices"]
 
-        for variant in variants:
+        plain = table.pop("nmos_w2000_l130_ng2")
+        self.assertNotIn("landing_nm", plain)
+        self.assertEqual(len(plain["terminals"]["G"]), 2)
+        for variant in variants[:-1]:
             cell = table[variant["name"]]
             kind = variant["kind"]
+            self.assertEqual(cell["landing_nm"], devices.POWER_LANDING)
             if kind in devices.BAND_ROWS:
                 self.assertTrue(cell["strap"])
                 self.assertLessEqual(cell["rows"], devices.BAND_ROWS[kind])
+                self.assertIn("G", devices.STRAPPED[kind])
             for terminal in devices.STRAPPED[kind]:
                 nodes = cell["terminals"][terminal]
                 self.assertEqual(len({row for _, row in nodes}), 1, (variant["name"], terminal))
