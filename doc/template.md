@@ -10,9 +10,9 @@ and `src/gen.rs`; the LEF of each cell in `cells/` carries the same figures.
 | Item | Value |
 |---|---|
 | Width | the pad pitch, read from SIZE of sg13g2_IOPadOut16mA in the kit's sg13g2_io LEF: 80 µm with ihp-sg13g2 0.3.0 (unit test `reads_80um_from_the_kit`, run by `make ci`) |
-| Depth | 22.68 µm, six core rows of 3.78 µm, so the bank's inner edge lines up with the core rows |
+| Depth | 30.24 µm, eight core rows of 3.78 µm, so the bank's inner edge lines up with the core rows |
 | Outer edge | y = 0, faces the pad; the output pin is here |
-| Inner edge | y = 22.68 µm, faces the core; the input pins are here |
+| Inner edge | y = 30.24 µm, faces the core; the input pins are here |
 | LEF | CLASS BLOCK, SYMMETRY X Y, origin at the lower-left corner |
 | Side keep-out | no Activ, GatPoly, NWell, nSD, pSD or Metal1 to Metal3 within 1.0 µm of x = 0 or x = width |
 
@@ -23,8 +23,8 @@ before parsing and leaves the kit's file alone.
 
 | Item | VSS | VDD |
 |---|---|---|
-| Metal5 strap, full width, 3.0 µm wide | y = 3.33 to 6.33 µm | y = 12.99 to 15.99 µm |
-| Metal1 inner rail, x = 1.0 to 79.0 µm, 1.05 µm wide | y = 4.305 to 5.355 µm | y = 13.965 to 15.015 µm |
+| Metal5 strap, full width, 3.0 µm wide | y = 7.53 to 10.53 µm | y = 17.19 to 20.19 µm |
+| Metal1 inner rail, x = 1.0 to 79.0 µm, 1.05 µm wide | y = 8.505 to 9.555 µm | y = 18.165 to 19.215 µm |
 
 The straps are the VDD and VSS pins of the LEF. They run to both side edges,
 so abutted slices join them, and they lie at the same height in every slice
@@ -34,6 +34,18 @@ rails shared with the core rows.
 Each rail is tied to its strap by via stacks (Via1 to Via4, with Metal2,
 Metal3 and Metal4 pads of 0.5 × 0.3 µm) every 2.88 µm along the rail.
 Metal4 carries nothing else, so the block router may use it over the slice.
+
+The output stage's own supply terminals (the sources of P1, N3 and Na,
+Qb's collector and Qa's emitter) carry the load current, so they do not share the rail's plain wiring. Each of them gets a
+supply tap over its rail, six grid columns (2.88 µm) wide and centred on the
+terminal's columns, and taps that come within four columns of each other
+merge. A tap holds Metal2, Metal3 and Metal4 pads as tall as the rail, with
+Via1 to Via4 arrays of two rows of seven cuts between the rail and the strap,
+so the stage's current climbs to Metal5 right above the stage. The router
+sees the taps and the terminals as nets of their own (VDD@stage and
+VSS@stage in the `.sym` and the route report) and draws them as power nets;
+in the layout they are VDD and VSS. No stack stands within two columns of a
+tap.
 
 ## Routing grid and pins
 
@@ -62,13 +74,21 @@ From the outer edge in, a slice holds:
 
 | Rows of the routing grid | Contents |
 |---|---|
-| 0 to 1 | output pin and routing |
-| up to 8 | N band: NMOS devices, each with its own ptap1 tie |
-| 10 to 12 | VSS rail (rows 9 and 13 stay free) |
-| 14 to 31 | HBT band: the npn13G2 pair, Qb's rsil ballast, the last front-end devices of an N or P band that would not fit the slice width, and decoupling in the rest |
-| 33 to 35 | VDD rail (rows 32 and 36 stay free) |
-| 37 to 50 | P band: PMOS devices, each in its own NWell with an ntap1 tie |
-| 52 to 53 | input pins and routing |
+| 0 to 1 | output pin and routing (a power output's pin reaches row 4) |
+| up to 18 | N band: NMOS devices, each with its own ptap1 tie, placed against the top of the band |
+| 20 to 22 | VSS rail (rows 19 and 23 stay free) |
+| 24 to 41 | HBT band: the npn13G2 pair, Qb's rsil ballast, the last front-end devices of an N or P band that would not fit the slice width, and decoupling in the rest |
+| 43 to 45 | VDD rail (rows 42 and 46 stay free) |
+| 47 to 69 | P band: PMOS devices, each in its own NWell with an ntap1 tie, placed against the bottom of the band |
+| 70 to 71 | input pins and routing |
+
+The slice grew from six core rows to eight so that the stage's strap cells
+(13 rows as an NMOS, 17 as a PMOS) fit the N and P bands, and so that the
+balance of the stage over the load, which needs N2 and Na about 1.5 times
+wider, has room to grow them. The HBT band kept its 18 rows. The two rows
+went to the N band (17 rows, from 7) and the P band (23, from 14), which
+leaves room for taller strap cells and for fingers of up to 2 µm in the
+stage.
 
 Each HBT therefore sits between its own supply rails (Qa's emitter on VSS,
 Qb's collector on VDD), and the clamp devices sit beside the rail they
@@ -88,7 +108,7 @@ stage in the same three bands:
 | Band | Contents, left to right |
 |---|---|
 | P | the flip-flop's fourteen PMOS, then the stage's front end and clamp chain (B1, B2, D1) |
-| HBT | D2's PMOS, P1, Pb, Qb, the ballast Rb, Qa, ending at the right edge |
+| HBT | three decoupling capacitors, D2's PMOS, P1, Pb, Qb, the ballast Rb, Qa, ending at the right edge |
 | N | the flip-flop's fourteen NMOS, then B1 to D2, N1, N2, N3, Na |
 
 The N and P bands start at the left edge and the flip-flop comes first, so
@@ -178,8 +198,9 @@ cells until the slice is deepened, and those cells were not built.
 
 ## Decoupling
 
-The free width of the HBT band (six capacitors in shbinv_nx1, four in
-shbtri_nx1, ten in shdfr, none in shodfr_bt) is filled with MOS capacitors between VDD and
+The free width of the HBT band (six capacitors in shbinv_nx1, five in
+shbtri_nx1, fourteen in shdfr and seven in shodfr_bt, whose strap cells left
+room for them) is filled with MOS capacitors between VDD and
 VSS, alternating an NMOS (W = 4 µm, L = 2 µm, two fingers, gate on VDD) and
 a PMOS of the same size (gate on VSS). They are devices of the circuit, so
 the CDL lists them and LVS matches them. Their capacitance has not been
