@@ -118,63 +118,85 @@ cell passes the kit's DRC alone and beside any other cell on any side
 ## Stage access cells
 
 The devices of the output stage carry the load current, so their access cells
-bring the power-path terminals out on Metal2 straps wide enough for a landing
-of the router's largest via arrays. P1, Pb, N1, N2, N3 and Na of every stage
-cell are strap variants, named with a `_strap` suffix (for example
+bring the power-path terminals out on Metal2 straps that take the landing of a
+power wire 1.7 µm wide. P1, Pb, N1, N2, N3 and Na of every stage cell are strap
+variants, named with a `_strap` suffix (for example
 `pmos_w38000_l130_ng19_strap`), and every npn13G2 and rsil has straps. The
 flip-flop, the front end, the clamp chain and the decoupling keep the bars of
 0.2 µm.
 
 - A strap is a Metal2 rectangle 1.12 µm tall, centred on a grid row and
-  running over every strip of its terminal. It takes a centred landing of
-  three rows of cuts (190 nm cuts at 220 nm with a 50 nm endcap, 1.11 µm),
-  and the terminal's access nodes are the nodes of that row under the strap.
+  running over every strip of its terminal. It holds a centred landing of
+  three rows of cuts (190 nm cuts at 220 nm with a 50 nm endcap, 1.11 µm).
+- A power wire lands on an access node as a square as wide as the wire. The
+  cells are drawn for a square of 1.7 µm, which the device table gives each
+  strap cell as `landing_nm`, and that square keeps 0.24 µm (Mn.e, the space
+  of wide lines) from the Metal2 of every other terminal in the cell.
+- A strapped terminal lists only the nodes where the square keeps that space
+  and the landing of three rows of cuts lies on its own Metal2. A terminal
+  left with no such node stops `scripts/devices.py` with an error that names
+  it, and the script checks the same on the finished shapes of every strap
+  cell.
 - In a strap cell the Metal2 of any two terminals stands at least 0.24 µm
-  apart (Mn.e, the space of wide lines). A strap stays 0.135 µm inside the
-  outline, so it keeps 0.24 µm from the bars of an abutted cell, which stay
-  0.105 µm inside theirs.
-- A strap MOS keeps its G bar and its tie. D is centred three rows below the
-  G bar, S seven rows below it, and the W tie bar sits two rows above it.
-  Every strip has three Via1 cuts to its strap, and a strip that ends short
-  of its strap runs on in Metal1 beyond the Activ.
+  apart. A strap stays 0.135 µm inside the outline, so it keeps 0.24 µm from
+  the bars of an abutted cell, which stay 0.105 µm inside theirs. The square
+  of a landing may reach past the outline, and only the router sees the
+  neighbour's Metal2.
+- A strap MOS has its gate on a strap too, because N3's gate is on bu. With
+  the G strap on row 0, D is centred on row −4 and S on row −8, and the W tie
+  bar lies on row 3. Four rows (1.68 µm) take half a square, the space and
+  half a strap (1.65 µm). Every strip has three Via1 cuts to its strap, and a
+  strip that ends short of its strap runs on in Metal1 beyond the Activ.
 - Stage fingers are at most 2 µm wide: the fewest fingers that split W into
   whole 10 nm steps (`strap_fingers` in the circuit). W is unchanged, and the
   other MOS keep fingers of at most 1 µm.
 - The npn13G2 has its C strap above the emitter plate and its B strap below,
-  with three rows of cuts across each collector and base strip. The plate
-  stays as the kit draws it, and E lists the nodes where a landing of three
-  rows of cuts fits on the plate (one row).
+  with three rows of cuts across each collector and base strip. Each strap
+  stands far enough from the plate that its landings keep 0.24 µm from the
+  plate and the strap keeps 0.24 µm from the landings on the plate. The plate
+  stays as the kit draws it, and E lists the nodes of the one row where a
+  landing of three rows of cuts fits on it. The substrate bar moves below the
+  ring's contacts where it would stand within 0.24 µm of a base landing.
 - The rsil has a strap over each head, with the cuts on the head's own side
-  of the body, and its tie bar stays 0.24 µm from both straps.
+  of the body. Its tie bar keeps 0.24 µm from both straps and from their
+  landings, and a short body takes straps that reach past their heads, so
+  that PLUS and MINUS keep two nodes each.
+
+Note that two landings on different terminals of one cell are not held apart
+by these rules. On rows four apart their squares overlap by 20 nm in y, so
+landings on G and D (or D and S) must stand at least 1.94 µm apart in x. N3
+(5 columns) has all three terminals on power nets (bu, bd and VSS) and cannot
+take a landing on each at once.
 
 A strap MOS cell may be at most 17 rows deep as an NMOS and 23 as a PMOS, the
-depth of the N and P bands of the deeper slice, and `scripts/devices.py` stops with an error on a
-deeper one. The cells of the stage devices:
+depth of the N and P bands of the deeper slice, and `scripts/devices.py` stops
+with an error on a deeper one. The cells of the stage devices, with the number
+of nodes that each strapped terminal lists:
 
-| Devices | Variant | Columns × rows |
-|---|---|---|
-| P1, Pb of shodfr_bt | pmos_w38000_l130_ng19_strap | 24 × 17 |
-| P1, Pb of shbinv_nx1 | pmos_w31680_l130_ng16_strap | 20 × 17 |
-| P1, Pb of shbtri_nx1 | pmos_w25220_l130_ng13_strap | 17 × 17 |
-| N2, Na of shodfr_bt | nmos_w17000_l130_ng10_strap | 14 × 13 |
-| N2, Na of shbinv_nx1 | nmos_w16000_l130_ng8_strap | 12 × 13 |
-| N2, Na of shbtri_nx1 | nmos_w12000_l130_ng6_strap | 10 × 13 |
-| N1, N3 | nmos_w2000_l130_ng1_strap | 5 × 13 |
-| Qa, Qb of shodfr_bt | npn13G2_nx2 | 20 × 18 |
-| Qa, Qb of shbinv_nx1 and shbtri_nx1 | npn13G2_nx1 | 16 × 18 |
-| Rb of shodfr_bt | rsil_w500_l4500 | 14 × 6 |
-| Rb of shbinv_nx1 | rsil_w500_l11000 | 27 × 6 |
-| Rb of shbtri_nx1 | rsil_w500_l10000 | 25 × 6 |
+| Devices | Variant | Columns × rows | Listed nodes |
+|---|---|---|---|
+| P1, Pb of shodfr_bt | pmos_w38000_l130_ng19_strap | 24 × 19 | S 21, D 21, G 2 |
+| P1, Pb of shbinv_nx1 | pmos_w31680_l130_ng16_strap | 20 × 19 | S 18, D 16, G 2 |
+| P1, Pb of shbtri_nx1 | pmos_w25220_l130_ng13_strap | 17 × 19 | S 14, D 14, G 2 |
+| N2, Na of shodfr_bt | nmos_w17000_l130_ng10_strap | 14 × 15 | S 12, D 10, G 2 |
+| N2, Na of shbinv_nx1 | nmos_w16000_l130_ng8_strap | 12 × 15 | S 10, D 8, G 2 |
+| N2, Na of shbtri_nx1 | nmos_w12000_l130_ng6_strap | 10 × 15 | S 8, D 6, G 2 |
+| N1, N3 | nmos_w2000_l130_ng1_strap | 5 × 15 | S 2, D 2, G 2 |
+| Qa, Qb of shodfr_bt | npn13G2_nx2 | 20 × 18 | C 9, B 9, E 7 |
+| Qa, Qb of shbinv_nx1 and shbtri_nx1 | npn13G2_nx1 | 16 × 18 | C 4, B 6, E 4 |
+| Rb of shodfr_bt | rsil_w500_l4500 | 14 × 6 | PLUS 2, MINUS 2 |
+| Rb of shbinv_nx1 | rsil_w500_l11000 | 27 × 6 | PLUS 2, MINUS 2 |
+| Rb of shbtri_nx1 | rsil_w500_l10000 | 25 × 6 | PLUS 2, MINUS 2 |
 
-`make check-devices` on commit 1a067dc passed with no DRC error in either
-run: the 40 variants of `build/devices/variants.json` (seven of them strap
-MOS) alone, and every ordered pair of them side by side and stacked. The rsil
-test cell was routed with the new rsil cells (`shoreflop route
-tests/cases/rsil_cell`, which no make target runs) and its GDS had no error
-through the kit's deck. `make check-router-cell check-power-cell` passed
-unchanged, since their PMOS is not a strap variant. The N band of the slice
-at this commit holds no cell of 13 rows, so `gen` stops on the three stage
-cells until the slice is deepened, and those cells were not built.
+`make check-devices` on commit 4877c75 passed with no DRC error in either
+run (0 in `sf_check_alone`, 0 in `sf_check_pairs`): the 40 variants of
+`build/devices/variants.json` (seven of them strap MOS) alone, and every
+ordered pair of them side by side and stacked. In the device table the rsil
+cells and every cell without straps keep the outlines, nodes and Metal1, Via1
+and Metal2 shapes of commit 1a067dc.
+`make check-router-cell`, `make check-power-cell`, the routing of the rsil
+test cell and `gen` were not run on this commit, so the stage cells were not
+built with the strap cells of 15 and 19 rows.
 
 ## Decoupling
 
