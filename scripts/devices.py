@@ -199,11 +199,17 @@ STRAP_MARGIN = METAL2_WIDE_SPACE - MARGINS["Metal2"][0]
 POWER_LANDING = 1700
 POWER_HALF = POWER_LANDING // 2
 STRAP_ROW_STEP = math.ceil((POWER_HALF + METAL2_WIDE_SPACE + STRAP_HALF) / PITCH_Y)
-STRAP_DRAIN_ROW = -STRAP_ROW_STEP
-STRAP_SOURCE_ROW = -2 * STRAP_ROW_STEP
 STRAP_TIE_ROW = math.ceil((POWER_HALF + METAL2_WIDE_SPACE + BAR_HALF_HEIGHT) / PITCH_Y)
-# Depth of the N and P bands in grid rows
-BAND_ROWS = {"nmos": 17, "pmos": 23}
+# N1 and N3 are five columns wide and carry power nets on two or three terminals, so an
+# nmos strap cell stands its rows far enough apart that landings on neighbouring terminals
+# never meet. A pmos strap cell keeps the strap rule's step and is wide enough to set its
+# D and S landings side by side.
+LANDING_ROW_STEP = math.ceil((2 * POWER_HALF + METAL2_WIDE_SPACE) / PITCH_Y)
+ROW_STEPS = {"nmos": LANDING_ROW_STEP, "pmos": STRAP_ROW_STEP}
+SIDE_BY_SIDE_COLUMNS = 2 * math.ceil((2 * POWER_HALF + METAL2_WIDE_SPACE) / PITCH_X)
+# Rows a strap cell may take: the N band, and the HBT band where a pmos of the stage
+# overflows from the P band
+BAND_ROWS = {"nmos": 17, "pmos": 20}
 STRAPPED = {
     "nmos": ("D", "G", "S"),
     "pmos": ("D", "G", "S"),
@@ -602,11 +608,12 @@ def pad_strips(plan, strips):
     plan.bar_over("D", DRAIN_ROW, via_xs["D"])
 
 
-def strap_strips(plan, strips):
+def strap_strips(plan, strips, step):
+    rows = {"D": -step, "S": -2 * step}
     via_xs = {"S": [], "D": []}
     for index, strip in enumerate(strips):
         terminal = "S" if index % 2 == 0 else "D"
-        ys = strap_cut_ys(STRAP_SOURCE_ROW if terminal == "S" else STRAP_DRAIN_ROW)
+        ys = strap_cut_ys(rows[terminal])
         x = strip.center().x
         for y in ys:
             plan.add("Via1", via_box(x, y))
@@ -616,8 +623,8 @@ def strap_strips(plan, strips):
         if column.bottom < strip.bottom or column.top > strip.top:
             plan.add("Metal1", pya.Box(strip.left, min(strip.bottom, column.bottom), strip.right, max(strip.top, column.top)))
         via_xs[terminal].append(x)
-    plan.strap_over("S", STRAP_SOURCE_ROW, via_xs["S"])
-    plan.strap_over("D", STRAP_DRAIN_ROW, via_xs["D"])
+    plan.strap_over("S", rows["S"], via_xs["S"])
+    plan.strap_over("D", rows["D"], via_xs["D"])
 
 
 def plan_mos(variant, device, tie, tie_node):
@@ -630,7 +637,7 @@ def plan_mos(variant, device, tie, tie_node):
     activ = activ.transformed(shift)
 
     if variant.get("strap"):
-        strap_strips(plan, strips)
+        strap_strips(plan, strips, ROW_STEPS[variant["kind"]])
     else:
         pad_strips(plan, strips)
 
@@ -710,7 +717,12 @@ def build_mos(layout, variant):
     if variant.get("strap") and placement.rows > limit:
         raise BuildError(
             f"variant {variant['name']}: its straps need {placement.rows} rows, more than the "
-            f"{limit} of the {variant['kind'][0].upper()} band")
+            f"{limit} that a band holds")
+    side_by_side = ROW_STEPS[variant["kind"]] < LANDING_ROW_STEP
+    if variant.get("strap") and side_by_side and placement.cols < SIDE_BY_SIDE_COLUMNS:
+        raise BuildError(
+            f"variant {variant['name']}: {placement.cols} columns cannot hold its D and S landings "
+            f"side by side, which its rows {ROW_STEPS[variant['kind']]} apart need ({SIDE_BY_SIDE_COLUMNS})")
     return plan, placement
 
 

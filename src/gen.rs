@@ -41,12 +41,23 @@ struct Band<'a> {
     gap: i32,
 }
 
+// Beside a strap cell a band leaves a channel for a power wire on Metal2
+pub const STRAP_GAP: i32 = 5;
+
+fn gap_between(band: &Band, left: &Device, right: &Device) -> i32 {
+    if left.variant.strap || right.variant.strap {
+        band.gap.max(STRAP_GAP)
+    } else {
+        band.gap
+    }
+}
+
 fn band_width(band: &Band, table: &DeviceTable) -> Result<i32> {
     let mut width = 0;
     for (k, d) in band.devices.iter().enumerate() {
         width += table.get(&d.variant)?.cols;
         if k > 0 {
-            width += band.gap;
+            width += gap_between(band, band.devices[k - 1], d);
         }
     }
     Ok(width)
@@ -62,8 +73,10 @@ fn band_height(band: &Band, table: &DeviceTable) -> Result<i32> {
 
 fn place_row(band: &Band, table: &DeviceTable, start: i32, row: i32, out: &mut Vec<Placement>) -> Result<i32> {
     let mut col = start;
-    for d in &band.devices {
-        let cell = table.get(&d.variant)?;
+    for (k, d) in band.devices.iter().enumerate() {
+        if k > 0 {
+            col += gap_between(band, band.devices[k - 1], d);
+        }
         out.push(Placement {
             device: d.name.clone(),
             variant: d.variant.name(),
@@ -71,9 +84,9 @@ fn place_row(band: &Band, table: &DeviceTable, start: i32, row: i32, out: &mut V
             row,
             nets: d.nets.clone(),
         });
-        col += cell.cols + band.gap;
+        col += table.get(&d.variant)?.cols;
     }
-    Ok(col - band.gap)
+    Ok(col)
 }
 
 fn place_at(device: &Device, col: i32, row: i32, out: &mut Vec<Placement>) {
@@ -471,11 +484,14 @@ pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable
 
 // POWER PATHS
 // Every power-path net of a stage is drawn wide with cut arrays. A wire's landing is a
-// square of its width, so the width is held to what the strap of a stage device takes;
-// the emitter ballast's net carries a fifth of the output's current.
+// square of its width and may not pass the landing that the stage's access cells take
+// (landing_nm in the device table). The access cells take 1.7 um, but at 1 um and wider
+// the router found no way to every terminal (the supply taps at 1 um, the output's or
+// bd's middle straps at 1.1 to 1.7 um), so the wires are 0.96 um. The emitter ballast's
+// net carries a fifth of the output's current.
 
-pub const POWER_WIDTH: i64 = 900;
-pub const POWER_CUTS: usize = 4;
+pub const POWER_WIDTH: i64 = 960;
+pub const POWER_CUTS: usize = 6;
 const BALLAST_POWER: Power = Power { width: 600, cuts: 3 };
 
 pub fn power_lines(circuit: &Circuit) -> Vec<PowerLine> {
@@ -493,4 +509,31 @@ pub fn power_lines(circuit: &Circuit) -> Vec<PowerLine> {
     }
     lines.extend(SUPPLIES.iter().map(|supply| PowerLine { net: stage_supply(supply), power: wide }));
     lines
+}
+
+// Every access cell with a terminal on a power net must take that net's landing
+pub fn check_landings(sym: &Sym, lines: &[PowerLine], table: &DeviceTable) -> Result<()> {
+    for placement in &sym.devices {
+        let cell = table
+            .devices
+            .get(&placement.variant)
+            .ok_or_else(|| anyhow!("{}: the device table has no access cell for {}", sym.cell, placement.variant))?;
+        for (terminal, net) in &placement.nets {
+            let Some(line) = lines.iter().find(|line| &line.net == net) else {
+                continue;
+            };
+            match cell.landing_nm {
+                Some(landing) if landing >= line.power.width => {}
+                taken => bail!(
+                    "{}: {}'s terminal {terminal} is on power net {net}, {} nm wide, but its access cell {} takes {}",
+                    sym.cell,
+                    placement.device,
+                    line.power.width,
+                    placement.variant,
+                    taken.map_or("no power landing".to_string(), |nm| format!("a landing of {nm} nm"))
+                ),
+            }
+        }
+    }
+    Ok(())
 }

@@ -135,6 +135,7 @@ fn gen(args: &Arguments) -> Result<()> {
 
     std::fs::create_dir_all(&out).with_context(|| format!("cannot create {}", out.display()))?;
     let power = gen::power_lines(&circuit);
+    gen::check_landings(&sym, &power, &table)?;
     std::fs::write(out.join(format!("{name}.sym")), sym::SymFile { sym, power }.write())?;
     std::fs::write(out.join(format!("{name}.cdl")), circuit.cdl())?;
     let specify = match args.value("liberty") {

@@ -96,6 +96,7 @@ pub fn extracted(dir: &Path, sizes: &StageSizes, table: &DeviceTable, devices_gd
     std::fs::create_dir_all(&views).with_context(|| format!("cannot create {}", views.display()))?;
     let sym_path = views.join(format!("{CELL}.sym"));
     let power = gen::power_lines(&circuit);
+    gen::check_landings(&sym, &power, table)?;
     std::fs::write(&sym_path, SymFile { sym, power }.write())?;
     std::fs::write(views.join(format!("{CELL}.cdl")), circuit.cdl())?;
     layout::route_cell(&sym_path, table, devices_gds, &dir.join("build/gds"))?;

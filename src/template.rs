@@ -22,7 +22,7 @@ pub const SIDE_KEEPOUT: i64 = 1_000;
 // centre node rows of the supply rails, the same in every slice so that the
 // Metal5 straps above them join across abutted slices
 pub const VSS_RAIL_ROW: i32 = 21;
-pub const VDD_RAIL_ROW: i32 = 44;
+pub const VDD_RAIL_ROW: i32 = 46;
 pub const STRAP_WIDTH: i64 = 3_000;
 // a rail covers three node rows with a landing's margin
 pub const RAIL_WIDTH: i64 = 1_050;

@@ -190,6 +190,8 @@ class KeepLandingsTest(unittest.TestCase):
     def test_straps_four_rows_apart_keep_every_node(self):
         plan = self.plan(devices.STRAP_ROW_STEP)
         self.assertEqual(devices.STRAP_ROW_STEP, 4)
+        self.assertEqual(devices.ROW_STEPS, {"nmos": 5, "pmos": 4})
+        self.assertEqual(devices.SIDE_BY_SIDE_COLUMNS, 10)
         plan.keep_landings(("D", "S"))
         self.assertEqual(plan.nodes["S"], [(k, 0) for k in range(4)])
         self.assertEqual(plan.nodes["D"], [(k, 4) for k in range(4)])
@@ -248,7 +250,15 @@ class StrapCellTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             run = run_devices([mos("nmos", 8000, 1, True)], folder)
             self.assertEqual(run.returncode, 1)
-            self.assertIn("more than the 17 of the N band", run.stderr)
+            self.assertIn("more than the 17 that a band holds", run.stderr)
+            self.assertFalse((Path(folder) / "devices.json").exists())
+
+    def test_a_narrow_pmos_strap_cell_is_refused(self):
+        # One 2 um finger leaves no room for D and S landings side by side
+        with tempfile.TemporaryDirectory() as folder:
+            run = run_devices([mos("pmos", 2000, 1, True)], folder)
+            self.assertEqual(run.returncode, 1)
+            self.assertIn("cannot hold its D and S landings side by side", run.stderr)
             self.assertFalse((Path(folder) / "devices.json").exists())
 
 
