@@ -9,7 +9,7 @@ use crate::char::{self, Cell, Form, Waves, MIDDLE};
 use crate::corner::Corner;
 use crate::spice;
 use crate::launch::Spread;
-use crate::{flop, liberty};
+use crate::{flop, liberty, settle};
 
 // FIGURES
 // The clock bench toggles A at 100 MHz into the rated load; the PRBS7 bench
@@ -450,10 +450,16 @@ registered cell will pass only with its clock-to-pad delay within 5 ps of its va
 }
 
 // REGISTERED CELLS
-// From the committed Liberty of each corner; a cell with a stage also gets its
-// current limit, which is then its maximum rate.
+// From the committed Liberty of each corner. A cell with a stage also gets its
+// PRBS7 rate at each corner from shoreflop settle and its current limit, and
+// the lower of the two is its maximum rate.
 
-pub fn registered_table(libraries: &[(String, liberty::FlopFiguresOf)], limits: &BTreeMap<String, (f64, String)>) -> Result<String> {
+// prbs: the PRBS7 rate of each cell with a stage, by corner
+pub fn registered_table(
+    libraries: &[(String, liberty::FlopFiguresOf)],
+    limits: &BTreeMap<String, (f64, String)>,
+    prbs: &BTreeMap<String, BTreeMap<String, f64>>,
+) -> Result<String> {
     let corners: Vec<&str> = libraries.iter().map(|(corner, _)| corner.as_str()).collect();
     if corners != ["typ", "slow", "fast"] {
         bail!("the registered cells need the Liberty of typ, slow and fast in that order, not {corners:?}");
@@ -466,8 +472,7 @@ pub fn registered_table(libraries: &[(String, liberty::FlopFiguresOf)], limits: 
 (0.05 pF for Q, the rated 1 pF for PAD), and the mismatch is its rise minus its fall. The constraints and pulse widths are at {:.2} ns on both pins. \
 A setup, hold or recovery time passes only when the flip-flop captures the right value and clock-to-output stays within {:.0} ps of its value \
 for data that settled {:.0} ns earlier, so a latch that resolves late never counts. A removal time passes only when the output holds its \
-reset value with no glitch over {:.0} % of the swing. The maximum rate of a cell with a stage is its current limit, found as for the stage \
-cells; no PRBS7 or settling figure of the registered cells has been run yet.\n",
+reset value with no glitch over {:.0} % of the swing.\n",
         liberty::SPECIFY_SLEW_NS,
         liberty::SPECIFY_CONSTRAINT_SLEW_NS,
         flop::PUSH_OUT * 1e12,
@@ -475,8 +480,27 @@ cells; no PRBS7 or settling figure of the registered cells has been run yet.\n",
         flop::GLITCH_SHARE * 100.0
     )
     .unwrap();
-    writeln!(out, "| Cell | Corner | Load (pF) | CLK to rise (ps) | CLK to fall (ps) | Mismatch (ps) | RESET_B to clear (ps) | Setup D rise (ps) | Setup D fall (ps) | Hold D rise (ps) | Hold D fall (ps) | Recovery (ps) | Removal (ps) | CLK high (ps) | CLK low (ps) | RESET_B low (ps) | Max rate (Mb/s) | Set by |").unwrap();
-    writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|").unwrap();
+    writeln!(
+        out,
+        "The maximum rate of a cell with a stage is the lower of its PRBS7 rate and its current limit, which is found as for the stage cells. \
+For the PRBS7 rate, `shoreflop settle` runs the extracted cell with RESET_B high, CLK at the bit rate and D carrying four low bits and then \
+one PRBS7 sequence, each bit set up half a period before its clock edge, with {:.2} ns ramps and PAD driving 1 pF. A first run times one settled \
+rise and fall of PAD, and {} probes follow at bit periods in a geometric series from {} to {} times their mean clock-to-pad delay \
+(from the bench's shortest period of {:.2} ns, where that is longer). Each launch is paired with PAD's 50 % crossing in a window of one bit period less a \
+clock ramp, centred on that delay once the period is too short to start the window at the clock, and is checked against the bit the \
+flip-flop stores. A probe passes when every launch is right, with no glitch, early or stray edge, and clock-to-pad moves by at most {:.0} ps \
+peak to peak for each polarity. The PRBS7 rate is the highest rate below the first failing probe, counted up from the lowest rate, \
+interpolated on log rate from a failing neighbour that has a spread, and rounded down to a whole Mb/s.\n",
+        settle::SLEW * 1e9,
+        settle::PROBES,
+        settle::SHORTEST_SHARE,
+        settle::LONGEST_SHARE,
+        settle::shortest_period() * 1e9,
+        SPREAD_LIMIT * 1e12
+    )
+    .unwrap();
+    writeln!(out, "| Cell | Corner | Load (pF) | CLK to rise (ps) | CLK to fall (ps) | Mismatch (ps) | RESET_B to clear (ps) | Setup D rise (ps) | Setup D fall (ps) | Hold D rise (ps) | Hold D fall (ps) | Recovery (ps) | Removal (ps) | CLK high (ps) | CLK low (ps) | RESET_B low (ps) | PRBS7 rate (Mb/s) | Current limit (Mb/s) | Max rate (Mb/s) | Set by |").unwrap();
+    writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|").unwrap();
     let cells: Vec<&String> = libraries[0].1.keys().collect();
     if cells.is_empty() {
         bail!("the Liberty holds no registered cell");
@@ -485,13 +509,21 @@ cells; no PRBS7 or settling figure of the registered cells has been run yet.\n",
         for (corner, figures) in libraries {
             let f = figures.get(cell).ok_or_else(|| anyhow!("the {corner} Liberty has no registered cell {cell}"))?;
             let ps = |ns: f64| format!("{:.1}", ns * 1e3);
-            let (rate, set_by) = match limits.get(cell) {
-                Some((rate, branch)) => (format!("{:.0}", (rate / 1e6).floor()), format!("current in {branch}")),
-                None => ("-".to_string(), "no stage".to_string()),
+            let mbps = |rate: f64| format!("{:.0}", (rate / 1e6).floor());
+            let (by_spread, by_current, rate, set_by) = match limits.get(cell) {
+                Some((by_current, branch)) => {
+                    let by_spread = *prbs
+                        .get(cell)
+                        .and_then(|corners| corners.get(corner))
+                        .ok_or_else(|| anyhow!("no PRBS7 rate of {cell} at {corner}"))?;
+                    let (rate, set_by) = if *by_current < by_spread { (*by_current, format!("current in {branch}")) } else { (by_spread, "PRBS7".to_string()) };
+                    (mbps(by_spread), mbps(*by_current), mbps(rate), set_by)
+                }
+                None => ("-".to_string(), "-".to_string(), "-".to_string(), "no stage".to_string()),
             };
             writeln!(
                 out,
-                "| {cell} | {corner} | {} | {} | {} | {:+.1} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {rate} | {set_by} |",
+                "| {cell} | {corner} | {} | {} | {} | {:+.1} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {by_spread} | {by_current} | {rate} | {set_by} |",
                 f.load_pf,
                 ps(f.clock_rise),
                 ps(f.clock_fall),
@@ -660,24 +692,49 @@ mod tests {
         corners.iter().map(|c| (c.to_string(), cells.iter().map(|n| (n.to_string(), flop(0.73))).collect())).collect()
     }
 
+    fn prbs(typ: f64, slow: f64, fast: f64) -> BTreeMap<String, BTreeMap<String, f64>> {
+        let rates = BTreeMap::from([("typ".to_string(), typ), ("slow".to_string(), slow), ("fast".to_string(), fast)]);
+        BTreeMap::from([("shodfr_bt".to_string(), rates)])
+    }
+
     #[test]
-    fn registered_rows_give_the_mismatch_and_the_current_limit() {
+    fn registered_rows_give_the_mismatch_and_the_lower_rate() {
         let limits = BTreeMap::from([("shodfr_bt".to_string(), (201.7e6, "PAD, the whole net".to_string()))]);
-        let text = registered_table(&libraries(&["typ", "slow", "fast"], &["shdfr", "shodfr_bt"]), &limits).unwrap();
-        assert!(text.contains("| shodfr_bt | fast | 1 | 730.0 | 700.0 | +30.0 | 600.0 | 100.0 | 120.0 | 20.0 | 30.0 | 90.0 | 50.0 | 200.0 | 250.0 | 300.0 | 201 | current in PAD, the whole net |"), "{text}");
-        assert!(text.contains("| shdfr | typ | 1 | 730.0 |") && text.contains("| - | no stage |"));
+        let text = registered_table(&libraries(&["typ", "slow", "fast"], &["shdfr", "shodfr_bt"]), &limits, &prbs(1100.9e6, 700.2e6, 1500e6)).unwrap();
+        assert!(
+            text.contains("| shodfr_bt | fast | 1 | 730.0 | 700.0 | +30.0 | 600.0 | 100.0 | 120.0 | 20.0 | 30.0 | 90.0 | 50.0 | 200.0 | 250.0 | 300.0 | 1500 | 201 | 201 | current in PAD, the whole net |"),
+            "{text}"
+        );
+        assert!(text.contains("| shdfr | typ | 1 | 730.0 |") && text.contains("| - | - | - | no stage |"));
         // the current reader finds the registered row
         assert_eq!(crate::current::datasheet_rate(&text, "shodfr_bt").unwrap(), 201e6);
+
+        // with the current limit above, the PRBS7 rate sets it, corner by corner
+        let limits = BTreeMap::from([("shodfr_bt".to_string(), (900.5e6, "PAD, the whole net".to_string()))]);
+        let text = registered_table(&libraries(&["typ", "slow", "fast"], &["shodfr_bt"]), &limits, &prbs(1100.9e6, 700.2e6, 1500e6)).unwrap();
+        assert!(text.contains("| 1100 | 900 | 900 | current in PAD, the whole net |"), "{text}");
+        assert!(text.contains("| 700 | 900 | 700 | PRBS7 |"), "{text}");
+        assert_eq!(crate::timing::datasheet_rate(&text).unwrap(), 700e6);
+        assert_eq!(crate::current::datasheet_rate(&text, "shodfr_bt").unwrap(), 900e6);
     }
 
     #[test]
     fn registered_rows_need_every_corner_and_cell() {
         let limits = BTreeMap::new();
-        assert!(message(registered_table(&libraries(&["typ", "fast"], &["shdfr"]), &limits)).contains("typ, slow and fast"));
-        assert!(message(registered_table(&libraries(&["typ", "slow", "fast"], &[]), &limits)).contains("no registered cell"));
+        let none = BTreeMap::new();
+        assert!(message(registered_table(&libraries(&["typ", "fast"], &["shdfr"]), &limits, &none)).contains("typ, slow and fast"));
+        assert!(message(registered_table(&libraries(&["typ", "slow", "fast"], &[]), &limits, &none)).contains("no registered cell"));
         let mut uneven = libraries(&["typ", "slow", "fast"], &["shdfr"]);
         uneven[2].1.clear();
-        assert!(message(registered_table(&uneven, &limits)).contains("fast Liberty has no registered cell shdfr"));
+        assert!(message(registered_table(&uneven, &limits, &none)).contains("fast Liberty has no registered cell shdfr"));
+
+        // a cell with a stage needs its PRBS7 rate at every corner
+        let limits = BTreeMap::from([("shodfr_bt".to_string(), (201.7e6, "PAD".to_string()))]);
+        let all = libraries(&["typ", "slow", "fast"], &["shodfr_bt"]);
+        assert!(message(registered_table(&all, &limits, &none)).contains("no PRBS7 rate of shodfr_bt at typ"));
+        let mut partial = prbs(1e9, 1e9, 1e9);
+        partial.get_mut("shodfr_bt").unwrap().remove("slow");
+        assert!(message(registered_table(&all, &limits, &partial)).contains("no PRBS7 rate of shodfr_bt at slow"));
     }
 
     #[test]

@@ -48,6 +48,18 @@ impl Launch {
 // the bench put them, so a deck and a reader that disagree on the schedule
 // fail instead of pairing the wrong edges.
 pub fn launches(waves: &Waves, clock: &str, output: &str, vdd: f64, schedule: &[f64], slew: f64, stop: f64) -> Result<Vec<Launch>> {
+    launches_after(waves, clock, output, vdd, schedule, slew, stop, 0.0)
+}
+
+// As launches, with every output window moved later by `lag`. A registered
+// cell clocked faster than its own clock-to-output delay puts each edge on the
+// output after the next clock edge, so its bench centres the windows on that
+// delay instead of starting them at the clock.
+#[allow(clippy::too_many_arguments)]
+pub fn launches_after(waves: &Waves, clock: &str, output: &str, vdd: f64, schedule: &[f64], slew: f64, stop: f64, lag: f64) -> Result<Vec<Launch>> {
+    if !(lag.is_finite() && lag >= 0.0) {
+        bail!("the output windows' lag {lag:e} s is not a number of seconds from zero up");
+    }
     if schedule.is_empty() {
         bail!("no clock edges to look for");
     }
@@ -64,8 +76,8 @@ pub fn launches(waves: &Waves, clock: &str, output: &str, vdd: f64, schedule: &[
             [] => bail!("{clock} has no rising edge near {:.3} ns", planned * 1e9),
             _ => bail!("{clock} crosses 50 % {} times near {:.3} ns", near.len(), planned * 1e9),
         };
-        let next = schedule.get(k + 1).map(|t| t - window).unwrap_or(stop);
-        let after: Vec<Crossing> = output_edges.iter().filter(|c| c.at > edge && c.at <= next).copied().collect();
+        let next = schedule.get(k + 1).map(|t| t - window + lag).unwrap_or(stop);
+        let after: Vec<Crossing> = output_edges.iter().filter(|c| c.at > edge + lag && c.at <= next).copied().collect();
         let output_edge = match after.as_slice() {
             [] => None,
             [one] => Some(*one),
@@ -75,8 +87,8 @@ pub fn launches(waves: &Waves, clock: &str, output: &str, vdd: f64, schedule: &[
     }
 
     let first = found[0].clock;
-    if let Some(early) = output_edges.iter().find(|c| c.at <= first) {
-        bail!("{output} crosses 50 % at {:.3} ns, before the first clock edge", early.at * 1e9);
+    if let Some(early) = output_edges.iter().find(|c| c.at <= first + lag) {
+        bail!("{output} crosses 50 % at {:.3} ns, before the first clock edge's window", early.at * 1e9);
     }
     Ok(found)
 }

@@ -17,6 +17,7 @@ mod liberty;
 mod library;
 mod registered;
 mod router;
+mod settle;
 mod sizing;
 mod soa;
 mod spice;
@@ -43,6 +44,7 @@ usage:
   shoreflop size --registered [--out DIR] [--workers N]
   shoreflop soa --emitters N [--three-state] [--log FILE]
   shoreflop char --corner typ|slow|fast [--cells A,B] [--out DIR] [--extracted DIR] [--views DIR] [--datasheet]
+  shoreflop settle CELL --corner typ|slow|fast [--extracted DIR] [--out DIR] [--workers N]
   shoreflop datasheet [--figures DIR] [--routes DIR] [--current DIR] [--out FILE] [--run TEXT]
   shoreflop current CELL --rate MBPS|--rate-from DATASHEET [--netlist FILE] [--bench FILE] [--routes FILE]
                     [--out DIR] [--log FILE]
@@ -257,6 +259,24 @@ fn char_command(args: &Arguments) -> Result<()> {
     )
 }
 
+// the PRBS7 settling rate of a registered cell with a stage, at one corner
+fn settle_command(args: &Arguments) -> Result<()> {
+    args.only(&["corner", "extracted", "out", "workers"])?;
+    let cell = args.positional.first().ok_or_else(|| anyhow!("settle needs a cell"))?;
+    let corner = args.value("corner").ok_or_else(|| anyhow!("settle needs --corner typ, slow or fast"))?;
+    let workers = match args.value("workers") {
+        Some(text) => text.parse::<usize>().map_err(|_| anyhow!("--workers needs a whole number, not {text}"))?.max(1),
+        None => 1,
+    };
+    settle::command(
+        cell,
+        corner,
+        Path::new(args.value("extracted").unwrap_or("build/extracted")),
+        Path::new(args.value("out").unwrap_or("build/datasheet")),
+        workers,
+    )
+}
+
 // doc/datasheet.md from char's figures of every corner and the route reports
 fn datasheet_command(args: &Arguments) -> Result<()> {
     args.only(&["figures", "routes", "current", "out", "run"])?;
@@ -294,16 +314,23 @@ fn datasheet_command(args: &Arguments) -> Result<()> {
         }
         libraries.push((corner.to_string(), figures));
     }
+    // and their PRBS7 rates, from shoreflop settle
+    let mut prbs = std::collections::BTreeMap::new();
     for name in libraries[0].1.keys() {
         if current::circuit_of(name)?.drive.is_none() {
             continue;
         }
         limits.insert(name.clone(), current::metered_limit(name, metered, routes)?);
+        let mut rates = std::collections::BTreeMap::new();
+        for corner in ["typ", "slow", "fast"] {
+            rates.insert(corner.to_string(), settle::read_rate(figures, name, corner)?);
+        }
+        prbs.insert(name.clone(), rates);
     }
 
     let run = args.value("run").unwrap_or("`make datasheet`");
     let mut text = datasheet::table(&corners, &limits, run)?;
-    text += &datasheet::registered_table(&libraries, &limits)?;
+    text += &datasheet::registered_table(&libraries, &limits, &prbs)?;
     let out = args.value("out").unwrap_or("doc/datasheet.md");
     std::fs::write(out, text).with_context(|| format!("cannot write {out}"))
 }
@@ -414,6 +441,7 @@ fn main() -> ExitCode {
         "size" => size(&args),
         "cells" => cells(),
         "char" => char_command(&args),
+        "settle" => settle_command(&args),
         "datasheet" => datasheet_command(&args),
         "current" => current_command(&args),
         "timing-bench" => timing_bench(&args),
