@@ -128,21 +128,27 @@ lib: extracted
 
 # DATASHEET
 # char runs again on the stage cells with the clock and PRBS7 benches, into
-# its own folder so that build/lib keeps the whole library; the flip-flops have
-# no clock or PRBS benches yet, and their rows come from the committed Liberty.
-# The metered SOA benches give every current limit. The PRBS grid takes a
-# quarter of an hour, so make ci leaves it out and the table is committed.
+# its own folder so that build/lib keeps the whole library. The registered
+# cells' rows come from the committed Liberty, and shoreflop settle gives
+# shodfr_bt its PRBS7 rate at each corner from one settled run and seven
+# probes into the same folder. The metered SOA benches give every current
+# limit. The PRBS grids and probes take most of an hour of one core a corner,
+# so make ci leaves them out and the table is committed.
 
 DATASHEET_CELLS := shbinv_nx1,shbtri_nx1
+SETTLED_CELL := shodfr_bt
 
 sheet-%:
 	$(BIN) char --corner $* --cells $(DATASHEET_CELLS) --out build/datasheet --datasheet
+
+settle-%:
+	$(BIN) settle $(SETTLED_CELL) --corner $* --out build/datasheet
 
 meter-%:
 	$(BIN) current $* --rate 1 --out build/current > /dev/null
 
 datasheet: extracted
-	$(MAKE) --no-print-directory -j3 $(foreach c,$(CORNERS),sheet-$(c))
+	$(MAKE) --no-print-directory -j3 $(foreach c,$(CORNERS),sheet-$(c) settle-$(c))
 	$(MAKE) --no-print-directory -j3 $(foreach c,$(CURRENT_CELLS),meter-$(c))
 	$(BIN) datasheet --figures build/datasheet --routes build/gds --current build/current --out doc/datasheet.md \
 	  --run "\`make datasheet\` on the tree of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes')"

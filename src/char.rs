@@ -1287,7 +1287,7 @@ pub fn run(plan: &Plan, runs: &Path) -> Result<Outcome> {
 pub fn command(corner_name: &str, cell_names: &[String], extracted: &Path, lef_dir: &Path, out: &Path, sheet: bool) -> Result<()> {
     let plan = plan(corner_name, cell_names, extracted)?;
     if let Some(cell) = plan.cells.iter().find(|cell| sheet && cell.form == Form::FlipFlop) {
-        bail!("the datasheet has no benches for a flip-flop yet, so --datasheet refuses {}", cell.name);
+        bail!("char's datasheet benches drive A, so --datasheet refuses {} (shoreflop settle times a registered cell)", cell.name);
     }
     let mut areas = BTreeMap::new();
     for cell in &plan.cells {

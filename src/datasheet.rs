@@ -483,14 +483,15 @@ reset value with no glitch over {:.0} % of the swing.\n",
     writeln!(
         out,
         "The maximum rate of a cell with a stage is the lower of its PRBS7 rate and its current limit, which is found as for the stage cells. \
-For the PRBS7 rate, `shoreflop settle` runs the extracted cell with RESET_B high, CLK at the bit rate and D carrying four low bits and then \
-one PRBS7 sequence, each bit set up half a period before its clock edge, with {:.2} ns ramps and PAD driving 1 pF. A first run times one settled \
-rise and fall of PAD, and {} probes follow at bit periods in a geometric series from {} to {} times their mean clock-to-pad delay \
-(from the bench's shortest period of {:.2} ns, where that is longer). Each launch is paired with PAD's 50 % crossing in a window of one bit period less a \
-clock ramp, centred on that delay once the period is too short to start the window at the clock, and is checked against the bit the \
-flip-flop stores. A probe passes when every launch is right, with no glitch, early or stray edge, and clock-to-pad moves by at most {:.0} ps \
-peak to peak for each polarity. The PRBS7 rate is the highest rate below the first failing probe, counted up from the lowest rate, \
-interpolated on log rate from a failing neighbour that has a spread, and rounded down to a whole Mb/s.\n",
+`shoreflop settle` finds the PRBS7 rate on the extracted cell with RESET_B high, CLK running at the bit rate and D carrying four low bits and \
+then one PRBS7 sequence, each bit set up half a period before its clock edge. Every input has a {:.2} ns slew and PAD drives 1 pF. \
+A first run times one rise and one fall of PAD with settled data, and {} probes follow at bit periods in a \
+geometric series from {} to {} times their mean delay (from the bench's shortest period of {:.2} ns where that is longer). \
+Each clock edge is paired with the one 50 % crossing of PAD in a window one bit period long less a clock ramp, which starts at the clock edge \
+or, at periods too short for that, is centred on the settled delay. A probe passes when PAD makes the edge of every stored bit with no \
+glitch, early or stray crossing, and clock-to-pad moves by at most {:.0} ps peak to peak for each polarity. The PRBS7 rate is the highest \
+rate below the first failing probe, counted up from the lowest rate, interpolated on log rate where the failing probe has a spread, and \
+rounded down to a whole Mb/s.\n",
         settle::SLEW * 1e9,
         settle::PROBES,
         settle::SHORTEST_SHARE,

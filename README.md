@@ -63,9 +63,9 @@ Liberty and the kit's, into `doc/comparison.md`, a few seconds),
 `make timing-bench` (writes `benches/timing_shodfr_bt.sp` again at the
 datasheet's maximum rate of shodfr_bt) and
 `make datasheet` (char
-again with the clock and PRBS7 benches and the metered SOA benches, about a
-quarter of an hour, into `doc/datasheet.md`, whose registered cells' table
-comes from the committed Liberty). `make views` also copies `build/lib/*.lib` into `lib/`.
+again with the clock and PRBS7 benches, `shoreflop settle` at each corner
+and the metered SOA benches, into `doc/datasheet.md`, whose registered
+cells' table comes from the committed Liberty; about SETTLE_WALL on three cores). `make views` also copies `build/lib/*.lib` into `lib/`.
 
 The generator's commands are `gen`, `route`, `abstract`, `variants` and
 `cells` for the layout, `size` for the sizing study (`doc/sizing.md`),
@@ -73,7 +73,10 @@ The generator's commands are `gen`, `route`, `abstract`, `variants` and
 current, reverse emitter-base voltage and collector-emitter voltage of Qa and
 Qb over every edge (and, with `--three-state`, over the Z state), `char`,
 which writes Liberty at one corner (`doc/characterisation.md`),
-`datasheet`, which builds `doc/datasheet.md` from char's figures,
+`settle`, which finds the PRBS7 settling rate of shodfr_bt at one corner
+from one settled run and seven PRBS7 probes of the extracted cell,
+`datasheet`, which builds `doc/datasheet.md` from char's and settle's
+figures,
 `compare`, which sets the committed Liberty beside the kit's and checks its
 reading of the kit's Liberty against ngspice runs of the kit's netlist,
 `clock-length`, which compares the CLK lengths of route reports,
