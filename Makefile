@@ -132,8 +132,9 @@ lib: extracted
 # cells' rows come from the committed Liberty, and shoreflop settle gives
 # shodfr_bt its PRBS7 rate at each corner from one settled run and seven
 # probes into the same folder. The metered SOA benches give every current
-# limit. The PRBS grids and probes take most of an hour of one core a corner,
-# so make ci leaves them out and the table is committed.
+# limit. The stage cells' PRBS grid takes a quarter of an hour and settle
+# about 20 minutes of one core a corner, so make ci leaves them out and the
+# table is committed.
 
 DATASHEET_CELLS := shbinv_nx1,shbtri_nx1
 SETTLED_CELL := shodfr_bt

@@ -58,7 +58,7 @@ pub fn launches(waves: &Waves, clock: &str, output: &str, vdd: f64, schedule: &[
 #[allow(clippy::too_many_arguments)]
 pub fn launches_after(waves: &Waves, clock: &str, output: &str, vdd: f64, schedule: &[f64], slew: f64, stop: f64, lag: f64) -> Result<Vec<Launch>> {
     if !(lag.is_finite() && lag >= 0.0) {
-        bail!("the output windows' lag {lag:e} s is not a number of seconds from zero up");
+        bail!("the output windows' lag of {lag:e} s is not zero or more");
     }
     if schedule.is_empty() {
         bail!("no clock edges to look for");
@@ -283,6 +283,37 @@ mod tests {
         assert!((found[2].delay().unwrap() - 0.5e-9).abs() < 1e-13);
         assert!(!found[2].output.unwrap().rising);
         captured(&found, &[Some(true), None, Some(false)], "PAD").unwrap();
+    }
+
+    // The first output edge comes 0.4 ns after its clock edge: a lag of 0.3 ns
+    // keeps it, one of 0.5 ns puts it before the first window.
+    #[test]
+    fn a_lag_moves_every_output_window() {
+        let found = launches_after(&clocked(), "v(clk)", "v(pad)", 1.2, &[1e-9, 5e-9, 9e-9], 0.15e-9, 12e-9, 0.3e-9).unwrap();
+        assert!((found[0].delay().unwrap() - 0.4e-9).abs() < 1e-13);
+        assert!((found[2].delay().unwrap() - 0.5e-9).abs() < 1e-13);
+        let text = launches_after(&clocked(), "v(clk)", "v(pad)", 1.2, &[1e-9, 5e-9, 9e-9], 0.15e-9, 12e-9, 0.5e-9).unwrap_err().to_string();
+        assert!(text.contains("before the first clock edge's window"), "{text}");
+        assert!(launches_after(&clocked(), "v(clk)", "v(pad)", 1.2, &[1e-9], 0.15e-9, 12e-9, -1e-12).is_err());
+    }
+
+    // A clock every nanosecond and an output 1.3 ns after the first and third
+    // clock edges: without a lag each edge pairs with the following clock edge.
+    #[test]
+    fn a_lag_pairs_edges_that_come_after_the_next_clock_edge() {
+        let (time, clock) = trace(
+            6e-9,
+            &[(0.875e-9, 1.125e-9, 1.2), (1.375e-9, 1.625e-9, 0.0), (1.875e-9, 2.125e-9, 1.2), (2.375e-9, 2.625e-9, 0.0), (2.875e-9, 3.125e-9, 1.2), (3.375e-9, 3.625e-9, 0.0)],
+            0.0,
+        );
+        let (_, output) = trace(6e-9, &[(2.2e-9, 2.4e-9, 1.2), (4.2e-9, 4.4e-9, 0.0)], 0.0);
+        let waves = waves(&[("v(clk)", clock), ("v(pad)", output)], time);
+        let plan = [Some(true), None, Some(false)];
+        let found = launches(&waves, "v(clk)", "v(pad)", 1.2, &[1e-9, 2e-9, 3e-9], 0.15e-9, 6e-9).unwrap();
+        assert!(captured(&found, &plan, "PAD").is_err());
+        let found = launches_after(&waves, "v(clk)", "v(pad)", 1.2, &[1e-9, 2e-9, 3e-9], 0.15e-9, 6e-9, 0.925e-9).unwrap();
+        captured(&found, &plan, "PAD").unwrap();
+        assert!((found[0].delay().unwrap() - 1.3e-9).abs() < 1e-13 && (found[2].delay().unwrap() - 1.3e-9).abs() < 1e-13);
     }
 
     #[test]

@@ -15,9 +15,9 @@ use crate::spice;
 
 // SCHEDULES
 // The settled run times one rise and one fall of PAD with data that settled
-// 3 ns before the clock, as the timing bench does. Each probe then runs CLK at
-// the bit rate from 5 ns on with D carrying four low bits and one whole PRBS7
-// sequence, every bit set up half a period before its clock edge.
+// 3 ns or more before the clock, as the timing bench does. Each probe then
+// runs CLK at the bit rate from 5 ns on with D carrying four low bits and one
+// whole PRBS7 sequence, every bit set up half a period before its clock edge.
 
 pub const SLEW: f64 = 0.15e-9;
 const RELEASE: f64 = 0.5e-9; // RESET_B rises
@@ -533,6 +533,24 @@ mod tests {
         assert!(pattern_schedule(0.52e-9).is_ok());
         assert!(pattern_schedule(8.6e-9).is_err());
         assert!(pattern_schedule(f64::NAN).is_err());
+    }
+
+    // ngspice warns of a PWL source whose time points repeat and runs on
+    #[test]
+    fn the_deck_drives_the_cell_with_rising_time_points_at_the_shortest_period() {
+        let cell = char::cell("shodfr_bt").unwrap();
+        let schedule = pattern_schedule(shortest_period()).unwrap();
+        let text = deck(&cell, &crate::corner::TYP, Path::new("/x/shodfr_bt.spice"), &schedule);
+        assert!(text.contains("\nx1 d clk reset_b pad vdd vss shodfr_bt\n"), "{text}");
+        assert!(text.contains("\ncl pad 0 1e-12\n"), "{text}");
+        for source in ["vr reset_b 0 pwl(", "vd d 0 pwl(", "vc clk 0 pwl("] {
+            let line = text.lines().find(|l| l.starts_with(source)).unwrap();
+            let words: Vec<&str> = line[source.len()..line.len() - 1].split_whitespace().collect();
+            let times: Vec<f64> = words.iter().step_by(2).map(|w| w.parse().unwrap()).collect();
+            assert!(times.windows(2).all(|w| w[1] > w[0]), "{source}");
+        }
+        let (rises, falls) = schedule.counts();
+        assert_eq!(text.matches("{vdd}").count(), 1 + rises + falls + 2 * schedule.clock.len(), "one a ramp of RESET_B, D and CLK");
     }
 
     #[test]

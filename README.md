@@ -63,9 +63,10 @@ Liberty and the kit's, into `doc/comparison.md`, a few seconds),
 `make timing-bench` (writes `benches/timing_shodfr_bt.sp` again at the
 datasheet's maximum rate of shodfr_bt) and
 `make datasheet` (char
-again with the clock and PRBS7 benches, `shoreflop settle` at each corner
+again with the clock and PRBS7 benches, about a quarter of an hour,
+`shoreflop settle` at each corner, about 20 minutes of one core a corner,
 and the metered SOA benches, into `doc/datasheet.md`, whose registered
-cells' table comes from the committed Liberty; about SETTLE_WALL on three cores). `make views` also copies `build/lib/*.lib` into `lib/`.
+cells' table comes from the committed Liberty). `make views` also copies `build/lib/*.lib` into `lib/`.
 
 The generator's commands are `gen`, `route`, `abstract`, `variants` and
 `cells` for the layout, `size` for the sizing study (`doc/sizing.md`),

@@ -100,6 +100,81 @@ charge on the settled rise at every corner (0.253 at typ, 0.273 at slow,
 the stage cells in `doc/sizing.md` (What the HBTs contribute at 1.2 V), on
 the registered cell's Nx = 2 stage.
 
+## The PRBS7 settling rate
+
+The datasheet gives shodfr_bt the lower of two rates at each corner, the
+current limit of its power path and its PRBS7 rate. `shoreflop settle`
+finds the PRBS7 rate in `make datasheet` from one settled run and seven
+PRBS7 probes of the extracted cell, and the datasheet states the bench and
+the rule. Its launches are found, paired and checked by the same code as in
+the timing bench. At bit periods shorter than clock-to-pad the edge on PAD
+comes after the next clock edge, so each probe moves the window of every
+launch to the settled delay.
+
+### Results
+
+From `shoreflop settle` at commit f8be82f on the cells of commit b9eb1aa
+(extracted cell, one ngspice thread a run):
+
+| Corner | Settled rise (ps) | Settled fall (ps) | PRBS7 rate (Mb/s) | Time points | CPU (s) |
+|---|---|---|---|---|---|
+| typ | 798.1 | 791.7 | 1072 | 117,036 | 1,184 |
+| slow | 1235.7 | 1241.5 | 636 | 117,350 | 1,129 |
+| fast | 536.0 | 538.1 | 1725 | 127,257 | 1,236 |
+
+Each probe's spread, peak to peak over the 32 rising and 31 falling
+launches:
+
+| Corner | Bit rate (Mb/s) | Rise spread (ps) | Fall spread (ps) |
+|---|---|---|---|
+| typ | 1923.1 | PAD missed a fall | |
+| typ | 1674.7 | 16.124 | 39.725 |
+| typ | 1458.4 | 7.091 | 15.879 |
+| typ | 1270.0 | 2.800 | 6.394 |
+| typ | 1106.0 | 1.294 | 2.322 |
+| typ | 963.1 | 0.850 | 0.748 |
+| typ | 838.7 | 0.858 | 0.237 |
+| slow | 1345.6 | PAD missed a rise | |
+| slow | 1155.0 | 43.634 | 141.535 |
+| slow | 991.4 | 19.591 | 38.168 |
+| slow | 851.0 | 8.390 | 13.199 |
+| slow | 730.5 | 3.173 | 4.041 |
+| slow | 627.0 | 1.770 | 1.381 |
+| slow | 538.2 | 1.684 | 0.318 |
+| fast | 1923.1 | 2.614 | 4.176 |
+| fast | 1787.8 | 1.630 | 2.506 |
+| fast | 1662.0 | 1.091 | 1.461 |
+| fast | 1545.1 | 0.768 | 0.861 |
+| fast | 1436.3 | 0.563 | 0.488 |
+| fast | 1335.3 | 0.428 | 0.233 |
+| fast | 1241.3 | 0.450 | 0.126 |
+
+- The fall sets the rate at every corner. It settles more slowly than the
+  rise once the period comes near clock-to-pad.
+- The spread falls steadily with the rate at each corner, so no probe
+  passes above a failing one. Between the probes the rate is interpolated
+  and has not been simulated.
+- At slow the rise keeps about 1.7 ps of spread from 627 down to
+  538 Mb/s, against 0.71 ps in the timing bench at 201 Mb/s. The slow
+  rate therefore rests on the fall, with little margin on the rise.
+- At fast the grid starts at the bench's shortest period of 0.52 ns
+  (1923 Mb/s), because 0.6 times the settled delay would be shorter. That
+  probe still fails, with 4.18 ps on the fall.
+- The settled delays equal the timing bench's at typ, slow and fast at
+  −40 °C to 0.1 ps.
+
+A separate reading of every probe's waveform file with NumPy (a short
+script, not kept) paired PAD's crossings with the changes of the stored bit
+in order, without windows. It found 32 rises and 31 falls and the same
+spreads to within 0.001 ps in every probe that `shoreflop settle` passed or
+timed. At typ and 1923 Mb/s it found every edge, but one fall came 639 ps
+after its clock edge, 152 ps before the settled delay, and the window
+rejects that edge as a missing one. At slow and 1346 Mb/s PAD made fewer
+falls than the pattern holds. The interpolation was checked by hand at
+typ. The failing 1106.0 Mb/s probe (2.322 ps) and the passing 963.1 Mb/s
+probe (0.850 ps) put 2 ps at 0.9320 ns on a log scale, which is
+1072.99 Mb/s, or 1072 Mb/s rounded down.
+
 ## The jitter bench
 
 `shoreflop jitter` is signoff's command bench `jitter_shodfr_bt`. It writes
