@@ -66,9 +66,10 @@ slices and a counter through ORFS to detail route under `build/bank-probe`,
 then the check that every PAD pin reaches its port, about two minutes;
 `doc/bank_probe.md`), `make bank-probe-test` (the check's tests) and
 `make datasheet` (char
-again with the clock and PRBS7 benches and the metered SOA benches, about a
-quarter of an hour, into `doc/datasheet.md`, whose registered cells' table
-comes from the committed Liberty). `make views` also copies `build/lib/*.lib` into `lib/`.
+again with the clock and PRBS7 benches, about a quarter of an hour,
+`shoreflop settle` at each corner, about 20 minutes of one core a corner,
+and the metered SOA benches, into `doc/datasheet.md`, whose registered
+cells' table comes from the committed Liberty). `make views` also copies `build/lib/*.lib` into `lib/`.
 
 The generator's commands are `gen`, `route`, `abstract`, `variants` and
 `cells` for the layout, `size` for the sizing study (`doc/sizing.md`),
@@ -76,7 +77,10 @@ The generator's commands are `gen`, `route`, `abstract`, `variants` and
 current, reverse emitter-base voltage and collector-emitter voltage of Qa and
 Qb over every edge (and, with `--three-state`, over the Z state), `char`,
 which writes Liberty at one corner (`doc/characterisation.md`),
-`datasheet`, which builds `doc/datasheet.md` from char's figures,
+`settle`, which finds the PRBS7 settling rate of shodfr_bt at one corner
+from one settled run and seven PRBS7 probes of the extracted cell,
+`datasheet`, which builds `doc/datasheet.md` from char's and settle's
+figures,
 `compare`, which sets the committed Liberty beside the kit's and checks its
 reading of the kit's Liberty against ngspice runs of the kit's netlist,
 `clock-length`, which compares the CLK lengths of route reports,
