@@ -29,7 +29,10 @@ pub const MAX_STEP_PS: f64 = 100.0;
 // A staged cell takes 400 ps between edges, a tenth fewer time points in its
 // searches; its own 1 ps comparison checks that step.
 pub const STAGED_MAX_STEP_PS: f64 = 400.0;
-pub const OPTIONS: &str = ".option reltol=1e-4 chgtol=1e-16";
+// A 1 TOhm shunt from every node to ground draws about 1 pA a node at 1.2 V. Without
+// it the merged netlist of shodfr_bt found no operating point at slow (1.08 V, 125 C),
+// while the same netlist with its merged fingers written out one by one did.
+pub const OPTIONS: &str = ".option reltol=1e-4 chgtol=1e-16 rshunt=1e12";
 pub const REFERENCE_STEP_PS: f64 = 1.0;
 pub const REFERENCE_TOLERANCE_PS: f64 = 0.5;
 

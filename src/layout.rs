@@ -478,6 +478,7 @@ mod tests {
             rows: 3,
             terminals: BTreeMap::from([("T".to_string(), vec![[1, 1], [2, 1]])]),
             shapes: vec![bar],
+            landing_nm: None,
         };
         DeviceTable {
             grid: GridSpec { px: 480, py: 420, x0: 240, y0: 210 },
