@@ -9,7 +9,7 @@ module shbinv_nx1 (Y, A);
 	not (Y, A);
 
 	specify
-		(A => Y) = (0.378, 0.372);
+		(A => Y) = (0.377, 0.361);
 	endspecify
 
 endmodule

@@ -15,14 +15,14 @@ module shdfr (Q, D, CLK, RESET_B);
 	assign Q = q;
 
 	specify
-		(posedge CLK => (Q +: D)) = (0.457, 0.388);
-		(negedge RESET_B => (Q +: 1'b0)) = 0.583;
-		$setuphold (posedge CLK, posedge D, 0.212, 0.100);
-		$setuphold (posedge CLK, negedge D, 0.186, 0.142);
-		$recrem (posedge RESET_B, posedge CLK, 0.141, -0.005);
-		$width (posedge CLK, 0.239);
-		$width (negedge CLK, 0.375);
-		$width (negedge RESET_B, 0.378);
+		(posedge CLK => (Q +: D)) = (0.460, 0.389);
+		(negedge RESET_B => (Q +: 1'b0)) = 0.595;
+		$setuphold (posedge CLK, posedge D, 0.219, 0.100);
+		$setuphold (posedge CLK, negedge D, 0.189, 0.144);
+		$recrem (posedge RESET_B, posedge CLK, 0.145, -0.006);
+		$width (posedge CLK, 0.244);
+		$width (negedge CLK, 0.381);
+		$width (negedge RESET_B, 0.389);
 	endspecify
 
 endmodule

@@ -15,14 +15,14 @@ module shodfr_bt (PAD, D, CLK, RESET_B);
 	assign PAD = q;
 
 	specify
-		(posedge CLK => (PAD +: D)) = (0.798, 0.792);
-		(negedge RESET_B => (PAD +: 1'b0)) = 1.004;
-		$setuphold (posedge CLK, posedge D, 0.091, 0.104);
-		$setuphold (posedge CLK, negedge D, 0.108, 0.142);
-		$recrem (posedge RESET_B, posedge CLK, 0.109, 0.030);
-		$width (posedge CLK, 0.316);
-		$width (negedge CLK, 0.263);
-		$width (negedge RESET_B, 0.492);
+		(posedge CLK => (PAD +: D)) = (0.819, 0.788);
+		(negedge RESET_B => (PAD +: 1'b0)) = 1.055;
+		$setuphold (posedge CLK, posedge D, 0.165, 0.115);
+		$setuphold (posedge CLK, negedge D, 0.129, 0.130);
+		$recrem (posedge RESET_B, posedge CLK, 0.098, -0.005);
+		$width (posedge CLK, 0.348);
+		$width (negedge CLK, 0.334);
+		$width (negedge RESET_B, 0.522);
 	endspecify
 
 endmodule

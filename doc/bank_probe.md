@@ -20,7 +20,7 @@ The slices stand side by side along the bottom edge, each at i × 80 µm in
 orientation R0, so their outer edges and PAD pins lie on the die edge. Core
 rows fill the die above them.
 
-| Item | Value with the committed slices |
+| Item | Value with the slices of commit 84743a1 (22.68 µm deep) |
 |---|---|
 | Slice size | 80 × 22.68 µm, from SIZE in the slice's LEF |
 | Die | 640.32 × 53.92 µm |
@@ -162,3 +162,27 @@ zero violations.
   prints the narrowest width but holds it to no limit.
 - Only the typ Liberty is read, and the probe has not run on the deeper
   slices themselves.
+
+## Result on the deeper slice
+
+We ran `make bank-probe` again on the tree of commit cd6bc2e, whose slices
+are 30.24 µm deep (eight core rows) with a PAD pin 0.96 µm wide and 1.11 µm
+deep, using two cores while characterisation ran beside it. Nothing in the
+probe changed: the die (640.32 × 61.48 µm, 16 core rows) and the ports
+followed the new LEF. It took 127 s from start to verdict, and detail route
+ended with zero violations.
+
+| Net | Port | Slice | Routed wire (µm) | Narrowest width (µm) | Result |
+|---|---|---|---|---|---|
+| pad[0] | pad[0] | slice[0].output_cell | 1.26 | 0.20 | connected |
+| pad[1] | pad[1] | slice[1].output_cell | 5.28 | 0.20 | connected |
+| pad[2] | pad[2] | slice[2].output_cell | 1.26 | 0.20 | connected |
+| pad[3] | pad[3] | slice[3].output_cell | 1.68 | 0.20 | connected |
+| pad[4] | pad[4] | slice[4].output_cell | 2.52 | 0.20 | connected |
+| pad[5] | pad[5] | slice[5].output_cell | 1.68 | 0.20 | connected |
+| pad[6] | pad[6] | slice[6].output_cell | 2.52 | 0.20 | connected |
+| pad[7] | pad[7] | slice[7].output_cell | 1.68 | 0.20 | connected |
+
+Every PAD pin still reaches its port. The block router draws the PAD nets at
+its default 0.2 µm, so the wide rule for the PAD nets that the bank needs is
+still to come with the bank itself.

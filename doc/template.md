@@ -56,7 +56,7 @@ preferred directions are Metal1 and Metal3 horizontal, Metal2 vertical.
 | Pin | Layer | Where | Shape |
 |---|---|---|---|
 | inputs (A, TE_B; later D, CLK, RESET_B, SET_B, DE, SCD, SCE) | Metal2 | inner edge, on a grid column | 0.29 × 0.73 µm, touching the edge |
-| output (Y; PAD in the registered cells) | Metal3 | outer edge, on a grid column | 0.29 × 0.73 µm, touching the edge |
+| output (Y; PAD in the registered cells) | Metal3 | outer edge, on a grid column | as wide as the output's power wires, 0.96 µm, and 1.11 µm deep, touching the edge; the router reaches it at row 1 |
 | VDD, VSS | Metal5 | the straps | 80 × 3.0 µm |
 
 Every other piece of metal on Metal1 to Metal5 is an obstruction in the LEF.
@@ -74,7 +74,7 @@ From the outer edge in, a slice holds:
 
 | Rows of the routing grid | Contents |
 |---|---|
-| 0 to 1 | output pin and routing (a power output's pin reaches row 4) |
+| 0 to 1 | output pin and routing |
 | up to 18 | N band: NMOS devices, each with its own ptap1 tie, placed against the top of the band |
 | 20 to 22 | VSS rail (rows 19 and 23 stay free) |
 | 24 to 41 | HBT band: the npn13G2 pair, Qb's rsil ballast, the last front-end devices of an N or P band that would not fit the slice width, and decoupling in the rest |
@@ -162,11 +162,18 @@ flip-flop, the front end, the clamp chain and the decoupling keep the bars of
   the bars of an abutted cell, which stay 0.105 µm inside theirs. The square
   of a landing may reach past the outline, and only the router sees the
   neighbour's Metal2.
-- A strap MOS has its gate on a strap too, because N3's gate is on bu. With
-  the G strap on row 0, D is centred on row −4 and S on row −8, and the W tie
-  bar lies on row 3. Four rows (1.68 µm) take half a square, the space and
-  half a strap (1.65 µm). Every strip has three Via1 cuts to its strap, and a
-  strip that ends short of its strap runs on in Metal1 beyond the Activ.
+- A strap MOS has its gate on a strap too, because N3's gate is on bu. The G
+  strap lies on row 0 and the W tie bar on row 3. In a PMOS, D is centred on
+  row −4 and S on row −8: four rows (1.68 µm) take half a square, the space
+  and half a strap (1.65 µm). In an NMOS, D is on row −5 and S on row −10,
+  so that the squares of two neighbouring terminals never meet (1.94 µm). N1
+  and N3 are five columns wide with power nets on two or three terminals
+  (N3 has bu, bd and VSS), and on rows four apart they could not take a
+  landing on each at once. A PMOS of the stage is at least ten columns wide,
+  enough to set its D and S landings side by side, and `scripts/devices.py`
+  refuses a narrower strap PMOS. Every strip has three Via1 cuts to its
+  strap, and a strip that ends short of its strap runs on in Metal1 beyond
+  the Activ.
 - Stage fingers are at most 2 µm wide: the fewest fingers that split W into
   whole 10 nm steps (`strap_fingers` in the circuit). W is unchanged, and the
   other MOS keep fingers of at most 1 µm.
@@ -182,15 +189,9 @@ flip-flop, the front end, the clamp chain and the decoupling keep the bars of
   landings, and a short body takes straps that reach past their heads, so
   that PLUS and MINUS keep two nodes each.
 
-Note that two landings on different terminals of one cell are not held apart
-by these rules. On rows four apart their squares overlap by 20 nm in y, so
-landings on G and D (or D and S) must stand at least 1.94 µm apart in x. N3
-(5 columns) has all three terminals on power nets (bu, bd and VSS) and cannot
-take a landing on each at once.
-
-A strap MOS cell may be at most 17 rows deep as an NMOS and 23 as a PMOS, the
-depth of the N and P bands of the deeper slice, and `scripts/devices.py` stops
-with an error on a deeper one. The cells of the stage devices, with the number
+A strap NMOS may be at most 17 rows deep (the N band) and a strap PMOS 20
+(the HBT band, where the PMOS of shodfr_bt's stage sit), and
+`scripts/devices.py` stops with an error on a deeper one. The cells of the stage devices, with the number
 of nodes that each strapped terminal lists:
 
 | Devices | Variant | Columns × rows | Listed nodes |
@@ -198,10 +199,10 @@ of nodes that each strapped terminal lists:
 | P1, Pb of shodfr_bt | pmos_w38000_l130_ng19_strap | 24 × 19 | S 21, D 21, G 2 |
 | P1, Pb of shbinv_nx1 | pmos_w31680_l130_ng16_strap | 20 × 19 | S 18, D 16, G 2 |
 | P1, Pb of shbtri_nx1 | pmos_w25220_l130_ng13_strap | 17 × 19 | S 14, D 14, G 2 |
-| N2, Na of shodfr_bt | nmos_w17000_l130_ng10_strap | 14 × 15 | S 12, D 10, G 2 |
-| N2, Na of shbinv_nx1 | nmos_w16000_l130_ng8_strap | 12 × 15 | S 10, D 8, G 2 |
-| N2, Na of shbtri_nx1 | nmos_w12000_l130_ng6_strap | 10 × 15 | S 8, D 6, G 2 |
-| N1, N3 | nmos_w2000_l130_ng1_strap | 5 × 15 | S 2, D 2, G 2 |
+| N2, Na of shodfr_bt | nmos_w17000_l130_ng10_strap | 14 × 17 | S 12, D 10, G 2 |
+| N2, Na of shbinv_nx1 | nmos_w16000_l130_ng8_strap | 12 × 17 | S 10, D 8, G 2 |
+| N2, Na of shbtri_nx1 | nmos_w12000_l130_ng6_strap | 10 × 17 | S 8, D 6, G 2 |
+| N1, N3 | nmos_w2000_l130_ng1_strap | 5 × 17 | S 2, D 2, G 2 |
 | Qa, Qb of shodfr_bt | npn13G2_nx2 | 20 × 18 | C 9, B 9, E 7 |
 | Qa, Qb of shbinv_nx1 and shbtri_nx1 | npn13G2_nx1 | 16 × 18 | C 4, B 6, E 4 |
 | Rb of shodfr_bt | rsil_w500_l4500 | 14 × 6 | PLUS 2, MINUS 2 |
