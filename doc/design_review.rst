@@ -142,8 +142,10 @@ Serious findings
      - breaks a requirement
      - Decoupling in every slice; an ngspice transient of the extracted bank;
        mismatch shown at VDD ± 10 mV.
-     - Decoupling: every built slice fills its HBT band with MOS capacitors
-       (``gen``). ``shodfr_bt_mismatch_vdd`` (stretch) is met, 7.7 ps at
+     - Decoupling: every built slice but shodfr_bt fills its HBT band with
+       MOS capacitors (``gen``). shodfr_bt takes none until the bank
+       transient sizes it: with seven pairs in the room that its strap cells
+       left, its merged netlist found no operating point at slow. ``shodfr_bt_mismatch_vdd`` (stretch) is met, 7.7 ps at
        1.19 V and 5.2 ps at 1.21 V (``doc/launch.md``). *Not built*: the bank
        transient.
    * - 10
@@ -332,6 +334,61 @@ Later findings of the second round
        and sg13g2_ebufn_2 simulated from the kit's netlist with char's
        method within 15 % of the kit's Liberty. *Not met*: the speed; the
        faster launch waits on the balance over the load.
+
+Findings of the third round
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - #
+     - Case
+     - Outcome
+     - Test or run
+   * - 23
+     - The datasheet's maximum rate of shodfr_bt was 201 Mb/s at every
+       corner, set by the current rating of its PAD net, while the stage
+       settles PRBS7 several times faster.
+     - Partly built. The slice is eight core rows deep. The stage devices'
+       access cells bring their terminals out on straps that take a landing
+       of 1.7 µm, and every power-path net of the three cells with a stage
+       is drawn 0.96 µm wide with six-cut arrays (eb 0.6 µm with three).
+       The stage's own supply terminals route to supply taps over the rails
+       as nets of their own. The current limits rose from 362, 374 and
+       201 Mb/s to 1,155, 1,196 and 587 Mb/s for shbinv_nx1, shbtri_nx1 and
+       shodfr_bt (``doc/datasheet.md``). *Not met*: settling sets the
+       maximum rate only at slow in the two stage cells. Current still sets
+       it at typ and fast there, and at every corner in shodfr_bt, where the
+       stage's VDD connection runs on Metal1 (``open:shodfr_bt:rate``).
+       Wires of 1 µm and wider found no route to every terminal.
+     - ``make check-current`` in ``make ci``; the "Set by" columns of
+       ``doc/datasheet.md``; ``shoreflop route`` reads each route report
+       back against the cell's power lines and fails on a row short of its
+       line; the unit tests ``one_cut_short_of_the_table_fails``,
+       ``wiring_that_meets_its_table_passes`` and
+       ``a_power_net_without_wiring_fails`` in ``src/wiring.rs``,
+       ``just_past_a_rating_fails_and_just_under_passes`` in
+       ``src/current.rs``, and the tap tests in ``src/layout.rs``;
+       ``make check-power-cell`` with a net 1.4 µm wide and arrays of twelve
+       cuts; ``make check-devices`` on the strap cells and the tests of
+       ``tests/test_devices_straps.py``.
+   * - 27
+     - Widening PAD, Y and the emitter wiring alone hands the limit to VSS,
+       VDD, bd and bu. In the bank the block router joins each PAD pin to its
+       port with a default 0.2 µm wire that no check rates.
+     - Partly built. Every power-path net is widened together, and the
+       stage's supply terminals are rated on their own wiring (VDD@stage and
+       VSS@stage) rather than on the least wire of the whole supply net. The
+       bank probe with eight of the deeper slices still connects every PAD
+       pin, with 0.2 µm wires. *Not built*: the bank's wide rule for the PAD
+       nets and our rating of that wire, which come with the bank
+       (``bank8``).
+     - ``a_wide_output_hands_the_limit_to_a_narrow_supply`` in
+       ``src/current.rs`` (a route report with the output and the stage's
+       nets wide and VSS at minimum width names VSS);
+       ``make bank-probe`` (``doc/bank_probe.md``) and the 18 tests of its
+       check, which ``make test`` runs.
 
 Other points
 ------------

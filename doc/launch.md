@@ -5,6 +5,38 @@ clock-to-pad delay for both PAD edges, over the load range, the corners and
 the data pattern, and a delay that moves little with the supply. Two benches
 measure it on the extracted cell, and signoff runs both.
 
+## The deeper slice with wide power paths
+
+The cells of commit cd6bc2e are eight core rows deep, with strap access cells
+for the stage and every power-path net 0.96 µm wide (`doc/template.md`). The
+stage's sizes did not change, but its wiring did, and the balance moved. The
+signoff run of the spec group on those cells (timing bench at 201 Mb/s, the
+jitter bench) gave:
+
+| Corner | Rise (ps) | Fall (ps) | Mismatch (ps) | Rise, 0.5 pF (ps) | Fall, 0.5 pF (ps) | Mismatch, 0.5 pF (ps) | Pattern spread (ps) |
+|---|---|---|---|---|---|---|---|
+| typ | 818.8 | 787.6 | +31.2 | 755.7 | 711.6 | +44.1 | 0.24 |
+| typ, VDD 1.19 V | 833.8 | 800.9 | +32.9 | 769.6 | 723.7 | +45.9 | 0.25 |
+| typ, VDD 1.21 V | 804.3 | 774.6 | +29.6 | 742.4 | 699.9 | +42.4 | 0.24 |
+| slow | 1271.1 | 1232.6 | +38.5 | 1175.6 | 1108.7 | +66.8 | 0.48 |
+| fast, −40 °C | 551.2 | 535.9 | +15.3 | 511.5 | 482.8 | +28.6 | 0.14 |
+| fast, 125 °C | 580.4 | 581.8 | −1.3 | 536.4 | 517.7 | +18.7 | 0.11 |
+
+At typ, slow and fast (−40 °C) the rise is now 15 to 35 ps later than before
+and the fall 2 to 9 ps earlier, so the rated-load rows at typ and slow fail (31.2
+against 10 ps and 38.5 against 20 ps) and stand in `signoff/pending` with the
+half-load rows and our own half-load row at fast (28.6 against 20 ps). The
+fast row at 125 °C, which missed before (−24.3 ps), now passes at −1.3 ps.
+The stage is to be balanced again over the load on this wiring. Qb still
+carries about 23 % of the rising charge and Qa nothing of the falling one.
+
+The jitter bench gave a spread of 69.6 ps against 235.0 ps for
+sg13g2_dfrbp_1 driving sg13g2_ebufn_2 at 0.5 pF (ratio 0.296), 0.614 per
+unit of mean delay, 80.9 ps at 1 pF and 69.5 ps under PRBS7. `shoreflop
+settle` on the same cells gave PRBS7 rates of 999, 622 and 1,562 Mb/s at typ,
+slow and fast (`doc/datasheet.md`). The sections below describe the first
+layout (commit eee3fa2) and keep its figures.
+
 ## The timing bench
 
 `benches/timing_shodfr_bt.sp` is written by `shoreflop timing-bench` (`make

@@ -231,8 +231,9 @@ measured yet. Their gate current has: one NMOS and one PMOS of this size
 draw 5.1 nW from VDD at typ (an ngspice operating point of the two devices
 alone with the kit's models, 1.2 V and 25 °C, run once and not kept). That is
 most of the leakage that the Liberty of shdfr, shbinv_nx1 and shbtri_nx1
-gives (26.6, 19.2 and 14.1 nW at typ, with five, three and two pairs), and
-the reason these cells leak far more than the kit's nearest cells in
+gives (26.6, 19.3 and 18.6 nW at typ, with fourteen, six and five
+capacitors, against 4.9 nW for shodfr_bt, which has none), and the reason
+these cells leak far more than the kit's nearest cells in
 `doc/comparison.md` (shdfr 26.6 nW against 0.57 nW for sg13g2_dfrbp_1).
 
 ## Power path
@@ -244,25 +245,33 @@ router drew for it.
 
 ### Widths and cuts
 
-The router draws the power-path nets at minimum width. The output (Y, or PAD
-in a registered cell) gets two cuts a via from a `power` line that gen writes
-into the cell's `.sym`, because one Via2 cut on the output was past its rating
-at the datasheet's maximum rate in both stage cells; the other nets keep one
-cut. The route report (`build/gds/CELL.route.txt`) gives each net's narrowest
-line and fewest cuts, and `src/wiring.rs` rates the least of them at half the
-process specification's current densities. The three cells with a stage have
-the same power-path wiring:
+Every power-path net of a cell with a stage has a `power` line in the cell's
+`.sym`, which gen writes and the router follows. bu, bd, the output (Y, or
+PAD in a registered cell) and the stage's supply nets (VDD@stage and
+VSS@stage) are drawn 0.96 µm wide, with every via an array of six cuts (three
+columns of two rows). eb, which carries about a fifth of the output's current,
+is drawn 0.6 µm wide with three cuts. The route report
+(`build/gds/CELL.route.txt`) gives each net's narrowest line and fewest cuts,
+`src/wiring.rs` rates the least of them at half the process specification's
+current densities, and `shoreflop route` reads its own report back and fails
+when a row falls short of the net's power line.
 
 | Net | Metal1 (µm) | Via1 (cuts) | Metal2 (µm) | Via2 (cuts) | Metal3 (µm) | Rating (mA) | Set by |
 |---|---|---|---|---|---|---|---|
-| bu, bd, eb | - | - | 0.20 | 1 | 0.20 | 0.20 | one Via2 cut |
-| Y, PAD | - | - | 0.20 | 2 | 0.20 | 0.30 | Metal2 at 0.20 µm |
-| VDD, VSS | 0.21 | 1 | 0.20 | 1 | 0.20 | 0.18 | Metal1 at 0.21 µm |
+| bu, bd, Y or PAD, VSS@stage | - | - | 0.96 | 6 | 0.96 | 0.96 | Metal2 and Metal3 at 0.96 µm |
+| VDD@stage in shbinv_nx1 and shbtri_nx1 | - | - | 0.96 | 6 | 0.96 | 0.96 | Metal2 and Metal3 at 0.96 µm |
+| VDD@stage in shodfr_bt | 0.96 | 6 | 0.96 | 6 | 0.96 | 0.48 | Metal1 at 0.96 µm |
+| eb | - | - | 0.60 | 3 | 0.60 | 0.60 | Metal2, Metal3 and the cuts alike |
 
-Metal1 at 0.21 µm has the rating of Metal1 at its minimum width. A wider
-output would lift PAD's limit, but bd's single cut in shodfr_bt follows
-close behind (247 Mb/s against 201 Mb/s), and wider lines do not yet reach
-the pin bars of the MOS access cells, which stand 0.22 µm apart.
+The stage's access cells take a landing of 1.7 µm, but the router found no
+way to every terminal once the wires were 1 µm wide or wider: at 1 µm the
+supply nets could not reach their taps past the rails' stacks, and from 1.1 to
+1.7 µm the output or bd could not reach the middle strap of N2. The width is
+therefore 0.96 µm. In shodfr_bt the route of VDD@stage from P1's source runs
+on Metal1, whose rating is half that of Metal2 at the same width, and that
+sets the cell's current limit. The taps themselves hold arrays of fourteen
+cuts on every via from Via1 to Via4 (2.8 mA); they are drawn by gen, like the
+rails and stacks, and are not in the route report.
 
 ### How we measure and rate the current
 
@@ -290,36 +299,42 @@ the pin bars of the MOS access cells, which stand 0.22 µm apart.
 
 ### The current they carry
 
-Figures of `shoreflop current` on the cells of commit 6c34802 (the metered
-SOA benches that `make datasheet` runs), on fast devices at 1.32 V and
-−40 °C, at the fast maximum rate of `doc/datasheet.md` (362 Mb/s for
-shbinv_nx1, 374 Mb/s for shbtri_nx1 and 201 Mb/s for shodfr_bt). The largest
-branch is the device connection that carries the most. The whole net is the
-shared wiring, and for the supplies the stage's terminals together.
+Figures of `shoreflop current` on the cells of commit cd6bc2e (the metered
+SOA benches of `make datasheet`), on fast devices at 1.32 V and −40 °C, at
+the fast maximum rate of `doc/datasheet.md` (1,155 Mb/s for shbinv_nx1,
+1,196 Mb/s for shbtri_nx1 and 587 Mb/s for shodfr_bt). The largest branch is
+the device connection that carries the most. The whole net is the shared
+wiring, and for the supplies the stage's terminals together, rated on the
+wiring of VDD@stage or VSS@stage.
 
 | Cell | Net | Largest branch | Its current (mA) | Whole net (mA) | Rating (mA) | Whole net at its rating (Mb/s) | Verdict |
 |---|---|---|---|---|---|---|---|
-| shbinv_nx1 | bu | P1 | 0.158 | 0.164 | 0.20 | 441 | within |
-| shbinv_nx1 | bd | N2 | 0.168 | 0.172 | 0.20 | 422 | within |
-| shbinv_nx1 | Y | the pin | 0.253 | 0.300 | 0.30 | 363 | within |
-| shbinv_nx1 | eb | Rb | 0.028 | 0.028 | 0.20 | 2610 | within |
-| shbinv_nx1 | VDD | P1 | 0.154 | 0.176 | 0.18 | 371 | within |
-| shbinv_nx1 | VSS | Na | 0.146 | 0.179 | 0.18 | 364 | within |
-| shbtri_nx1 | bu | P1 | 0.139 | 0.148 | 0.20 | 504 | within |
-| shbtri_nx1 | bd | N2 | 0.164 | 0.170 | 0.20 | 439 | within |
-| shbtri_nx1 | Y | the pin | 0.258 | 0.300 | 0.30 | 374 | within |
-| shbtri_nx1 | eb | Rb | 0.033 | 0.033 | 0.20 | 2283 | within |
-| shbtri_nx1 | VDD | P1 | 0.143 | 0.170 | 0.18 | 396 | within |
-| shbtri_nx1 | VSS | Na | 0.154 | 0.177 | 0.18 | 380 | within |
-| shodfr_bt | bu | P1 | 0.128 | 0.135 | 0.20 | 298 | within |
-| shodfr_bt | bd | N2 | 0.161 | 0.163 | 0.20 | 247 | within |
-| shodfr_bt | PAD | the pin | 0.272 | 0.300 | 0.30 | 201 | within |
-| shodfr_bt | eb | Rb | 0.036 | 0.036 | 0.20 | 1118 | within |
-| shodfr_bt | VDD | P1 | 0.131 | 0.165 | 0.18 | 220 | within |
-| shodfr_bt | VSS | Na | 0.141 | 0.166 | 0.18 | 218 | within |
+| shbinv_nx1 | bu | P1 | 0.514 | 0.526 | 0.96 | 2,109 | within |
+| shbinv_nx1 | bd | N2 | 0.535 | 0.544 | 0.96 | 2,038 | within |
+| shbinv_nx1 | Y | the pin | 0.811 | 0.960 | 0.96 | 1,156 | within |
+| shbinv_nx1 | eb | Rb | 0.089 | 0.088 | 0.60 | 7,837 | within |
+| shbinv_nx1 | VDD | P1 | 0.499 | 0.561 | 0.96 | 1,976 | within |
+| shbinv_nx1 | VSS | Na | 0.460 | 0.565 | 0.96 | 1,961 | within |
+| shbtri_nx1 | bu | P1 | 0.448 | 0.467 | 0.96 | 2,460 | within |
+| shbtri_nx1 | bd | N2 | 0.527 | 0.540 | 0.96 | 2,125 | within |
+| shbtri_nx1 | Y | the pin | 0.827 | 0.960 | 0.96 | 1,196 | within |
+| shbtri_nx1 | eb | Rb | 0.105 | 0.106 | 0.60 | 6,797 | within |
+| shbtri_nx1 | VDD | P1 | 0.457 | 0.544 | 0.96 | 2,109 | within |
+| shbtri_nx1 | VSS | Na | 0.483 | 0.563 | 0.96 | 2,040 | within |
+| shodfr_bt | bu | P1 | 0.379 | 0.401 | 0.96 | 1,405 | within |
+| shodfr_bt | bd | N2 | 0.469 | 0.478 | 0.96 | 1,179 | within |
+| shodfr_bt | PAD | the pin | 0.792 | 0.874 | 0.96 | 645 | within |
+| shodfr_bt | eb | Rb | 0.095 | 0.095 | 0.60 | 3,709 | within |
+| shodfr_bt | VDD | P1 | 0.393 | 0.480 | 0.48 | 588 | within |
+| shodfr_bt | VSS | Na | 0.416 | 0.486 | 0.96 | 1,159 | within |
 
 Every branch is within its rating at these rates, which the datasheet takes
-as each cell's maximum, because the first branch to reach its rating (the
-output's shared wiring in all three cells) sets the current limit. In
-shodfr_bt the limit is low for a registered output: its single-cut bd and
-its supply connections follow close behind PAD.
+as each cell's maximum wherever the current limit lies below the PRBS7 rate.
+In the stage cells the output's shared wiring reaches its rating first, at
+1,156 and 1,196 Mb/s, three times the limits of the first layout (362 and
+374 Mb/s); settling sets the maximum rate at slow only (1,105 and 857 Mb/s).
+In shodfr_bt the stage's VDD connection reaches its rating first, at
+588 Mb/s, because its route runs on Metal1, with PAD at 645 Mb/s close
+behind; the first layout stopped at 201 Mb/s. Its PRBS7 rates (999, 622 and
+1,562 Mb/s at typ, slow and fast) all lie above the limit, so current still
+sets its maximum rate at every corner.
