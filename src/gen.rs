@@ -537,3 +537,63 @@ pub fn check_landings(sym: &Sym, lines: &[PowerLine], table: &DeviceTable) -> Re
     }
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use std::collections::BTreeMap;
+
+    use super::*;
+    use crate::devices::{AccessCell, GridSpec};
+
+    fn cell(landing_nm: Option<i64>) -> AccessCell {
+        AccessCell {
+            cell: "sf_x".into(),
+            cols: 5,
+            rows: 17,
+            terminals: BTreeMap::new(),
+            shapes: vec![],
+            landing_nm,
+        }
+    }
+
+    fn table() -> DeviceTable {
+        DeviceTable {
+            grid: GridSpec { px: 480, py: 420, x0: 240, y0: 210 },
+            devices: BTreeMap::from([
+                ("nmos_w2000_l130_ng1_strap".to_string(), cell(Some(1_700))),
+                ("nmos_w2000_l130_ng2".to_string(), cell(None)),
+            ]),
+        }
+    }
+
+    fn sym(variant: &str) -> Sym {
+        Sym::parse(&format!(
+            "cell c\nslice 80000 30240\ngrid 480 420 240 210\n\
+             device N3 {variant} 10 2 R0 D=bd G=bu S=VSS W=VSS\norder bd bu\n"
+        ))
+        .unwrap()
+    }
+
+    fn line(net: &str, width: i64) -> PowerLine {
+        PowerLine { net: net.into(), power: Power { width, cuts: 6 } }
+    }
+
+    #[test]
+    fn a_strap_cell_takes_power_wires_up_to_its_landing() {
+        let lines = [line("bd", 1_700), line("bu", 960)];
+        check_landings(&sym("nmos_w2000_l130_ng1_strap"), &lines, &table()).unwrap();
+        let wide = [line("bd", 1_710)];
+        let error = check_landings(&sym("nmos_w2000_l130_ng1_strap"), &wide, &table()).unwrap_err().to_string();
+        assert!(error.contains("1710 nm wide") && error.contains("a landing of 1700 nm"), "{error}");
+    }
+
+    #[test]
+    fn a_plain_cell_on_a_power_net_fails() {
+        let error = check_landings(&sym("nmos_w2000_l130_ng2"), &[line("bu", 960)], &table()).unwrap_err().to_string();
+        assert!(error.contains("terminal G is on power net bu") && error.contains("takes no power landing"), "{error}");
+        // a plain cell off every power net passes
+        check_landings(&sym("nmos_w2000_l130_ng2"), &[line("PAD", 960)], &table()).unwrap();
+        let missing = check_landings(&sym("nmos_w9000_l130_ng9"), &[], &table()).unwrap_err().to_string();
+        assert!(missing.contains("no access cell for nmos_w9000_l130_ng9"), "{missing}");
+    }
+}
