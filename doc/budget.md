@@ -460,6 +460,50 @@ to cores 2 to 7 while the two-core run above held cores 0 and 1, passed in
 | power-path current | 44.1 s |
 | whole run | 2,769 s |
 
+## The deeper slice with wide power paths
+
+The slice of commit 8e5ad10 is eight core rows deep, the stage devices sit in
+strap access cells with fingers of up to 2 µm, and every power-path net is
+0.96 µm wide (`doc/template.md`). Wider fingers cut the MOS instances of the
+extracted cells, which every simulation pays for:
+
+| Cell | MOS instances, commit b9eb1aa | MOS instances, commit 8e5ad10 |
+|---|---|---|
+| shbinv_nx1 | 164 | 114 |
+| shbtri_nx1 | 185 | 147 |
+| shdfr | not counted | 68 |
+| shodfr_bt | 199 | 145 |
+
+shdfr's devices did not change, and its netlist of commit b9eb1aa was not
+counted. shodfr_bt carries no decoupling (`doc/template.md`, Decoupling), and
+char's merge of parallel fingers takes it from 145 to 86 instances, whose
+clock-to-pad agrees with the extracted netlist within 0.1 ps at every corner
+in the CI run below.
+
+`.ci/run` on a clean clone of commit 8e5ad10, with an empty HOME and all
+eight cores, ran for 2,778 s and stopped at signoff, whose logic, arcs and
+faults checks failed; the faults' patches no longer applied to the changed
+files, and the other failures stand in `signoff/pending` since. Its steps:
+
+| Step | Wall time, 8 cores |
+|---|---|
+| unit tests | 243.4 s |
+| device export | 67.0 s |
+| gen, route, abstract | 18.5 s |
+| clock length | 0.3 s |
+| characterisation and drc (side by side) | 1,469.8 s |
+| of which access cell drc | 295.6 s |
+| of which router cell drc | 41.2 s |
+| of which router cases drc | 116.1 s |
+| signoff run (spec 658 s, arcs 856 s and logic 216 s among its checks) | 978.8 s |
+| power-path current | not reached |
+
+The unit tests grew from 123.5 s to 243.4 s with the KLayout build of the
+strap cells in `tests/test_devices_straps.py` and the bank probe check's
+tests. Routing the wide nets made gen, route and abstract three times
+slower, 18.5 s for the four cells. The two-core run was not measured at this
+step, so `ci:two_cores` keeps the time of commit 0612b8b.
+
 ## Twelve cells
 
 The twelve cells of the plan, extrapolated from the measured costs: 4 ms a

@@ -209,15 +209,10 @@ of nodes that each strapped terminal lists:
 | Rb of shbinv_nx1 | rsil_w500_l11000 | 27 × 6 | PLUS 2, MINUS 2 |
 | Rb of shbtri_nx1 | rsil_w500_l10000 | 25 × 6 | PLUS 2, MINUS 2 |
 
-`make check-devices` on commit 4877c75 passed with no DRC error in either
-run (0 in `sf_check_alone`, 0 in `sf_check_pairs`): the 40 variants of
-`build/devices/variants.json` (seven of them strap MOS) alone, and every
-ordered pair of them side by side and stacked. In the device table the rsil
-cells and every cell without straps keep the outlines, nodes and Metal1, Via1
-and Metal2 shapes of commit 1a067dc.
-`make check-router-cell`, `make check-power-cell`, the routing of the rsil
-test cell and `gen` were not run on this commit, so the stage cells were not
-built with the strap cells of 15 and 19 rows.
+`make check-devices`, which `make ci` runs, found no DRC error in either run
+(every variant alone, and every ordered pair side by side and stacked) on the
+access cells of commit 8e5ad10, in the CI run recorded in `doc/budget.md`.
+The four cells built from them pass signoff's DRC and LVS in the same run.
 
 ## Decoupling
 
