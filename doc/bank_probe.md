@@ -84,7 +84,8 @@ runs the check. Every output of the flow stays under `build/bank-probe`. No GDS
 is merged and none is needed. `make bank-probe-check` runs the check again on
 the last routed design, and `make bank-probe-test` runs the check's tests
 (18 unit tests on small routed banks built in memory, about a second).
-`make ci` runs none of these.
+`make test`, and so `make ci`, runs the tests; neither runs the probe or
+its check.
 
 To run the probe on another slice abstract, set `SLICE_LEF` (and `SLICE_LIB`
 for its Liberty) on the command line.
