@@ -498,7 +498,17 @@ files, and the other failures stand in `signoff/pending` since. Its steps:
 | signoff run (spec 658 s, arcs 856 s and logic 216 s among its checks) | 978.8 s |
 | power-path current | not reached |
 
-The unit tests grew from 123.5 s to 243.4 s with the KLayout build of the
+With the faults' patches brought up to date and the new misses in
+`signoff/pending`, `.ci/run` on a clean clone of commit 5a2ed6f, with an
+empty HOME and all eight cores, passed in 2,103 s (SIGNOFF OPEN, faults 4 of
+4, arcs 214 of 217, logic 23 of 25, spec 16 of 21, the misses all pending):
+unit tests 160.8 s, device export 45.6 s, gen, route and abstract 14.4 s,
+characterisation and drc 1,114.6 s (access cell drc 218.9 s, router cell drc
+22.9 s, router cases drc 73.5 s), signoff run 731.6 s and power-path current
+35.2 s. Nothing else of ours ran on the machine during that run, while the
+run of 8e5ad10 shared it with the end of a characterisation.
+
+The unit tests of the run of 8e5ad10 grew from 123.5 s to 243.4 s with the KLayout build of the
 strap cells in `tests/test_devices_straps.py` and the bank probe check's
 tests. Routing the wide nets made gen, route and abstract three times
 slower, 18.5 s for the four cells. The two-core run was not measured at this
