@@ -506,7 +506,7 @@ unit tests 160.8 s, device export 45.6 s, gen, route and abstract 14.4 s,
 characterisation and drc 1,114.6 s (access cell drc 218.9 s, router cell drc
 22.9 s, router cases drc 73.5 s), signoff run 731.6 s and power-path current
 35.2 s. Nothing else of ours ran on the machine during that run, while the
-run of 8e5ad10 shared it with the end of a characterisation.
+run of 8e5ad10 shared it for a few minutes with a test build of ours.
 
 The unit tests of the run of 8e5ad10 grew from 123.5 s to 243.4 s with the KLayout build of the
 strap cells in `tests/test_devices_straps.py` and the bank probe check's
