@@ -144,8 +144,8 @@ Serious findings
        mismatch shown at VDD ± 10 mV.
      - Decoupling: every built slice but shodfr_bt fills its HBT band with
        MOS capacitors (``gen``). shodfr_bt takes none until the bank
-       transient sizes it: with seven pairs in the room that its strap cells
-       left, its merged netlist found no operating point at slow. ``shodfr_bt_mismatch_vdd`` (stretch) is met, 7.7 ps at
+       transient shows that fill moves PAD's arrival, since every extracted
+       finger slows its searches. ``shodfr_bt_mismatch_vdd`` (stretch) is met, 7.7 ps at
        1.19 V and 5.2 ps at 1.21 V (``doc/launch.md``). *Not built*: the bank
        transient.
    * - 10

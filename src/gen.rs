@@ -361,9 +361,8 @@ pub fn floorplan(circuit: &mut Circuit, template: &Template, table: &DeviceTable
         spans.push((from, hi));
         spans
     };
-    // A registered cell with a stage takes no fill until the bank's transient sizes it:
-    // with seven pairs in the room the strap cells left, the merged netlist of shodfr_bt
-    // reached no operating point at slow (1.08 V, 125 C) while the extracted one did.
+    // A registered cell with a stage takes no fill until the bank's transient shows that
+    // fill moves PAD's arrival; every extracted finger slows each of its searches.
     if !registered {
         fill_decaps(circuit, table, &spans, q_row, q_space, &mut placements)?;
     }

@@ -139,7 +139,7 @@ to the pin. The block holds the counter's 22 cells, 15 buffers that the flow
 inserted, and fill. CTS built two trees, one to the
 eight slice CLK pins and one to the counter's eight flip-flops.
 
-The check was also run by hand on two broken copies of this routed design,
+The check was also run on two broken copies of this routed design,
 one with the wire of pad[3] removed and one with that wire ending 0.5 µm short
 of the pin. It failed both, with "unrouted" and "open at
 slice[3].output_cell/PAD".

@@ -34,8 +34,10 @@ The jitter bench gave a spread of 69.6 ps against 235.0 ps for
 sg13g2_dfrbp_1 driving sg13g2_ebufn_2 at 0.5 pF (ratio 0.296), 0.614 per
 unit of mean delay, 80.9 ps at 1 pF and 69.5 ps under PRBS7. `shoreflop
 settle` on the same cells gave PRBS7 rates of 999, 622 and 1,562 Mb/s at typ,
-slow and fast (`doc/datasheet.md`). The sections below describe the first
-layout (commit eee3fa2) and keep its figures.
+slow and fast (`doc/datasheet.md`). The sections below describe the cells of
+commit b9eb1aa and keep their figures: the timing and jitter benches from the
+signoff run of commit eee3fa2, the settling rates from `shoreflop settle` at
+commit f8be82f.
 
 ## The timing bench
 
@@ -202,8 +204,8 @@ spreads to within 0.001 ps in every probe that `shoreflop settle` passed or
 timed. At typ and 1923 Mb/s it found every edge, but one fall came 639 ps
 after its clock edge, 152 ps before the settled delay, and the window
 rejects that edge as a missing one. At slow and 1346 Mb/s PAD made fewer
-falls than the pattern holds. The interpolation was checked by hand at
-typ. The failing 1106.0 Mb/s probe (2.322 ps) and the passing 963.1 Mb/s
+falls than the pattern holds. A hand calculation of the interpolation at
+typ agrees. The failing 1106.0 Mb/s probe (2.322 ps) and the passing 963.1 Mb/s
 probe (0.850 ps) put 2 ps at 0.9320 ns on a log scale, which is
 1072.99 Mb/s, or 1072 Mb/s rounded down.
 

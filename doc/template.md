@@ -108,7 +108,7 @@ stage in the same three bands:
 | Band | Contents, left to right |
 |---|---|
 | P | the flip-flop's fourteen PMOS, then the stage's front end and clamp chain (B1, B2, D1) |
-| HBT | three decoupling capacitors, D2's PMOS, P1, Pb, Qb, the ballast Rb, Qa, ending at the right edge |
+| HBT | D2's PMOS, P1, Pb, Qb, the ballast Rb, Qa, ending at the right edge; the free width to their left takes no decoupling until the bank's transient shows that fill moves PAD's arrival |
 | N | the flip-flop's fourteen NMOS, then B1 to D2, N1, N2, N3, Na |
 
 The N and P bands start at the left edge and the flip-flop comes first, so
@@ -217,8 +217,7 @@ The four cells built from them pass signoff's DRC and LVS in the same run.
 ## Decoupling
 
 The free width of the HBT band (six capacitors in shbinv_nx1, five in
-shbtri_nx1, fourteen in shdfr and seven in shodfr_bt, whose strap cells left
-room for them) is filled with MOS capacitors between VDD and
+shbtri_nx1 and fourteen in shdfr) is filled with MOS capacitors between VDD and
 VSS, alternating an NMOS (W = 4 µm, L = 2 µm, two fingers, gate on VDD) and
 a PMOS of the same size (gate on VSS). They are devices of the circuit, so
 the CDL lists them and LVS matches them. Their capacitance has not been
