@@ -56,7 +56,7 @@ $(foreach c,$(CHARACTERISED),$(eval liberty_$(c) := $(TYP_LIB)))
 liberty_shodfr_bt := $(PAD_TYP_LIB)
 $(foreach c,$(CHARACTERISED),$(eval gen_options_$(c) += --liberty $(liberty_$(c))))
 
-.PHONY: bank-probe bank-probe-check bank-probe-test budget all devices cells views gds extracted lib datasheet compare timing-bench ci-char ci-drc check-devices check-router-cell check-router-cases check-power-cell check-current check-clock-length sizing sizing-registered sizing-extracted test ci signoff pending clean
+.PHONY: bank-probe bank-probe-check bank-probe-test budget all devices cells views gds extracted lib datasheet compare timing-bench ci-char ci-drc check-devices check-router-cell check-router-cases check-power-cell check-current check-clock-length check-energy sizing sizing-registered sizing-extracted test ci signoff pending clean
 .DELETE_ON_ERROR:
 
 all: cells lib
@@ -226,6 +226,21 @@ check-current: $(BIN) $(foreach c,$(CURRENT_CELLS),build/gds/$(c).gds)
 	$(SIGNOFF) extract signoff/shoreflop.toml $(CURRENT_CELLS)
 	$(MAKE) --no-print-directory -k -j3 $(foreach c,$(CURRENT_CELLS),current-$(c))
 
+# ENERGY CHECK
+# The A-to-Y rise_power and fall_power of shbtri_nx1 at the slowest index slew,
+# at the lightest and the rated load, simulated again on the extracted cell in a
+# deck of its own (no pull on Y) and held to the committed Liberty within 5 % at
+# each corner, about 16 s a corner.
+
+ENERGY_CELL := shbtri_nx1
+
+energy-%:
+	$(BIN) energy-check $(ENERGY_CELL) --corner $*
+
+check-energy: $(BIN) build/gds/$(ENERGY_CELL).gds
+	$(SIGNOFF) extract signoff/shoreflop.toml $(ENERGY_CELL)
+	$(MAKE) --no-print-directory -k -j3 $(foreach c,$(CORNERS),energy-$(c))
+
 # COST OF ONE TRANSIENT
 # One edge of the extracted shbinv_nx1 at typ and slow, for doc/budget.md
 
@@ -301,6 +316,7 @@ ci:
 	$(TIMED) "device export" $(MAKE) --no-print-directory devices
 	$(TIMED) "gen, route, abstract" $(MAKE) --no-print-directory cells
 	$(TIMED) "clock length" $(MAKE) --no-print-directory check-clock-length
+	$(TIMED) "energy check" $(MAKE) --no-print-directory check-energy
 	$(TIMED) "characterisation and drc" $(MAKE) --no-print-directory -j2 -Otarget ci-char ci-drc
 	$(TIMED) "signoff run" $(MAKE) --no-print-directory signoff
 	$(TIMED) "power-path current" $(MAKE) --no-print-directory check-current

@@ -306,9 +306,62 @@ fn points_text(points: &[(f64, f64)]) -> String {
     format!("pwl({})", words.join(" "))
 }
 
+// the pull switch's control edge; its rail moves two such edges before it turns on
+const PULL_EDGE: f64 = 10e-12;
+
+// ENERGY WINDOWS
+// An edge's energy is the supply's charge over its window, less the standing
+// current over the last STANDING_TAIL of the window times the window's length.
+
+pub const STANDING_TAIL: f64 = 0.5e-9;
+
+// the window of the edge at `index`: from its ramp's start to the next edge's
+pub fn energy_window(schedule: &Schedule, index: usize) -> Option<(f64, f64)> {
+    let event = schedule.events.get(index)?;
+    event.arc?;
+    let start = event.start();
+    let end = schedule.events.get(index + 1).map(|next| next.start()).unwrap_or(schedule.stop);
+    Some((start, end))
+}
+
+// the span over which a pull's switch or rail moves or conducts
+pub fn pull_span(pull: &Pull) -> (f64, f64) {
+    (pull.from - 2.0 * PULL_EDGE, pull.to + PULL_EDGE)
+}
+
+// Every edge whose energy Liberty takes must have a window in which no pull
+// runs, long enough to hold the standing-current tail.
+pub fn check_windows(schedule: &Schedule) -> Result<()> {
+    for (index, event) in schedule.events.iter().enumerate() {
+        let Some(arc) = event.arc else { continue };
+        if arc.kind == Kind::Disable {
+            continue;
+        }
+        let (start, end) = energy_window(schedule, index).ok_or_else(|| anyhow!("edge {index} ({} at {:.3} ns) has no energy window", event.pin, event.at * 1e9))?;
+        if end - start < 2.0 * STANDING_TAIL {
+            bail!("edge {index} ({} at {:.3} ns): its energy window is {:.3} ns, shorter than twice the standing-current tail", event.pin, event.at * 1e9, (end - start) * 1e9);
+        }
+        for pull in &schedule.pulls {
+            let (from, to) = pull_span(pull);
+            if from < end && to > start {
+                bail!(
+                    "edge {index} ({} at {:.3} ns): a pull runs from {:.3} to {:.3} ns inside its energy window, {:.3} to {:.3} ns",
+                    event.pin,
+                    event.at * 1e9,
+                    from * 1e9,
+                    to * 1e9,
+                    start * 1e9,
+                    end * 1e9
+                );
+            }
+        }
+    }
+    Ok(())
+}
+
 // the pull switch's control and the rail that it pulls to
 fn pull_sources(schedule: &Schedule, vdd: f64) -> (String, String) {
-    let edge = 10e-12;
+    let edge = PULL_EDGE;
     let mut control = vec![(0.0, 0.0)];
     let mut target = vec![(0.0, 0.0)];
     for pull in &schedule.pulls {
@@ -1568,6 +1621,43 @@ mod tests {
                 assert_eq!(pull.high, !output_rising);
             }
         }
+    }
+
+    #[test]
+    fn no_pull_runs_in_an_energy_window_of_any_schedule() {
+        for name in CELLS {
+            let cell = cell(name).unwrap();
+            for corner in [corner::TYP, corner::SLOW, corner::FAST] {
+                check_windows(&schedule(&cell, &corner)).unwrap_or_else(|e| panic!("{name} at {}: {e:#}", corner.name));
+            }
+        }
+    }
+
+    // a pull whose span ends `past` after an A edge's ramp starts (before it, if
+    // negative), then a disable edge 6 ns later
+    fn pull_then_edge(past: f64) -> Schedule {
+        let arc = Arc { kind: Kind::Combinational, output_rising: true, slew: 0 };
+        let disable = Arc { kind: Kind::Disable, output_rising: false, slew: 0 };
+        let first = Event { pin: "A", at: 1e-9, rising: false, slew: 0.05e-9, arc: Some(arc) };
+        let second = Event { pin: "TE_B", at: 7e-9, rising: true, slew: 0.05e-9, arc: Some(disable) };
+        let to = first.start() + past - PULL_EDGE;
+        Schedule { events: vec![first, second], pulls: vec![Pull { from: 0.2e-9, to, high: false }], stop: 13e-9 }
+    }
+
+    #[test]
+    fn a_pull_that_runs_into_an_energy_window_fails_the_check() {
+        assert!(message(check_windows(&pull_then_edge(1e-12))).contains("inside its energy window"));
+        check_windows(&pull_then_edge(-1e-12)).unwrap();
+    }
+
+    #[test]
+    fn a_window_shorter_than_twice_the_tail_fails_the_check() {
+        let mut short = pull_then_edge(-1e-12);
+        short.pulls.clear();
+        short.events[1].at = short.events[0].at + 2.0 * STANDING_TAIL - 1e-12;
+        assert!(message(check_windows(&short)).contains("shorter than twice"));
+        short.events[1].at = short.events[0].at + 2.0 * STANDING_TAIL + 1e-12;
+        check_windows(&short).unwrap();
     }
 
     #[test]

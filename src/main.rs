@@ -7,6 +7,7 @@ mod corner;
 mod current;
 mod datasheet;
 mod devices;
+mod energy;
 mod flop;
 mod gen;
 mod geom;
@@ -53,6 +54,7 @@ usage:
   shoreflop timing --rate-from DATASHEET [--dir DIR] [--vdd V]
   shoreflop jitter [--dir DIR] [--header FILE] [--netlist FILE] [--vdd V]
   shoreflop compare [--out FILE] [--lib DIR] [--views DIR] [--runs DIR]
+  shoreflop energy-check CELL --corner typ|slow|fast [--lib DIR] [--extracted DIR] [--out DIR]
   shoreflop cells";
 
 struct Arguments {
@@ -347,6 +349,20 @@ fn compare_command(args: &Arguments) -> Result<()> {
     )
 }
 
+// a second simulation of the A-to-Y energy at the slowest index slew
+fn energy_check(args: &Arguments) -> Result<()> {
+    args.only(&["corner", "lib", "extracted", "out"])?;
+    let cell = args.positional.first().ok_or_else(|| anyhow!("energy-check needs a cell"))?;
+    let corner = char::corner(args.value("corner").ok_or_else(|| anyhow!("energy-check needs --corner"))?)?;
+    energy::command(
+        cell,
+        &corner,
+        Path::new(args.value("lib").unwrap_or("lib")),
+        Path::new(args.value("extracted").unwrap_or("build/extracted")),
+        Path::new(args.value("out").unwrap_or("build/energy-check")),
+    )
+}
+
 // the power-path check: the SOA bench on a metered copy of the extracted cell
 fn current_command(args: &Arguments) -> Result<()> {
     args.only(&["rate", "rate-from", "netlist", "bench", "routes", "out", "log"])?;
@@ -449,6 +465,7 @@ fn main() -> ExitCode {
         "timing" => timing_command(&args),
         "jitter" => jitter_command(&args),
         "compare" => compare_command(&args),
+        "energy-check" => energy_check(&args),
         "clock-length" => args.only(&[]).and_then(|()| {
             let paths: Vec<&str> = args.positional.iter().map(String::as_str).collect();
             clock::command(&paths)
