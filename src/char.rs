@@ -315,12 +315,24 @@ const PULL_EDGE: f64 = 10e-12;
 
 pub const STANDING_TAIL: f64 = 0.5e-9;
 
-// the window of the edge at `index`: from its ramp's start to the next edge's
+// The window of the edge at `index` runs from its ramp's start to the next
+// edge's, or to the start of a pull's span where that comes first: the first
+// disable edge's pull starts PULL_LEAD before that edge, while the edge before
+// it is still in its window. A disable edge needs its pull through its window
+// and takes no energy, nor does an edge without an arc.
 pub fn energy_window(schedule: &Schedule, index: usize) -> Option<(f64, f64)> {
     let event = schedule.events.get(index)?;
-    event.arc?;
+    if event.arc?.kind == Kind::Disable {
+        return None;
+    }
     let start = event.start();
-    let end = schedule.events.get(index + 1).map(|next| next.start()).unwrap_or(schedule.stop);
+    let mut end = schedule.events.get(index + 1).map(|next| next.start()).unwrap_or(schedule.stop);
+    for pull in &schedule.pulls {
+        let (from, _) = pull_span(pull);
+        if from > start && from < end {
+            end = from;
+        }
+    }
     Some((start, end))
 }
 
@@ -759,7 +771,7 @@ pub fn integral(time: &[f64], values: &[f64], from: f64, to: f64) -> f64 {
 pub struct Edge {
     pub delay: f64,
     pub slew: f64,
-    pub energy: f64,
+    pub energy: Option<f64>, // none for a disable edge
 }
 
 pub type Key = (Kind, bool, usize, usize); // kind, output rising, slew, load
@@ -796,6 +808,10 @@ pub fn edge<'a>(results: &'a Results, key: &Key) -> Result<&'a Edge> {
     results.edges.get(&key_name(key)).ok_or_else(|| anyhow!("no figure for {}", key_name(key)))
 }
 
+pub fn energy(results: &Results, key: &Key) -> Result<f64> {
+    edge(results, key)?.energy.ok_or_else(|| anyhow!("{} has no energy: no window of it is free of the pull", key_name(key)))
+}
+
 // Each edge of one transient: delay, slew and supply energy, after checking
 // that the levels had settled before it.
 pub fn measure(cell: &Cell, corner: &Corner, schedule: &Schedule, waves: &Waves, load: usize, results: &mut Results) -> Result<()> {
@@ -804,6 +820,7 @@ pub fn measure(cell: &Cell, corner: &Corner, schedule: &Schedule, waves: &Waves,
     let out = cell.out();
     let output = cell.output();
     reached(waves, schedule.stop)?;
+    check_windows(schedule)?;
     for (index, event) in schedule.events.iter().enumerate() {
         let start = event.start();
         let end = schedule.events.get(index + 1).map(|next| next.start()).unwrap_or(schedule.stop);
@@ -845,7 +862,7 @@ pub fn measure(cell: &Cell, corner: &Corner, schedule: &Schedule, waves: &Waves,
                 };
                 let middle = at(MIDDLE)?;
                 let (first, last) = if rising { (at(LOWER)?, at(UPPER)?) } else { (at(UPPER)?, at(LOWER)?) };
-                Edge { delay: middle - event.at, slew: last - first, energy: 0.0 }
+                Edge { delay: middle - event.at, slew: last - first, energy: None }
             }
             Kind::Disable => {
                 // The pull makes the driven level droop (by a fifth at slow), so the
@@ -859,20 +876,21 @@ pub fn measure(cell: &Cell, corner: &Corner, schedule: &Schedule, waves: &Waves,
                 let moved = waves.crossing("v(y)", level, rising, start, end)?.ok_or_else(never)?;
                 let first = waves.crossing("v(y)", share(LOWER), rising, start, end)?.ok_or_else(never)?;
                 let last = waves.crossing("v(y)", share(UPPER), rising, start, end)?.ok_or_else(never)?;
-                Edge { delay: moved - event.at, slew: last - first, energy: 0.0 }
+                Edge { delay: moved - event.at, slew: last - first, energy: None }
             }
         };
         if found.delay <= 0.0 || found.slew <= 0.0 {
             bail!("edge {index} ({}): delay {:e} s, slew {:e} s, not positive", key_name(&key), found.delay, found.slew);
         }
 
-        // supply energy over the edge, less the standing current at its end
-        let charge = -waves.integral("i(vvdd)", start, end)?;
-        let tail = (end - 0.5e-9).max(start);
-        let standing = -waves.integral("i(vvdd)", tail, end)? / (end - tail);
-        let energy = vdd * (charge - standing * (end - start));
+        // supply energy over the edge's window, less the standing current at its end
         let mut found = found;
-        found.energy = energy;
+        if let Some((from, to)) = energy_window(schedule, index) {
+            let charge = -waves.integral("i(vvdd)", from, to)?;
+            let tail = to - STANDING_TAIL;
+            let standing = -waves.integral("i(vvdd)", tail, to)? / STANDING_TAIL;
+            found.energy = Some(vdd * (charge - standing * (to - from)));
+        }
         // a clear runs with CLK low and high, and the slower one counts
         let slower = results.edges.get(&key_name(&key)).map(|other| other.delay > found.delay).unwrap_or(false);
         if !slower {
@@ -970,7 +988,7 @@ fn second_figures(cell: &Cell, results: &Results) -> Result<()> {
         let found = edge(results, &(Kind::Disable, rising, 1, load))?.slew;
         near(found, hand, DISABLE_SLEW_TOLERANCE, "the disable edge's transition at the rated load")?;
     }
-    let pair = |kind| -> Result<f64> { Ok(edge(results, &(kind, true, 1, load))?.energy + edge(results, &(kind, false, 1, load))?.energy) };
+    let pair = |kind| -> Result<f64> { Ok(energy(results, &(kind, true, 1, load))? + energy(results, &(kind, false, 1, load))?) };
     near(pair(Kind::Enable)?, pair(Kind::Combinational)?, ENABLE_ENERGY_TOLERANCE, "the enable edges' energy")
 }
 
@@ -1431,8 +1449,8 @@ pub fn command(corner_name: &str, cell_names: &[String], extracted: &Path, lef_d
 // rise and one fall at the same slew and load, plus leakage.
 fn check_hand_current(cell: &Cell, corner: &Corner, results: &Results, clock: &datasheet::Clock) -> Result<()> {
     let load = LOAD_SHARES.len() - 1;
-    let rise = edge(results, &(Kind::Combinational, true, 1, load))?.energy;
-    let fall = edge(results, &(Kind::Combinational, false, 1, load))?.energy;
+    let rise = energy(results, &(Kind::Combinational, true, 1, load))?;
+    let fall = energy(results, &(Kind::Combinational, false, 1, load))?;
     let driven: Vec<f64> = results.leakage.iter().filter(|(state, _)| !state.disabled()).map(|(_, watts)| *watts).collect();
     let leakage = driven.iter().sum::<f64>() / driven.len() as f64;
     let switched = (rise + fall) / (corner.vdd * corner.vdd);
@@ -1648,6 +1666,19 @@ mod tests {
     fn a_pull_that_runs_into_an_energy_window_fails_the_check() {
         assert!(message(check_windows(&pull_then_edge(1e-12))).contains("inside its energy window"));
         check_windows(&pull_then_edge(-1e-12)).unwrap();
+    }
+
+    #[test]
+    fn an_energy_window_ends_where_a_pull_starts_and_a_disable_edge_has_none() {
+        let found = schedule(&tristate(), &corner::TYP);
+        let first = found.events.iter().position(|e| e.arc.map(|a| a.kind == Kind::Disable).unwrap_or(false)).unwrap();
+        let (_, end) = energy_window(&found, first - 1).unwrap();
+        assert!((end - pull_span(&found.pulls[0]).0).abs() < 1e-18);
+        assert!(end < found.events[first].at - PULL_LEAD);
+        assert!(energy_window(&found, first).is_none());
+        // an edge with no pull after it keeps the window up to the next edge's start
+        let (_, end) = energy_window(&found, 0).unwrap();
+        assert!((end - found.events[1].start()).abs() < 1e-18);
     }
 
     #[test]

@@ -248,7 +248,7 @@ fn internal_power(cell: &Cell, results: &Results, related: &str, kind: Kind, vdd
         let edge = if rising { "rise" } else { "fall" };
         group.groups.push(table(&format!("{edge}_power"), &template, cell, |s, l| {
             let key: Key = (kind, rising, s, l);
-            let supply = char::edge(results, &key)?.energy;
+            let supply = char::energy(results, &key)?;
             let load = if rising { loads[l] * vdd * vdd } else { 0.0 };
             Ok((supply - load) * PJ)
         })?);
@@ -784,7 +784,7 @@ mod tests {
                 for slew in 0..SLEWS_NS.len() {
                     for load in 0..LOAD_SHARES.len() {
                         let delay = 0.6e-9 + 0.01e-9 * slew as f64 + 0.001e-9 * load as f64 + if rising { 0.0 } else { 0.0001e-9 };
-                        let found = char::Edge { delay, slew: 0.2e-9, energy: 2e-12 };
+                        let found = char::Edge { delay, slew: 0.2e-9, energy: Some(2e-12) };
                         results.edges.insert(char::key_name(&(kind, rising, slew, load)), found);
                     }
                 }
