@@ -400,6 +400,12 @@ Other points
    * - Case
      - Fix
      - Test or run
+   * - shbtri_nx1's A-to-Y rise_power at 0.4 ns was negative: the first
+       disable edge's pull ran inside that edge's energy window.
+     - An energy window ends where a pull starts; a disable edge takes no
+       energy.
+     - ``no_pull_runs_in_an_energy_window_of_any_schedule``;
+       ``make check-energy``.
    * - Names did not follow the brief, and ``--tristate`` overwrote the
        inverter's files.
      - One cell table in the source; options that match no row need

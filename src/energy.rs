@@ -279,9 +279,11 @@ mod tests {
     }
 
     #[test]
-    fn a_missing_liberty_or_cell_fails() {
+    fn a_missing_or_garbled_liberty_or_a_missing_cell_fails() {
         assert!(liberty_energies(&cases().join("no_such.lib"), "shbtri_nx1", 0.05e-12).is_err());
         assert!(message(liberty_energies(&cases().join("small_tri.lib"), "shbinv_nx1", 0.05e-12)).contains("no cell shbinv_nx1"));
+        let garbled = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/compare/garbled.lib");
+        assert!(liberty_energies(&garbled, "shbtri_nx1", 0.05e-12).is_err());
     }
 
     #[test]

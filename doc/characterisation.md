@@ -53,9 +53,14 @@ three-state cell's transient goes on with the TE_B arcs:
 - three_state_enable: after the pull has taken Y to the other rail and let
   go, TE_B falls, and Y's delay and slew are measured as for A.
 
-Each cell runs four such transients, one per load. Energy is the supply's
-charge over an edge's window times VDD, less the standing current at the end
-of the window over its length. Liberty's rise_power is that energy less the
+Each cell runs four such transients, one per load. Energy is VDD times the
+supply's charge over an edge's window, less the standing current over the
+window's last 0.5 ns times the window's length. The window runs from the
+start of the edge's input ramp to the start of the next edge's, and ends
+earlier where a pull starts, so that no pull's current falls inside it; char
+fails on a schedule in which a pull runs inside a window. A disable edge
+needs its pull through its window and takes no energy, so the TE_B internal
+power in Liberty is that of the enable edges. Liberty's rise_power is that energy less the
 load's C·VDD² and fall_power the energy as it is, so that one rise and one
 fall together are the supply energy less the load's share, as signoff
 compares them.
@@ -74,6 +79,13 @@ is ln 4 · 1 kΩ · (load + Y's capacitance in Z); both disable transitions must
 lie within 5 % of it. The enable edges move the same load through the same
 stage as A's edges, so one enable rise and fall must take within 25 % of the
 energy of one A rise and fall (0.15 ns, rated load).
+
+`make check-energy`, a step of `make ci`, simulates the A-to-Y edges of
+shbtri_nx1 at the 0.4 ns index slew into 0.05 and 0.5 pF again at each
+corner, in a deck of its own on the extracted cell with TE_B low and nothing
+on Y but the load, and integrates the supply current with ngspice's
+`.measure`. The committed Liberty's rise_power and fall_power there must lie
+within 5 % of that run.
 
 Leakage is the power of every source in a DC operating point, for every input
 state. For shdfr the operating point holds two copies of the cell, one set
