@@ -514,6 +514,35 @@ tests. Routing the wide nets made gen, route and abstract three times
 slower, 18.5 s for the four cells. The two-core run was not measured at this
 step, so `ci:two_cores` keeps the time of commit 0612b8b.
 
+## The energy check
+
+`make check-energy` (`doc/characterisation.md`) adds one step to `make ci`:
+one `signoff extract` of shbtri_nx1 and three 16-second ngspice runs side by
+side. `.ci/run` ran on two clean clones of commit 0f13a60 at once, each with
+an empty HOME, one held to cores 0 and 1 and the other to cores 2 to 7.
+Both passed (SIGNOFF OPEN, with the misses of `signoff/pending`); nothing
+else of ours ran on the machine while they ran.
+
+| Step | Wall time, 2 cores | Wall time, 6 cores |
+|---|---|---|
+| unit tests | 313.9 s | 187.9 s |
+| device export | 132.2 s | 59.0 s |
+| gen, route, abstract | 16.2 s | 13.2 s |
+| clock length | 0.3 s | 0.2 s |
+| energy check | 24.4 s | 17.6 s |
+| characterisation and drc (side by side) | 4,356.1 s | 1,569.9 s |
+| of which access cell drc | 1,014.4 s | 431.0 s |
+| of which router cell drc | 145.7 s | 93.3 s |
+| of which router cases drc | 487.6 s | 230.2 s |
+| signoff run (logic, spec, arcs and faults among its checks) | 3,093.8 s (310, 2,612, 2,637, 455 s) | 1,323.4 s (136, 863, 1,116, 205 s) |
+| power-path current | 69.5 s | 52.3 s |
+| whole run | 8,006 s | 3,223 s |
+
+The two-core run stays past the 60-minute line, and `ci:two_cores` in
+`signoff/pending` carries its time. The six-core run took 3,223 s against
+2,103 s for the eight-core run of commit 5a2ed6f, most of it in
+characterisation, whose six processes shared six cores with the kit's DRC.
+
 ## Twelve cells
 
 The twelve cells of the plan, extrapolated from the measured costs: 4 ms a
