@@ -310,8 +310,8 @@ fn points_text(points: &[(f64, f64)]) -> String {
 const PULL_EDGE: f64 = 10e-12;
 
 // ENERGY WINDOWS
-// An edge's energy is the supply's charge over its window, less the standing
-// current over the last STANDING_TAIL of the window times the window's length.
+// An edge's energy is VDD times the supply's charge over its window, less the
+// standing current over the window's last STANDING_TAIL times its length.
 
 pub const STANDING_TAIL: f64 = 0.5e-9;
 

@@ -563,7 +563,7 @@ pub const PROBES: [Probe; 2] = [
     Probe { arc: EBUFN_2, input: "A", held_low: &["TE_B"], leakage: false },
 ];
 
-// ports of a subcircuit of the kit's netlist
+// ports of a subcircuit of a netlist (the kit's, or an extracted cell's)
 pub fn ports(netlist: &str, name: &str, path: &Path) -> Result<Vec<String>> {
     for line in netlist.lines() {
         let words: Vec<&str> = line.split_whitespace().collect();
@@ -571,7 +571,7 @@ pub fn ports(netlist: &str, name: &str, path: &Path) -> Result<Vec<String>> {
             return Ok(words[2..].iter().map(|w| w.to_string()).collect());
         }
     }
-    bail!("the kit's netlist {} has no subcircuit {name}", path.display())
+    bail!("the netlist {} has no subcircuit {name}", path.display())
 }
 
 fn instance(probe: &Probe, ports: &[String]) -> Result<String> {

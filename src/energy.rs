@@ -35,14 +35,9 @@ const POINT_FLOOR: u64 = 200;
 // the cells with an A-to-Y arc and a pin Y
 const CELLS: [&str; 2] = ["shbinv_nx1", "shbtri_nx1"];
 
-// A's ramp from 0 % to 100 %
-fn ramp() -> f64 {
-    SLEW / (char::UPPER - char::LOWER)
-}
-
 // the windows of Y falling (A rising) and Y rising (A falling), and the stop
 pub fn windows() -> ([(f64, f64); 2], f64) {
-    let half = ramp() / 2.0;
+    let half = char::ramp(SLEW) / 2.0;
     let up = FIRST;
     let down = FIRST + GAP;
     let stop = down - half + GAP;
@@ -51,14 +46,9 @@ pub fn windows() -> ([(f64, f64); 2], f64) {
 
 // the nodes of the cell's ports, in the order of its .subckt line
 pub fn nodes(netlist: &str, cell: &str, path: &Path) -> Result<Vec<String>> {
-    let line = netlist
-        .lines()
-        .map(|l| l.split_whitespace().collect::<Vec<_>>())
-        .find(|words| words.len() > 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == cell)
-        .ok_or_else(|| anyhow!("{} has no subcircuit {cell}", path.display()))?;
     let mut found = vec![];
-    for port in &line[2..] {
-        if !["A", "TE_B", "Y", "VDD", "VSS"].contains(port) {
+    for port in compare::ports(netlist, cell, path)? {
+        if !["A", "TE_B", "Y", "VDD", "VSS"].contains(&port.as_str()) {
             bail!("{cell} in {} has a port {port} that the energy deck does not drive", path.display());
         }
         found.push(port.to_lowercase());
@@ -74,7 +64,7 @@ pub fn nodes(netlist: &str, cell: &str, path: &Path) -> Result<Vec<String>> {
 pub fn deck(cell: &str, corner: &Corner, netlist: &Path, nodes: &[String], load: f64) -> String {
     let vdd = corner.vdd;
     let ([fall, rise], stop) = windows();
-    let r = ramp();
+    let r = char::ramp(SLEW);
     let mut deck = String::new();
     writeln!(deck, "* shoreflop energy check: {cell} at {}, A to Y at {:.2} ns into {:.3} pF", corner.label(), SLEW * 1e9, load * 1e12).unwrap();
     deck.push_str(&corner.header());
@@ -120,16 +110,9 @@ pub fn energies(measures: &std::collections::BTreeMap<String, f64>, vdd: f64, lo
     Ok(found)
 }
 
-// the Liberty's figure against the run's: the run's must be positive, and the
-// two within TOLERANCE of the run's
+// the Liberty's figure within TOLERANCE of the run's, which must be positive
 pub fn judge(liberty: f64, simulated: f64) -> Result<()> {
-    if !(simulated.is_finite() && simulated > 0.0) {
-        bail!("the simulated energy is {simulated:e} J, not positive");
-    }
-    if !liberty.is_finite() || ((liberty - simulated) / simulated).abs() > TOLERANCE {
-        bail!("the Liberty gives {:.4} pJ, more than {:.0} % from {:.4} pJ", liberty * 1e12, TOLERANCE * 100.0, simulated * 1e12);
-    }
-    Ok(())
+    char::near(liberty, simulated, TOLERANCE, "the Liberty's energy")
 }
 
 // rise_power and fall_power of A to Y at SLEW and `load`, in J
@@ -235,13 +218,14 @@ mod tests {
     fn just_past_five_percent_fails_in_both_senses() {
         judge(1.049e-12, 1e-12).unwrap();
         judge(0.951e-12, 1e-12).unwrap();
-        assert!(message(judge(1.051e-12, 1e-12)).contains("more than 5 %"));
-        assert!(message(judge(0.949e-12, 1e-12)).contains("more than 5 %"));
+        assert!(message(judge(1.051e-12, 1e-12)).contains("more than 5 % apart"));
+        assert!(message(judge(0.949e-12, 1e-12)).contains("more than 5 % apart"));
         // the fault of issue 24: a negative Liberty entry against a positive run
-        assert!(message(judge(-5.817e-12, 0.383e-12)).contains("more than 5 %"));
-        assert!(message(judge(f64::NAN, 1e-12)).contains("more than 5 %"));
-        assert!(message(judge(1e-12, -1e-12)).contains("not positive"));
-        assert!(message(judge(1e-12, 0.0)).contains("not positive"));
+        assert!(message(judge(-5.817e-12, 0.383e-12)).contains("more than 5 % apart"));
+        assert!(message(judge(f64::NAN, 1e-12)).contains("apart"));
+        // a run that is not positive never passes
+        assert!(message(judge(-1e-12, -1e-12)).contains("apart"));
+        assert!(message(judge(0.0, 0.0)).contains("apart"));
     }
 
     #[test]
