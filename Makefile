@@ -56,7 +56,7 @@ $(foreach c,$(CHARACTERISED),$(eval liberty_$(c) := $(TYP_LIB)))
 liberty_shodfr_bt := $(PAD_TYP_LIB)
 $(foreach c,$(CHARACTERISED),$(eval gen_options_$(c) += --liberty $(liberty_$(c))))
 
-.PHONY: bank-probe bank-probe-check bank-probe-test budget all devices cells views gds extracted lib datasheet compare timing-bench ci-char ci-drc check-devices check-router-cell check-router-cases check-power-cell check-current check-clock-length check-energy sizing sizing-registered sizing-extracted test ci signoff pending clean
+.PHONY: bank-probe bank-probe-check bank-probe-test budget all devices cells views gds extracted lib datasheet compare timing-bench ci-char ci-drc check-devices check-router-cell check-router-cases check-power-cell check-wide-space check-current check-clock-length check-energy sizing sizing-registered sizing-extracted test ci signoff pending clean
 .DELETE_ON_ERROR:
 
 all: cells lib
@@ -187,6 +187,15 @@ check-router-cell: build/devices/devices.json $(BIN)
 	$(DRC) --path=build/gds/router_cell.gds --topcell=router_cell --run_dir=build/drc/router_cell > build/drc_router_cell.log 2>&1 || true
 	$(DRC_COUNT) build/drc/router_cell || { tail -n 20 build/drc_router_cell.log; exit 1; }
 	$(PYTHON_EXE) scripts/router_cell_features.py build/gds/router_cell.gds
+
+# The wide-line spaces (M1.e, M1.f, Mn.e, Mn.f) of the library cells and of the access
+# cells alone and in pairs, without the shielding that lets the kit's deck pass a wide
+# line beside another (scripts/wide_space.py), with the values of the deck's rule table
+WIDE_SPACE := $(PYTHON_EXE) scripts/wide_space.py --rules $(KLAYOUT_PATH)/tech/drc/rule_decks/sg13g2_tech_default.json
+
+check-wide-space: build/devices/devices.json $(foreach c,$(CELLS),build/gds/$(c).gds)
+	$(WIDE_SPACE) --gds build/devices/devices.gds --top sf_check_alone --top sf_check_pairs
+	$(foreach c,$(CELLS),$(WIDE_SPACE) --gds build/gds/$(c).gds --top $(c) &&) true
 
 # Each drawn case is routed in a folder of its own and counted the same way. A case in
 # MISSES may fail as a listed miss; a crash or an unread report never passes.
@@ -329,6 +338,7 @@ ci-char:
 
 ci-drc:
 	$(TIMED) "access cell drc" $(MAKE) --no-print-directory check-devices
+	$(TIMED) "wide-line space" $(MAKE) --no-print-directory check-wide-space
 	$(TIMED) "router cell drc" $(MAKE) --no-print-directory check-router-cell
 	$(TIMED) "router cases drc" $(MAKE) --no-print-directory check-router-cases check-power-cell
 

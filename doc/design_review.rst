@@ -400,6 +400,18 @@ Other points
    * - Case
      - Fix
      - Test or run
+   * - shbinv_nx1, shbtri_nx1 and shodfr_bt broke M1.e inside each
+       npn13G2 access cell: the substrate ring's Metal1 bar stood 0.185 µm
+       below the base strap, both lines wider than 0.3 µm, over a run of
+       1.95 µm (3.8 µm in the two-emitter cell). The kit's deck passed it.
+     - The ring's contacts, and the bar over them, keep M1.e's 0.22 µm
+       below the base strap; the access cell refuses a placement where they
+       can't.
+     - ``make check-wide-space`` (``scripts/wide_space.py``, M1.e, M1.f,
+       Mn.e and Mn.f without shielding) on the four cells and the access
+       cells, in ``make ci``; it finds the issue's six markers on the cells
+       of 96b06e4 and none now. Its unit tests are in
+       ``tests/test_wide_space.py``.
    * - shbtri_nx1's A-to-Y rise_power at 0.4 ns was negative: the first
        disable edge's pull ran inside that edge's energy window.
      - An energy window ends where a pull starts; a disable edge takes no

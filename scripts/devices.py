@@ -98,7 +98,9 @@ NOTES = [
     "240 nm from the landings on the plate. The emitter plate of the PCell is the E access "
     "bar, and it lists the nodes where it holds a landing of three rows of cuts (290 by "
     "1,110 nm). The substrate bar goes below the ring's contacts where the ring lies within "
-    "240 nm of a base landing.",
+    "240 nm of a base landing. The ring's contacts sit in the middle of its bottom side, or "
+    "lower where the Metal1 over them would come within 220 nm (M1.e) of the base strap, "
+    "which is wider than 300 nm and runs more than 1 um beside it.",
     "The standalone ntap1 cell has the same NWell as a pmos cell, so it merges with the "
     "well of a pmos cell abutted on its side.",
     "Two cells with NWell side by side must share at least 0.62 um of well height (NW.a) "
@@ -139,10 +141,13 @@ PAD_HALF_Y = 105
 BAR_HALF_HEIGHT = 100
 BAR_END = 145
 METAL1_SPACE = 180
+# M1.e: beside a Metal1 line wider than 300 nm, over a run of more than 1 um
+METAL1_WIDE_SPACE = 220
 METAL1_ENDCAP = 50
 METAL2_WIDE_SPACE = 240
 METAL2_AREA = 144000
 CONT_HALF = 80
+ACTIV_CONT_ENCLOSURE = 70
 GATPOLY_CONT_ENCLOSURE = 70
 GATPOLY_ACTIV_SPACE = 70
 RING_CONT_INSET = 100
@@ -228,6 +233,12 @@ class BuildError(Exception):
 
 
 class NoLanding(BuildError):
+    pass
+
+
+# A phase of a device that leaves no room for a shape it needs; build_npn reports the
+# first one where no phase fits
+class NoRoom(NoLanding):
     pass
 
 
@@ -794,13 +805,17 @@ def plan_npn(device, phase_x, phase_y):
     row = math.ceil(max(plate.top + reach, highest + reach + STRAP_HALF) / PITCH_Y)
     strap_strip(plan, "C", collector, row)
     row = math.floor(min(plate.bottom - reach, lowest - reach - STRAP_HALF) / PITCH_Y)
-    strap_strip(plan, "B", base, row)
+    base_strap = strap_strip(plan, "B", base, row)
     base_row = row
 
-    # Substrate ring contacts along the bottom side
+    # Substrate ring contacts along the bottom side, in the middle of the ring's side but
+    # no higher than M1.e allows: the base strap is a wide line, and the bar over the
+    # contacts runs along its whole width below it
     ring = max(boxes(device.region("Activ")), key=lambda box: box.area()).transformed(moved)
     hole = (pya.Region(ring) - device.region("Activ").transformed(moved)).bbox()
-    middle = (ring.bottom + hole.bottom) // 2
+    middle = min((ring.bottom + hole.bottom) // 2, base_strap.bottom - METAL1_WIDE_SPACE - CONT_HALF)
+    if middle - CONT_HALF < ring.bottom + ACTIV_CONT_ENCLOSURE:
+        raise NoRoom(f"npn13G2: the substrate ring's contacts cannot keep their Metal1 {METAL1_WIDE_SPACE} nm (M1.e) below the base strap")
     count = (ring.width() - 2 * (RING_CONT_INSET + CONT_HALF)) // CONT_PITCH + 1
     first = ring.center().x - (count - 1) * CONT_PITCH // 2
     for index in range(count):
@@ -812,6 +827,8 @@ def plan_npn(device, phase_x, phase_y):
     band = pya.Box(
         first - CONT_HALF - METAL1_ENDCAP, min(middle - CONT_HALF, y - PAD_HALF_Y),
         first + (count - 1) * CONT_PITCH + CONT_HALF + METAL1_ENDCAP, max(middle + CONT_HALF, y + PAD_HALF_Y))
+    if band.top > base_strap.bottom - METAL1_WIDE_SPACE:
+        raise NoRoom(f"npn13G2: the substrate bar comes within {METAL1_WIDE_SPACE} nm of the base strap")
     plan.add("Metal1", band)
     centre = round(ring.center().x / PITCH_X)
     xs = [k * PITCH_X for k in (centre - 1, centre, centre + 1)]
@@ -830,12 +847,14 @@ def strap_strip(plan, terminal, strip, row):
     xs = cut_columns(strip.left + METAL1_ENDCAP + VIA_HALF, strip.right - METAL1_ENDCAP - VIA_HALF)
     if not xs:
         xs = [strip.center().x]
-    plan.add("Metal1", pya.Box(
-        strip.left, min(strip.bottom, ys[0] - PAD_HALF_Y), strip.right, max(strip.top, ys[-1] + PAD_HALF_Y)))
+    metal = pya.Box(
+        strip.left, min(strip.bottom, ys[0] - PAD_HALF_Y), strip.right, max(strip.top, ys[-1] + PAD_HALF_Y))
+    plan.add("Metal1", metal)
     for x in xs:
         for y in ys:
             plan.add("Via1", via_box(x, y))
     plan.strap_over(terminal, row, xs)
+    return metal
 
 
 def box_space(first, second):

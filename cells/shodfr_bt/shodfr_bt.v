@@ -17,12 +17,12 @@ module shodfr_bt (PAD, D, CLK, RESET_B);
 	specify
 		(posedge CLK => (PAD +: D)) = (0.819, 0.788);
 		(negedge RESET_B => (PAD +: 1'b0)) = 1.055;
-		$setuphold (posedge CLK, posedge D, 0.165, 0.115);
+		$setuphold (posedge CLK, posedge D, 0.164, 0.115);
 		$setuphold (posedge CLK, negedge D, 0.129, 0.130);
-		$recrem (posedge RESET_B, posedge CLK, 0.098, -0.005);
-		$width (posedge CLK, 0.348);
+		$recrem (posedge RESET_B, posedge CLK, 0.100, -0.005);
+		$width (posedge CLK, 0.347);
 		$width (negedge CLK, 0.334);
-		$width (negedge RESET_B, 0.522);
+		$width (negedge RESET_B, 0.521);
 	endspecify
 
 endmodule

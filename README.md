@@ -25,6 +25,7 @@ typ, slow and fast into `build/lib/`):
     make
 
 Run the tests (unit tests, the access-cell and router-cell DRC runs, the
+wide-line space check of the cells and the access cells, the
 cells from source, the comparison of their CLK lengths, their
 characterisation, the whole sign-off and the power-path current check):
 
@@ -47,7 +48,10 @@ committed views in `cells/`, for a change that is meant to move them),
 `make check-router-cases` (the two drawn routing problems in
 `tests/fixtures/router-cases/`, routed and through the kit's DRC),
 `make check-power-cell` (a net routed with a `power NET WIDTH_NM CUTS` line:
-wider lines and via arrays), `make check-current` (the power-path current
+wider lines and via arrays), `make check-wide-space` (the wide-line space
+rules M1.e, M1.f, Mn.e and Mn.f on the built cells and the access cells,
+`scripts/wide_space.py`: the kit's deck runs these rules with KLayout's
+shielding, which passes two wide Metal1 lines 0.185 µm apart), `make check-current` (the power-path current
 check of the cells with a stage, about a minute of ngspice each;
 `doc/template.md`), `make check-clock-length` (the CLK lengths in the route
 reports of the registered cells, which may differ by 0.5 µm at most),
@@ -100,7 +104,7 @@ Liberty, at 0.15 ns input slew and the rated load.
 | Tool | Used for |
 |---|---|
 | Rust (cargo) | the generator; Cargo.lock is committed and builds use `--locked` |
-| KLayout with the kit's SG13_dev PCells | `scripts/devices.py` and the kit's DRC deck |
+| KLayout with the kit's SG13_dev PCells | `scripts/devices.py`, the kit's DRC deck and `scripts/wide_space.py` |
 | ngspice | the sizing study, characterisation, the unit tests and the benches in `benches/` |
 | `signoff` | the project's sign-off: `signoff run signoff/shoreflop.toml` |
 | the ihp-sg13g2 kit under `PDK_ROOT` | devices, rules, the sg13g2_io LEF |

@@ -183,7 +183,11 @@ flip-flop, the front end, the clamp chain and the decoupling keep the bars of
   plate and the strap keeps 0.24 µm from the landings on the plate. The plate
   stays as the kit draws it, and E lists the nodes of the one row where a
   landing of three rows of cuts fits on it. The substrate bar moves below the
-  ring's contacts where it would stand within 0.24 µm of a base landing.
+  ring's contacts where it would stand within 0.24 µm of a base landing. The
+  ring's contacts sit in the middle of its bottom side, or lower where the
+  Metal1 over them would stand within 0.22 µm of the base strap (M1.e: the
+  strap is wider than 0.3 µm and runs more than 1 µm beside it); in both
+  npn13G2 cells they sit 35 nm below the middle, 0.22 µm from the strap.
 - The rsil has a strap over each head, with the cuts on the head's own side
   of the body. Its tie bar keeps 0.24 µm from both straps and from their
   landings, and a short body takes straps that reach past their heads, so
