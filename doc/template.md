@@ -330,9 +330,10 @@ Every branch is within its rating at these rates, which the datasheet takes
 as each cell's maximum wherever the current limit lies below the PRBS7 rate.
 In the stage cells the output's shared wiring reaches its rating first, at
 1,156 and 1,196 Mb/s, three times the limits of the first layout (362 and
-374 Mb/s); settling sets the maximum rate at slow only (1,105 and 857 Mb/s).
+374 Mb/s); settling sets the maximum rate at slow only (1,105 and 851 Mb/s in
+`make datasheet` on the tree of commit fd54219).
 In shodfr_bt the stage's VDD connection reaches its rating first, at
 588 Mb/s, because its route runs on Metal1, with PAD at 645 Mb/s close
-behind; the first layout stopped at 201 Mb/s. Its PRBS7 rates (999, 622 and
-1,562 Mb/s at typ, slow and fast) all lie above the limit, so current still
+behind; the first layout stopped at 201 Mb/s. Its PRBS7 rates (1,000, 622 and
+1,564 Mb/s at typ, slow and fast, same run) all lie above the limit, so current still
 sets its maximum rate at every corner.
