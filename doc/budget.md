@@ -543,6 +543,42 @@ The two-core run stays past the 60-minute line, and `ci:two_cores` in
 2,103 s for the eight-core run of commit 5a2ed6f, most of it in
 characterisation, whose six processes shared six cores with the kit's DRC.
 
+## The wide-line space check
+
+`make check-wide-space` (`scripts/wide_space.py`) adds one step to
+`ci-drc`, which runs beside characterisation: the wide-line space rules on
+the four cells and on the access cells alone and in pairs, one KLayout
+Python process at a time. `.ci/run` ran on a clean clone of commit fd54219
+held to cores 0 and 1, with an empty HOME. Beside it, on cores 2 to 7, ran
+first `make datasheet` (about 20 minutes) and then `.ci/run` on a clean
+clone of commit c4d264e, which adds only documents to fd54219 (the
+datasheet's maximum rates, which the timing bench reads, are the same).
+Both passed (SIGNOFF OPEN, with the misses of `signoff/pending`).
+
+| Step | Wall time, 2 cores (fd54219) | Wall time, 6 cores (c4d264e) |
+|---|---|---|
+| unit tests | 142.8 s | 122.4 s |
+| device export | 59.2 s | 42.2 s |
+| gen, route, abstract | 7.1 s | 10.3 s |
+| clock length | 0.1 s | 0.2 s |
+| energy check | 11.0 s | 10.4 s |
+| characterisation and drc (side by side) | 2,158.8 s | 768.2 s |
+| of which access cell drc | 462.7 s | 292.2 s |
+| of which wide-line space | 15.0 s | 7.9 s |
+| of which router cell drc | 48.5 s | 32.0 s |
+| of which router cases drc | 127.0 s | 91.6 s |
+| signoff run (logic, spec, arcs and faults among its checks) | 1,302.5 s (139, 1,090, 1,109, 192 s) | 617.3 s (77, 452, 515, 101 s) |
+| power-path current | 23.3 s | 24.6 s |
+| whole run | 3,705 s | 1,595 s |
+
+The new step costs 15 s on two cores, inside the DRC side of a step that
+characterisation sets. The two-core run took 3,705 s, 105 s past the
+60-minute line, and `ci:two_cores` in `signoff/pending` carries it. It
+took less than half the 8,006 s of commit 0f13a60 (The energy check) with
+the same steps but this one; that run shared the machine with a whole
+six-core `.ci/run` from start to end, this one with lighter work for its
+first hour only, and the two runs are not told apart further here.
+
 ## Twelve cells
 
 The twelve cells of the plan, extrapolated from the measured costs: 4 ms a

@@ -34,8 +34,8 @@ The jitter bench gave a spread of 69.6 ps against 235.0 ps for
 sg13g2_dfrbp_1 driving sg13g2_ebufn_2 at 0.5 pF (ratio 0.296), 0.614 per
 unit of mean delay, 80.9 ps at 1 pF and 69.5 ps under PRBS7. `shoreflop
 settle` gives PRBS7 rates of 1,000, 622 and 1,564 Mb/s at typ, slow and fast
-(`doc/datasheet.md`, `make datasheet` on the tree of commit fd54219). The sections below describe the cells of
-commit b9eb1aa and keep their figures: the timing and jitter benches from the
+(`doc/datasheet.md`, `make datasheet` on the tree of commit fd54219). The
+sections below describe the cells of commit b9eb1aa and keep their figures: the timing and jitter benches from the
 signoff run of commit eee3fa2, the settling rates from `shoreflop settle` at
 commit f8be82f.
 

@@ -334,6 +334,6 @@ In the stage cells the output's shared wiring reaches its rating first, at
 `make datasheet` on the tree of commit fd54219).
 In shodfr_bt the stage's VDD connection reaches its rating first, at
 588 Mb/s, because its route runs on Metal1, with PAD at 645 Mb/s close
-behind; the first layout stopped at 201 Mb/s. Its PRBS7 rates (1,000, 622 and
-1,564 Mb/s at typ, slow and fast, same run) all lie above the limit, so current still
-sets its maximum rate at every corner.
+behind; the first layout stopped at 201 Mb/s. Its PRBS7 rates (1,000, 622
+and 1,564 Mb/s at typ, slow and fast, same run) all lie above the limit, so
+current still sets its maximum rate at every corner.
