@@ -194,8 +194,10 @@ check-router-cell: build/devices/devices.json $(BIN)
 WIDE_SPACE := $(PYTHON_EXE) scripts/wide_space.py --rules $(KLAYOUT_PATH)/tech/drc/rule_decks/sg13g2_tech_default.json
 
 check-wide-space: build/devices/devices.json $(foreach c,$(CELLS),build/gds/$(c).gds)
-	$(WIDE_SPACE) --gds build/devices/devices.gds --top sf_check_alone --top sf_check_pairs
-	$(foreach c,$(CELLS),$(WIDE_SPACE) --gds build/gds/$(c).gds --top $(c) &&) true
+	status=0; \
+	$(WIDE_SPACE) --gds build/devices/devices.gds --top sf_check_alone --top sf_check_pairs || status=1; \
+	for cell in $(CELLS); do $(WIDE_SPACE) --gds build/gds/$$cell.gds --top $$cell || status=1; done; \
+	exit $$status
 
 # Each drawn case is routed in a folder of its own and counted the same way. A case in
 # MISSES may fail as a listed miss; a crash or an unread report never passes.

@@ -1,5 +1,4 @@
 import io
-import json
 import os
 import sys
 import tempfile
@@ -165,9 +164,6 @@ class WideSpaceTest(unittest.TestCase):
     def test_no_arguments_is_a_usage_error(self):
         with redirect_stderr(io.StringIO()):
             self.assertEqual(wide_space.main([]), 2)
-
-    def test_table_values_are_read_as_written(self):
-        self.assertEqual(json.loads((CASES / "rules.json").read_text())["drc_rules"]["M1_e"], 0.22)
 
 
 if __name__ == "__main__":

@@ -51,7 +51,8 @@ committed views in `cells/`, for a change that is meant to move them),
 wider lines and via arrays), `make check-wide-space` (the wide-line space
 rules M1.e, M1.f, Mn.e and Mn.f on the built cells and the access cells,
 `scripts/wide_space.py`: the kit's deck runs these rules with KLayout's
-shielding, which passes two wide Metal1 lines 0.185 µm apart),
+shielding, which passes two wide Metal1 lines 0.185 µm apart, as
+`tests/test_wide_space.py` shows),
 `make check-current` (the power-path current check of the cells with a
 stage, about a minute of ngspice each; `doc/template.md`), `make check-clock-length` (the CLK lengths in the route
 reports of the registered cells, which may differ by 0.5 µm at most),
